@@ -294,29 +294,48 @@ def bench_headroom(folder, args):
 
 
 def bench_startup(folder, args):
-    working = table(folder / "working.txt", len(args.probes) + 1)[0]   # supply current, probes
+    working = table(folder / "working.txt", len(args.probes) + 1)[0]   # supply current, then probes
     settle = 0.0
     for name in ("start0.raw", "start1.raw"):
         plot = raw.only(folder / name)
         times = [value.real for value in plot["time"]]
         supply = [value.real for value in plot["v(vcc)"]]
         start = crossing_time(times, supply, 0.9 * max(supply))
-        traces = [[-value.real for value in plot["i(vcc)"]]] + [[value.real for value in plot[probe]] for probe in args.probes]
+        traces = [[value.real for value in plot[probe]] for probe in ("supply", *args.probes)]
         for trace, target in zip(traces, working):
             settle = max(settle, settle_time(times, trace, target, start))
     return {"settle_us": settle * 1e6}
 
 
+def double_injection(voltage_plot, current_plot):
+    """Frequencies and loop gain from Middlebrook's voltage and current runs.
+
+    The voltage run gives Tv = -v(far)/v(near) across the series source, the
+    current run Ti = i/(1 - i) from the current i through that source when a
+    unit current is injected at the near side.
+    """
+    frequencies = [value.real for value in voltage_plot["frequency"]]
+    if frequencies != [value.real for value in current_plot["frequency"]]:
+        raise MeasureError("voltage and current runs have different frequencies")
+    loop = []
+    for near, far, probe in zip(voltage_plot["near"], voltage_plot["far"], current_plot["probe"]):
+        if near == 0 or probe == 1:
+            raise MeasureError("injection run with no response")
+        voltage_gain = -far / near
+        current_gain = probe / (1 - probe)
+        loop.append((voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2))
+    return frequencies, loop
+
+
 def bench_loop(folder, args):
     figures = {}
-    plot = raw.only(folder / "loop_ref.raw")
-    frequencies = [value.real for value in plot["frequency"]]
-    figures["phase_margin_deg"] = phase_margin(frequencies, plot["loopgain"])
-    figures["unity_gain_mhz"] = unity_frequency(frequencies, plot["loopgain"]) / 1e6
+    frequencies, loop = double_injection(raw.only(folder / "loop_ref_v.raw"), raw.only(folder / "loop_ref_i.raw"))
+    figures["phase_margin_deg"] = phase_margin(frequencies, loop)
+    figures["unity_gain_mhz"] = unity_frequency(frequencies, loop) / 1e6
     margins = []
-    for path in sorted(folder.glob("loop_base*.raw")):
-        plot = raw.only(path)
-        margins.append(phase_margin([value.real for value in plot["frequency"]], plot["loopgain"]))
+    for path in sorted(folder.glob("loop_base*_v.raw")):
+        other = path.with_name(path.name.replace("_v.raw", "_i.raw"))
+        margins.append(phase_margin(*double_injection(raw.only(path), raw.only(other))))
     if args.base_loops:
         if len(margins) != args.base_loops:
             raise MeasureError(f"{len(margins)} base-drive loops where {args.base_loops} were expected")

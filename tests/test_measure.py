@@ -274,3 +274,21 @@ def test_headroom_missing_node_fails(tmp_path):
     deck.write_text(DECK)
     with pytest.raises(netlist.NetlistError):
         measure.headroom(netlist.devices(deck), {"v(vcc)": 2.5})
+
+
+def test_double_injection_recovers_loaded_loop():
+    """A driver of gain A and output impedance Zs into a load ZL: T = A ZL/(Zs + ZL)."""
+    class Plot(dict):
+        def __getitem__(self, key):
+            return dict.__getitem__(self, key)
+    frequencies = [1e3, 1e6, 1e9]
+    gain, source, load = 50.0, 2e3, 8e3
+    voltage_gain = gain + source / load
+    current_gain = (gain + 1) * load / source
+    # voltage run: near side at 1 V gives the far side -Tv
+    voltage = Plot(frequency=[complex(f) for f in frequencies], near=[1 + 0j] * 3, far=[-voltage_gain + 0j] * 3)
+    # current run: Ti = i/(1 - i), so i = Ti/(1 + Ti)
+    probe = current_gain / (1 + current_gain)
+    current = Plot(frequency=[complex(f) for f in frequencies], probe=[probe + 0j] * 3)
+    _, loop = measure.double_injection(voltage, current)
+    assert loop[0] == pytest.approx(gain * load / (source + load))

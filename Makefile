@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile  Humsteer benches, tests and plots
+# ----------------------------------------------------------------------------
+CONFIG  := signoff/humsteer.toml
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CORNER  ?= tt
+BENCH   ?= gain
+CORNERS := tt slow_hot fast_cold slow_cold fast_hot
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv test char chain bench corners signoff crossings clean
+
+all: test chain
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Tests and tables
+# ----------------------------------------------------------------------------
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+char: venv
+	$(PYTHON) char/tables.py
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+chain: venv
+	signoff sim $(CONFIG) law --corner tt
+	signoff sim $(CONFIG) gain --corner tt
+	$(PYTHON) -m humsteer.plots law build/signoff/humsteer/spec/law/tt doc/gain_law.png
+
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+corners: venv
+	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
+
+signoff: venv
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build/signoff build/blocks build/char

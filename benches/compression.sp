@@ -1,0 +1,29 @@
+* Humsteer compression bench
+* ----------------------------------------------------------------------------
+* compression.sp  Input compression at minimum gain, 1550 MHz
+* ----------------------------------------------------------------------------
+.include benches/parts/fixture.sp
+VCC  vcc 0 {vdd}
+VSIG sig 0 dc 0 sin(0 0.01 1.55e9)
+
+.control
+set filetype=ascii
+alter VCTRLS dc = 0.2
+echo "levels" > levels.txt
+compose levels values -20 -12 -8 -6 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12
+
+* Open-circuit amplitude for an available power P into 75 ohm: 2 sqrt(2 75 P).
+let k = 0
+while k < length(levels)
+  let dbm = levels[k]
+  let amplitude = 2*sqrt(2*75*1e-3*10^(dbm/10))
+  alter @VSIG[sin] = [ 0 $&amplitude 1.55e9 ]
+  tran 5p 5.2n 0 5p
+  let vout = v(xmix.bp) - v(xmix.bn)
+  set index = "$&k"
+  write comp{$index}.raw vout
+  echo "$&k $&dbm" >> levels.txt
+  let k = k + 1
+end
+.endc
+.end

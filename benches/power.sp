@@ -1,0 +1,23 @@
+* Humsteer power bench
+* ----------------------------------------------------------------------------
+* power.sp  Supply power after a supply ramp at three control settings
+* ----------------------------------------------------------------------------
+.include benches/parts/fixture.sp
+VCC  vcc 0 pwl(0 0 1u {vdd})
+VSIG sig 0 dc 0
+
+.control
+echo "power" > power.txt
+
+let j = 0
+while j < 3
+  let vc = 0.2 + 1.0*j
+  alter VCTRLS dc = $&vc
+  tran 20n 15u uic
+  meas tran supply avg i(VCC) from=12u to=15u
+  meas tran level avg v(vcc) from=12u to=15u
+  echo "$&vc $&level $&supply" >> power.txt
+  let j = j + 1
+end
+.endc
+.end
