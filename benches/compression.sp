@@ -21,7 +21,7 @@ while k < length(levels)
   tran 5p 5.2n 0 5p
   let vout = v(xmix.bp) - v(xmix.bn)
   set index = "$&k"
-  write comp{$index}.raw vout
+  write comp{$index}.raw vout v(rfip) v(rfin) v(xdut.o1p) v(xdut.o1n) v(xdut.vbhi) v(xdut.vblo) v(xdut.xs1.ehi) v(xdut.xs1.elop) v(xdut.xs1.elon) v(xdut.xs1.etail)
   echo "$&k $&dbm" >> levels.txt
   let k = k + 1
 end

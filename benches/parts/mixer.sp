@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* mixer.sp  Mixer input pair used as the amplifier load
+* ----------------------------------------------------------------------------
+* Ports: INP INN (RF in from the last stage), VCC, GND.
+* Probe nodes: BP and BN, the pair's bases, where the chain gain is read.
+.subckt mixerload INP INN VCC GND
+
+* ----------------------------------------------------------------------------
+* coupling and base bias
+* ----------------------------------------------------------------------------
+XCCP   INP   BP    cap_cmim w=36u l=36u     ; 2 pF
+XCCN   INN   BN    cap_cmim w=36u l=36u
+XRBP   BP    VBIAS GND rppd w=1u l=19u      ; 5 kohm
+XRBN   BN    VBIAS GND rppd w=1u l=19u
+VBIAS  VBIAS GND   dc 1.3
+
+* ----------------------------------------------------------------------------
+* input pair
+* ----------------------------------------------------------------------------
+XQP    CP    BP    EM    GND npn13G2 Nx=4   ; 0.25 mA per emitter
+XQN    CN    BN    EM    GND npn13G2 Nx=4
+ITAIL  EM    GND   dc 2m
+
+* Diodes stand in for the switching quad's emitters, so the pair sees a
+* low-impedance collector node one VBE below VCC and stays under 1.5 V VCE.
+XQDP   VCC   VCC   CP    GND npn13G2 Nx=4
+XQDN   VCC   VCC   CN    GND npn13G2 Nx=4
+
+.ends mixerload

@@ -1,0 +1,59 @@
+* ----------------------------------------------------------------------------
+* input_stage.sp  Stage 1, steered pairs with input termination
+* ----------------------------------------------------------------------------
+.subckt input_stage VCC GND INP INN VB VBHI VBLO OUTP OUTN
+
+* ----------------------------------------------------------------------------
+* input termination
+* ----------------------------------------------------------------------------
+XRTP   INP   VB    GND rppd w=10u l=2.6u    ; 75 ohm, half of 150 ohm differential
+XRTN   INN   VB    GND rppd w=10u l=2.6u    ; 75 ohm
+
+* ----------------------------------------------------------------------------
+* loads
+* ----------------------------------------------------------------------------
+XRCM   VCC   VTOP  GND rsil w=8u l=22u      ; 20 ohm, 80 mV common drop eases pair VCE
+XRLP   VTOP  OUTP  GND rsil w=4u l=27u      ; 49 ohm, high-gain pair at +10.5 dB
+XRLN   VTOP  OUTN  GND rsil w=4u l=27u      ; 49 ohm
+
+* ----------------------------------------------------------------------------
+* high-gain pair
+* ----------------------------------------------------------------------------
+XQHP1  OUTN  INP   EHI   GND npn13G2 Nx=10  ; 20 emitters a side, 0.1 mA each at x=1
+XQHP2  OUTN  INP   EHI   GND npn13G2 Nx=10
+XQHN1  OUTP  INN   EHI   GND npn13G2 Nx=10
+XQHN2  OUTP  INN   EHI   GND npn13G2 Nx=10
+
+* ----------------------------------------------------------------------------
+* low-gain pair
+* ----------------------------------------------------------------------------
+XQLP   OUTN  INP   ELOP  GND npn13G2 Nx=8   ; 0.25 mA per emitter, VBE low for tail headroom
+XQLN   OUTP  INN   ELON  GND npn13G2 Nx=8
+XRE    ELOP  ELON  GND rsil w=1u l=56u      ; 400 ohm, sets -13 dB
+
+* ----------------------------------------------------------------------------
+* tails
+* ----------------------------------------------------------------------------
+XQTH1  EHI   VBHI  ETAIL GND npn13G2 Nx=8   ; n = 16 units of the 250 uA reference
+XQTH2  EHI   VBHI  ETAIL GND npn13G2 Nx=8
+XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=8   ; half tail, 8 units
+XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=8
+XRET   ETAIL GND   GND rsil w=10u l=142u    ; R_REF/16 = 100 ohm, 4 mA
+
+* ----------------------------------------------------------------------------
+* wire estimates
+* ----------------------------------------------------------------------------
+Cw_inp   INP   GND 20f
+Cw_inn   INN   GND 20f
+Cw_vtop  VTOP  GND 10f
+Cw_outp  OUTP  GND 25f
+Cw_outn  OUTN  GND 25f
+Cw_ehi   EHI   GND 10f
+Cw_elop  ELOP  GND 8f
+Cw_elon  ELON  GND 8f
+Cw_etail ETAIL GND 15f
+Cw_vbhi  VBHI  GND 15f
+Cw_vblo  VBLO  GND 15f
+Cw_vb    VB    GND 10f
+
+.ends input_stage

@@ -1,0 +1,47 @@
+* ----------------------------------------------------------------------------
+* stage_bias.sp  Stage input bias VB, a shunt clamp to ground
+* ----------------------------------------------------------------------------
+.subckt stage_bias VCC GND IPVB VB
+
+* VB = VBE(XQS) + VBE(XQD) + IPVB * R1. Two VBE fall about 3.4 mV/K and the
+* PTAT drop of 0.5 V rises 1.7 mV/K, so VB sits near 2.1 V at 27 C and falls
+* about 1.7 mV/K. R1 is rsil, as R1 of the PTAT core, so the drop is
+* VT ln8 times a count ratio and does not follow the rsil corner. At 2.25 V
+* the feed device leaves its saturation and VB is limited by VCC.
+
+* ----------------------------------------------------------------------------
+* IPVB mirror
+* ----------------------------------------------------------------------------
+XMD   IPVB IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u  ; diode for the 25 uA PTAT input
+XMS   B    IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u  ; 25 uA through R1
+XMF1  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u  ; 8 units, 200 uA feed reference
+XMF2  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+XMF3  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+XMF4  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+XMF5  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+XMF6  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+XMF7  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+XMF8  PD   IPVB  GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+
+* ----------------------------------------------------------------------------
+* feed
+* ----------------------------------------------------------------------------
+XMPD  PD   PD    VCC  VCC  sg13_hv_pmos w=80u l=1u ad=24p as=24p pd=160.6u ps=160.6u  ; diode, VSG near 1 V at 200 uA
+XMPF  VB   PD    VCC  VCC  sg13_hv_pmos w=80u l=1u ad=24p as=24p pd=160.6u ps=160.6u  ; 200 uA into VB, VSD down to 0.2 V
+
+* ----------------------------------------------------------------------------
+* shunt clamp
+* ----------------------------------------------------------------------------
+XR1   VB   B     GND  rsil w=0.5u l=1444u                                       ; 20 kohm, 0.5 V PTAT drop at 25 uA
+XQS   VB   B     ED   GND  npn13G2 Nx=1                                         ; shunt, takes what the bases leave of 200 uA
+XQD   ED   ED    GND  GND  npn13G2 Nx=1                                         ; second VBE, keeps XQS under 1.5 V
+XCD   VB   GND   cap_cmim w=80u l=80u                                           ; 10 pF, RF ground for the bias lines
+
+* ----------------------------------------------------------------------------
+* wire estimates
+* ----------------------------------------------------------------------------
+Cw_b    B    GND 5f
+Cw_pd   PD   GND 10f
+Cw_vb   VB   GND 30f
+
+.ends stage_bias

@@ -1,0 +1,113 @@
+* ----------------------------------------------------------------------------
+* steering.sp  Steering pair, reference pair and tail base drive
+* ----------------------------------------------------------------------------
+.subckt steering VCC GND VFP VFN IPST VBHI VBLO
+
+* ----------------------------------------------------------------------------
+* IPST mirror
+* ----------------------------------------------------------------------------
+XMD  IPST IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, IPST near 0.8 V at 25 uA
+XMT1  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; 10 units, IREFT = 250 uA
+XMT2  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT3  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT4  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT5  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT6  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT7  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT8  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT9  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMT10 ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+XMNB PB   IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, PMOS bias
+XMNH VBHI IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, follower pull-down
+XMNL VBLO IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, follower pull-down
+
+* ----------------------------------------------------------------------------
+* steering pair, 16 unit emitters a side
+* ----------------------------------------------------------------------------
+XQSP1  CH VFP ES GND npn13G2 Nx=1  ; 16 units, offset 10%*sqrt(2/16) of VT
+XQSP2  CH VFP ES GND npn13G2 Nx=1
+XQSP3  CH VFP ES GND npn13G2 Nx=1
+XQSP4  CH VFP ES GND npn13G2 Nx=1
+XQSP5  CH VFP ES GND npn13G2 Nx=1
+XQSP6  CH VFP ES GND npn13G2 Nx=1
+XQSP7  CH VFP ES GND npn13G2 Nx=1
+XQSP8  CH VFP ES GND npn13G2 Nx=1
+XQSP9  CH VFP ES GND npn13G2 Nx=1
+XQSP10 CH VFP ES GND npn13G2 Nx=1
+XQSP11 CH VFP ES GND npn13G2 Nx=1
+XQSP12 CH VFP ES GND npn13G2 Nx=1
+XQSP13 CH VFP ES GND npn13G2 Nx=1
+XQSP14 CH VFP ES GND npn13G2 Nx=1
+XQSP15 CH VFP ES GND npn13G2 Nx=1
+XQSP16 CH VFP ES GND npn13G2 Nx=1
+XQSN1  CL VFN ES GND npn13G2 Nx=1
+XQSN2  CL VFN ES GND npn13G2 Nx=1
+XQSN3  CL VFN ES GND npn13G2 Nx=1
+XQSN4  CL VFN ES GND npn13G2 Nx=1
+XQSN5  CL VFN ES GND npn13G2 Nx=1
+XQSN6  CL VFN ES GND npn13G2 Nx=1
+XQSN7  CL VFN ES GND npn13G2 Nx=1
+XQSN8  CL VFN ES GND npn13G2 Nx=1
+XQSN9  CL VFN ES GND npn13G2 Nx=1
+XQSN10 CL VFN ES GND npn13G2 Nx=1
+XQSN11 CL VFN ES GND npn13G2 Nx=1
+XQSN12 CL VFN ES GND npn13G2 Nx=1
+XQSN13 CL VFN ES GND npn13G2 Nx=1
+XQSN14 CL VFN ES GND npn13G2 Nx=1
+XQSN15 CL VFN ES GND npn13G2 Nx=1
+XQSN16 CL VFN ES GND npn13G2 Nx=1
+
+* ----------------------------------------------------------------------------
+* share mirrors
+* ----------------------------------------------------------------------------
+XMPH CH  CH VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  ; VSG near 1.1 V at 250 uA
+XMOH VCH CH VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  ; matches XMPH
+XMPL CL  CL VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  ; VSG near 1.1 V at 250 uA
+XMOL VCL CL VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  ; matches XMPL
+
+* ----------------------------------------------------------------------------
+* reference pair
+* ----------------------------------------------------------------------------
+XQRH  VCH VBHI ER GND npn13G2 Nx=1  ; unit of the stage tails
+XQRL  VCL VBLO ER GND npn13G2 Nx=1  ; unit of the stage tails
+XRREF ER  GND  GND rsil w=1u l=229.6u  ; R_REF 1.6 kohm, 0.4 V at 250 uA
+
+* ----------------------------------------------------------------------------
+* base drive loops
+* ----------------------------------------------------------------------------
+* An npn follower on the reference collector would put that collector at
+* VBHI + VBE, about 2.0 V at 2.25 V and -20 C, and starve the share mirror.
+* A PMOS source follower lifts the collector level by VSG first, so the
+* collector sits near VBHI and the npn follower still drives the tails.
+* The series resistor in each loop is the injection point of the loop-gain
+* testbench and carries no DC current.
+XMBP PB PB VCC VCC sg13_hv_pmos w=80u l=1u ad=24p as=24p pd=160.6u ps=160.6u  ; 25 uA, weak inversion
+
+XRSH VCH GH  GND rsil w=1u l=70u                                               ; 500 ohm injection point
+XCCH VCH GND cap_cmim w=45u l=45u                                              ; 3 pF dominant pole
+XMSH GND GH  SH  VCC sg13_hv_pmos w=40u l=0.5u ad=12p as=12p pd=80.6u ps=80.6u  ; wide, VSG close to one VBE
+XMBH SH  PB  VCC VCC sg13_hv_pmos w=40u l=1u ad=12p as=12p pd=80.6u ps=80.6u    ; 12.5 uA, VSD down to 0.2 V
+XQFH VCC SH  VBHI GND npn13G2 Nx=1                                             ; 25 uA plus up to 40 uA tail base current
+
+XRSL VCL GL  GND rsil w=1u l=70u                                               ; 500 ohm injection point
+XCCL VCL GND cap_cmim w=45u l=45u                                              ; 3 pF dominant pole
+XMSL GND GL  SL  VCC sg13_hv_pmos w=40u l=0.5u ad=12p as=12p pd=80.6u ps=80.6u  ; wide, VSG close to one VBE
+XMBL SL  PB  VCC VCC sg13_hv_pmos w=40u l=1u ad=12p as=12p pd=80.6u ps=80.6u    ; 12.5 uA, VSD down to 0.2 V
+XQFL VCC SL  VBLO GND npn13G2 Nx=1                                             ; 25 uA plus up to 40 uA tail base current
+
+* ----------------------------------------------------------------------------
+* wire estimates
+* ----------------------------------------------------------------------------
+Cw_ipst IPST GND 10f
+Cw_es   ES   GND 20f
+Cw_ch   CH   GND 15f
+Cw_cl   CL   GND 15f
+Cw_vch  VCH  GND 10f
+Cw_vcl  VCL  GND 10f
+Cw_er   ER   GND 10f
+Cw_sh   SH   GND 5f
+Cw_sl   SL   GND 5f
+Cw_vbhi VBHI GND 20f
+Cw_vblo VBLO GND 20f
+
+.ends steering

@@ -1,0 +1,159 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Review findings and where each is covered
+.. ----------------------------------------------------------------------------
+
+==========================
+Humsteer design review
+==========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design by reading and hand calculation, with no
+simulation. Each finding is listed in the following table with its fix and the
+bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Emitter resistance and high injection were left out of the stage gain, so
+       maximum gain fell to 17 to 24 dB at the corners.
+     - serious
+     - High-gain devices run at 0.1 mA per emitter (20 a side in stage 1, 16 in
+       stages 2 and 3), gain budgeted as RL/(VT/IC + re).
+     - gain bench (gain_max, range), drift bench, every corner
+   * - R2
+     - Noise figure 8.6 to 10 dB at the hot corners, because base resistance
+       exceeded the assumed noise resistance and the termination runs hot.
+     - serious
+     - Sizing of R1, budget per corner at the junction temperature.
+     - noise bench at slow_hot and fast_hot
+   * - R3
+     - The starved tail saw more than 1.5 V collector-emitter at 2.75 V, and
+       avalanche current fed back through a high-impedance reference.
+     - serious
+     - Hi tail and lo half tails share one rsil emitter resistor, VB tracks the
+       supply inside the headroom window, tail bases are driven by a
+       low-impedance loop.
+     - headroom bench (vce_max), compression bench (vce_peak)
+   * - R4
+     - Cascodes gated at 2 VBE saturated the control pair and the squarer's
+       follower.
+     - serious
+     - Control pair cascode gates are derived from VREF, squarer follower
+       returns through a diode-connected npn.
+     - fine bench at slow_hot and slow_cold, headroom bench (vce_min)
+   * - R5
+     - Single-device squarer and core put A far outside the fine span's
+       tolerance, so the mismatch row would fail in most runs.
+     - serious
+     - Span attenuator placed behind the control pair, every ratio-critical
+       device built from repeated unit instances.
+     - fine_span_mismatch (ten samples)
+   * - R6
+     - The drift row at mid control cannot see the temperature loop.
+     - serious
+     - Spreads at VCTRL 1.0 and 1.4 V are measured and gated by project rows.
+     - drift bench, rows slope_drift_low and slope_drift_high
+   * - R7
+     - stage_bias drew current the wrong way, so VB sat at VCC.
+     - minor
+     - VB is made as a PTAT drop below VCC by a current that flows the right way.
+     - headroom bench (vb_min, vb_max)
+   * - R8
+     - The output level did not suit a stacked mixer.
+     - minor
+     - The mixer load carries its own MIM coupling and rppd bias at 1.3 V.
+     - every chain bench, through the shared mixer load
+   * - R9
+     - The lattice balun shorted the on-chip input bias.
+     - minor
+     - Series DC-blocking capacitors end the bench match.
+     - power bench
+   * - R10
+     - The compression mechanism was wrong and the sweep stopped below the 1 dB
+       point.
+     - minor
+     - Wide ends steer to about 7 VT, the sweep reaches +12 dBm, and the
+       extractor fails on a sweep that never compresses.
+     - compression bench, test_compression_never_reached_fails
+   * - R11
+     - The plan said currents grow 31% at 120 C.
+     - minor
+     - Budgets redone for PTAT over rsil.
+     - noise and power benches
+   * - R12
+     - RANGE switches and unequal divider source resistance could unbalance the
+       control pair.
+     - minor
+     - Switches moved to the span section, divider outputs have equal source
+       resistance.
+     - drift and fine benches, fine_span_mismatch
+   * - R13
+     - The stretch drift row under mismatch prints as unmet.
+     - minor
+     - None beyond R5 and the 64-unit control pair. The figure is printed.
+     - drift_mismatch (stretch)
+   * - R14
+     - The run-time budget left out the larger netlist and the extracted re-run.
+     - minor
+     - Run time recounted once the devices were sized.
+     - the CI run's own time
+
+2 Findings of the second reading
+================================
+
+A second reading of the plan and the specification raised five more cases.
+They are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At fast_cold and a -2 dBm input, the RF swing adds to the DC
+       collector-emitter voltage of the input pairs, so the operating-point
+       headroom row alone passes a device that peaks above 1.5 V.
+     - serious
+     - VB tracks VCC, tail drop raised to 0.4 V, and the peak over the
+       compression transient up to -2 dBm is a row of its own.
+     - compression bench, row vce_peak
+   * - S2
+     - A start-up bench that settles to its own final value passes a bias core
+       that never starts.
+     - serious
+     - Settling is measured against the supply current, the PTAT voltage and the
+       reference voltage of a separate operating point, and fails when never
+       reached.
+     - startup bench, test_dead_start_fails
+   * - S3
+     - A compensation loop that gives A proportional to T^0.3 keeps the fine
+       span inside its limits and the drift at mid control unchanged.
+     - serious
+     - Project rows gate the drift spreads at VCTRL 1.0 and 1.4 V at 2 dB.
+     - drift bench, rows slope_drift_low and slope_drift_high
+   * - S4
+     - Sixteen control-pair units a side leave 1.3 dB sigma of drift from their
+       offset.
+     - serious
+     - The control pair has 64 unit instances a side.
+     - drift_mismatch (stretch), fine_span_mismatch
+   * - S5
+     - The tail base-drive loops are never shown stable, although their
+       transconductance changes about 1000 to 1 with VCTRL.
+     - serious
+     - Both loops are opened by double injection in the chain at VCTRL 0.2,
+       1.2 and 2.2 V.
+     - loop bench, row base_drive_loops
