@@ -35,7 +35,7 @@ char: venv
 chain: venv
 	signoff sim $(CONFIG) law --corner tt
 	signoff sim $(CONFIG) gain --corner tt
-	$(PYTHON) -m humsteer.plots law build/signoff/humsteer/spec/law/tt doc/gain_law.png
+	$(PYTHON) -m humsteer.plots law build/signoff/humsteer.sim.law/spec/law/tt doc/gain_law.png
 
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

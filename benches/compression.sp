@@ -10,7 +10,7 @@ VSIG sig 0 dc 0 sin(0 0.01 1.55e9)
 set filetype=ascii
 alter VCTRLS dc = 0.2
 echo "levels" > levels.txt
-compose levels values -20 -12 -8 -6 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12
+compose levels values (-20) (-12) (-8) (-6) (-4) (-3) (-2) (-1) (0) (1) (2) (3) (4) (5) (6) (7) (8) (9) (10) (11) (12)
 
 * Open-circuit amplitude for an available power P into 75 ohm: 2 sqrt(2 75 P).
 let k = 0

@@ -7,22 +7,34 @@ VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 
 .control
+* Control vectors are made before the first analysis, so that they live in
+* the constant plot and stay visible from every analysis plot.
+let t = 0
+let j = 0
+let celsius = 0
+let vc = 0
+let f0 = 0
+let g0 = 0
 echo "drift" > drift.txt
 
-let t = 0
+* six temperatures from -20 to 120 C, three controls, three frequencies
 while t < 6
-  let temp = -20 + 28*t
-  option temp = $&temp
+  let celsius = -20 + 28*t
+  option temp = $&celsius
   let j = 0
   while j < 3
     let vc = 1.0 + 0.2*j
     alter VCTRLS dc = $&vc
     ac lin 3 950e6 2150e6
-    let gain = mag(v(xmix.bp) - v(xmix.bn))
-    let hz = real(frequency)
-    echo "$&temp $&vc $&hz[0] $&gain[0]" >> drift.txt
-    echo "$&temp $&vc $&hz[1] $&gain[1]" >> drift.txt
-    echo "$&temp $&vc $&hz[2] $&gain[2]" >> drift.txt
+    let f0 = real(frequency[0])
+    let g0 = mag(v(xmix.bp)[0] - v(xmix.bn)[0])
+    echo "$&celsius $&vc $&f0 $&g0" >> drift.txt
+    let f0 = real(frequency[1])
+    let g0 = mag(v(xmix.bp)[1] - v(xmix.bn)[1])
+    echo "$&celsius $&vc $&f0 $&g0" >> drift.txt
+    let f0 = real(frequency[2])
+    let g0 = mag(v(xmix.bp)[2] - v(xmix.bn)[2])
+    echo "$&celsius $&vc $&f0 $&g0" >> drift.txt
     let j = j + 1
   end
   let t = t + 1

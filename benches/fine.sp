@@ -5,20 +5,23 @@
 .include benches/parts/fixture.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
+.csparam vddc={vdd}
 
 .control
-op
-let high = v(vcc)
-alter VRANGES dc = $&high
+* Control vectors are made before the first analysis, so that they live in
+* the constant plot and stay visible from every analysis plot.
+let k = 0
+let vc = 0
+let g0 = 0
+alter VRANGES dc = $&vddc
 echo "fine" > fine.txt
 
-let k = 0
 while k <= 40
   let vc = 0.2 + k*0.05
   alter VCTRLS dc = $&vc
   ac lin 1 1550e6 1550e6
-  let gain = mag(v(xmix.bp) - v(xmix.bn))
-  echo "$&vc $&gain[0]" >> fine.txt
+  let g0 = mag(v(xmix.bp) - v(xmix.bn))
+  echo "$&vc $&g0" >> fine.txt
   let k = k + 1
 end
 .endc

@@ -14,7 +14,7 @@ noise v(xmix.bp, xmix.bn) VSIG lin 1 2150e6 2150e6
 * exactly, whatever the junction temperature of the corner.
 setplot noise1
 let source = 4*1.380649e-23*290*75
-let nf = 10*log10(1 + inoise_spectrum[0]^2/source)
+let nf = 10*log10(1 + inoise_spectrum^2/source)
 echo "nf_db = $&nf"
 .endc
 .end

@@ -13,7 +13,7 @@ let j = 0
 while j < 3
   let vc = 0.2 + 1.0*j
   alter VCTRLS dc = $&vc
-  tran 20n 15u uic
+  tran 20n 15u
   meas tran supply avg i(VCC) from=12u to=15u
   meas tran level avg v(vcc) from=12u to=15u
   echo "$&vc $&level $&supply" >> power.txt

@@ -3,34 +3,35 @@
 * startup.sp  Bias settling after 1 us and 50 us supply ramps
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
-VCC  vcc 0 pwl(0 0 1u {vdd})
+VCC  vcc 0 dc {vdd} pwl(0 0 1u {vdd})
 VSIG sig 0 dc 0
 
 .control
 set filetype=ascii
 
-* working point
+* working point at the full supply (the dc value of VCC); the PTAT probe is the drop on R1 of the core (VT ln8 when it
+* runs), the reference probe the top of RR (VREF when the loop holds it)
 op
 let supply = -i(VCC)
-let ptat = PTAT_PROBE
-let reference = REF_PROBE
+let ptat = v(xdut.xptat.e8)
+let reference = v(xdut.xref.rs)
 echo "working" > working.txt
 echo "$&supply $&ptat $&reference" >> working.txt
 
 * 1 us ramp
-tran 10n 25u uic
+tran 10n 25u
 let supply = -i(VCC)
-let ptat = PTAT_PROBE
-let reference = REF_PROBE
+let ptat = v(xdut.xptat.e8)
+let reference = v(xdut.xref.rs)
 write start0.raw v(vcc) supply ptat reference
 
 * 50 us ramp
 let high = v(vcc)[length(v(vcc)) - 1]
 alter @VCC[pwl] = [ 0 0 50u $&high ]
-tran 50n 75u uic
+tran 50n 75u
 let supply = -i(VCC)
-let ptat = PTAT_PROBE
-let reference = REF_PROBE
+let ptat = v(xdut.xptat.e8)
+let reference = v(xdut.xref.rs)
 write start1.raw v(vcc) supply ptat reference
 .endc
 .end

@@ -3,137 +3,142 @@
 * ----------------------------------------------------------------------------
 .subckt ctrl_pair VCC GND VREF VDP VDN ISQ VSP VSN
 
+* Every npn13G2 here runs with selft=0. The devices of this bias cell carry
+* at most 250 uA, so their self-heating stays near 2 K or less, and the kit's
+* thermal node returned NaN from the zero-current state, which stopped the
+* operating point of mismatch samples (see the design notes).
+
 * ----------------------------------------------------------------------------
 * input pair, 64 unit emitters a side
 * ----------------------------------------------------------------------------
-XQP1  CP VDP ISQ GND npn13G2 Nx=1  ; 64 units a side, offset 10%*sqrt(2/64) of VT
-XQP2  CP VDP ISQ GND npn13G2 Nx=1
-XQP3  CP VDP ISQ GND npn13G2 Nx=1
-XQP4  CP VDP ISQ GND npn13G2 Nx=1
-XQP5  CP VDP ISQ GND npn13G2 Nx=1
-XQP6  CP VDP ISQ GND npn13G2 Nx=1
-XQP7  CP VDP ISQ GND npn13G2 Nx=1
-XQP8  CP VDP ISQ GND npn13G2 Nx=1
-XQP9  CP VDP ISQ GND npn13G2 Nx=1
-XQP10 CP VDP ISQ GND npn13G2 Nx=1
-XQP11 CP VDP ISQ GND npn13G2 Nx=1
-XQP12 CP VDP ISQ GND npn13G2 Nx=1
-XQP13 CP VDP ISQ GND npn13G2 Nx=1
-XQP14 CP VDP ISQ GND npn13G2 Nx=1
-XQP15 CP VDP ISQ GND npn13G2 Nx=1
-XQP16 CP VDP ISQ GND npn13G2 Nx=1
-XQP17 CP VDP ISQ GND npn13G2 Nx=1
-XQP18 CP VDP ISQ GND npn13G2 Nx=1
-XQP19 CP VDP ISQ GND npn13G2 Nx=1
-XQP20 CP VDP ISQ GND npn13G2 Nx=1
-XQP21 CP VDP ISQ GND npn13G2 Nx=1
-XQP22 CP VDP ISQ GND npn13G2 Nx=1
-XQP23 CP VDP ISQ GND npn13G2 Nx=1
-XQP24 CP VDP ISQ GND npn13G2 Nx=1
-XQP25 CP VDP ISQ GND npn13G2 Nx=1
-XQP26 CP VDP ISQ GND npn13G2 Nx=1
-XQP27 CP VDP ISQ GND npn13G2 Nx=1
-XQP28 CP VDP ISQ GND npn13G2 Nx=1
-XQP29 CP VDP ISQ GND npn13G2 Nx=1
-XQP30 CP VDP ISQ GND npn13G2 Nx=1
-XQP31 CP VDP ISQ GND npn13G2 Nx=1
-XQP32 CP VDP ISQ GND npn13G2 Nx=1
-XQP33 CP VDP ISQ GND npn13G2 Nx=1
-XQP34 CP VDP ISQ GND npn13G2 Nx=1
-XQP35 CP VDP ISQ GND npn13G2 Nx=1
-XQP36 CP VDP ISQ GND npn13G2 Nx=1
-XQP37 CP VDP ISQ GND npn13G2 Nx=1
-XQP38 CP VDP ISQ GND npn13G2 Nx=1
-XQP39 CP VDP ISQ GND npn13G2 Nx=1
-XQP40 CP VDP ISQ GND npn13G2 Nx=1
-XQP41 CP VDP ISQ GND npn13G2 Nx=1
-XQP42 CP VDP ISQ GND npn13G2 Nx=1
-XQP43 CP VDP ISQ GND npn13G2 Nx=1
-XQP44 CP VDP ISQ GND npn13G2 Nx=1
-XQP45 CP VDP ISQ GND npn13G2 Nx=1
-XQP46 CP VDP ISQ GND npn13G2 Nx=1
-XQP47 CP VDP ISQ GND npn13G2 Nx=1
-XQP48 CP VDP ISQ GND npn13G2 Nx=1
-XQP49 CP VDP ISQ GND npn13G2 Nx=1
-XQP50 CP VDP ISQ GND npn13G2 Nx=1
-XQP51 CP VDP ISQ GND npn13G2 Nx=1
-XQP52 CP VDP ISQ GND npn13G2 Nx=1
-XQP53 CP VDP ISQ GND npn13G2 Nx=1
-XQP54 CP VDP ISQ GND npn13G2 Nx=1
-XQP55 CP VDP ISQ GND npn13G2 Nx=1
-XQP56 CP VDP ISQ GND npn13G2 Nx=1
-XQP57 CP VDP ISQ GND npn13G2 Nx=1
-XQP58 CP VDP ISQ GND npn13G2 Nx=1
-XQP59 CP VDP ISQ GND npn13G2 Nx=1
-XQP60 CP VDP ISQ GND npn13G2 Nx=1
-XQP61 CP VDP ISQ GND npn13G2 Nx=1
-XQP62 CP VDP ISQ GND npn13G2 Nx=1
-XQP63 CP VDP ISQ GND npn13G2 Nx=1
-XQP64 CP VDP ISQ GND npn13G2 Nx=1
-XQN1  CN VDN ISQ GND npn13G2 Nx=1
-XQN2  CN VDN ISQ GND npn13G2 Nx=1
-XQN3  CN VDN ISQ GND npn13G2 Nx=1
-XQN4  CN VDN ISQ GND npn13G2 Nx=1
-XQN5  CN VDN ISQ GND npn13G2 Nx=1
-XQN6  CN VDN ISQ GND npn13G2 Nx=1
-XQN7  CN VDN ISQ GND npn13G2 Nx=1
-XQN8  CN VDN ISQ GND npn13G2 Nx=1
-XQN9  CN VDN ISQ GND npn13G2 Nx=1
-XQN10 CN VDN ISQ GND npn13G2 Nx=1
-XQN11 CN VDN ISQ GND npn13G2 Nx=1
-XQN12 CN VDN ISQ GND npn13G2 Nx=1
-XQN13 CN VDN ISQ GND npn13G2 Nx=1
-XQN14 CN VDN ISQ GND npn13G2 Nx=1
-XQN15 CN VDN ISQ GND npn13G2 Nx=1
-XQN16 CN VDN ISQ GND npn13G2 Nx=1
-XQN17 CN VDN ISQ GND npn13G2 Nx=1
-XQN18 CN VDN ISQ GND npn13G2 Nx=1
-XQN19 CN VDN ISQ GND npn13G2 Nx=1
-XQN20 CN VDN ISQ GND npn13G2 Nx=1
-XQN21 CN VDN ISQ GND npn13G2 Nx=1
-XQN22 CN VDN ISQ GND npn13G2 Nx=1
-XQN23 CN VDN ISQ GND npn13G2 Nx=1
-XQN24 CN VDN ISQ GND npn13G2 Nx=1
-XQN25 CN VDN ISQ GND npn13G2 Nx=1
-XQN26 CN VDN ISQ GND npn13G2 Nx=1
-XQN27 CN VDN ISQ GND npn13G2 Nx=1
-XQN28 CN VDN ISQ GND npn13G2 Nx=1
-XQN29 CN VDN ISQ GND npn13G2 Nx=1
-XQN30 CN VDN ISQ GND npn13G2 Nx=1
-XQN31 CN VDN ISQ GND npn13G2 Nx=1
-XQN32 CN VDN ISQ GND npn13G2 Nx=1
-XQN33 CN VDN ISQ GND npn13G2 Nx=1
-XQN34 CN VDN ISQ GND npn13G2 Nx=1
-XQN35 CN VDN ISQ GND npn13G2 Nx=1
-XQN36 CN VDN ISQ GND npn13G2 Nx=1
-XQN37 CN VDN ISQ GND npn13G2 Nx=1
-XQN38 CN VDN ISQ GND npn13G2 Nx=1
-XQN39 CN VDN ISQ GND npn13G2 Nx=1
-XQN40 CN VDN ISQ GND npn13G2 Nx=1
-XQN41 CN VDN ISQ GND npn13G2 Nx=1
-XQN42 CN VDN ISQ GND npn13G2 Nx=1
-XQN43 CN VDN ISQ GND npn13G2 Nx=1
-XQN44 CN VDN ISQ GND npn13G2 Nx=1
-XQN45 CN VDN ISQ GND npn13G2 Nx=1
-XQN46 CN VDN ISQ GND npn13G2 Nx=1
-XQN47 CN VDN ISQ GND npn13G2 Nx=1
-XQN48 CN VDN ISQ GND npn13G2 Nx=1
-XQN49 CN VDN ISQ GND npn13G2 Nx=1
-XQN50 CN VDN ISQ GND npn13G2 Nx=1
-XQN51 CN VDN ISQ GND npn13G2 Nx=1
-XQN52 CN VDN ISQ GND npn13G2 Nx=1
-XQN53 CN VDN ISQ GND npn13G2 Nx=1
-XQN54 CN VDN ISQ GND npn13G2 Nx=1
-XQN55 CN VDN ISQ GND npn13G2 Nx=1
-XQN56 CN VDN ISQ GND npn13G2 Nx=1
-XQN57 CN VDN ISQ GND npn13G2 Nx=1
-XQN58 CN VDN ISQ GND npn13G2 Nx=1
-XQN59 CN VDN ISQ GND npn13G2 Nx=1
-XQN60 CN VDN ISQ GND npn13G2 Nx=1
-XQN61 CN VDN ISQ GND npn13G2 Nx=1
-XQN62 CN VDN ISQ GND npn13G2 Nx=1
-XQN63 CN VDN ISQ GND npn13G2 Nx=1
-XQN64 CN VDN ISQ GND npn13G2 Nx=1
+XQP1  CP VDP ISQ GND npn13G2 selft=0 Nx=1  ; 64 units a side, offset 10%*sqrt(2/64) of VT
+XQP2  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP3  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP4  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP5  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP6  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP7  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP8  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP9  CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP10 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP11 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP12 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP13 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP14 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP15 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP16 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP17 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP18 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP19 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP20 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP21 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP22 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP23 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP24 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP25 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP26 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP27 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP28 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP29 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP30 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP31 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP32 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP33 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP34 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP35 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP36 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP37 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP38 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP39 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP40 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP41 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP42 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP43 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP44 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP45 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP46 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP47 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP48 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP49 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP50 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP51 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP52 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP53 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP54 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP55 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP56 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP57 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP58 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP59 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP60 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP61 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP62 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP63 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQP64 CP VDP ISQ GND npn13G2 selft=0 Nx=1
+XQN1  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN2  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN3  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN4  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN5  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN6  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN7  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN8  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN9  CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN10 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN11 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN12 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN13 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN14 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN15 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN16 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN17 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN18 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN19 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN20 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN21 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN22 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN23 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN24 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN25 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN26 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN27 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN28 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN29 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN30 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN31 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN32 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN33 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN34 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN35 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN36 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN37 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN38 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN39 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN40 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN41 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN42 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN43 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN44 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN45 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN46 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN47 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN48 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN49 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN50 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN51 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN52 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN53 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN54 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN55 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN56 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN57 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN58 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN59 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN60 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN61 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN62 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN63 CN VDN ISQ GND npn13G2 selft=0 Nx=1
+XQN64 CN VDN ISQ GND npn13G2 selft=0 Nx=1
 
 * ----------------------------------------------------------------------------
 * cascodes and loads
@@ -146,12 +151,15 @@ XRCN VCC DN GND rsil w=0.5u l=1584u  ; matches XRCP
 * ----------------------------------------------------------------------------
 * cascode gate, VREF plus one VGS
 * ----------------------------------------------------------------------------
-* The buffer and the diode cancel one VBE, so GC sits a body-affected VGS
+* XQB's collector returns through a diode and 30 kohm, so that its VCE is
+* about VCC - VREF - 0.3 V. The buffer and the diode cancel one VBE, so GC sits a body-affected VGS
 * above VREF and the pair collectors sit near VREF. At 2.25 V and cold GC
 * runs into the supply and the collectors drop to about 0.1 V below VREF.
-XQB  VCC VREF FB  GND npn13G2 Nx=1  ; buffer, keeps the stack current off VREF
+XQB  CB  VREF FB  GND npn13G2 selft=0 Nx=1  ; buffer, keeps the stack current off VREF
+XQBD VCC VCC  CBD GND npn13G2 selft=0 Nx=1  ; with XRBC, holds XQB under 1.5 V at 2.75 V
+XRBC CBD CB   GND rppd w=1u l=115u  ; 30 kohm, about 0.3 V at 10 uA
 XRB  FB  GND  GND rppd w=1u l=115u  ; 30 kohm, 10 to 20 uA, above the stack current
-XQD  GM  GM   FB  GND npn13G2 Nx=1  ; cancels the VBE of XQB
+XQD  GM  GM   FB  GND npn13G2 selft=0 Nx=1  ; cancels the VBE of XQB
 XMD  GC  GC   GM  GND sg13_hv_nmos w=20u l=0.5u ad=6p as=6p pd=40.6u ps=40.6u  ; replica of the cascodes, same body bias
 XRG  VCC GC   GND rppd w=1u l=307u  ; 80 kohm, about 5 uA at 2.5 V
 
@@ -159,14 +167,14 @@ XRG  VCC GC   GND rppd w=1u l=307u  ; 80 kohm, about 5 uA at 2.5 V
 * level-shift followers
 * ----------------------------------------------------------------------------
 * VSP is taken from the VDN-side load, so vS rises with VCTRL.
-XQFP1 VCC DN VSP GND npn13G2 Nx=1  ; 4 units a side, 5 uA each keeps VBE low
-XQFP2 VCC DN VSP GND npn13G2 Nx=1
-XQFP3 VCC DN VSP GND npn13G2 Nx=1
-XQFP4 VCC DN VSP GND npn13G2 Nx=1
-XQFN1 VCC DP VSN GND npn13G2 Nx=1
-XQFN2 VCC DP VSN GND npn13G2 Nx=1
-XQFN3 VCC DP VSN GND npn13G2 Nx=1
-XQFN4 VCC DP VSN GND npn13G2 Nx=1
+XQFP1 VCC DN VSP GND npn13G2 selft=0 Nx=1  ; 4 units a side, 5 uA each keeps VBE low
+XQFP2 VCC DN VSP GND npn13G2 selft=0 Nx=1
+XQFP3 VCC DN VSP GND npn13G2 selft=0 Nx=1
+XQFP4 VCC DN VSP GND npn13G2 selft=0 Nx=1
+XQFN1 VCC DP VSN GND npn13G2 selft=0 Nx=1
+XQFN2 VCC DP VSN GND npn13G2 selft=0 Nx=1
+XQFN3 VCC DP VSN GND npn13G2 selft=0 Nx=1
+XQFN4 VCC DP VSN GND npn13G2 selft=0 Nx=1
 XRFP VSP GND GND rppd w=1u l=307u  ; 80 kohm, about 20 uA at 1.6 V
 XRFN VSN GND GND rppd w=1u l=307u  ; matches XRFP
 

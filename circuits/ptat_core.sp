@@ -3,18 +3,23 @@
 * ----------------------------------------------------------------------------
 .subckt ptat_core VCC GND IPSQ IPST IPVB
 
+* Every npn13G2 here runs with selft=0. The devices of this bias cell carry
+* at most 250 uA, so their self-heating stays near 2 K or less, and the kit's
+* thermal node returned NaN from the zero-current state, which stopped the
+* operating point of mismatch samples (see the design notes).
+
 * ----------------------------------------------------------------------------
 * delta-VBE pair
 * ----------------------------------------------------------------------------
-XQ1   VBN  VBN  GND  GND  npn13G2 Nx=1                 ; 20 uA, one unit against eight
-XQ8A  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8B  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8C  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8D  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8E  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8F  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8G  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
-XQ8H  C8   VBN  E8   GND  npn13G2 Nx=1                 ; 2.5 uA per unit
+XQ1   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1                 ; 20 uA, one unit against eight
+XQ8A  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8B  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8C  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8D  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8E  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8F  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8G  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8H  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
 XR1   E8   GND  GND  rsil w=1u l=403u                  ; VT ln8 / 20 uA, about 2.7 kohm
 
 * ----------------------------------------------------------------------------
@@ -22,8 +27,8 @@ XR1   E8   GND  GND  rsil w=1u l=403u                  ; VT ln8 / 20 uA, about 2
 * ----------------------------------------------------------------------------
 XMN8  VPG  VCAS C8   GND  sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u     ; wide, so C8 sits near one VBE
 XRS   VCAS VSTK GND  rppd w=0.5u l=96u                 ; 50 kohm puts C8 near VBN, as in the diode Q1
-XQS1  VSTK VSTK VS   GND  npn13G2 Nx=1                 ; 2 VBE gate stack
-XQS2  VS   VS   GND  GND  npn13G2 Nx=1                 ; 2 VBE gate stack
+XQS1  VSTK VSTK VS   GND  npn13G2 selft=0 Nx=1                 ; 2 VBE gate stack
+XQS2  VS   VS   GND  GND  npn13G2 selft=0 Nx=1                 ; 2 VBE gate stack
 
 * ----------------------------------------------------------------------------
 * PMOS mirror, 5 uA units

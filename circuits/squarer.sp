@@ -3,46 +3,51 @@
 * ----------------------------------------------------------------------------
 .subckt squarer VCC GND IPSQ IREF ISQ
 
+* Every npn13G2 here runs with selft=0. The devices of this bias cell carry
+* at most 250 uA, so their self-heating stays near 2 K or less, and the kit's
+* thermal node returned NaN from the zero-current state, which stopped the
+* operating point of mismatch samples (see the design notes).
+
 * ----------------------------------------------------------------------------
 * IP stack
 * ----------------------------------------------------------------------------
-XQ1A  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP over eight units, 2.5 uA each
-XQ1B  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ1C  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ1D  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ1E  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ1F  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ1G  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ1H  VA   VA   GND  GND  npn13G2 Nx=1                 ; IP
-XQ2A  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP over eight units, 2.5 uA each
-XQ2B  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
-XQ2C  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
-XQ2D  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
-XQ2E  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
-XQ2F  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
-XQ2G  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
-XQ2H  IPSQ IPSQ VA   GND  npn13G2 Nx=1                 ; IP
+XQ1A  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP over eight units, 2.5 uA each
+XQ1B  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ1C  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ1D  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ1E  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ1F  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ1G  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ1H  VA   VA   GND  GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2A  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP over eight units, 2.5 uA each
+XQ2B  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2C  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2D  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2E  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2F  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2G  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
+XQ2H  IPSQ IPSQ VA   GND  npn13G2 selft=0 Nx=1                 ; IP
 
 * ----------------------------------------------------------------------------
 * follower and IR device
 * ----------------------------------------------------------------------------
-XQ4A  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ over eight units, follower
-XQ4B  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQ4C  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQ4D  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQ4E  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQ4F  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQ4G  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQ4H  VF   IPSQ VD   GND  npn13G2 Nx=1                 ; ISQ
-XQDF  VCC  VCC  VF   GND  npn13G2 Nx=1                 ; keeps Q4 under 1.5 V and out of saturation at 2.25 V
-XQ3A  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR over eight units, collector fed
-XQ3B  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
-XQ3C  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
-XQ3D  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
-XQ3E  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
-XQ3F  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
-XQ3G  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
-XQ3H  VG   VD   GND  GND  npn13G2 Nx=1                 ; IR
+XQ4A  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ over eight units, follower
+XQ4B  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQ4C  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQ4D  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQ4E  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQ4F  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQ4G  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQ4H  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
+XQDF  VCC  VCC  VF   GND  npn13G2 selft=0 Nx=1                 ; keeps Q4 under 1.5 V and out of saturation at 2.25 V
+XQ3A  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR over eight units, collector fed
+XQ3B  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
+XQ3C  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
+XQ3D  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
+XQ3E  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
+XQ3F  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
+XQ3G  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
+XQ3H  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
 XMNC  IREF IPSQ VG   GND  sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u     ; cascode, keeps Q3 under 1.5 V
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,11 @@
 * ----------------------------------------------------------------------------
 .subckt stage_bias VCC GND IPVB VB
 
+* Every npn13G2 here runs with selft=0. The devices of this bias cell carry
+* at most 250 uA, so their self-heating stays near 2 K or less, and the kit's
+* thermal node returned NaN from the zero-current state, which stopped the
+* operating point of mismatch samples (see the design notes).
+
 * VB = VBE(XQS) + VBE(XQD) + IPVB * R1. Two VBE fall about 3.4 mV/K and the
 * PTAT drop of 0.5 V rises 1.7 mV/K, so VB sits near 2.1 V at 27 C and falls
 * about 1.7 mV/K. R1 is rsil, as R1 of the PTAT core, so the drop is
@@ -33,8 +38,8 @@ XMPF  VB   PD    VCC  VCC  sg13_hv_pmos w=80u l=1u ad=24p as=24p pd=160.6u ps=16
 * shunt clamp
 * ----------------------------------------------------------------------------
 XR1   VB   B     GND  rsil w=0.5u l=1444u                                       ; 20 kohm, 0.5 V PTAT drop at 25 uA
-XQS   VB   B     ED   GND  npn13G2 Nx=1                                         ; shunt, takes what the bases leave of 200 uA
-XQD   ED   ED    GND  GND  npn13G2 Nx=1                                         ; second VBE, keeps XQS under 1.5 V
+XQS   VB   B     ED   GND  npn13G2 selft=0 Nx=1                                         ; shunt, takes what the bases leave of 200 uA
+XQD   ED   ED    GND  GND  npn13G2 selft=0 Nx=1                                         ; second VBE, keeps XQS under 1.5 V
 XCD   VB   GND   cap_cmim w=80u l=80u                                           ; 10 pF, RF ground for the bias lines
 
 * ----------------------------------------------------------------------------

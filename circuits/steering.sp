@@ -3,6 +3,11 @@
 * ----------------------------------------------------------------------------
 .subckt steering VCC GND VFP VFN IPST VBHI VBLO
 
+* Every npn13G2 here runs with selft=0. The devices of this bias cell carry
+* at most 250 uA, so their self-heating stays near 2 K or less, and the kit's
+* thermal node returned NaN from the zero-current state, which stopped the
+* operating point of mismatch samples (see the design notes).
+
 * ----------------------------------------------------------------------------
 * IPST mirror
 * ----------------------------------------------------------------------------
@@ -18,44 +23,50 @@ XMT8  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
 XMT9  ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
 XMT10 ES IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
 XMNB PB   IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, PMOS bias
-XMNH VBHI IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, follower pull-down
-XMNL VBLO IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; unit, follower pull-down
+XMNH1 VBHI IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; 4 units, 100 uA pull-down, so the tail base current is under half of it
+XMNH2 VBHI IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; pull-down unit
+XMNH3 VBHI IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; pull-down unit
+XMNH4 VBHI IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; pull-down unit
+XMNL1 VBLO IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; 4 units, 100 uA pull-down, so the tail base current is under half of it
+XMNL2 VBLO IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; pull-down unit
+XMNL3 VBLO IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; pull-down unit
+XMNL4 VBLO IPST GND GND sg13_hv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u  ; pull-down unit
 
 * ----------------------------------------------------------------------------
 * steering pair, 16 unit emitters a side
 * ----------------------------------------------------------------------------
-XQSP1  CH VFP ES GND npn13G2 Nx=1  ; 16 units, offset 10%*sqrt(2/16) of VT
-XQSP2  CH VFP ES GND npn13G2 Nx=1
-XQSP3  CH VFP ES GND npn13G2 Nx=1
-XQSP4  CH VFP ES GND npn13G2 Nx=1
-XQSP5  CH VFP ES GND npn13G2 Nx=1
-XQSP6  CH VFP ES GND npn13G2 Nx=1
-XQSP7  CH VFP ES GND npn13G2 Nx=1
-XQSP8  CH VFP ES GND npn13G2 Nx=1
-XQSP9  CH VFP ES GND npn13G2 Nx=1
-XQSP10 CH VFP ES GND npn13G2 Nx=1
-XQSP11 CH VFP ES GND npn13G2 Nx=1
-XQSP12 CH VFP ES GND npn13G2 Nx=1
-XQSP13 CH VFP ES GND npn13G2 Nx=1
-XQSP14 CH VFP ES GND npn13G2 Nx=1
-XQSP15 CH VFP ES GND npn13G2 Nx=1
-XQSP16 CH VFP ES GND npn13G2 Nx=1
-XQSN1  CL VFN ES GND npn13G2 Nx=1
-XQSN2  CL VFN ES GND npn13G2 Nx=1
-XQSN3  CL VFN ES GND npn13G2 Nx=1
-XQSN4  CL VFN ES GND npn13G2 Nx=1
-XQSN5  CL VFN ES GND npn13G2 Nx=1
-XQSN6  CL VFN ES GND npn13G2 Nx=1
-XQSN7  CL VFN ES GND npn13G2 Nx=1
-XQSN8  CL VFN ES GND npn13G2 Nx=1
-XQSN9  CL VFN ES GND npn13G2 Nx=1
-XQSN10 CL VFN ES GND npn13G2 Nx=1
-XQSN11 CL VFN ES GND npn13G2 Nx=1
-XQSN12 CL VFN ES GND npn13G2 Nx=1
-XQSN13 CL VFN ES GND npn13G2 Nx=1
-XQSN14 CL VFN ES GND npn13G2 Nx=1
-XQSN15 CL VFN ES GND npn13G2 Nx=1
-XQSN16 CL VFN ES GND npn13G2 Nx=1
+XQSP1  CH VFP ES GND npn13G2 selft=0 Nx=1  ; 16 units, offset 10%*sqrt(2/16) of VT
+XQSP2  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP3  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP4  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP5  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP6  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP7  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP8  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP9  CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP10 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP11 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP12 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP13 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP14 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP15 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSP16 CH VFP ES GND npn13G2 selft=0 Nx=1
+XQSN1  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN2  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN3  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN4  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN5  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN6  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN7  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN8  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN9  CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN10 CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN11 CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN12 CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN13 CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN14 CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN15 CL VFN ES GND npn13G2 selft=0 Nx=1
+XQSN16 CL VFN ES GND npn13G2 selft=0 Nx=1
 
 * ----------------------------------------------------------------------------
 * share mirrors
@@ -68,8 +79,8 @@ XMOL VCL CL VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  
 * ----------------------------------------------------------------------------
 * reference pair
 * ----------------------------------------------------------------------------
-XQRH  VCH VBHI ER GND npn13G2 Nx=1  ; unit of the stage tails
-XQRL  VCL VBLO ER GND npn13G2 Nx=1  ; unit of the stage tails
+XQRH  VCH VBHI ER GND npn13G2 selft=0 Nx=1  ; unit of the stage tails
+XQRL  VCL VBLO ER GND npn13G2 selft=0 Nx=1  ; unit of the stage tails
 XRREF ER  GND  GND rsil w=1u l=229.6u  ; R_REF 1.6 kohm, 0.4 V at 250 uA
 
 * ----------------------------------------------------------------------------
@@ -87,13 +98,15 @@ XRSH VCH GH  GND rsil w=1u l=70u                                               ;
 XCCH VCH GND cap_cmim w=45u l=45u                                              ; 3 pF dominant pole
 XMSH GND GH  SH  VCC sg13_hv_pmos w=40u l=0.5u ad=12p as=12p pd=80.6u ps=80.6u  ; wide, VSG close to one VBE
 XMBH SH  PB  VCC VCC sg13_hv_pmos w=40u l=1u ad=12p as=12p pd=80.6u ps=80.6u    ; 12.5 uA, VSD down to 0.2 V
-XQFH VCC SH  VBHI GND npn13G2 Nx=1                                             ; 25 uA plus up to 40 uA tail base current
+XQFH CFH SH  VBHI GND npn13G2 selft=0 Nx=1                                             ; 100 uA plus up to 50 uA tail base current
+XRCH VCC CFH GND rppd w=1u l=13u                                               ; 3.5 kohm, 0.35 to 0.52 V keeps VCE under 1.5 V at 2.75 V
 
 XRSL VCL GL  GND rsil w=1u l=70u                                               ; 500 ohm injection point
 XCCL VCL GND cap_cmim w=45u l=45u                                              ; 3 pF dominant pole
 XMSL GND GL  SL  VCC sg13_hv_pmos w=40u l=0.5u ad=12p as=12p pd=80.6u ps=80.6u  ; wide, VSG close to one VBE
 XMBL SL  PB  VCC VCC sg13_hv_pmos w=40u l=1u ad=12p as=12p pd=80.6u ps=80.6u    ; 12.5 uA, VSD down to 0.2 V
-XQFL VCC SL  VBLO GND npn13G2 Nx=1                                             ; 25 uA plus up to 40 uA tail base current
+XQFL CFL SL  VBLO GND npn13G2 selft=0 Nx=1                                             ; 100 uA plus up to 50 uA tail base current
+XRCL VCC CFL GND rppd w=1u l=13u                                               ; 3.5 kohm, 0.35 to 0.52 V keeps VCE under 1.5 V at 2.75 V
 
 * ----------------------------------------------------------------------------
 * wire estimates
@@ -107,6 +120,8 @@ Cw_vcl  VCL  GND 10f
 Cw_er   ER   GND 10f
 Cw_sh   SH   GND 5f
 Cw_sl   SL   GND 5f
+Cw_cfh  CFH  GND 5f
+Cw_cfl  CFL  GND 5f
 Cw_vbhi VBHI GND 20f
 Cw_vblo VBLO GND 20f
 

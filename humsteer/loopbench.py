@@ -22,9 +22,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # name, cell, instance, terminal position (from 1), net, control settings
 LOOPS = [
-    ("loop_ref", "ref_current", "XPASS", 2, "GATE", [1.2]),
-    ("loop_base_hi", "steering", "XFHI", 3, "VBHI", [0.2, 1.2, 2.2]),
-    ("loop_base_lo", "steering", "XFLO", 3, "VBLO", [0.2, 1.2, 2.2]),
+    ("loop_ref", "ref_current", "XMA", 2, "RS", [1.2]),
+    ("loop_base_hi", "steering", "XMSH", 2, "GH", [0.2, 1.2, 2.2]),
+    ("loop_base_lo", "steering", "XMSL", 2, "GL", [0.2, 1.2, 2.2]),
 ]
 INSTANCES = {"ref_current": "xdut.xref", "steering": "xdut.xsteer"}
 

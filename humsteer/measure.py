@@ -36,6 +36,11 @@ def gain_db(magnitude):
     return 20 * math.log10(magnitude / SOURCE_AVAILABLE_V)
 
 
+def available_amplitude(dbm):
+    """Peak voltage that an available power of dbm puts across a matched 75 ohm load."""
+    return math.sqrt(2 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
 def lowest(values):
     values = list(values)
     if not values:
@@ -222,7 +227,9 @@ def bench_compression(folder, args):
         plot = raw.only(folder / f"comp{int(index)}.raw")
         times = [value.real for value in plot["time"]]
         amplitude = fundamental(times, plot["vout"], args.frequency, args.cycles)
-        gains.append(gain_db(amplitude) - (level - levels[0][1]))
+        if not amplitude > 0:
+            raise MeasureError(f"no tone at the output at {level} dBm")
+        gains.append(20 * math.log10(amplitude / available_amplitude(level)))
         if level <= args.rated_dbm and names:
             if devices is None:
                 devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
@@ -267,6 +274,18 @@ def bench_fine(folder, args):
             "min_step_db": lowest(b - a for a, b in zip(gains, gains[1:]))}
 
 
+def bench_law(folder, args):
+    rows = table(folder / "law.txt", 4)         # temp range vctrl magnitude
+    figures = {}
+    for span, name in ((0.0, "wide"), (1.0, "fine")):
+        points = sorted((row[2], gain_db(row[3])) for row in rows if row[0] == 27.0 and row[1] == span)
+        if len(points) < 41:
+            raise MeasureError(f"{name} law at 27 C has {len(points)} points, fewer than 41")
+        figures[f"{name}_span_db"] = points[-1][1] - points[0][1]
+        figures[f"{name}_min_step_db"] = lowest(b[1] - a[1] for a, b in zip(points, points[1:]))
+    return figures
+
+
 def bench_power(folder, args):
     rows = table(folder / "power.txt", 3)          # vctrl vdd supply current
     if len(rows) < 3:
@@ -276,7 +295,10 @@ def bench_power(folder, args):
 
 def bench_headroom(folder, args):
     states = table(folder / "states.txt", 3)       # index vctrl range
-    devices = netlist.devices(folder / "run.sp", [Path.cwd()])
+    devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
+               if device.name.startswith(args.top)]
+    if not devices:
+        raise MeasureError(f"no device below {args.top} in the deck")
     worst = {"vce_max": (-1e9, ""), "lv_mos_max": (-1e9, ""), "vce_min": (1e9, "")}
     vb = []
     for index, _, _ in states:
@@ -310,19 +332,22 @@ def bench_startup(folder, args):
 def double_injection(voltage_plot, current_plot):
     """Frequencies and loop gain from Middlebrook's voltage and current runs.
 
-    The voltage run gives Tv = -v(far)/v(near) across the series source, the
-    current run Ti = i/(1 - i) from the current i through that source when a
-    unit current is injected at the near side.
+    The series source sits between the near side (the driver) and the far
+    side (the opened terminal, the load) and holds v(near) - v(far) at 1 V.
+    The voltage run gives Tv = -v(near)/v(far). In the current run a unit
+    current goes into the near side, i flows on through the source into the
+    load and 1 - i into the driver, so Ti = (1 - i)/i. The loop gain is then
+    T = (Tv Ti - 1)/(Tv + Ti + 2).
     """
     frequencies = [value.real for value in voltage_plot["frequency"]]
     if frequencies != [value.real for value in current_plot["frequency"]]:
         raise MeasureError("voltage and current runs have different frequencies")
     loop = []
     for near, far, probe in zip(voltage_plot["near"], voltage_plot["far"], current_plot["probe"]):
-        if near == 0 or probe == 1:
+        if far == 0 or probe == 0:
             raise MeasureError("injection run with no response")
-        voltage_gain = -far / near
-        current_gain = probe / (1 - probe)
+        voltage_gain = -near / far
+        current_gain = (1 - probe) / probe
         loop.append((voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2))
     return frequencies, loop
 
@@ -343,7 +368,7 @@ def bench_loop(folder, args):
     return figures
 
 
-BENCHES = {"gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
+BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
            "startup": bench_startup, "loop": bench_loop}
 
@@ -357,6 +382,7 @@ def main(argv=None):
     parser.add_argument("--rated-dbm", type=float, default=-2.0)
     parser.add_argument("--vce-devices", default="")
     parser.add_argument("--vb-node", default="xdut.vb")
+    parser.add_argument("--top", default="xdut.", help="instance path of the top cell in the bench")
     parser.add_argument("--probes", nargs="*", default=[])
     parser.add_argument("--base-loops", type=int, default=0)
     args = parser.parse_args(argv)

@@ -18,14 +18,29 @@ class Plot:
         self.names = names
         self.vectors = {key.lower(): column for key, column in zip(names, columns)}
 
+    def _key(self, key):
+        """The stored name of a vector. ngspice writes a vector made by let
+        with its type around the name, v(name) or i(name), so a bare name
+        also finds exactly one of those."""
+        key = key.lower()
+        if key in self.vectors:
+            return key
+        typed = [name for name in (f"v({key})", f"i({key})") if name in self.vectors]
+        if len(typed) == 1:
+            return typed[0]
+        if typed:
+            raise RawError(f"plot {self.name!r} has both v({key}) and i({key})")
+        raise RawError(f"plot {self.name!r} has no vector {key!r}")
+
     def __getitem__(self, key):
-        try:
-            return self.vectors[key.lower()]
-        except KeyError:
-            raise RawError(f"plot {self.name!r} has no vector {key!r}") from None
+        return self.vectors[self._key(key)]
 
     def __contains__(self, key):
-        return key.lower() in self.vectors
+        try:
+            self._key(key)
+        except RawError:
+            return False
+        return True
 
     def __len__(self):
         return len(next(iter(self.vectors.values()))) if self.vectors else 0

@@ -85,11 +85,10 @@ def test_worst_picks_in_both_orders():
 # Compression
 # ----------------------------------------------------------------------------
 def cubic_sweep(folder, levels, linear=2.0, cubic=0.8):
-    base = 0.1
     (folder / "levels.txt").write_text("levels\n" + "".join(f"{k} {level}\n" for k, level in enumerate(levels)))
     times = tone_times(8)
     for k, level in enumerate(levels):
-        amplitude = base * 10 ** ((level - levels[0]) / 20)
+        amplitude = measure.available_amplitude(level)
         rows = []
         for t in times:
             x = amplitude * math.sin(2 * math.pi * FREQUENCY * t)
@@ -97,7 +96,7 @@ def cubic_sweep(folder, levels, linear=2.0, cubic=0.8):
         write_raw(folder / f"comp{k}.raw", "Transient Analysis", ["time", "vout"], rows)
     # 1 dB point of a1 x - a3 x^3: 1 - 0.75 (a3/a1) A^2 = 10^(-1/20)
     amplitude = math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * cubic / linear))
-    return levels[0] + 20 * math.log10(amplitude / base)
+    return 10 * math.log10(amplitude ** 2 / (2 * 75 * 1e-3))
 
 
 def compression_args():
@@ -108,6 +107,7 @@ def test_compression_of_known_cubic(tmp_path):
     expected = cubic_sweep(tmp_path, list(range(-20, 13)))
     figures = measure.bench_compression(tmp_path, compression_args())
     assert figures["p1db_dbm"] == pytest.approx(expected, abs=0.1)
+    assert figures["gain_small_db"] == pytest.approx(20 * math.log10(2.0), abs=0.05)
 
 
 def test_compression_never_reached_fails(tmp_path):
@@ -283,12 +283,15 @@ def test_double_injection_recovers_loaded_loop():
             return dict.__getitem__(self, key)
     frequencies = [1e3, 1e6, 1e9]
     gain, source, load = 50.0, 2e3, 8e3
-    voltage_gain = gain + source / load
-    current_gain = (gain + 1) * load / source
-    # voltage run: near side at 1 V gives the far side -Tv
-    voltage = Plot(frequency=[complex(f) for f in frequencies], near=[1 + 0j] * 3, far=[-voltage_gain + 0j] * 3)
-    # current run: Ti = i/(1 - i), so i = Ti/(1 + Ti)
-    probe = current_gain / (1 + current_gain)
+    # voltage run: the series source holds near - far = 1 V; the driver gives
+    # -A v(far) behind Zs into the near side, the load draws v(far)/ZL
+    far = -1 / (1 + gain + source / load)
+    near = 1 + far
+    voltage = Plot(frequency=[complex(f) for f in frequencies], near=[near + 0j] * 3, far=[far + 0j] * 3)
+    # current run: 1 A into the near side, which splits between driver and load;
+    # the probe is the share through the series source into the load
+    level = 1 / (1 / load + (1 + gain) / source)
+    probe = level / load
     current = Plot(frequency=[complex(f) for f in frequencies], probe=[probe + 0j] * 3)
     _, loop = measure.double_injection(voltage, current)
     assert loop[0] == pytest.approx(gain * load / (source + load))

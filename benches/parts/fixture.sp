@@ -22,3 +22,4 @@ RSRC  sig src 75 noisy=0
 XSRC  src rfip rfin                                      rfsource
 XDUT  vcc 0 rfip rfin rfop rfon vctrl vref range         humsteer
 XMIX  rfop rfon vcc 0                                    mixerload
+
