@@ -3,6 +3,7 @@
 * compression.sp  Input compression at minimum gain, 1550 MHz
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 sin(0 0.01 1.55e9)
 

@@ -3,6 +3,7 @@
 * drift.sp  Wide-range gain over temperature near mid control
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 

@@ -3,6 +3,7 @@
 * fine.sp  Fine-range gain law over 40 control steps
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 .csparam vddc={vdd}

@@ -3,6 +3,7 @@
 * gain.sp  Gain over the band at both control ends
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 

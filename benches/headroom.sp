@@ -3,6 +3,7 @@
 * headroom.sp  Operating points for the device voltage scan
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0
 .csparam vddc={vdd}

@@ -3,6 +3,7 @@
 * law.sp  Gain against control in both spans at three temperatures
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 .csparam vddc={vdd}

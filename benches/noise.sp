@@ -3,6 +3,7 @@
 * noise.sp  Noise figure at maximum gain, 2150 MHz
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 

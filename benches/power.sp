@@ -3,6 +3,7 @@
 * power.sp  Supply power after a supply ramp at three control settings
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls_ramp.sp
 VCC  vcc 0 pwl(0 0 1u {vdd})
 VSIG sig 0 dc 0
 
@@ -12,7 +13,7 @@ echo "power" > power.txt
 let j = 0
 while j < 3
   let vc = 0.2 + 1.0*j
-  alter VCTRLS dc = $&vc
+  alter @VCTRLS[pwl] = [ 0 0 1u $&vc ]
   tran 20n 15u
   meas tran supply avg i(VCC) from=12u to=15u
   meas tran level avg v(vcc) from=12u to=15u

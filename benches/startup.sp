@@ -3,14 +3,16 @@
 * startup.sp  Bias settling after 1 us and 50 us supply ramps
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
+.include benches/parts/controls_ramp.sp
 VCC  vcc 0 dc {vdd} pwl(0 0 1u {vdd})
 VSIG sig 0 dc 0
 
 .control
 set filetype=ascii
 
-* working point at the full supply (the dc value of VCC); the PTAT probe is the drop on R1 of the core (VT ln8 when it
-* runs), the reference probe the top of RR (VREF when the loop holds it)
+* working point at the full supply (the dc value of VCC); the PTAT probe is
+* the drop on R1 of the core (VT ln8 when it runs), the reference probe the
+* top of RR (VREF when the loop holds it)
 op
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
@@ -28,6 +30,10 @@ write start0.raw v(vcc) supply ptat reference
 * 50 us ramp
 let high = v(vcc)[length(v(vcc)) - 1]
 alter @VCC[pwl] = [ 0 0 50u $&high ]
+alter @VREFS[pwl] = [ 0 0 50u 1.2 ]
+alter @VCTRLS[pwl] = [ 0 0 50u 1.2 ]
+alter @VMIXB[pwl] = [ 0 0 50u 1.3 ]
+alter @VMIXCC[pwl] = [ 0 0 50u $&high ]
 tran 50n 75u
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)

@@ -39,7 +39,8 @@ XQ4E  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
 XQ4F  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
 XQ4G  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
 XQ4H  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1                 ; ISQ
-XQDF  VCC  VCC  VF   GND  npn13G2 selft=0 Nx=1                 ; keeps Q4 under 1.5 V and out of saturation at 2.25 V
+XQDF  VCC  VCC  VR   GND  npn13G2 selft=0 Nx=1                 ; keeps Q4 under 1.5 V and out of saturation at 2.25 V
+XRDF  VR   VF   GND  rppd w=1u l=31u                          ; 8 kohm, ISQ goes as T^2, so 0.1 V cold and 0.3 V hot
 XQ3A  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR over eight units, collector fed
 XQ3B  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
 XQ3C  VG   VD   GND  GND  npn13G2 selft=0 Nx=1                 ; IR
@@ -70,6 +71,7 @@ XMNS2 ISQ  VH   GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u 
 Cw_ipsq IPSQ GND 15f
 Cw_iref IREF GND 15f
 Cw_vd   VD   GND 10f
+Cw_vr   VR   GND 5f
 Cw_vh   VH   GND 10f
 Cw_isq  ISQ  GND 20f
 

@@ -37,8 +37,9 @@ XMPF  VB   PD    VCC  VCC  sg13_hv_pmos w=80u l=1u ad=24p as=24p pd=160.6u ps=16
 * ----------------------------------------------------------------------------
 * shunt clamp
 * ----------------------------------------------------------------------------
-XR1   VB   B     GND  rsil w=0.5u l=1444u                                       ; 20 kohm, 0.5 V PTAT drop at 25 uA
-XQS   VB   B     ED   GND  npn13G2 selft=0 Nx=1                                         ; shunt, takes what the bases leave of 200 uA
+XR1   VB   B     GND  rsil w=0.5u l=1733u                                       ; 24 kohm, 0.6 V PTAT drop at 25 uA
+XQS   CS   B     ED   GND  npn13G2 selft=0 Nx=1                                         ; shunt, takes what the bases leave of 200 uA
+XRCS  VB   CS    GND  rppd w=1u l=7.7u                                          ; 2 kohm, 0.25 to 0.35 V keeps XQS under 1.5 V at 2.75 V
 XQD   ED   ED    GND  GND  npn13G2 selft=0 Nx=1                                         ; second VBE, keeps XQS under 1.5 V
 XCD   VB   GND   cap_cmim w=80u l=80u                                           ; 10 pF, RF ground for the bias lines
 
@@ -46,6 +47,7 @@ XCD   VB   GND   cap_cmim w=80u l=80u                                           
 * wire estimates
 * ----------------------------------------------------------------------------
 Cw_b    B    GND 5f
+Cw_cs   CS   GND 5f
 Cw_pd   PD   GND 10f
 Cw_vb   VB   GND 30f
 

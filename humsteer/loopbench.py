@@ -75,6 +75,7 @@ def deck(name, cell, net, settings, netlist_path, header_path):
              f".include {header_path}",
              f".include {netlist_path}",
              f".include {ROOT}/benches/parts/fixture.sp",
+             f".include {ROOT}/benches/parts/controls.sp",
              "VCC  vcc 0 {vdd}",
              "VSIG sig 0 dc 0 ac 0",
              ".control",

@@ -155,6 +155,17 @@ def test_garbled_table_fails(tmp_path):
         measure.table(path, 2)
 
 
+def test_typed_vector_found_by_bare_name(tmp_path):
+    """ngspice writes a vector made by let as v(name) or i(name)."""
+    path = tmp_path / "start.raw"
+    write_raw(path, "Transient Analysis", ["time", "i(supply)", "v(ptat)"], [[0.0, 1e-3, 0.05], [1e-9, 2e-3, 0.06]])
+    plot = raw.only(path)
+    assert [value.real for value in plot["supply"]] == [1e-3, 2e-3]
+    assert plot["ptat"][1].real == 0.06
+    with pytest.raises(raw.RawError):
+        plot["reference"]
+
+
 def test_cli_fails_on_missing_output(tmp_path, capsys):
     assert measure.main(["fine", "--dir", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
@@ -170,6 +181,20 @@ def test_fine_span_and_step(tmp_path):
     figures = measure.bench_fine(tmp_path, None)
     assert figures["span_db"] == pytest.approx(22.0, abs=1e-6)
     assert figures["min_step_db"] == pytest.approx(0.002, abs=1e-6)
+
+
+def test_law_spans_at_27_c_only(tmp_path):
+    lines = ["law"]
+    for temp, slope in ((-20.0, 2.0), (27.0, 1.0), (120.0, 3.0)):
+        for span, scale in ((0, 1.0), (1, 0.5)):
+            for k in range(41):
+                vctrl = 0.2 + 0.05 * k
+                lines.append(f"{temp} {span} {vctrl} {0.5 * 10 ** (slope * scale * k / 20)}")
+    (tmp_path / "law.txt").write_text("\n".join(reversed(lines[1:])).join(["law\n", "\n"]))
+    figures = measure.bench_law(tmp_path, None)
+    assert figures["wide_span_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["fine_span_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["fine_min_step_db"] == pytest.approx(0.5, abs=1e-6)
 
 
 def test_drift_spreads_in_both_orders(tmp_path):

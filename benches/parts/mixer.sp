@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * mixer.sp  Mixer input pair used as the amplifier load
 * ----------------------------------------------------------------------------
-* Ports: INP INN (RF in from the last stage), VCC, GND.
+* Ports: INP INN (RF in from the last stage), VCC, GND, VBIAS (the mixer's
+* 1.3 V input bias, driven by the bench's control part).
 * Probe nodes: BP and BN, the pair's bases, where the chain gain is read.
-.subckt mixerload INP INN VCC GND
+.subckt mixerload INP INN VCC GND VBIAS
 
 * ----------------------------------------------------------------------------
 * coupling and base bias
@@ -12,7 +13,6 @@ XCCP   INP   BP    cap_cmim w=36u l=36u     ; 2 pF
 XCCN   INN   BN    cap_cmim w=36u l=36u
 XRBP   BP    VBIAS GND rppd w=1u l=19u      ; 5 kohm
 XRBN   BN    VBIAS GND rppd w=1u l=19u
-VBIAS  VBIAS GND   dc 1.3
 
 * ----------------------------------------------------------------------------
 * input pair

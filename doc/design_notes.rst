@@ -1,0 +1,201 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  Design failures met on the way, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=======================
+Humsteer design notes
+=======================
+
+Each note is one failure met while building the first cut of the whole chain:
+what was seen, in which run, its cause and its fix. Runs are named by the
+command that made them; ``sim BENCH CORNER`` stands for
+``signoff sim signoff/humsteer.toml BENCH --corner CORNER``, and block benches
+for ``scripts/spice_run.sh benches/blocks/NAME.sp CORNER``.
+
+1 Circuit failures
+==================
+
+1.1 Control-pair buffer at 2.03 V collector-emitter
+---------------------------------------------------
+
+Seen
+  ``sim headroom tt`` printed vce_max_v = 2.028 V, in ``xdut.xcp.xqb``.
+Cause
+  The npn buffer that keeps the cascode-gate stack off VREF had its collector
+  on VCC and its emitter at VREF - VBE, so it saw VCC - 0.45 V.
+Fix
+  Its collector returns through a diode-connected npn and 30 kohm of rppd, so
+  that VCE is about VCC - VREF - 0.3 V (ctrl_pair). The next ``sim headroom
+  tt`` printed vce_max_v = 1.310 V.
+
+1.2 Tail base-drive followers at 1.46 V at the typical supply
+-------------------------------------------------------------
+
+Seen
+  The same headroom scan put ``xdut.xsteer.xqfh`` and ``xqfl`` at 1.46 V at
+  2.5 V, which becomes about 1.7 V at 2.75 V.
+Cause
+  The followers' collectors sat on VCC and their emitters at VBHI or VBLO,
+  about 1.0 to 1.2 V.
+Fix
+  Each follower's collector returns through 3.5 kohm of rppd and its pull-down
+  rose from one 25 uA unit to four (100 uA), so that the tail base current,
+  up to about 50 uA, moves the drop only between 0.35 and 0.52 V. A diode in
+  the collector was rejected: at 2.25 V and -20 C it would leave about 0.14 V
+  across the follower.
+
+1.3 Operating points of mismatch samples fell to transient ones
+----------------------------------------------------------------
+
+Seen
+  ``sim fine tt`` ran past 15 minutes. Samples 5, 6, 7 and 9 logged "Dynamic
+  gmin stepping failed", "source stepping failed" and "Transient op started"
+  at every control step, and one AC run stopped with "trouble with
+  xdut.xptat.xq1". Their last node voltages were NaN throughout the bias
+  cells, and every log opened with "The temperature limiting function
+  received NaN".
+Cause
+  The kit's npn13G2 self-heating node (selft=1, Rth of about 11 kK/W for one
+  emitter) returned NaN near the zero-current state of the self-biased
+  loops. Nodesets near the working state were tried first and made it
+  worse: the typical run itself then fell to transient operating points 19
+  times in its first 10 steps.
+Fix
+  Every npn13G2 in the bias and control cells (ptat_core, squarer,
+  ctrl_pair, steering, stage_bias) runs with selft=0. These devices carry at
+  most 250 uA, so their temperature rise is about 2 K or less. The signal
+  stages and the mixer load keep self-heating. With this, sample 6 reached
+  its first two operating points in 4.7 s with no stepping, and ``sim fine
+  tt`` ran all eleven runs in 2 min 31 s. What is lost: the steering
+  reference devices no longer copy the tails' own heating of about 3 K, which
+  is about 5 mV of VBE, or 1.5% of tail current behind the 0.4 V emitter drop.
+
+1.4 Reference-current loop read with a local positive loop
+----------------------------------------------------------
+
+Seen
+  The loop bench first opened the reference loop at the gate of the PMOS
+  pass device. The loop gain's phase rose while its magnitude fell, and the
+  phase margin came out as 412 degrees.
+Cause
+  The Miller capacitor runs from GATE to RS. With the pass gate opened, GATE
+  to RS to the error amplifier's diode-side input and back to GATE is a
+  positive loop of its own, so the opened loop had a right-half-plane pole.
+Fix
+  The loop is opened at the error amplifier's input (XMA, net RS), which every
+  path of the loop passes through. ``sim loop tt`` then gave 77.8 degrees at
+  4.4 MHz.
+
+1.5 Input pairs above the VCE limit at fast_cold under rated drive
+-----------------------------------------------------------------
+
+Seen
+  ``sim compression fast_cold`` gave vce_peak_v = 1.566 V over stage 1 at
+  inputs up to -2 dBm, while the operating-point scan of ``sim headroom
+  fast_cold`` read 1.381 V.
+Cause
+  The case of the second reading of the plan: the RF swing adds to the DC
+  collector-emitter voltage of the input pairs at 2.75 V and -20 C, and VB
+  sat at 2.12 V, the low end of its window (2.10 to 2.53 V at fast_cold).
+Fix
+  The PTAT drop of stage_bias rose from 0.5 to 0.6 V (R1 from 20 to
+  24 kohm), which lifts VB by about 0.1 V at every corner. ``sim compression
+  fast_cold`` then read 1.482 V, and ``sim headroom slow_cold`` kept its
+  least conducting VCE at 0.541 V.
+
+1.6 Squarer follower and VB shunt above 1.5 V at the hot fast corner
+--------------------------------------------------------------------
+
+Seen
+  After 1.5, ``sim headroom fast_hot`` read 1.559 V in ``xdut.xsq.xq4h`` and
+  ``sim headroom slow_hot`` 1.465 V in ``xdut.xvb.xqs``.
+Cause
+  At 120 C every VBE is near 0.6 V, so one diode in the follower's collector
+  leaves VCC - 1.2 V across it at 2.75 V; the VB shunt sees VB - VBE.
+Fix
+  The squarer's follower diode has 8 kohm of rppd below it. ISQ goes as T^2,
+  so the drop is about 0.1 V cold, where headroom is short, and 0.3 V hot,
+  where VCE is large. The VB shunt's collector has 2 kohm (0.25 to 0.35 V).
+  ``sim headroom`` then read 1.335 V at fast_hot, 1.363 V at slow_hot and
+  1.201 V at slow_cold, and ``sim fine slow_cold`` kept its span at 20.3 dB.
+
+1.7 Operating point at zero supply failed cold
+----------------------------------------------
+
+Seen
+  ``sim power`` and ``sim startup`` at slow_cold and fast_cold stopped with
+  "Transient op failed, timestep too small", trouble in ``xdut.xptat.xq1``.
+Cause
+  The benches held VREF at 1.2 V and the mixer bias at 1.3 V while VCC sat at
+  0 V, which forward-biases base-collector junctions of an unpowered chip;
+  ngspice found no operating point there at -20 C.
+Fix
+  The supply-ramp benches take their controls from a part whose sources rise
+  with VCC over the same ramp, as on a board whose references hang from the
+  same supply. The mixer load also got its own supply, so that the power
+  bench reads the amplifier's current alone (it had included the mixer's
+  2 mA). Both benches then ran at slow_cold and fast_cold.
+
+2 Bench and measurement failures
+================================
+
+2.1 Control-language vectors lost after the first analysis
+----------------------------------------------------------
+
+Seen
+  ``sim headroom tt`` and ``sim law tt`` stopped with "&k: no such
+  variable"; a first fine run never ended.
+Cause
+  A vector made by ``let`` after an analysis belongs to that analysis's plot
+  and is not found once the next analysis makes a new plot.
+Fix
+  Every loop vector is made before the first analysis, in the constant plot,
+  which every later plot can see. ``$&vector[index]`` is not expanded by
+  ngspice, so indexed values are copied to a scalar first.
+
+2.2 Compression levels parsed as one sum
+----------------------------------------
+
+Seen
+  ``levels.txt`` of the first compression run read -56, 0, 1, 2 ... dBm, and
+  the small-signal gain came out as -82.7 dB.
+Cause
+  ``compose levels values -20 -12 -8 ...`` parses the negative numbers as one
+  subtraction, -20-12-8-6-4-3-2-1. The extractor also referred the output to
+  the 0.5 V of the AC benches instead of the tone's own available voltage.
+Fix
+  Each level is written in parentheses, and the gain is taken against
+  sqrt(2 * 75 ohm * P), the peak voltage of the available power P. The test
+  of the known cubic now also checks the small-signal gain to 0.05 dB.
+
+2.3 Start-up working point taken with the supply at zero
+--------------------------------------------------------
+
+Seen
+  The first ``sim startup tt`` wrote a working point of 1.1 mA with the PTAT
+  and reference probes at 0 V.
+Cause
+  The supply is a PWL ramp, whose DC value is its value at time zero, so the
+  separate operating point was taken at 0 V.
+Fix
+  The supply source carries dc {vdd} beside its ramp. The extractor then
+  refuses a zero target, so a dead working point fails.
+
+2.4 Double injection read upside down
+-------------------------------------
+
+Seen
+  The first loop runs read a loop gain of 0.5 at 1 kHz.
+Cause
+  Both injection ratios were inverted: the voltage ratio is -v(near)/v(far)
+  and the current ratio (1 - i)/i, with the near side on the driver and the
+  far side on the opened terminal.
+Fix
+  Corrected in the extractor, and its test now builds both runs from the
+  circuit equations of a driver and load rather than from the ratios.
+
+2.5 Headroom scan included the bench's own devices
+--------------------------------------------------
+
+The scan read every npn13G2 in the deck, the mixer load's among them. It now
+reads only the devices below the top cell's instance, ``xdut.``.
