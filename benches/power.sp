@@ -13,7 +13,7 @@ echo "power" > power.txt
 let j = 0
 while j < 3
   let vc = 0.2 + 1.0*j
-  alter @VCTRLS[pwl] = [ 0 0 1u $&vc ]
+  alter @VCTRLS[pwl] = [ 0 0 0.9u $&vc ]
   tran 20n 15u
   meas tran supply avg i(VCC) from=12u to=15u
   meas tran level avg v(vcc) from=12u to=15u

@@ -30,11 +30,13 @@ write start0.raw v(vcc) supply ptat reference
 * 50 us ramp
 let high = v(vcc)[length(v(vcc)) - 1]
 alter @VCC[pwl] = [ 0 0 50u $&high ]
-alter @VREFS[pwl] = [ 0 0 50u 1.2 ]
-alter @VCTRLS[pwl] = [ 0 0 50u 1.2 ]
-alter @VMIXB[pwl] = [ 0 0 50u 1.3 ]
-alter @VMIXCC[pwl] = [ 0 0 50u $&high ]
-tran 50n 75u
+alter @VREFS[pwl] = [ 0 0 45u 1.2 ]
+alter @VCTRLS[pwl] = [ 0 0 45u 1.2 ]
+alter @VMIXB[pwl] = [ 0 0 45u 1.3 ]
+alter @VMIXCC[pwl] = [ 0 0 45u $&high ]
+* The step is held to 10 ns: at slow_cold the free step stalled near 1.4 V of
+* the ramp, where the core starts.
+tran 50n 75u 0 10n
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)

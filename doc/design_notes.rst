@@ -199,3 +199,87 @@ Fix
 
 The scan read every npn13G2 in the deck, the mixer load's among them. It now
 reads only the devices below the top cell's instance, ``xdut.``.
+
+3 Bench run times
+=================
+
+Wall-clock times of ``signoff sim signoff/humsteer.toml BENCH --corner
+CORNER``, measured with ``/usr/bin/time`` on this machine (8 cores) while up
+to four such runs shared it. Rows with samples run their samples in the
+same call, in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - other corners
+     - Runs in one call
+   * - gain
+     - 5.1 s
+     - 3.8 to 5.0 s
+     - 1
+   * - noise
+     - 3.7 s
+     - 2.1 to 2.7 s
+     - 1
+   * - compression
+     - 137 s
+     - 139 to 182 s
+     - 1 (21 levels)
+   * - drift
+     - 75 s
+     - 221 to 231 s
+     - 11 (nominal and ten samples of the stretch row)
+   * - fine
+     - 151 s
+     - about 150 s
+     - 11 (nominal and ten samples)
+   * - power
+     - 19 s
+     - about 20 s
+     - 1
+   * - headroom
+     - 11 s
+     - about 11 s
+     - 1 (six operating points)
+   * - startup
+     - 25 s
+     - about 25 s
+     - 1
+   * - loop
+     - 30 s
+     - about 30 s
+     - 1 command, seven loop runs
+   * - law (no row; ``make chain``)
+     - 431 s
+     - not run
+     - 1 (246 operating points)
+
+Every bench of the table ran at all five corners with the nominal devices
+and no ngspice error, in the runs named in the closing section of the
+datasheet. The mismatch samples of the drift bench's stretch row are the
+exception: see 4.1.
+
+4 Open
+======
+
+4.1 Two drift samples find no operating point at 120 C, fast process
+---------------------------------------------------------------------
+
+``sim drift fast_cold`` and ``sim drift fast_hot`` (the bench sweeps its own
+six temperatures, so both corners run the ff models from -20 to 120 C) lost
+samples 7 and 10 of the stretch row drift_mismatch: at 120 C the operating
+point stepped through gmin and source stepping and failed as a transient
+one, with "trouble with xdut.xptat.xq1". Nodesets, gmin = 1e-10, itl1 = 400
+and self-heating off in every device were each tried on sample 7 and none
+converged. The row is a stretch row and prints as not measured; the cause is
+not found yet.
+
+4.2 Fine span under mismatch
+----------------------------
+
+The fine span of ten mismatch samples ran from 16.0 to 28.2 dB at tt in the
+first ``sim fine tt`` (sigma 3.8 dB) and from 17.57 to 25.47 dB in the CI run
+after the headroom fixes, against 18 to 26 dB; the nominal span is 20.4 dB. The offsets that move it (steering pair, level-shift followers, span
+resistors) are not yet budgeted one by one. The row is in the pending list.

@@ -65,7 +65,9 @@ bench or run that covers it.
    * - R7
      - stage_bias drew current the wrong way, so VB sat at VCC.
      - minor
-     - VB is made as a PTAT drop below VCC by a current that flows the right way.
+     - VB is made by a shunt clamp to ground, two VBE plus a PTAT drop of
+       0.6 V, fed from a PMOS mirror of the PTAT current, so every current
+       flows the way its device can carry it.
      - headroom bench (vb_min, vb_max)
    * - R8
      - The output level did not suit a stacked mixer.
@@ -127,8 +129,10 @@ They are listed below in the same form.
        collector-emitter voltage of the input pairs, so the operating-point
        headroom row alone passes a device that peaks above 1.5 V.
      - serious
-     - VB tracks VCC, tail drop raised to 0.4 V, and the peak over the
-       compression transient up to -2 dBm is a row of its own.
+     - The tails' shared emitter drop is 0.4 V, VB rose by 0.1 V to 2.20 V at
+       fast_cold, and the peak over the compression transient up to -2 dBm is
+       a row of its own (vce_peak). Measured 1.566 V before the fix and
+       1.482 V after it.
      - compression bench, row vce_peak
    * - S2
      - A start-up bench that settles to its own final value passes a bias core
@@ -149,7 +153,7 @@ They are listed below in the same form.
        offset.
      - serious
      - The control pair has 64 unit instances a side.
-     - drift_mismatch (stretch), fine_span_mismatch
+     - drift_mismatch (stretch), fine_span_mismatch, both over ten samples
    * - S5
      - The tail base-drive loops are never shown stable, although their
        transconductance changes about 1000 to 1 with VCTRL.
@@ -157,3 +161,27 @@ They are listed below in the same form.
      - Both loops are opened by double injection in the chain at VCTRL 0.2,
        1.2 and 2.2 V.
      - loop bench, row base_drive_loops
+
+3 Resolution of the second reading
+==================================
+
+Each case was checked with the shortest run that shows it. The figures are
+from the runs named in the closing section of the datasheet.
+
+- S1 (VCE at rated input): fixed. The compression bench reads the peak VCE of
+  every stage-1 npn13G2 over the transient at each level up to -2 dBm, and the
+  project row vce_peak gates it at 1.5 V at every corner. It failed at
+  fast_cold (1.566 V) until VB was raised; see the design notes.
+- S2 (start-up of a dead core): fixed. The start-up bench settles the supply
+  current, the PTAT drop and the reference voltage to the values of a separate
+  operating point at the full supply, and the extractor fails when a trace
+  never reaches its target or the target is zero (test_dead_start_fails).
+- S3 (slope against temperature): fixed. Project rows slope_drift_low and
+  slope_drift_high gate the drift bench's spreads at VCTRL 1.0 and 1.4 V at
+  2 dB at every corner.
+- S4 (control-pair offset): fixed in the circuit, with 64 unit instances a
+  side. The fine span under mismatch still misses (see the pending list), for
+  reasons beyond the control pair.
+- S5 (base-drive loops): fixed. The loop bench opens both base-drive loops in
+  the whole chain at VCTRL 0.2, 1.2 and 2.2 V, and the project row
+  base_drive_loops gates the lowest phase margin at 60 degrees.

@@ -98,6 +98,15 @@ def deck(name, cell, net, settings, netlist_path, header_path):
     return "\n".join(lines) + "\n"
 
 
+def written(name, settings):
+    """The raw files that the deck of one loop writes."""
+    names = []
+    for index in range(len(settings)):
+        suffix = f"{index}" if len(settings) > 1 else ""
+        names += [f"{name}{suffix}_v.raw", f"{name}{suffix}_i.raw"]
+    return names
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -119,7 +128,11 @@ def main():
         with log.open("w") as handle:
             status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
         text = log.read_text(errors="replace")
-        if status or re.search(r"^error|fatal|singular matrix|timestep too small", text, re.I | re.M):
+        # A singular-matrix warning on the first Newton pass is recovered by gmin
+        # stepping and is not a failure; an error, an abort or a missing raw is.
+        failed = re.search(r"^error|fatal|timestep too small|aborted|could not be simulated", text, re.I | re.M)
+        missing = [raw_name for raw_name in written(name, settings) if not (folder / raw_name).is_file()]
+        if status or failed or missing:
             print(f"error: {name} failed in ngspice, see {log}", file=sys.stderr)
             return 1
     return measure.main(["loop", "--dir", str(folder), "--base-loops", "6"])

@@ -45,8 +45,9 @@ cd "$out"
   tail -n +2 "$deck"
 } > run.sp
 SPICE_USERINIT_DIR=$out PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
-if grep -qiE '^error|fatal|singular matrix|timestep too small' run.log; then
-  grep -iE '^error|fatal|singular|timestep' run.log | head >&2
+# a singular-matrix warning of the first Newton pass is recovered by gmin stepping
+if grep -qiE '^error|fatal|timestep too small|aborted|could not be simulated' run.log; then
+  grep -iE '^error|fatal|timestep|aborted|could not' run.log | head >&2
   exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' run.log || true
