@@ -1,0 +1,161 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  Humsteer datasheet, first cut (schematic)
+.. ----------------------------------------------------------------------------
+
+=====================================================
+Humsteer: L-band current-steering variable-gain amp
+=====================================================
+
+First cut. Every figure below is from the schematic netlist of the blocks in
+``circuits/``, simulated in ngspice with the IHP SG13G2 models; no block is
+drawn or extracted yet. The figures name the run that made them.
+
+1 Description
+=============
+
+Humsteer amplifies 950 to 2150 MHz from a 75 ohm feed (through an external
+lattice balun and match into its 150 ohm differential input) into a mixer's
+input pair. Its gain in dB follows the control voltage VCTRL over more than
+50 dB, with a slope held against temperature by a PTAT-squared control pair;
+RANGE high selects a fine span of about 20 dB over the same VCTRL range.
+
+2 Pins
+======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - VCC, GND
+     - Supply, 2.25 to 2.75 V
+   * - RFIP, RFIN
+     - RF input, 150 ohm differential, DC-biased on chip at VB (about 2.2 V):
+       couple through capacitors
+   * - RFOP, RFON
+     - RF output, open collector loads to VCC: couple through capacitors
+   * - VCTRL
+     - Gain control, 0.2 V (minimum gain) to 2.2 V (maximum gain)
+   * - VREF
+     - Reference, 1.2 V; sets the control law's centre and the reference
+       current
+   * - RANGE
+     - Low: wide span. High (VCC): fine span
+
+3 Operating conditions
+======================
+
+Supply 2.25 to 2.75 V, junction -20 to 120 C. The five corners of the sign-off
+are tt (2.5 V, 27 C), slow_hot (ss, wcs passives, 2.25 V, 120 C), fast_cold
+(ff, bcs, 2.75 V, -20 C), slow_cold (ss, wcs, 2.25 V, -20 C) and fast_hot (ff,
+bcs, 2.75 V, 120 C).
+
+4 Electrical characteristics
+============================
+
+Run ``ci-1e029fb``: ``.ci/run`` on a fresh clone of commit 1e029fb on
+2026-12-22, which ran ``signoff run signoff/humsteer.toml``. Each figure is
+the worst case over the corners named, and the range over them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Worst case
+     - Over the corners
+     - Limit
+   * - Gain range
+     - 950 to 2150 MHz, VCTRL 0.2 to 2.2 V, wide span, five corners
+     - 52.3 dB (slow_hot)
+     - 52.3 to 55.2 dB
+     - at least 40 dB
+   * - Maximum gain
+     - VCTRL 2.2 V, band-worst, five corners
+     - 27.8 dB (slow_hot)
+     - 27.8 to 30.6 dB
+     - at least 26 dB
+   * - Minimum gain
+     - VCTRL 0.2 V, band-worst, five corners
+     - -24.4 dB (slow_cold)
+     - -24.6 to -24.4 dB
+     - at most -14 dB
+   * - Noise figure
+     - VCTRL 2.2 V, 2150 MHz, source at 290 K, hot corners
+     - 7.61 dB (slow_hot)
+     - 7.32 to 7.61 dB
+     - at most 8 dB
+   * - Input P1dB
+     - VCTRL 0.2 V, 1550 MHz, five corners
+     - +3.9 dBm (slow_cold)
+     - +3.9 to +9.3 dBm
+     - at least -2 dBm
+   * - Gain drift
+     - VCTRL 1.2 V, wide, -20 to 120 C, 950/1550/2150 MHz
+     - 0.44 dB
+     - 0.32 to 0.44 dB
+     - at most 2 dB
+   * - Gain drift, VCTRL 1.0 and 1.4 V
+     - as above (project rows)
+     - 0.76 dB and 0.59 dB
+     - 0.16 to 0.76 dB
+     - at most 2 dB
+   * - Fine span
+     - RANGE high, 1550 MHz, five corners
+     - 19.6 dB (slow_hot)
+     - 19.6 to 21.4 dB
+     - 18 to 26 dB
+   * - Fine span, mismatch
+     - ten samples at tt
+     - 17.57 dB (sample 8)
+     - 17.57 to 25.47 dB
+     - 18 to 26 dB, **not met**
+   * - Smallest fine step
+     - 40 equal VCTRL steps
+     - 0.197 dB (slow_cold)
+     - 0.197 to 0.236 dB
+     - at least 0.01 dB
+   * - Supply power
+     - tt, largest of VCTRL 0.2, 1.2, 2.2 V, from a transient
+     - 29.1 mW
+     -
+     - at most 50 mW
+   * - Largest npn13G2 VCE
+     - operating points, VCTRL 0.2, 1.2, 2.2 V, both spans
+     - 1.381 V (fast_cold)
+     - 1.197 to 1.381 V
+     - at most 1.5 V
+   * - Largest stage-1 VCE under drive
+     - compression transient up to -2 dBm (project row)
+     - 1.482 V (fast_cold)
+     - 1.314 to 1.482 V
+     - at most 1.5 V
+   * - Bias settling
+     - 1 us and 50 us supply ramps from zero, to 2% of the working point
+     - 2.55 us (slow_cold)
+     - 0.33 to 2.55 us
+     - at most 10 us
+   * - Reference-loop phase margin
+     - with its real load
+     - 65.7 deg (fast_hot)
+     - 65.7 to 85.3 deg
+     - at least 60 deg
+   * - Base-drive loop phase margin
+     - both loops, VCTRL 0.2, 1.2, 2.2 V (project row)
+     - 87.2 deg (fast_cold)
+     - 87.2 to 88.1 deg
+     - at least 60 deg
+
+Not built yet: the model bench, so the model-agreement row and the stretch
+rows iip3 and empty_channel have no figure. The stretch row drift_mismatch
+read 0.38 to 1.34 dB over ten samples at tt in the same run (limit 2 dB).
+
+5 Gain law
+==========
+
+.. image:: gain_law.png
+
+Gain at 1550 MHz against VCTRL in both spans at -20, 27 and 120 C, bench
+``law`` at tt (``make chain``), on commit 1e029fb's circuits. The wide law
+runs from -24.5 to +30 dB and moves little with temperature; its midpoint in
+dB lies near 1.05 V because the gain in dB is the log of the steered share.
