@@ -66,8 +66,13 @@ def opened(netlist, cell, instance, position, net):
     return "\n".join(result) + "\n"
 
 
+def suffixes(settings):
+    """File-name suffix of each control setting: none for a single setting."""
+    return [f"{index}" if len(settings) > 1 else "" for index in range(len(settings))]
+
+
 def deck(name, cell, net, settings, netlist_path, header_path):
-    path = f"xdut.{INSTANCES[cell].split('.', 1)[1]}"
+    path = INSTANCES[cell]
     source = f"v.{path}.vlginj"
     current = f"i.{path}.ilginj"
     near, far = f"{path}.{net}".lower(), f"{path}.{net}_lgx".lower()
@@ -80,8 +85,7 @@ def deck(name, cell, net, settings, netlist_path, header_path):
              "VSIG sig 0 dc 0 ac 0",
              ".control",
              "set filetype=ascii"]
-    for index, vctrl in enumerate(settings):
-        suffix = f"{index}" if len(settings) > 1 else ""
+    for suffix, vctrl in zip(suffixes(settings), settings):
         lines += [f"alter VCTRLS dc = {vctrl}",
                   f"alter @{source}[acmag] = 1",
                   f"alter @{current}[acmag] = 0",
@@ -100,11 +104,7 @@ def deck(name, cell, net, settings, netlist_path, header_path):
 
 def written(name, settings):
     """The raw files that the deck of one loop writes."""
-    names = []
-    for index in range(len(settings)):
-        suffix = f"{index}" if len(settings) > 1 else ""
-        names += [f"{name}{suffix}_v.raw", f"{name}{suffix}_i.raw"]
-    return names
+    return [f"{name}{suffix}_{run}.raw" for suffix in suffixes(settings) for run in ("v", "i")]
 
 
 def main():

@@ -265,13 +265,17 @@ def bench_drift(folder, args):
     return figures
 
 
+def span_and_step(gains):
+    """Rise from the first to the last gain of a control sweep, and its smallest step."""
+    return {"span_db": gains[-1] - gains[0],
+            "min_step_db": lowest(b - a for a, b in zip(gains, gains[1:]))}
+
+
 def bench_fine(folder, args):
     rows = sorted(table(folder / "fine.txt", 2))   # vctrl magnitude
     if len(rows) < 41:
         raise MeasureError(f"fine sweep has {len(rows)} points, fewer than 41")
-    gains = [gain_db(row[1]) for row in rows]
-    return {"span_db": gains[-1] - gains[0],
-            "min_step_db": lowest(b - a for a, b in zip(gains, gains[1:]))}
+    return span_and_step([gain_db(row[1]) for row in rows])
 
 
 def bench_law(folder, args):
@@ -281,8 +285,9 @@ def bench_law(folder, args):
         points = sorted((row[2], gain_db(row[3])) for row in rows if row[0] == 27.0 and row[1] == span)
         if len(points) < 41:
             raise MeasureError(f"{name} law at 27 C has {len(points)} points, fewer than 41")
-        figures[f"{name}_span_db"] = points[-1][1] - points[0][1]
-        figures[f"{name}_min_step_db"] = lowest(b[1] - a[1] for a, b in zip(points, points[1:]))
+        found = span_and_step([gain for _, gain in points])
+        figures[f"{name}_span_db"] = found["span_db"]
+        figures[f"{name}_min_step_db"] = found["min_step_db"]
     return figures
 
 

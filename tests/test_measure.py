@@ -320,3 +320,28 @@ def test_double_injection_recovers_loaded_loop():
     current = Plot(frequency=[complex(f) for f in frequencies], probe=[probe + 0j] * 3)
     _, loop = measure.double_injection(voltage, current)
     assert loop[0] == pytest.approx(gain * load / (source + load))
+
+
+# ----------------------------------------------------------------------------
+# Loop opening
+# ----------------------------------------------------------------------------
+CELLS = """.subckt amp VCC GND IN OUT
+XM1 OUT IN GND GND sg13_hv_nmos w=1u l=1u ad=1p as=1p pd=4u ps=4u
++ m=1
+.ends amp
+"""
+
+
+def test_loop_opened_at_one_terminal():
+    from humsteer import loopbench
+    text = loopbench.opened(CELLS, "amp", "XM1", 2, "IN")
+    assert "XM1 OUT IN_lgx GND GND" in text
+    assert "VLGINJ IN IN_lgx dc 0 ac 0" in text and "ILGINJ 0 IN dc 0 ac 0" in text
+
+
+def test_loop_opened_at_wrong_net_or_instance_fails():
+    from humsteer import loopbench
+    with pytest.raises(loopbench.LoopError):
+        loopbench.opened(CELLS, "amp", "XM1", 2, "OUT")
+    with pytest.raises(loopbench.LoopError):
+        loopbench.opened(CELLS, "amp", "XM9", 2, "IN")
