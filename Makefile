@@ -9,7 +9,7 @@ BENCH   ?= gain
 CORNERS := tt slow_hot fast_cold slow_cold fast_hot
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners signoff crossings clean
+.PHONY: all venv test char chain bench corners signoff clean
 
 all: test chain
 
@@ -17,7 +17,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r requirements.txt
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
