@@ -9,8 +9,9 @@
 * operating point of mismatch samples (see the design notes).
 
 * VB = VBE(XQS) + VBE(XQD) + IPVB * R1. Two VBE fall about 3.4 mV/K and the
-* PTAT drop of 0.5 V rises 1.7 mV/K, so VB sits near 2.1 V at 27 C and falls
-* about 1.7 mV/K. R1 is rsil, as R1 of the PTAT core, so the drop is
+* PTAT drop of 0.6 V rises 2.0 mV/K, so VB sits near 2.2 V at 27 C and falls
+* about 1.4 mV/K. The drop was 0.5 V until the input pairs' VCE under drive
+* at fast_cold asked for 0.1 V more (see the design notes). R1 is rsil, as R1 of the PTAT core, so the drop is
 * VT ln8 times a count ratio and does not follow the rsil corner. At 2.25 V
 * the feed device leaves its saturation and VB is limited by VCC.
 
