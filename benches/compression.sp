@@ -22,7 +22,10 @@ while k < length(levels)
   tran 5p 5.2n 0 5p
   let vout = v(xmix.bp) - v(xmix.bn)
   set index = "$&k"
-  write comp{$index}.raw vout v(rfip) v(rfin) v(xdut.o1p) v(xdut.o1n) v(xdut.vbhi) v(xdut.vblo) v(xdut.xs1.ehi) v(xdut.xs1.elop) v(xdut.xs1.elon) v(xdut.xs1.etail)
+  write comp{$index}.raw vout v(rfip) v(rfin) v(xdut.vbhi) v(xdut.vblo)
++ v(xdut.o1p) v(xdut.o1n) v(xdut.xs1.ehi) v(xdut.xs1.elop) v(xdut.xs1.elon) v(xdut.xs1.etail)
++ v(xdut.o2p) v(xdut.o2n) v(xdut.xs2.ehi) v(xdut.xs2.elop) v(xdut.xs2.elon) v(xdut.xs2.etail)
++ v(rfop) v(rfon) v(xdut.xs3.ehi) v(xdut.xs3.elop) v(xdut.xs3.elon) v(xdut.xs3.etail)
   echo "$&k $&dbm" >> levels.txt
   let k = k + 1
 end

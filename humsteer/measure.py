@@ -221,7 +221,7 @@ def bench_gain(folder, args):
 def bench_compression(folder, args):
     levels = table(folder / "levels.txt", 2)
     gains, peak = [], None
-    names = args.vce_devices
+    names = tuple(args.vce_devices)
     devices = None
     for index, level in levels:
         plot = raw.only(folder / f"comp{int(index)}.raw")
@@ -238,14 +238,15 @@ def bench_compression(folder, args):
                     raise MeasureError(f"no npn13G2 below {names}")
             for device in devices:
                 collector, emitter = plot[f"v({device.nets['c']})"], plot[f"v({device.nets['e']})"]
-                top = max(c - e for c, e in zip(collector, emitter))
+                top = (max(c - e for c, e in zip(collector, emitter)), device.name, level)
                 peak = top if peak is None else max(peak, top)
     figures = {"p1db_dbm": compression_point([level for _, level in levels], gains),
                "gain_small_db": gains[0]}
     if names:
         if peak is None:
             raise MeasureError(f"no level at or below {args.rated_dbm} dBm")
-        figures["vce_peak_v"] = peak
+        print(f"note: largest VCE in {peak[1]} at {peak[2]:g} dBm")
+        figures["vce_peak_v"] = peak[0]
     return figures
 
 
@@ -385,7 +386,7 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=1.55e9)
     parser.add_argument("--cycles", type=int, default=4)
     parser.add_argument("--rated-dbm", type=float, default=-2.0)
-    parser.add_argument("--vce-devices", default="")
+    parser.add_argument("--vce-devices", nargs="*", default=[], help="instance paths whose npn13G2 peak VCE is read")
     parser.add_argument("--vb-node", default="xdut.vb")
     parser.add_argument("--top", default="xdut.", help="instance path of the top cell in the bench")
     parser.add_argument("--probes", nargs="*", default=[])
