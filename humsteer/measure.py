@@ -266,6 +266,18 @@ def bench_drift(folder, args):
     return figures
 
 
+def bench_steer(folder, args):
+    rows = table(folder / "steer.txt", 3)       # temp vctrl units of VT
+    figures, drifts = {}, []
+    for vctrl in sorted({row[1] for row in rows}):
+        units = {row[0]: row[2] for row in rows if row[1] == vctrl}
+        if len(units) < 2:
+            raise MeasureError(f"steering at {vctrl} V has {len(units)} temperatures, not two or more")
+        drifts.append(spread(units.values()))
+    figures["drift_vt"] = highest(drifts)
+    return figures
+
+
 def span_and_step(gains):
     """Rise from the first to the last gain of a control sweep, and its smallest step."""
     return {"span_db": gains[-1] - gains[0],
@@ -376,7 +388,7 @@ def bench_loop(folder, args):
 
 BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
-           "startup": bench_startup, "loop": bench_loop}
+           "startup": bench_startup, "loop": bench_loop, "steer": bench_steer}
 
 
 def main(argv=None):

@@ -214,6 +214,20 @@ def test_drift_spreads_in_both_orders(tmp_path):
         assert figures["spread_1v4_db"] == pytest.approx(0.7, abs=1e-6)
 
 
+def test_steer_drift_in_both_orders(tmp_path):
+    rows = [(-20, 1.0, -1.80), (120, 1.0, -1.55), (-20, 1.4, 1.62), (120, 1.4, 1.70)]
+    for order in (1, -1):
+        lines = ["steer"] + [f"{temp} {vctrl} {units}" for temp, vctrl, units in rows[::order]]
+        (tmp_path / "steer.txt").write_text("\n".join(lines) + "\n")
+        assert measure.bench_steer(tmp_path, None)["drift_vt"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_steer_with_one_temperature_fails(tmp_path):
+    (tmp_path / "steer.txt").write_text("steer\n-20 1.0 -1.8\n-20 1.4 1.6\n120 1.4 1.7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_steer(tmp_path, None)
+
+
 def test_power_picks_largest(tmp_path):
     (tmp_path / "power.txt").write_text("power\n0.2 2.5 -0.012\n1.2 2.5 -0.014\n2.2 2.5 -0.013\n")
     assert measure.bench_power(tmp_path, None)["power_mw"] == pytest.approx(35.0)
