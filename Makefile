@@ -9,7 +9,7 @@ BENCH   ?= gain
 CORNERS := tt slow_hot fast_cold slow_cold fast_hot
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners signoff clean
+.PHONY: all venv test char chain bench corners signoff layout layout-png clean
 
 all: test chain
 
@@ -28,6 +28,18 @@ test: venv
 
 char: venv
 	$(PYTHON) char/tables.py
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/input_stage.py
+
+# writes the committed doc/input_stage.png from the drawn GDS
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/layout/input_stage.gds -rd png=doc/input_stage.png -r layout/snapshot.py
 
 # ----------------------------------------------------------------------------
 # Benches

@@ -40,20 +40,4 @@ XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=8   ; half tail, 8 units
 XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=8
 XRET   ETAIL GND   GND rsil w=10u l=142u    ; R_REF/16 = 100 ohm, 4 mA
 
-* ----------------------------------------------------------------------------
-* wire estimates
-* ----------------------------------------------------------------------------
-Cw_inp   INP   GND 20f
-Cw_inn   INN   GND 20f
-Cw_vtop  VTOP  GND 10f
-Cw_outp  OUTP  GND 25f
-Cw_outn  OUTN  GND 25f
-Cw_ehi   EHI   GND 10f
-Cw_elop  ELOP  GND 8f
-Cw_elon  ELON  GND 8f
-Cw_etail ETAIL GND 15f
-Cw_vbhi  VBHI  GND 15f
-Cw_vblo  VBLO  GND 15f
-Cw_vb    VB    GND 10f
-
 .ends input_stage
