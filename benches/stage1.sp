@@ -2,8 +2,8 @@
 * ----------------------------------------------------------------------------
 * stage1.sp  Input-stage gain in the chain at maximum gain
 * ----------------------------------------------------------------------------
-* The configuration supplies the input stage alone, so every other block and
-* the top cell come from their schematics here.
+* Only the input stage comes from the configuration, so every other block is
+* included here from its schematic.
 .include circuits/ptat_core.sp
 .include circuits/ref_current.sp
 .include circuits/squarer.sp
@@ -19,12 +19,12 @@ VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 
 .control
+set filetype=ascii
 alter VCTRLS dc = 2.2
 ac lin 13 950e6 2150e6
 
-* Stage-1 output into the stage-2 load, over the source's available voltage
-let stage = 20*log10(abs(v(xdut.o1p) - v(xdut.o1n))/0.5)
-let worst = vecmin(stage)
-echo "gain_db = $&worst"
+* stage-1 output across the stage-2 input
+let vout = v(xdut.o1p) - v(xdut.o1n)
+write stage1.raw vout
 .endc
 .end

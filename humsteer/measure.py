@@ -218,6 +218,13 @@ def bench_gain(folder, args):
     return figures
 
 
+def bench_stage1(folder, args):
+    plot = raw.only(folder / "stage1.raw")
+    if len(plot) < 13:
+        raise MeasureError(f"stage-1 sweep has {len(plot)} frequencies, fewer than 13")
+    return {"gain_db": lowest(gain_db(abs(value)) for value in plot["vout"])}
+
+
 def bench_compression(folder, args):
     levels = table(folder / "levels.txt", 2)
     gains, peak = [], None
@@ -234,8 +241,9 @@ def bench_compression(folder, args):
             if devices is None:
                 devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
                            if device.model == "npn13g2" and device.name.startswith(names)]
-                if not devices:
-                    raise MeasureError(f"no npn13G2 below {names}")
+                for name in names:
+                    if not any(device.name.startswith(name) for device in devices):
+                        raise MeasureError(f"no npn13G2 below {name}")
             for device in devices:
                 collector, emitter = plot[f"v({device.nets['c']})"], plot[f"v({device.nets['e']})"]
                 top = (max(c - e for c, e in zip(collector, emitter)), device.name, level)
@@ -388,7 +396,8 @@ def bench_loop(folder, args):
 
 BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
-           "startup": bench_startup, "loop": bench_loop, "steer": bench_steer}
+           "startup": bench_startup, "loop": bench_loop, "steer": bench_steer,
+           "stage1": bench_stage1}
 
 
 def main(argv=None):

@@ -12,6 +12,7 @@ KIT_DEVICES = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
 }
+KIT_PASSIVES = {"rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1", "dantenna", "dpantenna"}
 GLOBAL_NETS = {"0", "gnd!"}
 
 
@@ -113,6 +114,8 @@ def _expand(cards, prefix, mapping, subckts, devices):
             if len(ports) != len(flat):
                 raise NetlistError(f"{path}: {model} takes {len(ports)} ports, given {len(flat)}")
             _expand(body, path + ".", dict(zip(ports, flat)), subckts, devices)
+        elif model not in KIT_PASSIVES:
+            raise NetlistError(f"{path}: {model} is neither a subcircuit of the deck nor a kit device")
 
 
 def devices(deck, roots=()):

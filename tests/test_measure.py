@@ -4,6 +4,7 @@
 import argparse
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
@@ -359,3 +360,88 @@ def test_loop_opened_at_wrong_net_or_instance_fails():
         loopbench.opened(CELLS, "amp", "XM1", 2, "OUT")
     with pytest.raises(loopbench.LoopError):
         loopbench.opened(CELLS, "amp", "XM9", 2, "IN")
+
+
+# ----------------------------------------------------------------------------
+# Extracted input stage
+# ----------------------------------------------------------------------------
+EXTRACTED = Path(__file__).parent / "cases" / "extracted_input_stage.spice"
+CHAIN = f"""* extracted chain test deck
+.include {EXTRACTED}
+.subckt chain VCC GND RFIP RFIN VB VBHI VBLO
+XS1 VCC GND RFIP RFIN VB VBHI VBLO O1P O1N input_stage
+.ends chain
+XDUT vcc 0 rfip rfin vb vbhi vblo chain
+.end
+"""
+
+
+def test_extracted_stage_keeps_every_npn(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(CHAIN)
+    devices = netlist.devices(deck)
+    assert len(devices) == 10
+    assert all(device.model == "npn13g2" and device.name.startswith("xdut.xs1.") for device in devices)
+    named = {device.name: device.nets for device in devices}
+    assert named["xdut.xs1.x7"] == {"c": "xdut.o1p", "b": "rfin", "e": "xdut.xs1.ehi", "bn": "0"}
+    assert named["xdut.xs1.xqtlp"] == {"c": "xdut.xs1.elop", "b": "vblo", "e": "xdut.xs1.etail", "bn": "0"}
+    assert sum(nets["e"] == "xdut.xs1.ehi" for nets in named.values()) == 4
+
+
+def test_unknown_model_fails(tmp_path):
+    stage = tmp_path / "stage.spice"
+    stage.write_text(EXTRACTED.read_text().replace("npn13g2 nx=8", "npn13g2_hv nx=8", 1))
+    deck = tmp_path / "run.sp"
+    deck.write_text(CHAIN.replace(str(EXTRACTED), str(stage)))
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(deck)
+
+
+def extracted_sweep(folder, chain):
+    """Constant node voltages under a compressing tone, so that the peak VCE is known."""
+    (folder / "run.sp").write_text(chain)
+    levels = range(-20, 13)
+    (folder / "levels.txt").write_text("levels\n" + "".join(f"{k} {level}\n" for k, level in enumerate(levels)))
+    nodes = {"v(xdut.o1p)": 2.0, "v(xdut.o1n)": 1.9, "v(xdut.xs1.ehi)": 0.9, "v(xdut.xs1.elop)": 0.95,
+             "v(xdut.xs1.elon)": 0.92, "v(xdut.xs1.etail)": 0.3}
+    times = tone_times(8)
+    for k, level in enumerate(levels):
+        amplitude = measure.available_amplitude(level)
+        tone = [amplitude * math.sin(2 * math.pi * FREQUENCY * t) for t in times]
+        rows = [[t, 2 * x - 0.8 * x ** 3, *nodes.values()] for t, x in zip(times, tone)]
+        write_raw(folder / f"comp{k}.raw", "Transient Analysis", ["time", "vout", *nodes], rows)
+
+
+def test_compression_reads_extracted_stage(tmp_path):
+    extracted_sweep(tmp_path, CHAIN)
+    args = compression_args()
+    args.vce_devices = ["xdut.xs1."]
+    figures = measure.bench_compression(tmp_path, args)
+    assert figures["vce_peak_v"] == pytest.approx(1.1)
+
+
+def test_compression_with_a_stage_missing_fails(tmp_path):
+    extracted_sweep(tmp_path, CHAIN)
+    args = compression_args()
+    args.vce_devices = ["xdut.xs1.", "xdut.xs2."]
+    with pytest.raises(measure.MeasureError):
+        measure.bench_compression(tmp_path, args)
+
+
+# ----------------------------------------------------------------------------
+# Stage-1 gain
+# ----------------------------------------------------------------------------
+def test_stage1_picks_band_worst_in_both_orders(tmp_path):
+    gains = [11.5, 11.2, 10.4, 11.0, 11.3, 11.4, 11.4, 11.3, 11.2, 11.1, 11.0, 10.9, 10.8]
+    frequencies = [950e6 + 100e6 * k for k in range(13)]
+    for order in (1, -1):
+        write_raw(tmp_path / "stage1.raw", "AC Analysis", ["frequency", "vout"],
+                  [[f, 0.5j * 10 ** (g / 20)] for f, g in zip(frequencies, gains[::order])], True)
+        assert measure.bench_stage1(tmp_path, None)["gain_db"] == pytest.approx(10.4)
+
+
+def test_stage1_short_sweep_fails(tmp_path):
+    write_raw(tmp_path / "stage1.raw", "AC Analysis", ["frequency", "vout"],
+              [[950e6 + 100e6 * k, 2.0] for k in range(12)], True)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stage1(tmp_path, None)
