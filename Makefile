@@ -14,7 +14,7 @@ CHAIN_BENCHES := gain noise compression drift fine power headroom startup loop s
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners crossings signoff clean
+.PHONY: all venv test char chain bench corners crossings signoff layout layout-png clean
 
 all: test chain
 
@@ -33,6 +33,18 @@ test: venv
 
 char: venv
 	$(PYTHON) char/tables.py
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/input_stage.py
+
+# writes the committed doc/input_stage.png from the drawn GDS
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/layout/input_stage.gds -rd png=doc/input_stage.png -r layout/snapshot.py
 
 # ----------------------------------------------------------------------------
 # Benches
