@@ -12,20 +12,24 @@ set filetype=ascii
 
 * working point at the full supply (the dc value of VCC); the PTAT probe is
 * the drop on R1 of the core (VT ln8 when it runs), the reference probe the
-* top of RR (VREF when the loop holds it)
+* top of RR (VREF when the loop holds it), and the control probe the drop on
+* both loads of the control pair, which is ISQ times RC and so shows the
+* squarer's output arriving
 op
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
+let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
 echo "working" > working.txt
-echo "$&supply $&ptat $&reference" >> working.txt
+echo "$&supply $&ptat $&reference $&control" >> working.txt
 
 * 1 us ramp
 tran 10n 25u
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
-write start0.raw v(vcc) supply ptat reference
+let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
+write start0.raw v(vcc) supply ptat reference control
 
 * 50 us ramp
 let high = v(vcc)[length(v(vcc)) - 1]
@@ -40,6 +44,7 @@ tran 50n 75u 0 10n
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
-write start1.raw v(vcc) supply ptat reference
+let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
+write start1.raw v(vcc) supply ptat reference control
 .endc
 .end

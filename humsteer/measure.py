@@ -160,6 +160,13 @@ def unity_frequency(frequencies, loop_gain):
     raise MeasureError("the loop gain never falls through 1 in the swept band")
 
 
+def device_counts(devices):
+    """How many npn13G2, sg13_lv and sg13_hv MOS a scan holds."""
+    return {"npn_count": sum(device.model == "npn13g2" for device in devices),
+            "lv_mos_count": sum(device.model.startswith("sg13_lv_") for device in devices),
+            "hv_mos_count": sum(device.model.startswith("sg13_hv_") for device in devices)}
+
+
 def headroom(devices, values):
     """Largest npn13G2 VCE, largest voltage across an sg13_lv MOS, least VCE of a conducting npn."""
     npn = [device for device in devices if device.model == "npn13g2"]
@@ -317,21 +324,48 @@ def bench_headroom(folder, args):
         vb.append(netlist.voltage(values, args.vb_node))
     print(f"note: largest VCE in {worst['vce_max'][1]}, least in {worst['vce_min'][1]}, "
           f"largest lv MOS voltage in {worst['lv_mos_max'][1]}")
+    # lv_mos_max_v reads 0 V when the scan holds no sg13_lv MOS, so the counts
+    # go out beside it
     return {"vce_max_v": worst["vce_max"][0], "lv_mos_max_v": worst["lv_mos_max"][0],
-            "vce_min_v": worst["vce_min"][0], "vb_min_v": lowest(vb), "vb_max_v": highest(vb)}
+            "vce_min_v": worst["vce_min"][0], "vb_min_v": lowest(vb), "vb_max_v": highest(vb),
+            **device_counts(devices)}
+
+
+def probe_floors(entries):
+    """Probe names and the least working value of each, from NAME or NAME:FLOOR."""
+    probes = []
+    for entry in entries:
+        name, _, floor = entry.partition(":")
+        try:
+            probes.append((name, float(floor) if floor else 0.0))
+        except ValueError:
+            raise MeasureError(f"probe {entry!r} is not NAME:FLOOR") from None
+    return probes
 
 
 def bench_startup(folder, args):
-    working = table(folder / "working.txt", len(args.probes) + 1)[0]   # supply current, then probes
-    settle = 0.0
-    for name in ("start0.raw", "start1.raw"):
+    probes = probe_floors(args.probes)
+    working = table(folder / "working.txt", len(probes) + 1)[0]   # supply current, then probes
+    # A block that is dead in the working point as well would settle onto
+    # its own dead value, so every probe must first show its block running.
+    for (name, floor), target in zip(probes, working[1:]):
+        if not abs(target) >= floor:
+            raise MeasureError(f"working point of {name} is {target:.4g}, under its floor of {floor:g}")
+    settle, slowest = 0.0, "supply"
+    for index, name in enumerate(("start0.raw", "start1.raw")):
         plot = raw.only(folder / name)
         times = [value.real for value in plot["time"]]
         supply = [value.real for value in plot["v(vcc)"]]
         start = crossing_time(times, supply, 0.9 * max(supply))
-        traces = [[value.real for value in plot[probe]] for probe in ("supply", *args.probes)]
-        for trace, target in zip(traces, working):
-            settle = max(settle, settle_time(times, trace, target, start))
+        for probe, target in zip(("supply", *(name for name, _ in probes)), working):
+            trace = [value.real for value in plot[probe]]
+            try:
+                found = settle_time(times, trace, target, start)
+            except MeasureError as error:
+                raise MeasureError(f"{probe} after ramp {index}: {error}") from None
+            if found > settle:
+                settle, slowest = found, f"{probe} after ramp {index}"
+    print(f"note: slowest to settle is {slowest}")
     return {"settle_us": settle * 1e6}
 
 
@@ -358,19 +392,59 @@ def double_injection(voltage_plot, current_plot):
     return frequencies, loop
 
 
+# figure prefix of each loop family: the reference loop keeps the bare names
+LOOP_FIGURES = {"ref": "", "base": "base_", "squarer": "squarer_", "bias": "bias_"}
+
+
+def worst_loop(runs):
+    """Phase margin and unity-gain frequency of the run with the least margin."""
+    found = [(phase_margin(frequencies, loop), unity_frequency(frequencies, loop)) for frequencies, loop in runs]
+    if not found:
+        raise MeasureError("no loop runs to pick from")
+    return min(found)
+
+
+def loop_runs(folder, family, count):
+    """Loop gains of every run of one family, from its voltage and current raws."""
+    paths = sorted(folder.glob(f"loop_{family}*_v.raw"))
+    if len(paths) != count:
+        raise MeasureError(f"{len(paths)} runs of the {family} loop where {count} were expected")
+    return [double_injection(raw.only(path), raw.only(path.with_name(path.name[:-len("_v.raw")] + "_i.raw")))
+            for path in paths]
+
+
 def bench_loop(folder, args):
-    figures = {}
-    frequencies, loop = double_injection(raw.only(folder / "loop_ref_v.raw"), raw.only(folder / "loop_ref_i.raw"))
-    figures["phase_margin_deg"] = phase_margin(frequencies, loop)
-    figures["unity_gain_mhz"] = unity_frequency(frequencies, loop) / 1e6
-    margins = []
-    for path in sorted(folder.glob("loop_base*_v.raw")):
-        other = path.with_name(path.name.replace("_v.raw", "_i.raw"))
-        margins.append(phase_margin(*double_injection(raw.only(path), raw.only(other))))
-    if args.base_loops:
-        if len(margins) != args.base_loops:
-            raise MeasureError(f"{len(margins)} base-drive loops where {args.base_loops} were expected")
-        figures["base_phase_margin_deg"] = lowest(margins)
+    """Figures of each loop family named FAMILY:COUNT in args.loops.
+
+    Each family's margin stands alone: one whose loop gain gives no margin
+    (never above 1, or not negative feedback) is named in a note and its
+    margin and unity-gain figures are left out, so that its own row fails as
+    not measured while the other loops are still judged. Missing or garbled
+    runs fail the whole bench.
+    """
+    if not args.loops:
+        raise MeasureError("no loops named")
+    figures, failed = {}, []
+    for entry in args.loops:
+        family, _, count = entry.partition(":")
+        if family not in LOOP_FIGURES or not count.isdigit():
+            raise MeasureError(f"loop entry {entry!r} is not FAMILY:COUNT with a known family")
+        runs = loop_runs(folder, family, int(count))
+        prefix = LOOP_FIGURES[family]
+        low = lowest(abs(loop[0]) for _, loop in runs)
+        if not low > 0:
+            raise MeasureError(f"the {family} loop has no gain at the lowest frequency")
+        figures[f"{prefix}loop_gain_db"] = 20 * math.log10(low)
+        try:
+            margin, unity = worst_loop(runs)
+        except MeasureError as error:
+            failed.append(family)
+            print(f"note: the {family} loop gives no phase margin: {error}")
+            continue
+        figures[f"{prefix}phase_margin_deg"] = margin
+        figures[f"{prefix}unity_gain_mhz"] = unity / 1e6
+    if len(failed) == len(args.loops):
+        raise MeasureError("no loop gave a margin")
     return figures
 
 
@@ -390,7 +464,7 @@ def main(argv=None):
     parser.add_argument("--vb-node", default="xdut.vb")
     parser.add_argument("--top", default="xdut.", help="instance path of the top cell in the bench")
     parser.add_argument("--probes", nargs="*", default=[])
-    parser.add_argument("--base-loops", type=int, default=0)
+    parser.add_argument("--loops", nargs="*", default=[], help="FAMILY:COUNT, the runs expected of each loop")
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](Path(args.dir), args)

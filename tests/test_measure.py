@@ -4,10 +4,11 @@
 import argparse
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
-from humsteer import measure, netlist, raw
+from humsteer import loopbench, measure, netlist, raw
 
 FREQUENCY = 1.55e9
 
@@ -235,6 +236,35 @@ def test_dead_start_fails():
         measure.settle_time(times, [0.2e-3] * 200, 10e-3, 0.0)
 
 
+def startup_run(folder, control_final=0.4, working_control=0.4):
+    """Working point and both supply ramps, every probe settling from 1 us with a 1 us time constant."""
+    (folder / "working.txt").write_text(f"working\n0.0115 0.0558 1.2 {working_control}\n")
+    times = [k * 0.1e-6 for k in range(300)]
+    for index in range(2):
+        rows = []
+        for t in times:
+            ramp = min(t / 1e-6, 1.0)
+            settle = 1 - math.exp(-max(t - 1e-6, 0) / 1e-6)
+            control = (control_final if index == 1 else 0.4) * settle
+            rows.append([t, 2.5 * ramp, 0.0115 * settle, 0.0558 * settle, 1.2 * settle, control])
+        write_raw(folder / f"start{index}.raw", "Transient Analysis",
+                  ["time", "v(vcc)", "i(supply)", "v(ptat)", "v(reference)", "v(control)"], rows)
+    return argparse.Namespace(probes=["ptat:0.02", "reference:0.6", "control:0.1"])
+
+
+def test_startup_settles_known_time(tmp_path):
+    figures = measure.bench_startup(tmp_path, startup_run(tmp_path))
+    # from the 90% point of the ramp, 0.1 us before the probes start: 0.1 us + tau ln 50
+    assert figures["settle_us"] == pytest.approx(0.1 + math.log(50), abs=0.11)
+
+
+def test_startup_with_dead_control_path_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="control"):
+        measure.bench_startup(tmp_path, startup_run(tmp_path, control_final=0.001))
+    with pytest.raises(measure.MeasureError, match="floor"):
+        measure.bench_startup(tmp_path, startup_run(tmp_path, control_final=0.001, working_control=0.001))
+
+
 def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):
     s = 1j * frequency
     return gain / ((1 + s / first) * (1 + s / second))
@@ -294,6 +324,26 @@ def test_headroom_scan_in_both_orders(tmp_path):
     assert found["vce_max"] == (pytest.approx(1.7), "xdut.x2.xq2")
 
 
+def headroom_run(folder, deck):
+    """A headroom run folder: the deck, one state and its operating point."""
+    (folder / "run.sp").write_text(deck)
+    (folder / "states.txt").write_text("states\n0 1.2 0\n")
+    values = {"v(vcc)": 2.5, "v(in)": 1.6, "v(xdut.mid)": 1.9, "v(out)": 2.0,
+              "v(xdut.x1.tail)": 0.8, "v(xdut.x2.tail)": 1.1, "v(xdut.vb)": 2.2}
+    write_raw(folder / "head0.raw", "Operating Point", list(values), [list(values.values())])
+    return argparse.Namespace(top="xdut.", vb_node="xdut.vb")
+
+
+def test_headroom_counts_devices_of_each_kind(tmp_path):
+    figures = measure.bench_headroom(tmp_path, headroom_run(tmp_path, DECK))
+    assert (figures["npn_count"], figures["lv_mos_count"], figures["hv_mos_count"]) == (4, 2, 0)
+    assert figures["lv_mos_max_v"] == pytest.approx(2.0)
+    high_voltage = DECK.replace("sg13_lv_nmos", "sg13_hv_nmos")
+    figures = measure.bench_headroom(tmp_path, headroom_run(tmp_path, high_voltage))
+    assert (figures["npn_count"], figures["lv_mos_count"], figures["hv_mos_count"]) == (4, 0, 2)
+    assert figures["lv_mos_max_v"] == 0.0
+
+
 def test_headroom_missing_node_fails(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(DECK)
@@ -333,15 +383,125 @@ XM1 OUT IN GND GND sg13_hv_nmos w=1u l=1u ad=1p as=1p pd=4u ps=4u
 
 
 def test_loop_opened_at_one_terminal():
-    from humsteer import loopbench
     text = loopbench.opened(CELLS, "amp", "XM1", 2, "IN")
     assert "XM1 OUT IN_lgx GND GND" in text
     assert "VLGINJ IN IN_lgx dc 0 ac 0" in text and "ILGINJ 0 IN dc 0 ac 0" in text
 
 
 def test_loop_opened_at_wrong_net_or_instance_fails():
-    from humsteer import loopbench
     with pytest.raises(loopbench.LoopError):
         loopbench.opened(CELLS, "amp", "XM1", 2, "OUT")
     with pytest.raises(loopbench.LoopError):
         loopbench.opened(CELLS, "amp", "XM9", 2, "IN")
+
+
+BANK = """.subckt bank VCC GND IN OUT
+XQ1A OUT IN TAIL GND npn13G2 Nx=1 ; one of two units
+XQ1B OUT IN TAIL GND npn13G2 Nx=1
+XMP  OUT OUT VCC VCC sg13_hv_pmos w=2u l=1u ad=1p as=1p pd=4u ps=4u
+XMT  TAIL VCC GND GND sg13_hv_nmos w=1u l=1u ad=1p as=1p pd=4u ps=4u
+.ends bank
+.subckt top VCC GND IN OUT
+XB   VCC GND IN MID bank
+XMO  OUT MID GND GND sg13_hv_nmos w=1u l=1u ad=1p as=1p pd=4u ps=4u
+.ends top
+"""
+
+
+def test_loop_not_opened_at_one_unit_of_a_bank():
+    with pytest.raises(loopbench.LoopError, match="bank"):
+        loopbench.opened(BANK, "bank", "XQ1A", 2, "IN")
+    assert "XMP OUT_lgx OUT VCC VCC" in loopbench.opened(BANK, "bank", "XMP", 1, "OUT")
+
+
+def test_break_net_named_through_the_top_cell(monkeypatch):
+    monkeypatch.setitem(loopbench.INSTANCES, "bank", "xdut.xb")
+    assert loopbench.flat_net(BANK, BANK, "bank", "TAIL", "top") == "xdut.xb.tail"
+    assert loopbench.flat_net(BANK, BANK, "bank", "OUT", "top") == "xdut.mid"
+    with pytest.raises(loopbench.LoopError):
+        loopbench.flat_net(BANK, BANK, "bank", "IN", "top")
+    monkeypatch.setitem(loopbench.INSTANCES, "bank", "xdut.xc")
+    with pytest.raises(loopbench.LoopError):
+        loopbench.flat_net(BANK, BANK, "bank", "OUT", "top")
+
+
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+
+
+@pytest.mark.parametrize("loop", loopbench.LOOPS, ids=[entry[0] for entry in loopbench.LOOPS])
+def test_every_loop_opens_in_its_cell(loop):
+    _, cell, instance, position, net, _ = loop
+    text = (CIRCUITS / f"{cell}.sp").read_text()
+    result = loopbench.opened(text, cell, instance, position, net)
+    assert f"VLGINJ {net} {net}_lgx dc 0 ac 0" in result
+    near = loopbench.flat_net(text, (CIRCUITS / "humsteer.sp").read_text(), cell, net)
+    assert near.startswith("xdut.")
+
+
+# ----------------------------------------------------------------------------
+# Loop bench figures
+# ----------------------------------------------------------------------------
+LOOP_FREQUENCIES = [10 ** (1 + k / 50) for k in range(400)]
+
+
+def loop_raws(folder, stem, loop_gains):
+    """Voltage and current runs of a driver and load whose loop gain is loop_gains."""
+    source, load = 2e3, 8e3
+    voltage_rows, current_rows = [], []
+    for frequency, wanted in zip(LOOP_FREQUENCIES, loop_gains):
+        gain = wanted * (source + load) / load
+        far = -1 / (1 + gain + source / load)
+        level = 1 / (1 / load + (1 + gain) / source)
+        voltage_rows.append([frequency, 1 + far, far])
+        current_rows.append([frequency, level / load])
+    write_raw(folder / f"{stem}_v.raw", "AC Analysis", ["frequency", "near", "far"], voltage_rows, True)
+    write_raw(folder / f"{stem}_i.raw", "AC Analysis", ["frequency", "probe"], current_rows, True)
+
+
+def expected_margin(second):
+    unity = next(f for f in (10 ** (3 + k / 10000) for k in range(50000)) if abs(two_pole(f, second=second)) <= 1)
+    return 180 + math.degrees(cmath.phase(two_pole(unity, second=second))), unity
+
+
+def test_loop_bench_known_margin(tmp_path):
+    loop_raws(tmp_path, "loop_squarer", [two_pole(f) for f in LOOP_FREQUENCIES])
+    figures = measure.bench_loop(tmp_path, argparse.Namespace(loops=["squarer:1"]))
+    margin, unity = expected_margin(1e6)
+    assert figures["squarer_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["squarer_unity_gain_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["squarer_loop_gain_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_loop_bench_picks_least_margin_in_both_orders(tmp_path):
+    margin, unity = expected_margin(1e6)
+    for seconds in ((1e6, 1e8), (1e8, 1e6)):
+        for index, second in enumerate(seconds):
+            loop_raws(tmp_path, f"loop_bias{index}", [two_pole(f, second=second) for f in LOOP_FREQUENCIES])
+        figures = measure.bench_loop(tmp_path, argparse.Namespace(loops=["bias:2"]))
+        assert figures["bias_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+        assert figures["bias_unity_gain_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+def test_loop_without_margin_leaves_its_own_figures_out(tmp_path, capsys):
+    loop_raws(tmp_path, "loop_ref", [two_pole(f) for f in LOOP_FREQUENCIES])
+    loop_raws(tmp_path, "loop_bias", [two_pole(f, gain=0.8) for f in LOOP_FREQUENCIES])
+    figures = measure.bench_loop(tmp_path, argparse.Namespace(loops=["ref:1", "bias:1"]))
+    assert "phase_margin_deg" in figures and "unity_gain_mhz" in figures
+    assert "bias_phase_margin_deg" not in figures and "bias_unity_gain_mhz" not in figures
+    assert figures["bias_loop_gain_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+    assert "bias loop gives no phase margin" in capsys.readouterr().out
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path, argparse.Namespace(loops=["bias:1"]))
+
+
+def test_loop_bench_with_missing_or_unknown_runs_fails(tmp_path):
+    loop_raws(tmp_path, "loop_squarer", [two_pole(f) for f in LOOP_FREQUENCIES])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path, argparse.Namespace(loops=["squarer:2"]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path, argparse.Namespace(loops=["mixer:1"]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path, argparse.Namespace(loops=[]))
+    (tmp_path / "loop_squarer_i.raw").unlink()
+    with pytest.raises(raw.RawError):
+        measure.bench_loop(tmp_path, argparse.Namespace(loops=["squarer:1"]))
