@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Each break is the input of a single device (never one unit of a bank), on a
 # net that every path of its loop crosses and that no local loop uses. The
 # stage-bias loop runs at one setting: VCTRL only moves base current between
-# the pairs of each stage, and three settings agreed within 0.5 degrees.
+# the pairs of each stage, and three settings agreed within 0.05 degrees at tt.
 LOOPS = [
     ("loop_ref", "ref_current", "XMA", 2, "RS", [1.2]),
     ("loop_base_hi", "steering", "XMSH", 2, "GH", [0.2, 1.2, 2.2]),

@@ -161,10 +161,11 @@ def unity_frequency(frequencies, loop_gain):
 
 
 def device_counts(devices):
-    """How many npn13G2, sg13_lv and sg13_hv MOS a scan holds."""
-    return {"npn_count": sum(device.model == "npn13g2" for device in devices),
-            "lv_mos_count": sum(device.model.startswith("sg13_lv_") for device in devices),
-            "hv_mos_count": sum(device.model.startswith("sg13_hv_") for device in devices)}
+    """How many npn13G2 and MOS of each kind a scan holds."""
+    counts = {"npn_count": sum(device.model == "npn13g2" for device in devices)}
+    for kind in ("lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos"):
+        counts[f"{kind}_count"] = sum(device.model == f"sg13_{kind}" for device in devices)
+    return counts
 
 
 def headroom(devices, values):
@@ -451,7 +452,10 @@ def bench_loop(folder, args):
             margin, unity = worst_loop(runs)
         except MeasureError as error:
             failed.append(family)
-            print(f"note: the {family} loop gives no phase margin: {error}")
+            peak, frequency = max((abs(loop[index]), frequencies[index])
+                                  for frequencies, loop in runs for index in range(len(loop)))
+            print(f"note: the {family} loop gives no phase margin: {error}; "
+                  f"its gain peaks at {20 * math.log10(peak):.2f} dB at {frequency / 1e6:.4g} MHz")
             continue
         figures[f"{prefix}phase_margin_deg"] = margin
         figures[f"{prefix}unity_gain_mhz"] = unity / 1e6

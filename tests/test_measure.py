@@ -348,13 +348,29 @@ def headroom_run(folder, deck):
     return argparse.Namespace(top="xdut.", vb_node="xdut.vb")
 
 
+def kind_counts(figures):
+    return tuple(figures[f"{kind}_count"] for kind in ("npn", "lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos"))
+
+
 def test_headroom_counts_devices_of_each_kind(tmp_path):
     figures = measure.bench_headroom(tmp_path, headroom_run(tmp_path, DECK))
-    assert (figures["npn_count"], figures["lv_mos_count"], figures["hv_mos_count"]) == (4, 2, 0)
+    assert kind_counts(figures) == (4, 2, 0, 0, 0)
     assert figures["lv_mos_max_v"] == pytest.approx(2.0)
+
+    # one pair of each MOS kind
+    mixed = DECK.replace("XM1 TAIL OUT GND GND sg13_lv_nmos",
+                         "XM2 TAIL OUT VCC VCC sg13_lv_pmos w=1u l=0.13u ad=1p as=1p pd=4u ps=4u\n"
+                         "XM3 TAIL OUT GND GND sg13_hv_nmos w=1u l=0.45u ad=1p as=1p pd=4u ps=4u\n"
+                         "XM4 TAIL OUT VCC VCC sg13_hv_pmos w=1u l=0.45u ad=1p as=1p pd=4u ps=4u\n"
+                         "XM1 TAIL OUT GND GND sg13_lv_nmos")
+    figures = measure.bench_headroom(tmp_path, headroom_run(tmp_path, mixed))
+    assert kind_counts(figures) == (4, 2, 2, 2, 2)
+
+
+def test_headroom_without_lv_mos_reads_none_present(tmp_path):
     high_voltage = DECK.replace("sg13_lv_nmos", "sg13_hv_nmos")
     figures = measure.bench_headroom(tmp_path, headroom_run(tmp_path, high_voltage))
-    assert (figures["npn_count"], figures["lv_mos_count"], figures["hv_mos_count"]) == (4, 0, 2)
+    assert kind_counts(figures) == (4, 0, 0, 2, 0)
     assert figures["lv_mos_max_v"] == 0.0
 
 
@@ -503,7 +519,8 @@ def test_loop_without_margin_leaves_its_own_figures_out(tmp_path, capsys):
     assert "phase_margin_deg" in figures and "unity_gain_mhz" in figures
     assert "bias_phase_margin_deg" not in figures and "bias_unity_gain_mhz" not in figures
     assert figures["bias_loop_gain_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
-    assert "bias loop gives no phase margin" in capsys.readouterr().out
+    note = capsys.readouterr().out
+    assert "bias loop gives no phase margin" in note and "peaks at -1.94 dB" in note
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(tmp_path, argparse.Namespace(loops=["bias:1"]))
 
