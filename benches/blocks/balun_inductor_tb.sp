@@ -1,4 +1,4 @@
-balun inductor testbench
+* Humsteer balun inductor testbench
 * ----------------------------------------------------------------------------
 * balun_inductor_tb.sp  Q of the bench balun's inductor over the band
 * ----------------------------------------------------------------------------

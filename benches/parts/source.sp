@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * A series loss alone gives a Q that grows with frequency, and a parallel one
 * a Q that falls, so the two together hold Q near its peak of
-* 1 / (2 sqrt(RS/RP)) = 10.3 at wL = sqrt(RS RP), placed at 1430 MHz, the
-* geometric centre of the band. The resistors are plain and noise at the
-* corner's temperature.
+* 1 / (2 sqrt(RS/RP)) = 10.3 at wL = sqrt(RS RP). That point is 1420 MHz,
+* near the geometric centre of the band. The resistors are plain and noise at
+* the corner's temperature.
 .subckt balun_inductor A B
 L1     A     M     12n
 RS     M     B     5.2
