@@ -335,13 +335,16 @@ def bench_headroom(folder, args):
         worst["lv_mos_max"] = max(worst["lv_mos_max"], found["lv_mos_max"])
         worst["vce_min"] = min(worst["vce_min"], found["vce_min"])
         vb.append(netlist.voltage(values, args.vb_node))
+    counts = device_counts(devices)
+    low_voltage = counts["lv_nmos_count"] + counts["lv_pmos_count"]
     print(f"note: largest VCE in {worst['vce_max'][1]}, least in {worst['vce_min'][1]}, "
-          f"largest lv MOS voltage in {worst['lv_mos_max'][1]}")
+          + (f"largest lv MOS voltage in {worst['lv_mos_max'][1]}" if low_voltage
+             else "no sg13_lv MOS scanned, so lv_mos_max_v reads 0 V"))
     # lv_mos_max_v reads 0 V when the scan holds no sg13_lv MOS, so the counts
     # go out beside it
     return {"vce_max_v": worst["vce_max"][0], "lv_mos_max_v": worst["lv_mos_max"][0],
             "vce_min_v": worst["vce_min"][0], "vb_min_v": lowest(vb), "vb_max_v": highest(vb),
-            **device_counts(devices)}
+            **counts}
 
 
 def probe_floors(entries):

@@ -4,6 +4,7 @@
 import argparse
 import cmath
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -279,6 +280,19 @@ def test_startup_with_dead_control_path_fails(tmp_path):
         measure.bench_startup(tmp_path, startup_run(tmp_path, control_final=0.001, working_control=0.001))
 
 
+def test_startup_deck_writes_every_probe_of_the_post_line():
+    root = Path(__file__).resolve().parent.parent
+    with open(root / "signoff" / "humsteer.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    words = benches["startup"]["post"].split()
+    probes = [name for name, _ in measure.probe_floors(words[words.index("--probes") + 1:])]
+    assert "control" in probes
+    deck = (root / benches["startup"]["deck"]).read_text().lower()
+    writes = [line.split()[2:] for line in deck.splitlines() if line.startswith("write start")]
+    assert len(writes) == 2 and all(written == ["v(vcc)", "supply", *probes] for written in writes)
+    assert f'echo "$&supply {" ".join(f"$&{name}" for name in probes)}" >> working.txt' in deck
+
+
 def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):
     s = 1j * frequency
     return gain / ((1 + s / first) * (1 + s / second))
@@ -367,11 +381,12 @@ def test_headroom_counts_devices_of_each_kind(tmp_path):
     assert kind_counts(figures) == (4, 2, 2, 2, 2)
 
 
-def test_headroom_without_lv_mos_reads_none_present(tmp_path):
+def test_headroom_without_lv_mos_reads_none_present(tmp_path, capsys):
     high_voltage = DECK.replace("sg13_lv_nmos", "sg13_hv_nmos")
     figures = measure.bench_headroom(tmp_path, headroom_run(tmp_path, high_voltage))
     assert kind_counts(figures) == (4, 0, 0, 2, 0)
     assert figures["lv_mos_max_v"] == 0.0
+    assert "no sg13_lv MOS scanned" in capsys.readouterr().out
 
 
 def test_headroom_missing_node_fails(tmp_path):
