@@ -280,6 +280,12 @@ def test_startup_with_dead_control_path_fails(tmp_path):
         measure.bench_startup(tmp_path, startup_run(tmp_path, control_final=0.001, working_control=0.001))
 
 
+def test_probe_floors():
+    assert measure.probe_floors(["ptat", "control:0.1"]) == [("ptat", 0.0), ("control", 0.1)]
+    with pytest.raises(measure.MeasureError):
+        measure.probe_floors(["control:high"])
+
+
 def test_startup_deck_writes_every_probe_of_the_post_line():
     root = Path(__file__).resolve().parent.parent
     with open(root / "signoff" / "humsteer.toml", "rb") as handle:
