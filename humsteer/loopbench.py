@@ -33,7 +33,12 @@ LOOPS = [
     ("loop_squarer", "squarer", "XMPF", 2, "IREF", [1.2]),
     ("loop_bias", "stage_bias", "XQS", 2, "B", [1.2]),
 ]
-INSTANCES = {"ref_current": "xdut.xref", "steering": "xdut.xsteer", "squarer": "xdut.xsq", "stage_bias": "xdut.xvb"}
+INSTANCES = {
+    "ref_current": "xdut.xref",
+    "steering":    "xdut.xsteer",
+    "squarer":     "xdut.xsq",
+    "stage_bias":  "xdut.xvb",
+}
 
 
 class LoopError(RuntimeError):
