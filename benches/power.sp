@@ -10,11 +10,13 @@ VSIG sig 0 dc 0
 .control
 echo "power" > power.txt
 
+* Each run starts unpowered (uic), because the operating point at zero
+* supply failed cold at ss with fast passives (see the start-up bench).
 let j = 0
 while j < 3
   let vc = 0.2 + 1.0*j
   alter @VCTRLS[pwl] = [ 0 0 0.9u $&vc ]
-  tran 20n 15u
+  tran 20n 15u uic
   meas tran supply avg i(VCC) from=12u to=15u
   meas tran level avg v(vcc) from=12u to=15u
   echo "$&vc $&level $&supply" >> power.txt
