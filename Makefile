@@ -14,7 +14,7 @@ CHAIN_BENCHES := gain noise compression drift fine power headroom startup loop s
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners crossings signoff layout layout-png clean
+.PHONY: all venv test char chain bench corners crossings vce-samples vce-sweep compression-long signoff layout layout-png clean
 
 all: test chain
 
@@ -64,6 +64,26 @@ corners: venv
 crossings: venv
 	signoff sim sweeps/crossings.toml $(CHAIN_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
 		--samples 0 -j $(JOBS) --out build/crossings
+
+# Peak VCE under drive, outside CI: ten mismatch samples at fast_cold, and
+# every corner's sweep read up to its own 1 dB point
+STAGES := xdut.xs1. xdut.xs2. xdut.xs3.
+
+vce-samples: venv
+	signoff sim sweeps/vce_mismatch.toml compression --corner fast_cold --samples 10 -j $(JOBS) \
+		--out build/vce_samples
+
+vce-sweep: venv
+	signoff sim $(CONFIG) compression --corner $(shell echo $(CORNERS) | tr ' ' ',') --samples 0 \
+		-j $(JOBS) --out build/vce_sweep
+	for corner in $(CORNERS); do echo "$$corner"; \
+		$(PYTHON) -m humsteer.measure compression --dir build/vce_sweep/spec/compression/$$corner \
+			--vce-devices $(STAGES) --up-to-p1db || exit 1; done
+
+# Compression with 60 ns a level, against the 5.2 ns of CI
+compression-long: venv
+	signoff sim $(CONFIG) compression --corner fast_cold,slow_hot --samples 0 --at level_ns=60 \
+		-j 2 --out build/compression_long
 
 signoff: venv
 	signoff run $(CONFIG)

@@ -235,9 +235,7 @@ def bench_stage1(folder, args):
 
 def bench_compression(folder, args):
     levels = table(folder / "levels.txt", 2)
-    gains, peak = [], None
-    names = tuple(args.vce_devices)
-    devices = None
+    gains = []
     for index, level in levels:
         plot = raw.only(folder / f"comp{int(index)}.raw")
         times = [value.real for value in plot["time"]]
@@ -245,24 +243,32 @@ def bench_compression(folder, args):
         if not amplitude > 0:
             raise MeasureError(f"no tone at the output at {level} dBm")
         gains.append(20 * math.log10(amplitude / available_amplitude(level)))
-        if level <= args.rated_dbm and names:
-            if devices is None:
-                devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
-                           if device.model == "npn13g2" and device.name.startswith(names)]
-                for name in names:
-                    if not any(device.name.startswith(name) for device in devices):
-                        raise MeasureError(f"no npn13G2 below {name}")
-            for device in devices:
-                collector, emitter = plot[f"v({device.nets['c']})"], plot[f"v({device.nets['e']})"]
-                top = (max(c - e for c, e in zip(collector, emitter)), device.name, level)
-                peak = top if peak is None else max(peak, top)
-    figures = {"p1db_dbm": compression_point([level for _, level in levels], gains),
-               "gain_small_db": gains[0]}
-    if names:
-        if peak is None:
-            raise MeasureError(f"no level at or below {args.rated_dbm} dBm")
-        print(f"note: largest VCE in {peak[1]} at {peak[2]:g} dBm")
-        figures["vce_peak_v"] = peak[0]
+    p1db = compression_point([level for _, level in levels], gains)
+    figures = {"p1db_dbm": p1db, "gain_small_db": gains[0]}
+
+    # peak VCE up to the rated input, or up to the sweep's own 1 dB point
+    names = tuple(args.vce_devices)
+    if not names:
+        return figures
+    highest_level = p1db if args.up_to_p1db else args.rated_dbm
+    devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
+               if device.model == "npn13g2" and device.name.startswith(names)]
+    for name in names:
+        if not any(device.name.startswith(name) for device in devices):
+            raise MeasureError(f"no npn13G2 below {name}")
+    peak = None
+    for index, level in levels:
+        if level > highest_level:
+            continue
+        plot = raw.only(folder / f"comp{int(index)}.raw")
+        for device in devices:
+            collector, emitter = plot[f"v({device.nets['c']})"], plot[f"v({device.nets['e']})"]
+            top = (max(c - e for c, e in zip(collector, emitter)), device.name, level)
+            peak = top if peak is None else max(peak, top)
+    if peak is None:
+        raise MeasureError(f"no level at or below {highest_level:g} dBm")
+    print(f"note: largest VCE in {peak[1]} at {peak[2]:g} dBm")
+    figures["vce_peak_v"] = peak[0]
     return figures
 
 
@@ -488,6 +494,7 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=1.55e9)
     parser.add_argument("--cycles", type=int, default=4)
     parser.add_argument("--rated-dbm", type=float, default=-2.0)
+    parser.add_argument("--up-to-p1db", action="store_true", help="read the peak VCE up to the 1 dB point, not the rated input")
     parser.add_argument("--vce-devices", nargs="*", default=[], help="instance paths whose npn13G2 peak VCE is read")
     parser.add_argument("--vb-node", default="xdut.vb")
     parser.add_argument("--top", default="xdut.", help="instance path of the top cell in the bench")

@@ -103,7 +103,7 @@ def cubic_sweep(folder, levels, linear=2.0, cubic=0.8):
 
 
 def compression_args():
-    return argparse.Namespace(frequency=FREQUENCY, cycles=4, rated_dbm=-2.0, vce_devices="")
+    return argparse.Namespace(frequency=FREQUENCY, cycles=4, rated_dbm=-2.0, vce_devices="", up_to_p1db=False)
 
 
 def test_compression_of_known_cubic(tmp_path):
@@ -482,8 +482,12 @@ def test_unknown_model_fails(tmp_path):
         netlist.devices(deck)
 
 
-def extracted_sweep(folder, chain):
-    """Constant node voltages under a compressing tone, so that the peak VCE is known."""
+def extracted_sweep(folder, chain, rise=0.0):
+    """Node voltages under a compressing tone, so that the peak VCE is known.
+
+    The collector of the high-gain pair's positive side rises by rise volts a
+    dB of input level above -20 dBm.
+    """
     (folder / "run.sp").write_text(chain)
     levels = range(-20, 13)
     (folder / "levels.txt").write_text("levels\n" + "".join(f"{k} {level}\n" for k, level in enumerate(levels)))
@@ -493,7 +497,9 @@ def extracted_sweep(folder, chain):
     for k, level in enumerate(levels):
         amplitude = measure.available_amplitude(level)
         tone = [amplitude * math.sin(2 * math.pi * FREQUENCY * t) for t in times]
-        rows = [[t, 2 * x - 0.8 * x ** 3, *nodes.values()] for t, x in zip(times, tone)]
+        values = [*nodes.values()]
+        values[0] += rise * (level + 20)
+        rows = [[t, 2 * x - 0.8 * x ** 3, *values] for t, x in zip(times, tone)]
         write_raw(folder / f"comp{k}.raw", "Transient Analysis", ["time", "vout", *nodes], rows)
 
 
@@ -503,6 +509,19 @@ def test_compression_reads_extracted_stage(tmp_path):
     args.vce_devices = ["xdut.xs1."]
     figures = measure.bench_compression(tmp_path, args)
     assert figures["vce_peak_v"] == pytest.approx(1.1)
+
+
+def test_compression_peak_up_to_own_compression_point(tmp_path):
+    extracted_sweep(tmp_path, CHAIN, rise=0.01)
+    args = compression_args()
+    args.vce_devices = ["xdut.xs1."]
+    rated = measure.bench_compression(tmp_path, args)
+    assert rated["vce_peak_v"] == pytest.approx(1.1 + 0.01 * 18)
+    args.up_to_p1db = True
+    swept = measure.bench_compression(tmp_path, args)
+    last = math.floor(swept["p1db_dbm"])
+    assert last > -2
+    assert swept["vce_peak_v"] == pytest.approx(1.1 + 0.01 * (last + 20))
 
 
 def test_compression_with_a_stage_missing_fails(tmp_path):
