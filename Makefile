@@ -10,7 +10,7 @@ CORNERS := tt slow_hot fast_cold slow_cold fast_hot
 CROSSINGS := fast_hot_low slowdev_fastpas_cold_low slowdev_fastpas_cold_high \
              slowdev_fastpas_hot_low slowdev_fastpas_hot_high fastdev_slowpas_cold_low \
              fastdev_slowpas_cold_high fastdev_slowpas_hot_low fastdev_slowpas_hot_high
-CHAIN_BENCHES := gain noise compression drift fine power headroom startup loop steer law
+CROSSING_BENCHES := gain noise compression drift fine power headroom startup loop steer
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
@@ -62,7 +62,7 @@ corners: venv
 
 # Crossing corners, outside CI; mismatch is left to the CI corners
 crossings: venv
-	signoff sim sweeps/crossings.toml $(CHAIN_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
 		--samples 0 -j $(JOBS) --out build/crossings
 
 # Peak VCE under drive, outside CI: ten mismatch samples at fast_cold, and
