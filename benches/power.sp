@@ -10,13 +10,19 @@ VSIG sig 0 dc 0
 .control
 echo "power" > power.txt
 
-* Each run starts unpowered (uic), because the operating point at zero
-* supply failed cold at ss with fast passives (see the start-up bench).
+* A source's dc value sets the transient's first operating point, so every
+* ramped source is set to 0 V there and each run starts from an unpowered
+* chip.
+alter @VREFS[dc] = 0
+alter @VCTRLS[dc] = 0
+alter @VMIXCC[dc] = 0
+alter @VMIXB[dc] = 0
+
 let j = 0
 while j < 3
   let vc = 0.2 + 1.0*j
   alter @VCTRLS[pwl] = [ 0 0 0.9u $&vc ]
-  tran 20n 15u uic
+  tran 20n 15u
   meas tran supply avg i(VCC) from=12u to=15u
   meas tran level avg v(vcc) from=12u to=15u
   echo "$&vc $&level $&supply" >> power.txt

@@ -24,10 +24,15 @@ echo "working" > working.txt
 echo "$&supply $&ptat $&reference $&control" >> working.txt
 
 * 1 us ramp
-* Each ramp starts from the unpowered state (uic, every node at 0 V). The
-* operating point at zero supply failed at ss with fast passives at -20 C,
-* where the kit's self-heating node returned NaN at zero current.
-tran 10n 25u uic
+* A source's dc value sets the transient's first operating point, so every
+* ramped source is set to 0 V there and each ramp starts from an unpowered
+* chip.
+alter @VCC[dc] = 0
+alter @VREFS[dc] = 0
+alter @VCTRLS[dc] = 0
+alter @VMIXCC[dc] = 0
+alter @VMIXB[dc] = 0
+tran 10n 25u
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
@@ -36,15 +41,14 @@ write start0.raw v(vcc) supply ptat reference control
 
 * 50 us ramp
 let high = v(vcc)[length(v(vcc)) - 1]
-reset
 alter @VCC[pwl] = [ 0 0 50u $&high ]
 alter @VREFS[pwl] = [ 0 0 45u 1.2 ]
 alter @VCTRLS[pwl] = [ 0 0 45u 1.2 ]
 alter @VMIXB[pwl] = [ 0 0 45u 1.3 ]
 alter @VMIXCC[pwl] = [ 0 0 45u $&high ]
 * The step is held to 10 ns: at slow_cold the free step stalled near 1.4 V of
-* the ramp, where the core starts, and a 50 ns first step failed to converge.
-tran 10n 75u 0 10n uic
+* the ramp, where the core starts.
+tran 50n 75u 0 10n
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)

@@ -6,7 +6,7 @@
 Humsteer design notes
 =======================
 
-Each note is one failure met while building the first cut of the whole chain:
+Each note is one failure met while building and mending the whole chain:
 what was seen, in which run, its cause and its fix. Runs are named by the
 command that made them; ``sim BENCH CORNER`` stands for
 ``signoff sim signoff/humsteer.toml BENCH --corner CORNER``, and block benches
@@ -136,6 +136,55 @@ Fix
   bench reads the amplifier's current alone (it had included the mixer's
   2 mA). Both benches then ran at slow_cold and fast_cold.
 
+1.8 Starved tail and low-gain pair above the limit under drive
+--------------------------------------------------------------
+
+Seen
+  At minimum gain the largest VCE over the three stages, read over the
+  compression transient up to -2 dBm, was 1.482 V at fast_cold in
+  ``xdut.xs1.xqln`` (``sim compression`` at all five corners, stage_bias
+  with a fixed clamp of two VBE and a 0.6 V PTAT drop). The design review
+  asks for 50 mV under the 1.5 V limit.
+Cause
+  VB was nearly flat against the supply. At 2.75 V the whole supply rise
+  fell across the low-gain pair, whose collectors follow VCC, while the
+  starved high-gain tail sits below the emitter node EHI, which follows VB
+  and peak-detects the input. Raising VB helps the pair and hurts the tail,
+  so with a flat VB there is no level that serves both at the high supply.
+Fix
+  VB follows the supply with about 0.45 V per volt, so that the supply's
+  rise is shared between the pairs and the tails. At VB = 2.315 V at
+  fast_cold the tail (``xdut.xs1.x12``, drawn) read 1.452 V and the pair
+  1.370 V, and the two meet near VB = 2.27 V. The final stage_bias puts VB
+  at 2.274 V at fast_cold and gives 1.412 V in the tail at -2 dBm (``sim
+  compression fast_cold,fast_hot``, after 1.9). The rows' figures over the
+  corners are those of the CI run in the README.
+
+1.9 Supply-following clamp with a loop gain under one
+-----------------------------------------------------
+
+Seen
+  The first supply-following VB came from a feed resistor RF from VCC and a
+  shunt clamp on VB with 1.1 kohm under its emitters. The loop bench opened
+  it at the clamp's base and found a loop gain of -0.80 dB at slow_hot, and
+  -0.15 and -1.10 dB at the crossings at ss with fast passives and the low
+  supply, so the locked row bias_loop had no unity crossing to read.
+Cause
+  The supply slope of that clamp is 1/(1 + T) with T = RF/(RS + 2re), the
+  loop gain itself. A slope of 0.45 V/V asks for T = 1.2, and the emitter
+  resistance grows at slow_hot, where the clamp's current is smallest.
+  Dropping RS to 0.65 kohm only raised T to 1.06 dB at slow_hot and cost
+  the fast_cold VCE margin, because the slope fell with it.
+Fix
+  VB is now the tap of a divider from VCC (RA, 1.9 kohm) to a node X
+  (RB, 1.12 kohm), and the clamp holds X at two VBE and a 0.33 V PTAT drop.
+  The slope is set by the divider, and the loop gain by (RA + RB)/2re, which
+  is 9.8 to 20.3 dB over the five corners. A 5 pF capacitor at the clamp's
+  base makes the dominant pole. ``sim loop`` gave 97.9 to 113.8 degrees at
+  1.6 to 14 MHz over the five corners, and VB reads 2.136 V at tt, 2.274 V
+  at fast_cold and 1.933 V at slow_hot (``sim loop headroom`` at all five
+  corners).
+
 2 Bench and measurement failures
 ================================
 
@@ -199,6 +248,76 @@ Fix
 
 The scan read every npn13G2 in the deck, the mixer load's among them. It now
 reads only the devices below the top cell's instance, ``xdut.``.
+
+2.6 Zero-supply operating point failed at ss with fast passives
+---------------------------------------------------------------
+
+Seen
+  At the crossing corners with ss transistors, fast passives and -20 C,
+  ``sim power`` and ``sim startup`` stopped with "Transient op failed,
+  timestep too small", trouble in ``xdut.xptat.xq1``, and every node of the
+  last iteration was NaN after "The temperature limiting function received
+  NaN". Starting each ramp with ``uic`` instead mended those corners but
+  failed the same way at every 120 C corner, CI's slow_hot and fast_hot
+  among them.
+Cause
+  Two faults of the benches. ngspice takes a transient's first operating
+  point from each source's dc value, so the ramps started with VREF, VCTRL
+  and the mixer's supply and bias at their settled values while VCC was at
+  0 V. The mixer load's tail was also an ideal 2 mA source, which it forced
+  through an unpowered pair, and the pair's self-heating node then returned
+  NaN. Self-heating off in the mixer pair alone let the cold crossing
+  converge.
+Fix
+  The mixer's tail is a transconductance from its bias (2 mA at 1.3 V, none
+  at 0 V), and both benches set the dc value of every ramped source to 0 V
+  before the ramp, so each ramp starts from a chip and load with no supply.
+  ``sim power`` and ``sim startup`` then ran at the five CI corners and at
+  the three crossings that had failed, and settling at tt stayed 1.745 us.
+
+2.7 Hidden misses in the device scan
+------------------------------------
+
+Seen
+  Magic renames most devices of the drawn stage (X0 to X16; only XQLP,
+  XQLN, XQTLP and XQTLN keep their names), while the inner nets keep their
+  schematic names in lower case.
+Cause
+  The scan skipped any instance whose model it did not know, and the
+  compression extractor needed one npn13G2 under any listed stage. A
+  renamed device or a missing stage would have lowered vce_peak without an
+  error.
+Fix
+  An unknown model now raises an error, and every stage named in
+  ``--vce-devices`` must hold an npn13G2. Both are tested on a trimmed
+  extraction of the stage in tests/cases/. All ten npn13G2 of the drawn
+  stage are found by the compression and headroom scans.
+
+2.8 Start-up row blind to the control path
+------------------------------------------
+
+Seen
+  ISQ is about 0.5% of the supply current, so a squarer that never starts
+  passed the start-up row. A copy with the squarer's output mirror held off
+  drew 11.48 mA against 11.32 mA running.
+Fix
+  A control probe reads the drop on both control-pair loads, 2 VCC - DP -
+  DN, which is ISQ times RC. Every probe also has a least working value
+  (0.1 V for the control probe), and a probe under it or never settling
+  fails the row. The same dead copy now fails the bench.
+
+2.9 Bench balun with the right Q at one frequency only
+------------------------------------------------------
+
+Seen
+  Each balun inductor carried its loss as a series resistor, which gives
+  Q = 10 at 1550 MHz and a Q that grows with frequency.
+Fix
+  Each inductor is 12 nH with 5.2 ohm in series and 2.2 kohm in parallel,
+  which holds Q between 9.45 and 10.27 at the 13 frequencies of the gain
+  bench (``ngspice -b benches/blocks/balun_inductor_tb.sp``). At 2150 MHz,
+  the noise bench's frequency, Q is 9.45. This cost about 0.15 dB of maximum
+  gain and added 0.12 dB of noise figure at slow_hot.
 
 3 Bench run times
 =================

@@ -8,7 +8,9 @@
 * own. With VREF held at 1.2 V into an
 * unpowered chip, the operating point at VCC = 0 failed at -20 C (see the
 * design notes). Each source's dc value is the settled one, for the separate
-* operating point; decks set the ramps with alter on [pwl].
+* operating point. ngspice also takes a transient's first operating point
+* from the dc values, so decks set them to 0 V before a ramp and set the
+* ramps with alter on [pwl].
 VREFS   vref_s   0 dc 1.2 pwl(0 0 0.9u 1.2)
 RREFS   vref_s   vref 100
 VCTRLS  vctrl_s  0 dc 1.2 pwl(0 0 0.9u 1.2)

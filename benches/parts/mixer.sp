@@ -19,7 +19,7 @@ XRBN   BN    VBIAS GND rppd w=1u l=19u
 * ----------------------------------------------------------------------------
 XQP    CP    BP    EM    GND npn13G2 Nx=4   ; 0.25 mA per emitter
 XQN    CN    BN    EM    GND npn13G2 Nx=4
-ITAIL  EM    GND   dc 2m
+GTAIL  EM    GND   VBIAS GND 1.5385m    ; 2 mA at the 1.3 V bias, none while VBIAS is off
 
 * Diodes stand in for the switching quad's emitters, so the pair sees a
 * low-impedance collector node one VBE below VCC and stays under 1.5 V VCE.
