@@ -23,14 +23,15 @@ XPASS RS   GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u
 XCOPY IREF GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; same units as XPASS, IREF out
 
 * ----------------------------------------------------------------------------
-* RR, four rsil units in series
+* RR, five rsil units in series
 * ----------------------------------------------------------------------------
 * rsil, as RC of the control pair and R1 of the PTAT core, so that the rsil
 * spread cancels in A.
-XRR1  RS   R1    GND  rsil w=0.5u l=1083u                                        ; 15 kohm unit, RR = 60 kohm
+XRR1  RS   R1    GND  rsil w=0.5u l=1083u                                        ; 15 kohm unit, RR = 75 kohm centres the fine span
 XRR2  R1   R2    GND  rsil w=0.5u l=1083u
 XRR3  R2   R3    GND  rsil w=0.5u l=1083u
-XRR4  R3   GND   GND  rsil w=0.5u l=1083u
+XRR4  R3   R4    GND  rsil w=0.5u l=1083u
+XRR5  R4   GND   GND  rsil w=0.5u l=1083u
 
 * ----------------------------------------------------------------------------
 * compensation
