@@ -9,7 +9,7 @@ BENCH   ?= gain
 CORNERS := tt slow_hot fast_cold slow_cold fast_hot
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners signoff clean
+.PHONY: all venv test char chain bench corners fine30 signoff clean
 
 all: test chain
 
@@ -42,6 +42,10 @@ bench: venv
 
 corners: venv
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
+
+# fine span, 30 mismatch samples at tt
+fine30: venv
+	signoff sim $(CONFIG) fine --corner tt --samples 30 -j 2 --out build/fine30
 
 signoff: venv
 	signoff run $(CONFIG)
