@@ -19,7 +19,7 @@ XRT   TL   GND   GND  rppd w=0.5u l=223u                                        
 * ----------------------------------------------------------------------------
 * An NMOS pass would not fit between 1.2 V and the mirror at 2.25 V, so the
 * pass device is a PMOS, which leaves about 1 V across it at the low supply.
-XPASS RS   GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; two units of w=10u, VSG near 1 V at 20 uA
+XPASS RS   GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; two units of w=10u, VSG near 1 V at 16 uA
 XCOPY IREF GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; same units as XPASS, IREF out
 
 * ----------------------------------------------------------------------------

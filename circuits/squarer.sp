@@ -112,7 +112,7 @@ XQ4_30  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1
 XQ4_31  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1
 XQ4_32  VF   IPSQ VD   GND  npn13G2 selft=0 Nx=1
 XQDF    VCC  VCC  VR   GND  npn13G2 selft=0 Nx=1  ; keeps Q4 under 1.5 V and out of saturation at 2.25 V
-XRDF    VR   VF   GND  rppd w=1u l=31u         ; 8 kohm, ISQ goes as T^2, so 0.1 V cold and 0.3 V hot
+XRDF    VR   VF   GND  rppd w=1u l=31u         ; 8 kohm, ISQ goes as T^2, so 0.15 V cold and 0.35 V hot
 XQ3_1   VG   VD   GND  GND  npn13G2 selft=0 Nx=1  ; IR over 32 units, collector fed
 XQ3_2   VG   VD   GND  GND  npn13G2 selft=0 Nx=1
 XQ3_3   VG   VD   GND  GND  npn13G2 selft=0 Nx=1
@@ -153,11 +153,11 @@ XMNC  IREF IPSQ VG   GND  sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u 
 * ----------------------------------------------------------------------------
 * IREF rises when Q3 takes less than IR. XMPF then starves the follower's sink,
 * which lifts VD until Q3 carries IR again.
-XMPF  VH   IREF VCC  VCC  sg13_hv_pmos w=24u l=2u ad=7.2p as=7.2p pd=48.6u ps=48.6u ; about 1 V gate drive at 20 uA
+XMPF  VH   IREF VCC  VCC  sg13_hv_pmos w=24u l=2u ad=7.2p as=7.2p pd=48.6u ps=48.6u ; about 1 V gate drive at 25 uA
 XCC   IREF VCC  cap_cmim w=36u l=36u                                              ; 2 pF, dominant pole of the IR loop
-XMND1 VH   VH   GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u    ; mirror diode, 0.2 V overdrive at 20 uA
+XMND1 VH   VH   GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u    ; mirror diode, 0.2 V overdrive at 25 uA
 XMND2 VH   VH   GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u    ; mirror diode
-XMNO1 VD   VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; follower sink, four times the diode's area at its W/L for matching
+XMNO1 VD   VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; follower sink, long and wide so that it matches the ISQ output
 XMNO2 VD   VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; follower sink
 XMNS1 ISQ  VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; ISQ output, same units as the sink
 XMNS2 ISQ  VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; ISQ output
