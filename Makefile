@@ -45,7 +45,12 @@ corners: venv
 
 # fine span, 30 mismatch samples at tt
 fine30: venv
-	signoff sim $(CONFIG) fine --corner tt --samples 30 -j 2 --out build/fine30
+	signoff sim $(CONFIG) fine --corner tt --samples 30 -j 2 --out build/fine30; status=$$?; \
+	awk -F, '$$1 == "fine_span_mismatch" { n++; s += $$3; q += $$3 * $$3; \
+		if (n == 1 || $$3 < lo) lo = $$3; if (n == 1 || $$3 > hi) hi = $$3 } \
+		END { m = s / n; printf "fine span over %d samples: min %.2f, max %.2f, mean %.2f, sigma %.2f dB\n", \
+		n, lo, hi, m, sqrt((q - n * m * m) / (n - 1)) }' build/fine30/spec/values.csv; \
+	exit $$status
 
 signoff: venv
 	signoff run $(CONFIG)
