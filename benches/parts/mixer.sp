@@ -17,13 +17,17 @@ XRBN   BN    VBIAS GND rppd w=1u l=19u
 * ----------------------------------------------------------------------------
 * input pair
 * ----------------------------------------------------------------------------
-XQP    CP    BP    EM    GND npn13G2 Nx=4   ; 0.25 mA per emitter
-XQN    CN    BN    EM    GND npn13G2 Nx=4
+* Self-heating is off in the load. Its thermal node went NaN during the gmin
+* stepping that the self-biased cores need, and lost mismatch samples at
+* 120 C and single operating points at -20 C. The load stands in for the
+* mixer, and its own heating of about 3 K does not reach the chain's figures.
+XQP    CP    BP    EM    GND npn13G2 selft=0 Nx=4   ; 0.25 mA per emitter
+XQN    CN    BN    EM    GND npn13G2 selft=0 Nx=4
 GTAIL  EM    GND   VBIAS GND 1.5385m    ; 2 mA at the 1.3 V bias, none while VBIAS is off
 
 * Diodes stand in for the switching quad's emitters, so the pair sees a
 * low-impedance collector node one VBE below VCC and stays under 1.5 V VCE.
-XQDP   VCC   VCC   CP    GND npn13G2 Nx=4
-XQDN   VCC   VCC   CN    GND npn13G2 Nx=4
+XQDP   VCC   VCC   CP    GND npn13G2 selft=0 Nx=4
+XQDN   VCC   VCC   CN    GND npn13G2 selft=0 Nx=4
 
 .ends mixerload
