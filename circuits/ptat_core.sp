@@ -9,81 +9,18 @@
 * operating point of mismatch samples (see the design notes).
 
 * ----------------------------------------------------------------------------
-* delta-VBE pair, 8 units against 64 at twice the current
+* delta-VBE pair
 * ----------------------------------------------------------------------------
-XQ1_1   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1  ; 5 uA per unit, 40 uA in all
-XQ1_2   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ1_3   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ1_4   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ1_5   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ1_6   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ1_7   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ1_8   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
-XQ8_1   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1  ; 0.31 uA per unit, 20 uA in all
-XQ8_2   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_3   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_4   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_5   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_6   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_7   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_8   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_9   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_10  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_11  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_12  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_13  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_14  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_15  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_16  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_17  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_18  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_19  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_20  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_21  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_22  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_23  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_24  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_25  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_26  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_27  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_28  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_29  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_30  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_31  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_32  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_33  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_34  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_35  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_36  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_37  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_38  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_39  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_40  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_41  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_42  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_43  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_44  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_45  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_46  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_47  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_48  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_49  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_50  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_51  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_52  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_53  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_54  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_55  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_56  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_57  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_58  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_59  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_60  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_61  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_62  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_63  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XQ8_64  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
-XR1     E8   GND  GND  rsil w=1u l=537u  ; VT ln16 / 20 uA, about 3.6 kohm
+XQ1   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1                 ; 20 uA, one unit against eight
+XQ8A  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8B  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8C  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8D  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8E  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8F  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8G  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XQ8H  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
+XR1   E8   GND  GND  rsil w=1u l=403u                  ; VT ln8 / 20 uA, about 2.7 kohm
 
 * ----------------------------------------------------------------------------
 * cascode and its gate
@@ -100,14 +37,10 @@ XMPD1 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24
 XMPD2 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; diode
 XMPD3 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; diode
 XMPD4 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; diode
-XMPB1 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; eight units feed Q1, twice the diode
+XMPB1 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPB2 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPB3 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPB4 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
-XMPB5 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
-XMPB6 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
-XMPB7 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
-XMPB8 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPC  VCAS VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; 5 uA into the gate stack
 
 * ----------------------------------------------------------------------------
