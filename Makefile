@@ -14,7 +14,7 @@ CROSSING_BENCHES := gain noise compression drift fine power headroom startup loo
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners crossings vce-samples vce-sweep compression-long signoff layout layout-png clean
+.PHONY: all venv test char chain bench corners crossings fine30 vce-samples vce-sweep compression-long signoff layout layout-png clean
 
 all: test chain
 
@@ -79,6 +79,15 @@ vce-sweep: venv
 	for corner in $(CORNERS); do echo "$$corner"; \
 		$(PYTHON) -m humsteer.measure compression --dir build/vce_sweep/spec/compression/$$corner \
 			--vce-devices $(STAGES) --up-to-p1db || exit 1; done
+
+# fine span, 30 mismatch samples at tt
+fine30: venv
+	signoff sim $(CONFIG) fine --corner tt --samples 30 -j $(JOBS) --out build/fine30; status=$$?; \
+	awk -F, '$$1 == "fine_span_mismatch" { n++; s += $$3; q += $$3 * $$3; \
+		if (n == 1 || $$3 < lo) lo = $$3; if (n == 1 || $$3 > hi) hi = $$3 } \
+		END { m = s / n; printf "fine span over %d samples: min %.2f, max %.2f, mean %.2f, sigma %.2f dB\n", \
+		n, lo, hi, m, sqrt((q - n * m * m) / (n - 1)) }' build/fine30/spec/values.csv; \
+	exit $$status
 
 # Compression with 60 ns a level, against the 5.2 ns of CI
 compression-long: venv
