@@ -1,14 +1,15 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst  Humsteer datasheet, first cut (schematic)
+.. datasheet.rst  Humsteer datasheet
 .. ----------------------------------------------------------------------------
 
 =====================================================
 Humsteer: L-band current-steering variable-gain amp
 =====================================================
 
-First cut. Every figure below is from the schematic netlist of the blocks in
-``circuits/``, simulated in ngspice with the IHP SG13G2 models; no block is
-drawn or extracted yet. The figures name the run that made them.
+Every figure below is from ngspice with the IHP SG13G2 models, with the
+input stage simulated from its drawn and extracted layout and every other
+block from its schematic in ``circuits/``. The figures name the run that
+made them.
 
 1 Description
 =============
@@ -30,7 +31,7 @@ RANGE high selects a fine span of about 20 dB over the same VCTRL range.
    * - VCC, GND
      - Supply, 2.25 to 2.75 V
    * - RFIP, RFIN
-     - RF input, 150 ohm differential, DC-biased on chip at VB (about 2.2 V):
+     - RF input, 150 ohm differential, DC-biased on chip at VB (2.14 V at tt):
        couple through capacitors
    * - RFOP, RFON
      - RF output, open collector loads to VCC: couple through capacitors
@@ -53,8 +54,8 @@ bcs, 2.75 V, 120 C).
 4 Electrical characteristics
 ============================
 
-Run ``ci-1e029fb``: ``.ci/run`` on a fresh clone of commit 1e029fb on
-2026-12-22, which ran ``signoff run signoff/humsteer.toml``. Each figure is
+Run ``ci-a75d41d``: ``.ci/run`` on a fresh clone of commit a75d41d on
+2026-12-23, which ran ``signoff run`` on both configurations. Each figure is
 the worst case over the corners named, and the range over them.
 
 .. list-table::
@@ -67,23 +68,23 @@ the worst case over the corners named, and the range over them.
      - Limit
    * - Gain range
      - 950 to 2150 MHz, VCTRL 0.2 to 2.2 V, wide span, five corners
-     - 52.3 dB (slow_hot)
-     - 52.3 to 55.2 dB
+     - 52.1 dB (slow_cold)
+     - 52.1 to 55.0 dB
      - at least 40 dB
    * - Maximum gain
      - VCTRL 2.2 V, band-worst, five corners
-     - 27.8 dB (slow_hot)
-     - 27.8 to 30.6 dB
+     - 27.8 dB (slow_cold)
+     - 27.8 to 30.5 dB
      - at least 26 dB
    * - Minimum gain
      - VCTRL 0.2 V, band-worst, five corners
-     - -24.4 dB (slow_cold)
-     - -24.6 to -24.4 dB
+     - -24.3 dB (slow_cold)
+     - -24.5 to -24.3 dB
      - at most -14 dB
    * - Noise figure
      - VCTRL 2.2 V, 2150 MHz, source at 290 K, hot corners
-     - 7.61 dB (slow_hot)
-     - 7.32 to 7.61 dB
+     - 7.74 dB (slow_hot)
+     - 7.44 to 7.74 dB
      - at most 8 dB
    * - Input P1dB
      - VCTRL 0.2 V, 1550 MHz, five corners
@@ -92,13 +93,13 @@ the worst case over the corners named, and the range over them.
      - at least -2 dBm
    * - Gain drift
      - VCTRL 1.2 V, wide, -20 to 120 C, 950/1550/2150 MHz
-     - 0.44 dB
-     - 0.32 to 0.44 dB
+     - 0.43 dB
+     - 0.32 to 0.43 dB
      - at most 2 dB
    * - Gain drift, VCTRL 1.0 and 1.4 V
      - as above (project rows)
-     - 0.76 dB and 0.59 dB
-     - 0.16 to 0.76 dB
+     - 0.81 dB and 0.59 dB
+     - 0.26 to 0.81 dB
      - at most 2 dB
    * - Fine span
      - RANGE high, 1550 MHz, five corners
@@ -107,8 +108,8 @@ the worst case over the corners named, and the range over them.
      - 18 to 26 dB
    * - Fine span, mismatch
      - ten samples at tt
-     - 17.57 dB (sample 8)
-     - 17.57 to 25.47 dB
+     - 17.94 dB (sample 8)
+     - 17.94 to 25.65 dB
      - 18 to 26 dB, **not met**
    * - Smallest fine step
      - 40 equal VCTRL steps
@@ -117,23 +118,23 @@ the worst case over the corners named, and the range over them.
      - at least 0.01 dB
    * - Supply power
      - tt, largest of VCTRL 0.2, 1.2, 2.2 V, from a transient
-     - 29.1 mW
+     - 28.5 mW
      -
      - at most 50 mW
    * - Largest npn13G2 VCE
      - operating points, VCTRL 0.2, 1.2, 2.2 V, both spans
      - 1.381 V (fast_cold)
-     - 1.197 to 1.381 V
+     - 1.112 to 1.381 V
      - at most 1.5 V
-   * - Largest stage-1 VCE under drive
-     - compression transient up to -2 dBm (project row)
-     - 1.482 V (fast_cold)
-     - 1.314 to 1.482 V
+   * - Largest VCE under drive
+     - three stages, compression transient up to -2 dBm
+     - 1.412 V (fast_cold)
+     - 1.107 to 1.412 V
      - at most 1.5 V
    * - Bias settling
      - 1 us and 50 us supply ramps from zero, to 2% of the working point
-     - 2.55 us (slow_cold)
-     - 0.33 to 2.55 us
+     - 2.40 us (slow_cold)
+     - 0.95 to 2.40 us
      - at most 10 us
    * - Reference-loop phase margin
      - with its real load
@@ -141,14 +142,35 @@ the worst case over the corners named, and the range over them.
      - 65.7 to 85.3 deg
      - at least 60 deg
    * - Base-drive loop phase margin
-     - both loops, VCTRL 0.2, 1.2, 2.2 V (project row)
-     - 87.2 deg (fast_cold)
-     - 87.2 to 88.1 deg
+     - both loops, VCTRL 0.2, 1.2, 2.2 V
+     - 87.3 deg (fast_cold)
+     - 87.3 to 88.2 deg
      - at least 60 deg
+   * - Squarer loop phase margin
+     - with its real load
+     - 74.0 deg (fast_cold)
+     - 74.0 to 85.0 deg
+     - at least 60 deg
+   * - Stage-bias loop phase margin
+     - shunt clamp, opened at its base
+     - 97.9 deg (fast_cold)
+     - 97.9 to 113.8 deg
+     - at least 60 deg
+   * - Steering-input drift
+     - VCTRL 1.0 and 1.4 V, -20 and 120 C (project row)
+     - 0.054 VT (fast_cold)
+     - 0.003 to 0.054 VT
+     - at most 0.15 VT
+   * - Input-stage gain, drawn and extracted
+     - VCTRL 2.2 V, band-worst, tt, slow_hot, fast_cold
+     - 10.78 dB (slow_hot)
+     - 10.78 to 11.36 dB
+     - at least 10 dB
 
 Not built yet: the model bench, so the model-agreement row and the stretch
 rows iip3 and empty_channel have no figure. The stretch row drift_mismatch
-read 0.38 to 1.34 dB over ten samples at tt in the same run (limit 2 dB).
+read 0.39 to 1.34 dB over ten samples at tt in the same run (limit 2 dB).
+The input stage is 12257 um2; its drawing is in the README.
 
 5 Gain law
 ==========

@@ -185,6 +185,59 @@ Fix
   at fast_cold and 1.933 V at slow_hot (``sim loop headroom`` at all five
   corners).
 
+1.10 Fine span under mismatch set by single devices (open)
+----------------------------------------------------------
+
+Seen
+  Ten mismatch samples at tt gave a fine span of 17.57 to 25.47 dB in the
+  first CI run, about 2.6 dB sigma, with the nominal span at 20.5 dB.
+Cause
+  The kit gives every npn13G2 instance 10% sigma of area whatever its Nx,
+  so the single XQ1 of the PTAT core, the 8-unit squarer banks and the
+  single-unit steering reference pair set the control gain A, and its sigma
+  set the span's.
+First attempt, withdrawn
+  The PTAT core had 8 units against 64, with the 8-unit side at twice the
+  current (VT ln16), the squarer's devices were 32-unit banks, the steering
+  reference pair had 8 units a side at an eighth of the tail unit's density
+  with R_REF at 1.81 kohm, and RR had five 15 kohm units, which put the
+  nominal span at 21.89 dB at tt. Ten samples gave 18.97 to 23.86 dB at tt
+  (sigma 1.35 dB), 18.45 to 23.01 dB at slow_hot, 18.67 to 23.62 dB at
+  slow_cold and 19.02 to 23.99 dB at fast_cold (``sim fine`` with ten
+  samples at each corner), and ``make fine30`` gave 17.74 to 23.86 dB (mean
+  21.59 dB, sigma 1.40 dB), one sample under 18 dB. The stage tails ran
+  3.4% low at tt, which cost 0.7 dB of maximum gain until R_REF rose by
+  10%. At fast_hot the loop bench's base-drive runs then found no operating
+  point at 120 C (NaN in the self-heating stages, then a transient
+  operating point that ran past 15 minutes), and the crossings missed
+  gain_max (25.26 dB), noise_figure (8.09 dB) and reference_loop
+  (58.98 degrees). The split was withdrawn, so the core is the first cut's,
+  and the row stays in the pending list. What must come next: the start-up
+  device of the PTAT core, without which the failing operating point
+  converged, and a split that keeps the tail currents.
+
+1.11 Mismatch samples without an operating point
+------------------------------------------------
+
+Seen
+  Two drift samples at 120 C on the fast models and one headroom sample at
+  tt found no operating point, with NaN in every node, "The temperature
+  limiting function received NaN" and trouble in ``xdut.xptat.xq1``. After
+  the unit split the law bench lost one point at -20 C the same way.
+Cause
+  The self-heating node of the mixer load's npn13G2 went NaN during the gmin
+  stepping that the self-biased cores need. The circuit has no second state
+  there: a supply ramp at 120 C settles at the point that a converged
+  operating point gives (VPG 1.892 V, VBN 0.583 V on the failing sample).
+  The same sample converged with self-heating off in the mixer load alone,
+  and did not with it off in the stages only.
+Fix
+  The mixer load runs with selft=0. It stands in for the mixer, and its own
+  heating of about 3 K does not reach the chain's figures. With the split
+  core of 1.10, this let one of the two failing fast_hot samples converge,
+  and ``make chain`` ran every point of the law bench, one of which had
+  failed at -20 C. Sample 4 at fast_hot still failed (see 4.1).
+
 2 Bench and measurement failures
 ================================
 
@@ -375,6 +428,9 @@ same call, in parallel.
      - not run
      - 1 (246 operating points)
 
+These times are from the first cut. Run ``ci-a75d41d`` took 571 s for the
+whole of ``.ci/run``, both configurations included.
+
 Every bench of the table ran at all five corners with the nominal devices
 and no ngspice error, in the runs named in the closing section of the
 datasheet. The mismatch samples of the drift bench's stretch row are the
@@ -383,22 +439,214 @@ exception: see 4.1.
 4 Open
 ======
 
-4.1 Two drift samples find no operating point at 120 C, fast process
----------------------------------------------------------------------
+4.1 Drift samples at fast_hot without an operating point
+--------------------------------------------------------
 
-``sim drift fast_cold`` and ``sim drift fast_hot`` (the bench sweeps its own
-six temperatures, so both corners run the ff models from -20 to 120 C) lost
-samples 7 and 10 of the stretch row drift_mismatch: at 120 C the operating
-point stepped through gmin and source stepping and failed as a transient
-one, with "trouble with xdut.xptat.xq1". Nodesets, gmin = 1e-10, itl1 = 400
-and self-heating off in every device were each tried on sample 7 and none
-converged. The row is a stretch row and prints as not measured; the cause is
-not found yet.
+With the split core of 1.10, ``sim drift fast_hot`` with ten samples lost
+sample 4 at 120 C: gmin and source stepping failed and the transient
+operating point stopped with NaN in every node. The devices that still
+self-heat are those of the three stages, the drawn input stage among them,
+whose extraction carries no selft. The first cut's core, which is back in
+the design, lost samples 7 and 10 there with the mixer load still
+self-heating; it has not been run at fast_hot with ten samples since. The
+CI rows run their samples at tt, where every sample must give a figure.
 
 4.2 Fine span under mismatch
 ----------------------------
 
-The fine span of ten mismatch samples ran from 16.0 to 28.2 dB at tt in the
-first ``sim fine tt`` (sigma 3.8 dB) and from 17.57 to 25.47 dB in the CI run
-after the headroom fixes, against 18 to 26 dB; the nominal span is 20.4 dB. The offsets that move it (steering pair, level-shift followers, span
-resistors) are not yet budgeted one by one. The row is in the pending list.
+The first cut's core is in the design, so the fine span under mismatch is
+as in the first CI run, and the row is in the pending list (see 1.10).
+
+5 Checks outside CI
+===================
+
+5.1 Crossings
+-------------
+
+The crossing corners of ``sweeps/crossings.toml`` are named by transistor
+process against passives, temperature and supply: ``slowdev_fastpas`` is ss
+with hbt wcs and res and cap bcs, ``fastdev_slowpas`` ff with hbt bcs and res
+and cap wcs, ``cold`` and ``hot`` -20 and 120 C, ``low`` and ``high`` 2.25 and
+2.75 V, and ``fast_hot_low`` is ff and bcs at 120 C and 2.25 V. ``make
+crossings`` ran every chain bench once at each, with nominal devices, on
+commit a75d41d (folder ``build/crossings``). Every row was met at every
+crossing and no run failed. The following table gives the figures nearest
+their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gain_max (dB)
+     - noise_figure (dB)
+     - p1db (dBm)
+     - vce_peak (V)
+     - fine_span (dB)
+     - reference_loop (deg)
+     - squarer_loop (deg)
+     - power (mW)
+   * - fast_hot_low
+     - 29.48
+     - 7.520
+     - +8.52
+     - 1.125
+     - 20.63
+     - 66.0
+     - 83.8
+     - 30.1
+   * - slowdev_fastpas_cold_low
+     - 26.44
+     - 6.181
+     - +4.74
+     - 1.200
+     - 20.71
+     - 80.4
+     - 74.7
+     - 28.0
+   * - slowdev_fastpas_cold_high
+     - 27.56
+     - 6.102
+     - +5.25
+     - 1.414
+     - 19.57
+     - 80.3
+     - 74.9
+     - 36.7
+   * - slowdev_fastpas_hot_low
+     - 27.12
+     - 7.999
+     - +8.47
+     - 1.092
+     - 19.76
+     - 68.0
+     - 84.0
+     - 29.7
+   * - slowdev_fastpas_hot_high
+     - 28.08
+     - 7.916
+     - +9.16
+     - 1.314
+     - 19.81
+     - 67.7
+     - 84.1
+     - 38.1
+   * - fastdev_slowpas_cold_low
+     - 30.13
+     - 5.411
+     - +3.84
+     - 1.221
+     - 20.19
+     - 85.5
+     - 76.3
+     - 21.4
+   * - fastdev_slowpas_cold_high
+     - 31.46
+     - 5.322
+     - +4.35
+     - 1.436
+     - 20.63
+     - 85.5
+     - 76.4
+     - 28.1
+   * - fastdev_slowpas_hot_low
+     - 30.14
+     - 7.292
+     - +7.79
+     - 1.139
+     - 20.60
+     - 70.4
+     - 84.8
+     - 22.8
+   * - fastdev_slowpas_hot_high
+     - 31.20
+     - 7.198
+     - +8.47
+     - 1.346
+     - 21.41
+     - 70.3
+     - 84.9
+     - 29.4
+
+The closest cases are the noise figure at slowdev_fastpas_hot_low, 7.999 dB
+against 8 dB, and the maximum gain at slowdev_fastpas_cold_low, 26.44 dB
+against 26 dB. Both are met, but neither leaves room, and no project row
+holds them, because the crossings are not corners of the CI configuration.
+Before the supply-ramp benches were mended (2.6), power and startup had
+failed at the ss crossings at -20 C, and a withdrawn core missed three rows
+at the crossings (1.10).
+
+5.2 Fine span with thirty samples
+---------------------------------
+
+``make fine30`` ran once, on the withdrawn core of 1.10: 17.74 to 23.86 dB,
+mean 21.59 dB, sigma 1.40 dB, one sample under 18 dB. It has not been run on
+the first cut's core, which is in the design, because its ten samples in CI
+already miss (17.94 to 25.65 dB in run ``ci-a75d41d``).
+
+5.3 Peak VCE under drive
+------------------------
+
+The compression sweeps of run ``ci-a75d41d`` were read again up to each
+corner's own 1 dB point (``python -m humsteer.measure compression
+--up-to-p1db``, as ``make vce-sweep`` does). The following table gives the
+largest VCE over the three stages and its device. ``x12`` is one of the two
+high-gain tail devices of the drawn stage (XQTH1 and XQTH2 in the
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB
+     - Largest VCE up to P1dB
+     - Device, level
+   * - tt
+     - +6.14 dBm
+     - 1.613 V
+     - ``xdut.xs1.x12``, +6 dBm
+   * - slow_hot
+     - +7.72 dBm
+     - 1.442 V
+     - ``xdut.xs1.xqln``, +7 dBm
+   * - fast_cold
+     - +5.20 dBm
+     - 1.666 V
+     - ``xdut.xs1.x12``, +5 dBm
+   * - slow_cold
+     - +3.85 dBm
+     - 1.389 V
+     - ``xdut.xs1.x12``, +3 dBm
+   * - fast_hot
+     - +9.26 dBm
+     - 1.795 V
+     - ``xdut.xs1.x12``, +9 dBm
+
+Above the rated -2 dBm the starved tail still peak-detects the input, so
+its VCE passes 1.5 V at tt and at both fast corners before the 1 dB point.
+No row covers inputs above -2 dBm, and the row vce_peak is met at every
+corner up to -2 dBm (1.412 V at fast_cold). ``make vce-samples`` ran
+the compression bench at fast_cold with ten mismatch samples on commit
+a75d41d: the peak VCE up to -2 dBm read 1.391 to 1.428 V (worst sample 6),
+against 1.412 V nominal, so every sample keeps 72 mV or more under the
+limit.
+
+5.4 Compression transient length
+--------------------------------
+
+``make compression-long`` ran the compression bench with 60 ns a level at
+fast_cold and slow_hot, on the first divider version of stage_bias (RB
+1.55 kohm, R1 12 kohm), against ``sim compression`` with the CI length of
+5.2 ns on the same circuit. P1dB moved from 5.2055 to 5.2051 dBm at
+fast_cold and from 7.7043 to 7.7330 dBm at slow_hot, and the peak VCE from
+1.4520 to 1.4520 V and from 1.1128 to 1.1136 V. Both are inside 0.2 dB and
+10 mV, so CI keeps 5.2 ns a level.
+
+5.5 Extracted input stage
+-------------------------
+
+The drawn stage passes DRC and LVS (17 devices, 9 ports) and extracts
+306 fF of wiring capacitance. Against its schematic it costs 0.056 dB of
+stage gain at slow_hot (10.991 to 10.935 dB) and 0.037 dB of chain gain at
+tt, and moves P1dB and the peak VCE at fast_cold by under 0.005 dB and
+1 mV. Magic renames most devices (X0 to X16); the inner nets keep their
+schematic names in lower case.

@@ -185,3 +185,89 @@ from the runs named in the closing section of the datasheet.
 - S5 (base-drive loops): fixed. The loop bench opens both base-drive loops in
   the whole chain at VCTRL 0.2, 1.2 and 2.2 V, and the project row
   base_drive_loops gates the lowest phase margin at 60 degrees.
+
+4 Findings on the first cut
+===========================
+
+The first cut of the whole chain was reviewed with its CI run and a set of
+trial runs. Each finding is listed in the following table with its fix and
+the row, bench or run that covers it. The figures of the rows are those of
+the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The fine span under mismatch is set by the control gain A. Every
+       npn13G2 instance has 10% sigma of area whatever its Nx, so the single
+       XQ1 of the PTAT core, the 8-unit squarer banks and the single-unit
+       steering reference pair gave about 2.6 dB sigma, and the nominal span
+       of 20.5 dB sat off the window's centre.
+     - serious
+     - Open. A core of 8 against 64 units with 32-unit squarer banks, an
+       8-unit reference pair a side and five RR units met the row over ten
+       samples at four corners (sigma 1.35 dB), but missed over thirty
+       (17.74 dB), and lost operating points at 120 C on the fast models, so
+       it was withdrawn (design notes 1.10). The row is in the pending list.
+     - fine_span_mismatch (ten samples at tt), ``make fine30``
+   * - C2
+     - The squarer's current loop and the VB shunt regulator had no stability
+       figure.
+     - serious
+     - The loop bench opens the squarer loop at the gate of XMPF and the
+       clamp at the base of XQS. The clamp of the first supply-following VB
+       had a loop gain under one at slow_hot, so VB is now a divider onto a
+       clamped node, with a 5 pF dominant pole (design notes 1.9).
+     - squarer_loop and bias_loop at every corner, ``make crossings``
+   * - C3
+     - Two drift samples at 120 C on the fast models and one headroom sample
+       at tt found no operating point, with the kit's self-heating NaN.
+     - serious
+     - The circuit has no second state there. The mixer load's thermal node
+       went NaN in the gmin stepping of the self-biased cores, so the load
+       runs without self-heating, and the supply-ramp benches start from an
+       unpowered chip and load. One fast_hot drift sample of the withdrawn
+       core still failed (design notes 1.11, 2.6 and 4.1).
+     - drift_mismatch (stretch, every sample must give a figure), start-up
+       and power benches at the crossings
+   * - C4
+     - Each compression level ran eight periods from an operating point,
+       against a 15 ns settling of the stage coupling.
+     - minor
+     - The level length is a parameter of the deck (level_ns, 5.2 ns in CI).
+       With 60 ns a level, P1dB moved by -0.0004 dB at fast_cold and
+       +0.029 dB at slow_hot, and the peak VCE by 0.0 and +0.8 mV, inside
+       0.2 dB and 10 mV, so CI keeps 5.2 ns.
+     - ``make compression-long`` (design notes 5.4)
+   * - C5
+     - At minimum gain the starved tail and the low-gain pair passed 1.45 V
+       under drive below the 1 dB point (1.482 V at fast_cold, -2 dBm).
+     - serious
+     - VB follows the supply at about 0.45 V per volt, from a divider onto a
+       shunt-clamped node, so that the supply's rise is shared between the
+       pairs and the tails (design notes 1.8 and 1.9).
+     - vce_peak over the three stages at every corner, ``make vce-samples``,
+       ``make vce-sweep``
+   * - C6
+     - The start-up row could not see the control path, because ISQ is about
+       0.5% of the supply current.
+     - serious
+     - A control probe reads ISQ times RC on the control pair's loads, with
+       a least working value of 0.1 V (design notes 2.8).
+     - startup row, tests of a dead control path
+   * - C7
+     - The bench balun's Q was 10 only at 1550 MHz, VB's temperature
+       behaviour was stated wrongly, and lv_mos_max read 0 V with no count
+       of the MOS scanned.
+     - minor
+     - Series and parallel loss hold Q at 9.45 to 10.27 over the band. VB is
+       now stated as it measures, falling about 0.6 mV/K. The headroom bench
+       prints the count of every device kind it scanned.
+     - gain and noise benches, ``benches/blocks/balun_inductor_tb.sp``,
+       headroom bench

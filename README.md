@@ -10,8 +10,9 @@ tail current between a high-gain and a low-gain pair, so that the gain in dB
 follows VCTRL with a slope that does not drift with temperature. RANGE selects
 the wide span or a fine span of about a sixth of it.
 
-This is the first cut of the whole chain, every block as schematic
-transistors. No block is drawn yet.
+Every block is a schematic of transistors except the input stage, which is
+drawn with the kit's cells by a KLayout script and simulated in the chain
+from its extraction.
 
 ## Block diagram
 
@@ -39,64 +40,93 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-1e029fb`: `.ci/run` on a fresh clone of commit 1e029fb, 2026-12-22, 379 s on 8 cores, which ran `signoff run signoff/humsteer.toml`. It ended in SIGNOFF OPEN: 18 of 20 rows met, every figure from the schematic (no block is drawn yet). Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the design holds no sg13_lv MOS.
+Run `ci-a75d41d`: `.ci/run` on a fresh clone of commit a75d41d with an empty HOME, 2026-12-23, 571 s on 8 cores. It drew the input stage and ran `signoff run` on both configurations.
 
-| Row | About | Result (worst case over the corners run) | Verdict |
-|---|---|---|---|
-| range_tt | Gain range, 950 to 2150 MHz, typical corner | 53.9593 dB (at least 40) at tt | met |
-| range | Gain range, 950 to 2150 MHz | 52.3304 dB (at least 40) at slow_hot; 5 values from 52.33 to 55.235 | met |
-| gain_max | Maximum gain, 950 to 2150 MHz | 27.7928 dB (at least 26) at slow_hot; 5 values from 27.793 to 30.614 | met |
-| gain_min | Minimum gain, 950 to 2150 MHz | -24.4216 dB (at most -14) at slow_cold; 5 values from -24.621 to -24.422 | met |
-| noise_figure | Noise figure at maximum gain, 2150 MHz, hot (slow_hot and fast_hot) | 7.60755 dB (at most 8) at slow_hot; 2 values from 7.3158 to 7.6075 | met |
-| p1db | Input 1 dB compression at minimum gain, 1550 MHz | 3.88758 dBm (at least -2) at slow_cold; 5 values from 3.8876 to 9.2727 | met |
-| drift | Wide-range gain at mid control, spread over -20 to 120 C | 0.440136 dB (at most 2) at slow_hot; 5 values from 0.32224 to 0.44014 | met |
-| fine_span | Fine-range gain span over the control range | 19.6395 dB (at least 18, at most 26) at slow_hot; 5 values from 19.64 to 21.439 | met |
-| fine_span_mismatch | Fine-range gain span, with mismatch | 17.5659 dB (at least 18, at most 26) at tt sample 8; 10 values from 17.566 to 25.473, 1 outside | open (pending) |
-| fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | 0.197073 dB (at least 0.01) at slow_cold; 5 values from 0.19707 to 0.23568 | met |
-| power | Supply power (typical corner) | 29.0515 mW (at most 50) at tt | met |
-| vce_max | Largest npn13G2 collector-emitter voltage | 1.38071 V (at most 1.5) at fast_cold; 5 values from 1.1971 to 1.3807 | met |
-| lv_mos_max | Largest voltage across any sg13_lv MOS | 0 V (at most 1.3) at tt; 5 values from 0 to 0 | met |
-| startup | Bias settling after the supply ramp | 2.545 us (at most 10) at slow_cold; 5 values from 0.33149 to 2.545 | met |
-| reference_loop | Phase margin of the reference-current loop | 65.7123 deg (at least 60) at fast_hot; 5 values from 65.712 to 85.337 | met |
-| model_agreement | Model against transistors, gain against control at 1550 MHz | there is no [[bench]] named model yet | open (pending) |
-| vce_peak | Largest npn13G2 collector-emitter voltage in the input stage up to -2 dBm | 1.48172 V (at most 1.5) at fast_cold; 5 values from 1.3144 to 1.4817 | met |
-| slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | 0.75533 dB (at most 2) at slow_hot; 5 values from 0.15688 to 0.75533 | met |
-| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | 0.585971 dB (at most 2) at tt; 5 values from 0.53255 to 0.58597 | met |
-| base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | 87.2327 deg (at least 60) at fast_cold; 5 values from 87.233 to 88.148 | met |
+`signoff/input_stage.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 10.775 dB at slow_hot (10.775 to 11.357 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
-Stretch rows of the same run: drift_mismatch met, 1.34 dB at most over ten samples at tt (0.38 to 1.34 dB); iip3 and empty_channel not measured, as the model bench is not built yet.
+`signoff/humsteer.toml` ended in SIGNOFF OPEN, with 21 of 23 rows met, the planted RR fault caught by steer_drift, and two rows left in the pending list: fine_span_mismatch (missed) and model_agreement (no model yet). Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
 
+| Row | About | Limit | Worst | Where | Over the corners | Verdict |
+|---|---|---|---|---|---|---|
+| range_tt | Gain range, 950 to 2150 MHz, typical corner | at least 40 dB | 53.734 dB | tt | 53.734 to 53.734 | met |
+| range | Gain range, 950 to 2150 MHz | at least 40 dB | 52.139 dB | slow_cold | 52.139 to 55.017 | met |
+| gain_max | Maximum gain, 950 to 2150 MHz | at least 26 dB | 27.813 dB | slow_cold | 27.813 to 30.479 | met |
+| gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.326 dB | slow_cold | -24.538 to -24.326 | met |
+| noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.7403 dB | slow_hot | 7.441 to 7.7403 | met |
+| p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 3.8508 dBm | slow_cold | 3.8508 to 9.2614 | met |
+| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.43453 dB | slow_hot | 0.31536 to 0.43453 | met |
+| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.342 dB | tt sample 9 | 0.38912 to 1.342 | met (stretch) |
+| fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 19.57 dB | slow_hot | 19.57 to 21.41 | met |
+| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 17.936 dB | tt sample 8 | 17.936 to 25.647 | missed (pending) |
+| fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.19729 dB | slow_cold | 0.19729 to 0.23578 | met |
+| power | Supply power | at most 50 mW | 28.519 mW | tt | 28.519 to 28.519 | met |
+| vce_max | Largest npn13G2 collector-emitter voltage | at most 1.5 V | 1.3807 V | fast_cold | 1.1115 to 1.3807 | met |
+| vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.4117 V | fast_cold | 1.1071 to 1.4117 | met |
+| lv_mos_max | Largest voltage across any sg13_lv MOS | at most 1.3 V | 0 V | tt | 0 to 0 | met |
+| startup | Bias settling after the supply ramp | at most 10 us | 2.395 us | slow_cold | 0.945 to 2.395 | met |
+| reference_loop | Phase margin of the reference-current loop | at least 60 deg | 65.712 deg | fast_hot | 65.712 to 85.337 | met |
+| base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.257 deg | fast_cold | 87.257 to 88.155 | met |
+| squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 74.044 deg | fast_cold | 74.044 to 84.986 | met |
+| bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.927 deg | fast_cold | 97.927 to 113.76 | met |
+| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | | | | not measured (pending) |
+| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | | | | not measured (stretch) |
+| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | | | | not measured (stretch) |
+| slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 0.81449 dB | slow_hot | 0.26286 to 0.81449 | met |
+| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 0.59097 dB | tt | 0.51924 to 0.59097 | met |
+| steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.05364 VT | fast_cold | 0.00261 to 0.05364 | met |
 
 ![Gain against VCTRL at 1550 MHz](doc/gain_law.png)
 
 The gain-law plot is made by `make chain` (bench `law`, typical corner, three
-temperatures, both spans).
+temperatures, both spans), here on the circuits of commit 1e029fb, whose
+gain-law core is the one in the design.
+
+![Drawn input stage](doc/input_stage.png)
+
+The drawn input stage, from `make layout-png`: the high-gain quad in
+common-centroid order above the tail row, mirrored about the vertical axis,
+with the load resistors side by side at the top.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which must be on the PATH
-with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its configuration is
-`signoff/humsteer.toml`, which includes the locked limits
-`signoff/humsteer.limits.toml`. Only a run whose last line reads SIGNOFF PASS
+with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. The chain's
+configuration is `signoff/humsteer.toml`, which includes the locked limits
+`signoff/humsteer.limits.toml`. The drawn input stage has its own,
+`signoff/input_stage.toml` with `signoff/input_stage.limits.toml`, which
+runs the kit's DRC, LVS and extraction and the stage's gain row. Only a run whose last line reads SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that rows or parts are still listed in
 `signoff/pending`, each with its reason.
 
 ## Commands
 
-On a fresh machine with `signoff`, ngspice, Python 3 and the kit:
+On a fresh machine with `signoff`, ngspice, KLayout, Python 3 and the kit:
 
 ```
 make chain    # the main job: gain law and gain at the typical corner, writes doc/gain_law.png
 make test     # the tests of the measurement package
+make layout   # draws the input stage into build/layout/input_stage.gds
 ```
 
 `make bench BENCH=gain CORNER=slow_hot` runs one bench at one corner,
-`make signoff` the whole sign-off, and `.ci/run` the continuous integration
-(install, tables, tests, sign-off, pending list).
+`make signoff` the chain's sign-off, and `.ci/run` the continuous integration
+(install, tables, tests, layout, sign-off of both configurations, pending
+list). `make layout-png` redraws `doc/input_stage.png` from the GDS.
+
+The checks outside CI have their own targets, and their results are in the
+design notes:
+
+| Target | Runs |
+|---|---|
+| `make crossings` | every chain bench at the nine crossing corners of `sweeps/crossings.toml` |
+| `make fine30` | the fine span with 30 mismatch samples at tt |
+| `make vce-samples` | the peak VCE under drive with ten mismatch samples at fast_cold |
+| `make vce-sweep` | the peak VCE up to each corner's own 1 dB point |
+| `make compression-long` | the compression bench with 60 ns a level at fast_cold and slow_hot |
 
 ## Documents
 
 - `doc/datasheet.rst`: the datasheet.
-- `doc/design_notes.rst`: each design failure met, with cause and fix, and the
-  run time of each bench.
+- `doc/design_notes.rst`: each design failure met, with cause and fix, the
+  run time of each bench, and the checks outside CI.
 - `doc/design_review.rst`: the review findings and what covers each.
