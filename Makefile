@@ -92,7 +92,7 @@ fine30: venv
 # Compression with 60 ns a level, against the 5.2 ns of CI
 compression-long: venv
 	signoff sim $(CONFIG) compression --corner fast_cold,slow_hot --samples 0 --at level_ns=60 \
-		-j 2 --out build/compression_long
+		-j $(JOBS) --out build/compression_long
 
 signoff: venv
 	signoff run $(CONFIG)

@@ -36,7 +36,7 @@ XCD   VB   GND   cap_cmim w=80u l=80u                                           
 XR1   X    B     GND  rsil w=0.5u l=947u                                        ; 13.1 kohm, 0.33 V PTAT drop at 25 uA
 XQS   X    B     ED   GND  npn13G2 selft=0 Nx=1                                 ; shunt, 90 to 280 uA over the corners
 XQD   ED   ED    GND  GND  npn13G2 selft=0 Nx=1                                 ; second VBE, keeps XQS under 1.2 V
-XCB   B    GND   cap_cmim w=57u l=57u                                           ; 5 pF, dominant pole, 98 degrees or more
+XCB   B    GND   cap_cmim w=57u l=57u                                           ; 5 pF, dominant pole, 97 degrees or more
 
 * ----------------------------------------------------------------------------
 * wire estimates

@@ -235,7 +235,17 @@ def bench_stage1(folder, args):
 
 def bench_compression(folder, args):
     levels = table(folder / "levels.txt", 2)
-    gains = []
+    names = tuple(args.vce_devices)
+    devices = []
+    if names:
+        devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
+                   if device.model == "npn13g2" and device.name.startswith(names)]
+        for name in names:
+            if not any(device.name.startswith(name) for device in devices):
+                raise MeasureError(f"no npn13G2 below {name}")
+
+    # gain and largest VCE at each level
+    gains, peaks = [], []
     for index, level in levels:
         plot = raw.only(folder / f"comp{int(index)}.raw")
         times = [value.real for value in plot["time"]]
@@ -243,30 +253,20 @@ def bench_compression(folder, args):
         if not amplitude > 0:
             raise MeasureError(f"no tone at the output at {level} dBm")
         gains.append(20 * math.log10(amplitude / available_amplitude(level)))
-    p1db = compression_point([level for _, level in levels], gains)
-    figures = {"p1db_dbm": p1db, "gain_small_db": gains[0]}
-
-    # peak VCE up to the rated input, or up to the sweep's own 1 dB point
-    names = tuple(args.vce_devices)
-    if not names:
-        return figures
-    highest_level = p1db if args.up_to_p1db else args.rated_dbm
-    devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
-               if device.model == "npn13g2" and device.name.startswith(names)]
-    for name in names:
-        if not any(device.name.startswith(name) for device in devices):
-            raise MeasureError(f"no npn13G2 below {name}")
-    peak = None
-    for index, level in levels:
-        if level > highest_level:
-            continue
-        plot = raw.only(folder / f"comp{int(index)}.raw")
         for device in devices:
             collector, emitter = plot[f"v({device.nets['c']})"], plot[f"v({device.nets['e']})"]
-            top = (max(c - e for c, e in zip(collector, emitter)), device.name, level)
-            peak = top if peak is None else max(peak, top)
-    if peak is None:
+            peaks.append((max(c - e for c, e in zip(collector, emitter)), device.name, level))
+    p1db = compression_point([level for _, level in levels], gains)
+    figures = {"p1db_dbm": p1db, "gain_small_db": gains[0]}
+    if not names:
+        return figures
+
+    # peak VCE up to the rated input, or up to the sweep's own 1 dB point
+    highest_level = p1db if args.up_to_p1db else args.rated_dbm
+    peaks = [peak for peak in peaks if peak[2] <= highest_level]
+    if not peaks:
         raise MeasureError(f"no level at or below {highest_level:g} dBm")
+    peak = max(peaks)
     print(f"note: largest VCE in {peak[1]} at {peak[2]:g} dBm")
     figures["vce_peak_v"] = peak[0]
     return figures
