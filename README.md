@@ -40,7 +40,7 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-a75d41d`: `.ci/run` on a fresh clone of commit a75d41d with an empty HOME, 2026-12-23, 571 s on 8 cores. It drew the input stage and ran `signoff run` on both configurations.
+Run `ci-a75d41d`: `.ci/run` on a fresh clone of commit a75d41d with an empty HOME, 2026-12-23, 571 s on 8 cores. It drew the input stage and ran `signoff run` on both configurations. Run `ci-188ea80`, the same on commit 188ea80 after the compression extractor came to read each level once, took 469 s and gave every figure below again unchanged.
 
 `signoff/input_stage.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 10.775 dB at slow_hot (10.775 to 11.357 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
