@@ -145,7 +145,7 @@ XQN64 CN VDN ISQ GND npn13G2 selft=0 Nx=1
 * ----------------------------------------------------------------------------
 XMCP DP GC CP GND sg13_hv_nmos w=20u l=0.5u ad=6p as=6p pd=40.6u ps=40.6u  ; wide, VGS near threshold at 10 uA
 XMCN DN GC CN GND sg13_hv_nmos w=20u l=0.5u ad=6p as=6p pd=40.6u ps=40.6u  ; matches XMCP
-XRCP VCC DP GND rsil w=0.5u l=1584u  ; RC 21.8 kohm, A = 8 after alpha, nf and follower loss
+XRCP VCC DP GND rsil w=0.5u l=1584u  ; RC 21.8 kohm, A near 10 after alpha, nf and follower loss
 XRCN VCC DN GND rsil w=0.5u l=1584u  ; matches XRCP
 
 * ----------------------------------------------------------------------------

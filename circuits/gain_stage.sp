@@ -40,7 +40,7 @@ XQTH1  EHI   VBHI  ETAIL GND npn13G2 Nx=6    ; n = 12 units of the 250 uA refere
 XQTH2  EHI   VBHI  ETAIL GND npn13G2 Nx=6
 XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=6    ; half tail, 6 units
 XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=6
-XRET   ETAIL GND   GND rsil w=8u l=151u      ; R_REF/12 = 133 ohm, 3 mA
+XRET   ETAIL GND   GND rsil w=8u l=151u      ; 133 ohm, 3.25 mA at 0.43 V
 
 * ----------------------------------------------------------------------------
 * wire estimates

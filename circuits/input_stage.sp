@@ -38,6 +38,6 @@ XQTH1  EHI   VBHI  ETAIL GND npn13G2 Nx=8   ; n = 16 units of the 250 uA referen
 XQTH2  EHI   VBHI  ETAIL GND npn13G2 Nx=8
 XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=8   ; half tail, 8 units
 XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=8
-XRET   ETAIL GND   GND rsil w=10u l=142u    ; R_REF/16 = 100 ohm, 4 mA
+XRET   ETAIL GND   GND rsil w=10u l=142u    ; 100 ohm, 4.3 mA at 0.43 V
 
 .ends input_stage

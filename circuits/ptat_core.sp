@@ -9,18 +9,81 @@
 * operating point of mismatch samples (see the design notes).
 
 * ----------------------------------------------------------------------------
-* delta-VBE pair
+* delta-VBE pair, 8 units against 64 at twice the current
 * ----------------------------------------------------------------------------
-XQ1   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1                 ; 20 uA, one unit against eight
-XQ8A  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8B  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8C  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8D  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8E  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8F  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8G  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XQ8H  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1                 ; 2.5 uA per unit
-XR1   E8   GND  GND  rsil w=1u l=403u                  ; VT ln8 / 20 uA, about 2.7 kohm
+XQ1_1   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1  ; 5 uA per unit, 40 uA in all
+XQ1_2   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ1_3   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ1_4   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ1_5   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ1_6   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ1_7   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ1_8   VBN  VBN  GND  GND  npn13G2 selft=0 Nx=1
+XQ8_1   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1  ; 0.31 uA per unit, 20 uA in all
+XQ8_2   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_3   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_4   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_5   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_6   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_7   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_8   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_9   C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_10  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_11  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_12  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_13  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_14  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_15  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_16  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_17  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_18  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_19  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_20  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_21  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_22  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_23  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_24  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_25  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_26  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_27  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_28  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_29  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_30  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_31  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_32  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_33  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_34  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_35  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_36  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_37  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_38  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_39  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_40  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_41  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_42  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_43  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_44  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_45  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_46  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_47  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_48  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_49  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_50  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_51  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_52  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_53  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_54  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_55  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_56  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_57  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_58  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_59  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_60  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_61  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_62  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_63  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XQ8_64  C8   VBN  E8   GND  npn13G2 selft=0 Nx=1
+XR1     E8   GND  GND  rsil w=1u l=537u  ; VT ln16 / 20 uA, about 3.6 kohm
 
 * ----------------------------------------------------------------------------
 * cascode and its gate
@@ -37,10 +100,14 @@ XMPD1 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24
 XMPD2 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; diode
 XMPD3 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; diode
 XMPD4 VPG  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; diode
-XMPB1 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
+XMPB1 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; eight units feed Q1, twice the diode
 XMPB2 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPB3 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPB4 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
+XMPB5 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
+XMPB6 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
+XMPB7 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
+XMPB8 VBN  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; feeds Q1
 XMPC  VCAS VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; 5 uA into the gate stack
 
 * ----------------------------------------------------------------------------
@@ -64,13 +131,14 @@ XMVB5 IPVB VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24
 * ----------------------------------------------------------------------------
 * start-up
 * ----------------------------------------------------------------------------
-* A running core lifts VSU through XMPSU, so the inverter holds XMS1 off. From
-* the dead state the weak pull-down wins and XMS1 draws the mirror diode down.
+* A running core holds VSU near VCC through XMPSU, which leaves XMS1 with its
+* gate a volt above its source. From the dead state the weak pull-down takes
+* VSU low and XMS1 draws the mirror diode down. XMS1 is a PMOS with its source
+* on VPG, and not an NMOS behind an inverter, because the inverter's gain lost
+* the operating point of mismatch samples at 120 C.
 XMPSU VSU  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; one unit, outruns XMNW near half of IP
 XMNW  VSU  VCC  GND  GND  sg13_hv_nmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; weak pull-down, 1.3 to 2.9 uA
-XMPI  VST  VSU  VCC  VCC  sg13_hv_pmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u     ; inverter
-XMNI  VST  VSU  GND  GND  sg13_hv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u     ; inverter
-XMS1  VPG  VST  GND  GND  sg13_hv_nmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; long, so the kick stays near 10 uA
+XMS1  GND  VSU  VPG  VCC  sg13_hv_pmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; long, so the kick stays a few uA
 
 * ----------------------------------------------------------------------------
 * wire estimates

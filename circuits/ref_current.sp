@@ -19,18 +19,19 @@ XRT   TL   GND   GND  rppd w=0.5u l=223u                                        
 * ----------------------------------------------------------------------------
 * An NMOS pass would not fit between 1.2 V and the mirror at 2.25 V, so the
 * pass device is a PMOS, which leaves about 1 V across it at the low supply.
-XPASS RS   GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; two units of w=10u, VSG near 1 V at 20 uA
+XPASS RS   GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; two units of w=10u, VSG near 1 V at 16 uA
 XCOPY IREF GATE  VCC  VCC  sg13_hv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u  ; same units as XPASS, IREF out
 
 * ----------------------------------------------------------------------------
-* RR, four rsil units in series
+* RR, five rsil units in series
 * ----------------------------------------------------------------------------
 * rsil, as RC of the control pair and R1 of the PTAT core, so that the rsil
 * spread cancels in A.
-XRR1  RS   R1    GND  rsil w=0.5u l=1083u                                        ; 15 kohm unit, RR = 60 kohm
-XRR2  R1   R2    GND  rsil w=0.5u l=1083u
-XRR3  R2   R3    GND  rsil w=0.5u l=1083u
-XRR4  R3   GND   GND  rsil w=0.5u l=1083u
+XRR1  RS   R1    GND  rsil w=0.5u l=1098u                                        ; 15.2 kohm unit, RR = 76 kohm centres the fine span
+XRR2  R1   R2    GND  rsil w=0.5u l=1098u
+XRR3  R2   R3    GND  rsil w=0.5u l=1098u
+XRR4  R3   R4    GND  rsil w=0.5u l=1098u
+XRR5  R4   GND   GND  rsil w=0.5u l=1098u
 
 * ----------------------------------------------------------------------------
 * compensation
@@ -38,7 +39,7 @@ XRR4  R3   GND   GND  rsil w=0.5u l=1083u
 * Miller capacitance across the pass device with a series resistor above
 * 1/gm of the pass device, which moves the zero into the left half plane.
 XCM   GATE CZ    cap_cmim w=26u l=26u                                            ; 1 pF, unity gain near 8 MHz
-XRZ   CZ   RS    GND  rppd w=0.5u l=38u                                          ; 20 kohm, above 1/gm of 10 kohm
+XRZ   CZ   RS    GND  rppd w=0.5u l=57u                                          ; 30 kohm, well above 1/gm at 16 uA
 
 * ----------------------------------------------------------------------------
 * wire estimates

@@ -79,9 +79,23 @@ XMOL VCL CL VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  
 * ----------------------------------------------------------------------------
 * reference pair
 * ----------------------------------------------------------------------------
-XQRH  VCH VBHI ER GND npn13G2 selft=0 Nx=1  ; unit of the stage tails
-XQRL  VCL VBLO ER GND npn13G2 selft=0 Nx=1  ; unit of the stage tails
-XRREF ER  GND  GND rsil w=1u l=229.6u  ; R_REF 1.6 kohm, 0.4 V at 250 uA
+XQRH1 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1  ; 8 units a side, each at 1/8 of the tail unit's density
+XQRH2 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRH3 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRH4 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRH5 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRH6 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRH7 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRH8 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
+XQRL1 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1  ; 8 units a side, each at 1/8 of the tail unit's density
+XQRL2 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XQRL3 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XQRL4 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XQRL5 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XQRL6 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XQRL7 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XQRL8 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
+XRREF ER   GND  GND rsil w=1u l=286u    ; 1.99 kohm, tail emitters at 0.43 V after the VT ln8 of the units
 
 * ----------------------------------------------------------------------------
 * base drive loops
