@@ -131,14 +131,16 @@ XMVB5 IPVB VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24
 * ----------------------------------------------------------------------------
 * start-up
 * ----------------------------------------------------------------------------
-* A running core holds VSU near VCC through XMPSU, which leaves XMS1 with its
-* gate a volt above its source. From the dead state the weak pull-down takes
-* VSU low and XMS1 draws the mirror diode down. XMS1 is a PMOS with its source
-* on VPG, and not an NMOS behind an inverter, because the inverter's gain lost
-* the operating point of mismatch samples at 120 C.
+* A running core holds VSU near VCC through XMPSU, so XMS1 and XMS2 are off.
+* From the dead state the weak pull-down takes VSU low, XMS1 feeds the diode
+* bank at VBN and XMS2 lifts the cascode gate, whose own feed comes from the
+* mirror. The kick goes into VBN rather than pulling VPG down, because both
+* forms of the pull-down tried (an NMOS behind an inverter, and a PMOS with
+* its source on VPG) lost operating points at 120 C.
 XMPSU VSU  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; one unit, outruns XMNW near half of IP
 XMNW  VSU  VCC  GND  GND  sg13_hv_nmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; weak pull-down, 1.3 to 2.9 uA
-XMS1  GND  VSU  VPG  VCC  sg13_hv_pmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; long, so the kick stays a few uA
+XMS1  VBN  VSU  VCC  VCC  sg13_hv_pmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; long, so the kick stays a few uA
+XMS2  VCAS VSU  VCC  VCC  sg13_hv_pmos w=0.3u l=5u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; biases the cascode gate while the core is dead
 
 * ----------------------------------------------------------------------------
 * wire estimates
