@@ -18,7 +18,7 @@ Humsteer amplifies 950 to 2150 MHz from a 75 ohm feed (through an external
 lattice balun and match into its 150 ohm differential input) into a mixer's
 input pair. Its gain in dB follows the control voltage VCTRL over more than
 50 dB, with a slope held against temperature by a PTAT-squared control pair;
-RANGE high selects a fine span of about 20 dB over the same VCTRL range.
+RANGE high selects a fine span of about 22 dB over the same VCTRL range.
 
 2 Pins
 ======
@@ -54,9 +54,9 @@ bcs, 2.75 V, 120 C).
 4 Electrical characteristics
 ============================
 
-Run ``ci-a75d41d``: ``.ci/run`` on a fresh clone of commit a75d41d on
-2026-12-23, which ran ``signoff run`` on both configurations. Each figure is
-the worst case over the corners named, and the range over them.
+Run ``run-148dba3``: ``make layout``, then ``signoff run`` on both
+configurations, in a checkout of commit 148dba3 on 2026-12-23. Each figure
+is the worst case over the corners named, and the range over them.
 
 .. list-table::
    :header-rows: 1
@@ -68,108 +68,109 @@ the worst case over the corners named, and the range over them.
      - Limit
    * - Gain range
      - 950 to 2150 MHz, VCTRL 0.2 to 2.2 V, wide span, five corners
-     - 52.1 dB (slow_cold)
-     - 52.1 to 55.0 dB
+     - 53.3 dB (slow_cold)
+     - 53.3 to 56.6 dB
      - at least 40 dB
    * - Maximum gain
      - VCTRL 2.2 V, band-worst, five corners
-     - 27.8 dB (slow_cold)
-     - 27.8 to 30.5 dB
+     - 28.9 dB (slow_cold)
+     - 28.9 to 32.1 dB
      - at least 26 dB
    * - Minimum gain
      - VCTRL 0.2 V, band-worst, five corners
-     - -24.3 dB (slow_cold)
-     - -24.5 to -24.3 dB
+     - -24.5 dB (slow_hot)
+     - -24.6 to -24.5 dB
      - at most -14 dB
    * - Noise figure
      - VCTRL 2.2 V, 2150 MHz, source at 290 K, hot corners
-     - 7.74 dB (slow_hot)
-     - 7.44 to 7.74 dB
+     - 7.59 dB (slow_hot)
+     - 7.31 to 7.59 dB
      - at most 8 dB
    * - Input P1dB
      - VCTRL 0.2 V, 1550 MHz, five corners
-     - +3.9 dBm (slow_cold)
-     - +3.9 to +9.3 dBm
+     - +4.6 dBm (slow_cold)
+     - +4.6 to +10.1 dBm
      - at least -2 dBm
    * - Gain drift
      - VCTRL 1.2 V, wide, -20 to 120 C, 950/1550/2150 MHz
-     - 0.43 dB
-     - 0.32 to 0.43 dB
+     - 0.63 dB
+     - 0.44 to 0.63 dB
      - at most 2 dB
    * - Gain drift, VCTRL 1.0 and 1.4 V
      - as above (project rows)
-     - 0.81 dB and 0.59 dB
-     - 0.26 to 0.81 dB
+     - 0.68 dB and 1.01 dB
+     - 0.38 to 1.01 dB
      - at most 2 dB
    * - Fine span
      - RANGE high, 1550 MHz, five corners
-     - 19.6 dB (slow_hot)
-     - 19.6 to 21.4 dB
+     - 23.8 dB (fast_hot)
+     - 21.5 to 23.8 dB
      - 18 to 26 dB
    * - Fine span, mismatch
      - ten samples at tt
-     - 17.94 dB (sample 8)
-     - 17.94 to 25.65 dB
-     - 18 to 26 dB, **not met**
+     - 19.70 dB (sample 6)
+     - 19.70 to 24.04 dB
+     - 18 to 26 dB
    * - Smallest fine step
      - 40 equal VCTRL steps
-     - 0.197 dB (slow_cold)
-     - 0.197 to 0.236 dB
+     - 0.198 dB (slow_cold)
+     - 0.198 to 0.236 dB
      - at least 0.01 dB
    * - Supply power
      - tt, largest of VCTRL 0.2, 1.2, 2.2 V, from a transient
-     - 28.5 mW
+     - 30.2 mW
      -
      - at most 50 mW
    * - Largest npn13G2 VCE
      - operating points, VCTRL 0.2, 1.2, 2.2 V, both spans
      - 1.381 V (fast_cold)
-     - 1.112 to 1.381 V
+     - 1.109 to 1.381 V
      - at most 1.5 V
    * - Largest VCE under drive
      - three stages, compression transient up to -2 dBm
-     - 1.412 V (fast_cold)
-     - 1.107 to 1.412 V
+     - 1.406 V (fast_cold)
+     - 1.095 to 1.406 V
      - at most 1.5 V
    * - Bias settling
      - 1 us and 50 us supply ramps from zero, to 2% of the working point
-     - 2.40 us (slow_cold)
-     - 0.95 to 2.40 us
+     - 2.70 us (slow_cold)
+     - 1.32 to 2.70 us
      - at most 10 us
    * - Reference-loop phase margin
      - with its real load
-     - 65.7 deg (fast_hot)
-     - 65.7 to 85.3 deg
+     - 69.6 deg (fast_hot)
+     - 69.6 to 93.9 deg
      - at least 60 deg
    * - Base-drive loop phase margin
      - both loops, VCTRL 0.2, 1.2, 2.2 V
-     - 87.3 deg (fast_cold)
-     - 87.3 to 88.2 deg
+     - 87.5 deg (fast_cold)
+     - 87.5 to 88.6 deg
      - at least 60 deg
    * - Squarer loop phase margin
      - with its real load
-     - 74.0 deg (fast_cold)
-     - 74.0 to 85.0 deg
+     - 66.4 deg (fast_cold)
+     - 66.4 to 82.7 deg
      - at least 60 deg
    * - Stage-bias loop phase margin
      - shunt clamp, opened at its base
      - 97.9 deg (fast_cold)
-     - 97.9 to 113.8 deg
+     - 97.9 to 114.0 deg
      - at least 60 deg
    * - Steering-input drift
      - VCTRL 1.0 and 1.4 V, -20 and 120 C (project row)
-     - 0.054 VT (fast_cold)
-     - 0.003 to 0.054 VT
+     - 0.058 VT (fast_cold)
+     - 0.013 to 0.058 VT
      - at most 0.15 VT
    * - Input-stage gain, drawn and extracted
      - VCTRL 2.2 V, band-worst, tt, slow_hot, fast_cold
-     - 10.78 dB (slow_hot)
-     - 10.78 to 11.36 dB
+     - 11.20 dB (slow_hot)
+     - 11.20 to 11.81 dB
      - at least 10 dB
 
 Not built yet: the model bench, so the model-agreement row and the stretch
 rows iip3 and empty_channel have no figure. The stretch row drift_mismatch
-read 0.39 to 1.34 dB over ten samples at tt in the same run (limit 2 dB).
+read 0.30 to 2.20 dB over ten samples at tt in the same run, so it misses
+its 2 dB on sample 10 and is in the pending list.
 The input stage is 12257 um2; its drawing is in the README.
 
 5 Gain law

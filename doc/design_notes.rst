@@ -185,8 +185,8 @@ Fix
   at fast_cold and 1.933 V at slow_hot (``sim loop headroom`` at all five
   corners).
 
-1.10 Fine span under mismatch set by single devices (open)
-----------------------------------------------------------
+1.10 Fine span under mismatch set by single devices
+---------------------------------------------------
 
 Seen
   Ten mismatch samples at tt gave a fine span of 17.57 to 25.47 dB in the
@@ -211,10 +211,22 @@ First attempt, withdrawn
   point at 120 C (NaN in the self-heating stages, then a transient
   operating point that ran past 15 minutes), and the crossings missed
   gain_max (25.26 dB), noise_figure (8.09 dB) and reference_loop
-  (58.98 degrees). The split was withdrawn, so the core is the first cut's,
-  and the row stays in the pending list. What must come next: the start-up
-  device of the PTAT core, without which the failing operating point
-  converged, and a split that keeps the tail currents.
+  (58.98 degrees). The split was withdrawn and the first cut's core went
+  back into the design. The start-up device of the PTAT core and the tail
+  currents were named as what had to come next.
+Second attempt, the fix
+  The same split is back, with three changes. The PTAT core's start-up
+  device is a PMOS with no inverter (1.12), which keeps the operating point
+  of every sample at 120 C. R_REF is 1.99 kohm, which puts the tail
+  emitters at 0.43 V, 8% above the first cut's tail current, and RR has
+  five 15.2 kohm units, which puts the nominal span at 22.19 dB at tt. With
+  IREF at 16 uA the reference loop fell to 58.7 degrees at fast_hot, so RZ
+  of its Miller compensation rose from 20 to 30 kohm, which gave 69.6
+  degrees. Ten samples in run ``run-148dba3`` gave 19.70 to 24.04 dB at tt,
+  and ``make fine30`` gave 19.52 to 24.26 dB, mean 22.18 dB, sigma 1.16 dB
+  (5.2). Every row of the chain was met at the five corners and the nine
+  crossings (5.1). The split raised the nominal drift, and the stretch row
+  drift_mismatch now misses on one sample (1.13).
 
 1.11 Mismatch samples without an operating point
 ------------------------------------------------
@@ -236,7 +248,66 @@ Fix
   heating of about 3 K does not reach the chain's figures. With the split
   core of 1.10, this let one of the two failing fast_hot samples converge,
   and ``make chain`` ran every point of the law bench, one of which had
-  failed at -20 C. Sample 4 at fast_hot still failed (see 4.1).
+  failed at -20 C. Sample 4 at fast_hot still failed (see 1.12).
+
+1.12 Start-up inverter lost the operating point at 120 C
+--------------------------------------------------------
+
+Seen
+  With the split core of 1.10, ``sim drift fast_hot`` with ten samples lost
+  sample 4 at 120 C. Dynamic and true gmin stepping and source stepping
+  failed, the transient operating point stopped at "timestep too small",
+  and the trouble was in ``xdut.xptat.xq1_1``. The first cut's core gave a
+  figure for every sample there (0.30 to 1.31 dB, the same run on commit
+  bc1e0da).
+Cause
+  The start-up path, not self-heating. The failing deck was reduced to its
+  operating point at 120 C and run with ngspice alone. It converged by
+  dynamic gmin stepping with XMS1 left out, and it still failed with every
+  npn13G2 at selft=0 and with 100 kohm in series with XMS1's drain. A
+  start-up that pulls VPG, the mirror's gate, down is inside the
+  self-biased core's own positive loop, and in two forms the gmin
+  continuation could not follow it (below). This is read from the runs,
+  not shown inside the solver.
+Fix
+  A first repair made XMS1 a PMOS with its source on VPG and its gate on
+  VSU, with no inverter. The reduced deck then converged and ten samples at
+  fast_hot gave a figure, but the law bench (``make chain``) lost its point
+  at 120 C, VCTRL 2.15 V, wide span, on nominal devices, again with
+  trouble in ``xdut.xptat.xq1_1``. That point, reduced the same way,
+  converged with no start-up device and with XMS1 as a PMOS from VCC into
+  VBN, gated by VSU. That form alone never started the core at slow_cold
+  and took 12 us at tt, because the cascode XMN8 takes its gate from a
+  mirror unit of the dead core. The design therefore has XMS1 into VBN and
+  a second such device, XMS2, into the cascode's gate stack, both gated by
+  VSU. A running core holds VSU within about 40 mV of VCC, so both are off.
+  STARTUP_FIGURES
+
+1.13 Reference pair at an eighth of the tail unit's density
+-----------------------------------------------------------
+
+Seen
+  With the split of 1.10 the nominal drift at tt rose from 0.41 to 0.57 dB
+  and slope_drift_high from 0.59 to 1.01 dB (run ``run-148dba3`` against
+  ``ci-a75d41d``). The stretch row drift_mismatch read 0.30 to 2.20 dB over
+  ten samples, against 0.39 to 1.34 dB before, so it misses on sample 10.
+  Every other row stays met.
+Cause
+  The 8 reference units a side carry together what one unit carried, so
+  they run at an eighth of the tail unit's density. The tails' share then
+  follows the reference pair's only as far as their ohmic drops and
+  high-level effects match, and those move with temperature. With the
+  first cut's single-unit reference pair and the rest of the split, the
+  nominal drift at tt read 0.50 dB and slope_drift_high 0.67 dB (``sim
+  drift tt``, RR at 60 kohm), so the reference pair accounts for the larger
+  part. The same circuit lifted the fine span's sigma to 1.87 dB over ten
+  samples and still read 2.04 dB on sample 10 of drift_mismatch, so it was
+  not kept.
+Fix
+  None yet, and the stretch row is in the pending list. A reference pair at
+  the tail unit's density needs 8 times the current through share mirrors
+  of 1 to 8, which adds about 4.4 mW and moves the base-drive loops' poles.
+  That has not been tried.
 
 2 Bench and measurement failures
 ================================
@@ -429,7 +500,9 @@ same call, in parallel.
      - 1 (246 operating points)
 
 These times are from the first cut. Run ``ci-a75d41d`` took 571 s for the
-whole of ``.ci/run``, both configurations included.
+whole of ``.ci/run``, both configurations included. With the unit split of
+1.10 the fine bench with ten samples at tt took 354 s with four jobs, and
+``signoff run signoff/humsteer.toml`` took 605 s in run ``run-148dba3``.
 
 Every bench of the table ran at all five corners with the nominal devices
 and no ngspice error, in the runs named in the closing section of the
@@ -439,23 +512,14 @@ exception: see 4.1.
 4 Open
 ======
 
-4.1 Drift samples at fast_hot without an operating point
---------------------------------------------------------
+4.1 Drift under mismatch, a stretch row
+---------------------------------------
 
-With the split core of 1.10, ``sim drift fast_hot`` with ten samples lost
-sample 4 at 120 C: gmin and source stepping failed and the transient
-operating point stopped with NaN in every node. The devices that still
-self-heat are those of the three stages, the drawn input stage among them,
-whose extraction carries no selft. The first cut's core, which is back in
-the design, lost samples 7 and 10 there with the mixer load still
-self-heating; it has not been run at fast_hot with ten samples since. The
-CI rows run their samples at tt, where every sample must give a figure.
-
-4.2 Fine span under mismatch
-----------------------------
-
-The first cut's core is in the design, so the fine span under mismatch is
-as in the first CI run, and the row is in the pending list (see 1.10).
+The stretch row drift_mismatch misses on one of ten samples at tt (2.20 dB
+against 2 dB, run ``run-148dba3``) and is in the pending list (1.13). At
+fast_hot, ten samples with the start-up of 1.12 all gave a figure, 0.26 to
+2.14 dB, sample 10 again above 2 dB (``sim drift fast_hot`` with ten
+samples on commit 148dba3).
 
 5 Checks outside CI
 ===================
@@ -469,9 +533,9 @@ with hbt wcs and res and cap bcs, ``fastdev_slowpas`` ff with hbt bcs and res
 and cap wcs, ``cold`` and ``hot`` -20 and 120 C, ``low`` and ``high`` 2.25 and
 2.75 V, and ``fast_hot_low`` is ff and bcs at 120 C and 2.25 V. ``make
 crossings`` ran every chain bench once at each, with nominal devices, on
-commit a75d41d (folder ``build/crossings``). Every row was met at every
-crossing and no run failed. The following table gives the figures nearest
-their limits.
+commit 148dba3 (folder ``build/crossings``, 814 s with seven jobs). Every
+row was met at every crossing and no run failed. The following table gives
+the figures nearest their limits.
 
 .. list-table::
    :header-rows: 1
@@ -486,107 +550,113 @@ their limits.
      - squarer_loop (deg)
      - power (mW)
    * - fast_hot_low
-     - 29.48
-     - 7.520
-     - +8.52
-     - 1.125
-     - 20.63
-     - 66.0
-     - 83.8
-     - 30.1
+     - 30.93
+     - 7.392
+     - +9.15
+     - 1.118
+     - 22.82
+     - 69.7
+     - 81.0
+     - 32.1
    * - slowdev_fastpas_cold_low
-     - 26.44
-     - 6.181
-     - +4.74
-     - 1.200
-     - 20.71
-     - 80.4
-     - 74.7
-     - 28.0
+     - 27.22
+     - 6.123
+     - +5.40
+     - 1.201
+     - 21.31
+     - 86.8
+     - 67.5
+     - 29.1
    * - slowdev_fastpas_cold_high
-     - 27.56
-     - 6.102
-     - +5.25
-     - 1.414
-     - 19.57
-     - 80.3
-     - 74.9
-     - 36.7
+     - 28.48
+     - 6.039
+     - +5.96
+     - 1.412
+     - 19.49
+     - 86.7
+     - 67.5
+     - 38.4
    * - slowdev_fastpas_hot_low
-     - 27.12
-     - 7.999
-     - +8.47
-     - 1.092
-     - 19.76
-     - 68.0
-     - 84.0
-     - 29.7
+     - 28.28
+     - 7.886
+     - +9.14
+     - 1.085
+     - 20.93
+     - 71.2
+     - 81.3
+     - 31.3
    * - slowdev_fastpas_hot_high
-     - 28.08
-     - 7.916
-     - +9.16
-     - 1.314
-     - 19.81
-     - 67.7
-     - 84.1
-     - 38.1
+     - 29.37
+     - 7.798
+     - +9.91
+     - 1.307
+     - 21.09
+     - 71.0
+     - 81.3
+     - 40.4
    * - fastdev_slowpas_cold_low
-     - 30.13
-     - 5.411
-     - +3.84
-     - 1.221
-     - 20.19
-     - 85.5
-     - 76.3
-     - 21.4
+     - 31.57
+     - 5.310
+     - +4.75
+     - 1.220
+     - 22.67
+     - 94.5
+     - 69.4
+     - 22.7
    * - fastdev_slowpas_cold_high
-     - 31.46
-     - 5.322
-     - +4.35
-     - 1.436
-     - 20.63
-     - 85.5
-     - 76.4
-     - 28.1
+     - 33.05
+     - 5.220
+     - +5.32
+     - 1.429
+     - 23.09
+     - 94.5
+     - 69.5
+     - 30.0
    * - fastdev_slowpas_hot_low
-     - 30.14
-     - 7.292
-     - +7.79
-     - 1.139
-     - 20.60
-     - 70.4
-     - 84.8
-     - 22.8
+     - 31.73
+     - 7.133
+     - +8.40
+     - 1.126
+     - 23.43
+     - 76.2
+     - 82.4
+     - 24.4
    * - fastdev_slowpas_hot_high
-     - 31.20
-     - 7.198
-     - +8.47
-     - 1.346
-     - 21.41
-     - 70.3
-     - 84.9
-     - 29.4
+     - 32.93
+     - 7.037
+     - +9.35
+     - 1.325
+     - 24.51
+     - 76.1
+     - 82.4
+     - 31.6
 
-The closest cases are the noise figure at slowdev_fastpas_hot_low, 7.999 dB
-against 8 dB, and the maximum gain at slowdev_fastpas_cold_low, 26.44 dB
-against 26 dB. Both are met, but neither leaves room, and no project row
-holds them, because the crossings are not corners of the CI configuration.
-Before the supply-ramp benches were mended (2.6), power and startup had
-failed at the ss crossings at -20 C, and a withdrawn core missed three rows
-at the crossings (1.10).
+The closest cases are the noise figure at slowdev_fastpas_hot_low, 7.886 dB
+against 8 dB, and the maximum gain at slowdev_fastpas_cold_low, 27.22 dB
+against 26 dB. No project row holds them, because the crossings are not
+corners of the CI configuration. On the first cut's core (commit a75d41d)
+the same cases read 7.999 and 26.44 dB. The 8% higher tail current of 1.10
+gave the margin back. Before the supply-ramp benches were mended (2.6),
+power and startup had failed at the ss crossings at -20 C, and the first
+attempt of 1.10 missed three rows at the crossings.
 
 5.2 Fine span with thirty samples
 ---------------------------------
 
-``make fine30`` ran once, on the withdrawn core of 1.10: 17.74 to 23.86 dB,
-mean 21.59 dB, sigma 1.40 dB, one sample under 18 dB. It has not been run on
-the first cut's core, which is in the design, because its ten samples in CI
-already miss (17.94 to 25.65 dB in run ``ci-a75d41d``).
+``make fine30`` ran on the circuit of commit 148dba3 (folder
+``build/fine30``): 19.52 to 24.26 dB, mean 22.18 dB, sigma 1.16 dB, with
+every sample inside 18 to 26 dB. A run before it, with the start-up
+inverter of 1.12 still in and RR at 75 kohm (nominal 21.91 dB), gave 17.77
+to 24.41 dB, mean 21.69 dB and sigma 1.29 dB, one sample under 18 dB.
+Removing the two inverter devices changed the samples' draws: the ten CI
+samples moved from 20.12 to 24.41 dB to 19.70 to 24.04 dB while the nominal
+span rose by 0.28 dB, so the two runs are two different sets of thirty. On the withdrawn core of the first attempt the figures were 17.74
+to 23.86 dB, mean 21.59 dB and sigma 1.40 dB.
 
 5.3 Peak VCE under drive
 ------------------------
 
-The compression sweeps of run ``ci-a75d41d`` were read again up to each
+The compression sweeps of run ``run-148dba3`` were read again up to each
 corner's own 1 dB point (``python -m humsteer.measure compression
 --up-to-p1db``, as ``make vce-sweep`` does). The following table gives the
 largest VCE over the three stages and its device. ``x12`` is one of the two
@@ -601,33 +671,33 @@ schematic).
      - Largest VCE up to P1dB
      - Device, level
    * - tt
-     - +6.14 dBm
-     - 1.613 V
+     - +6.99 dBm
+     - 1.606 V
      - ``xdut.xs1.x12``, +6 dBm
    * - slow_hot
-     - +7.72 dBm
-     - 1.442 V
-     - ``xdut.xs1.xqln``, +7 dBm
+     - +8.39 dBm
+     - 1.460 V
+     - ``xdut.xs1.xqln``, +8 dBm
    * - fast_cold
-     - +5.20 dBm
-     - 1.666 V
-     - ``xdut.xs1.x12``, +5 dBm
+     - +6.08 dBm
+     - 1.715 V
+     - ``xdut.xs1.x12``, +6 dBm
    * - slow_cold
-     - +3.85 dBm
-     - 1.389 V
-     - ``xdut.xs1.x12``, +3 dBm
+     - +4.63 dBm
+     - 1.436 V
+     - ``xdut.xs1.x12``, +4 dBm
    * - fast_hot
-     - +9.26 dBm
-     - 1.795 V
-     - ``xdut.xs1.x12``, +9 dBm
+     - +10.09 dBm
+     - 1.765 V
+     - ``xdut.xs1.xqln``, +9 dBm
 
 Above the rated -2 dBm the starved tail still peak-detects the input, so
 its VCE passes 1.5 V at tt and at both fast corners before the 1 dB point.
 No row covers inputs above -2 dBm, and the row vce_peak is met at every
-corner up to -2 dBm (1.412 V at fast_cold). ``make vce-samples`` ran
+corner up to -2 dBm (1.406 V at fast_cold). ``make vce-samples`` ran
 the compression bench at fast_cold with ten mismatch samples on commit
-a75d41d: the peak VCE up to -2 dBm read 1.391 to 1.428 V (worst sample 6),
-against 1.412 V nominal, so every sample keeps 72 mV or more under the
+148dba3: the peak VCE up to -2 dBm read 1.400 to 1.411 V (worst sample 10),
+against 1.406 V nominal, so every sample keeps 89 mV or more under the
 limit.
 
 5.4 Compression transient length

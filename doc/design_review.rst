@@ -210,11 +210,12 @@ the CI run named in the README.
        steering reference pair gave about 2.6 dB sigma, and the nominal span
        of 20.5 dB sat off the window's centre.
      - serious
-     - Open. A core of 8 against 64 units with 32-unit squarer banks, an
-       8-unit reference pair a side and five RR units met the row over ten
-       samples at four corners (sigma 1.35 dB), but missed over thirty
-       (17.74 dB), and lost operating points at 120 C on the fast models, so
-       it was withdrawn (design notes 1.10). The row is in the pending list.
+     - A core of 8 against 64 units at twice the current, 32-unit squarer
+       banks, an 8-unit reference pair a side and five RR units, with a PMOS
+       start-up device that keeps the operating point at 120 C. The nominal
+       span is 22.19 dB at tt, and thirty samples gave sigma 1.16 dB (19.52
+       to 24.26 dB). The split raised the nominal drift, and the stretch row
+       drift_mismatch misses on one sample (design notes 1.10, 1.12, 1.13).
      - fine_span_mismatch (ten samples at tt), ``make fine30``
    * - C2
      - The squarer's current loop and the VB shunt regulator had no stability
@@ -232,8 +233,9 @@ the CI run named in the README.
      - The circuit has no second state there. The mixer load's thermal node
        went NaN in the gmin stepping of the self-biased cores, so the load
        runs without self-heating, and the supply-ramp benches start from an
-       unpowered chip and load. One fast_hot drift sample of the withdrawn
-       core still failed (design notes 1.11, 2.6 and 4.1).
+       unpowered chip and load. A fast_hot drift sample of the split core
+       then failed on the start-up inverter of the PTAT core, which now
+       feeds its diode bank and cascode gate (design notes 1.11, 1.12, 2.6).
      - drift_mismatch (stretch, every sample must give a figure), start-up
        and power benches at the crossings
    * - C4

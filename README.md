@@ -40,40 +40,40 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-a75d41d`: `.ci/run` on a fresh clone of commit a75d41d with an empty HOME, 2026-12-23, 571 s on 8 cores. It drew the input stage and ran `signoff run` on both configurations. Run `ci-188ea80`, the same on commit 188ea80 after the compression extractor came to read each level once, took 469 s and gave every figure below again unchanged.
+Run `run-148dba3`: `make layout`, then `signoff run` on both configurations, in a checkout of commit 148dba3 on 2026-12-23 (605 s for `signoff/humsteer.toml` on 8 cores). The circuits are those of the commit that carries this table.
 
-`signoff/input_stage.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 10.775 dB at slow_hot (10.775 to 11.357 dB over tt, slow_hot and fast_cold; at least 10 dB).
+`signoff/input_stage.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 11.203 dB at slow_hot (11.203 to 11.813 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
-`signoff/humsteer.toml` ended in SIGNOFF OPEN, with 21 of 23 rows met, the planted RR fault caught by steer_drift, and two rows left in the pending list: fine_span_mismatch (missed) and model_agreement (no model yet). Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
+`signoff/humsteer.toml` ended in SIGNOFF OPEN, with 22 of 23 rows met, the planted RR fault caught by steer_drift, and model_agreement (no model yet) left in the pending list. The stretch row drift_mismatch missed on one of ten samples (2.197 dB), which signoff prints as a note; the pending list carries it under a key of the project's own. Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
-| range_tt | Gain range, 950 to 2150 MHz, typical corner | at least 40 dB | 53.734 dB | tt | 53.734 to 53.734 | met |
-| range | Gain range, 950 to 2150 MHz | at least 40 dB | 52.139 dB | slow_cold | 52.139 to 55.017 | met |
-| gain_max | Maximum gain, 950 to 2150 MHz | at least 26 dB | 27.813 dB | slow_cold | 27.813 to 30.479 | met |
-| gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.326 dB | slow_cold | -24.538 to -24.326 | met |
-| noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.7403 dB | slow_hot | 7.441 to 7.7403 | met |
-| p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 3.8508 dBm | slow_cold | 3.8508 to 9.2614 | met |
-| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.43453 dB | slow_hot | 0.31536 to 0.43453 | met |
-| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.342 dB | tt sample 9 | 0.38912 to 1.342 | met (stretch) |
-| fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 19.57 dB | slow_hot | 19.57 to 21.41 | met |
-| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 17.936 dB | tt sample 8 | 17.936 to 25.647 | missed (pending) |
-| fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.19729 dB | slow_cold | 0.19729 to 0.23578 | met |
-| power | Supply power | at most 50 mW | 28.519 mW | tt | 28.519 to 28.519 | met |
-| vce_max | Largest npn13G2 collector-emitter voltage | at most 1.5 V | 1.3807 V | fast_cold | 1.1115 to 1.3807 | met |
-| vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.4117 V | fast_cold | 1.1071 to 1.4117 | met |
+| range_tt | Gain range, 950 to 2150 MHz, typical corner | at least 40 dB | 55.14 dB | tt | 55.14 to 55.14 | met |
+| range | Gain range, 950 to 2150 MHz | at least 40 dB | 53.345 dB | slow_cold | 53.345 to 56.588 | met |
+| gain_max | Maximum gain, 950 to 2150 MHz | at least 26 dB | 28.87 dB | slow_cold | 28.87 to 32.064 | met |
+| gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.456 dB | slow_hot | -24.609 to -24.456 | met |
+| noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.5935 dB | slow_hot | 7.3102 to 7.5935 | met |
+| p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 4.6315 dBm | slow_cold | 4.6315 to 10.094 | met |
+| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.62595 dB | slow_hot | 0.43898 to 0.62595 | met |
+| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 2.1974 dB | tt sample 10 | 0.30081 to 2.1974 | missed (stretch, pending) |
+| fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 23.838 dB | fast_hot | 21.54 to 23.838 | met |
+| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 19.698 dB | tt sample 6 | 19.698 to 24.043 | met |
+| fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.19765 dB | slow_cold | 0.19765 to 0.23641 | met |
+| power | Supply power | at most 50 mW | 30.237 mW | tt | 30.237 to 30.237 | met |
+| vce_max | Largest npn13G2 collector-emitter voltage | at most 1.5 V | 1.3807 V | fast_cold | 1.1089 to 1.3807 | met |
+| vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.4062 V | fast_cold | 1.0948 to 1.4062 | met |
 | lv_mos_max | Largest voltage across any sg13_lv MOS | at most 1.3 V | 0 V | tt | 0 to 0 | met |
-| startup | Bias settling after the supply ramp | at most 10 us | 2.395 us | slow_cold | 0.945 to 2.395 | met |
-| reference_loop | Phase margin of the reference-current loop | at least 60 deg | 65.712 deg | fast_hot | 65.712 to 85.337 | met |
-| base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.257 deg | fast_cold | 87.257 to 88.155 | met |
-| squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 74.044 deg | fast_cold | 74.044 to 84.986 | met |
-| bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.927 deg | fast_cold | 97.927 to 113.76 | met |
+| startup | Bias settling after the supply ramp | at most 10 us | 2.695 us | slow_cold | 1.315 to 2.695 | met |
+| reference_loop | Phase margin of the reference-current loop | at least 60 deg | 69.556 deg | fast_hot | 69.556 to 93.941 | met |
+| base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.502 deg | fast_cold | 87.502 to 88.586 | met |
+| squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 66.371 deg | fast_cold | 66.371 to 82.677 | met |
+| bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.907 deg | fast_cold | 97.907 to 113.95 | met |
 | model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | | | | not measured (pending) |
 | iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | | | | not measured (stretch) |
 | empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | | | | not measured (stretch) |
-| slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 0.81449 dB | slow_hot | 0.26286 to 0.81449 | met |
-| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 0.59097 dB | tt | 0.51924 to 0.59097 | met |
-| steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.05364 VT | fast_cold | 0.00261 to 0.05364 | met |
+| slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 0.67541 dB | fast_cold | 0.38333 to 0.67541 | met |
+| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 1.0147 dB | tt | 0.87234 to 1.0147 | met |
+| steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.05787 VT | fast_cold | 0.0127 to 0.05787 | met |
 
 ![Gain against VCTRL at 1550 MHz](doc/gain_law.png)
 
