@@ -8,6 +8,11 @@ VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 .csparam vddc={vdd}
 
+* A first guess for the PTAT core's diode bank. Without it the gmin
+* continuation of single operating points lost the running state at -20 C
+* and at 120 C, although the supply ramp of the start-up bench settles there.
+.nodeset v(xdut.xptat.vbn)=0.7
+
 .control
 * Control vectors are made before the first analysis, so that they live in
 * the constant plot and stay visible from every analysis plot.

@@ -54,9 +54,9 @@ bcs, 2.75 V, 120 C).
 4 Electrical characteristics
 ============================
 
-Run ``run-148dba3``: ``make layout``, then ``signoff run`` on both
-configurations, in a checkout of commit 148dba3 on 2026-12-23. Each figure
-is the worst case over the corners named, and the range over them.
+Run ``ci-10aa88c``: ``.ci/run`` on a fresh clone of commit 10aa88c on
+2026-12-23, which ran ``signoff run`` on both configurations. Each figure is
+the worst case over the corners named, and the range over them.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +108,8 @@ is the worst case over the corners named, and the range over them.
      - 18 to 26 dB
    * - Fine span, mismatch
      - ten samples at tt
-     - 19.70 dB (sample 6)
-     - 19.70 to 24.04 dB
+     - 23.62 dB (sample 8)
+     - 21.37 to 23.62 dB
      - 18 to 26 dB
    * - Smallest fine step
      - 40 equal VCTRL steps
@@ -169,8 +169,7 @@ is the worst case over the corners named, and the range over them.
 
 Not built yet: the model bench, so the model-agreement row and the stretch
 rows iip3 and empty_channel have no figure. The stretch row drift_mismatch
-read 0.30 to 2.20 dB over ten samples at tt in the same run, so it misses
-its 2 dB on sample 10 and is in the pending list.
+read 0.30 to 1.91 dB over ten samples at tt in the same run (limit 2 dB).
 The input stage is 12257 um2; its drawing is in the README.
 
 5 Gain law
@@ -179,6 +178,7 @@ The input stage is 12257 um2; its drawing is in the README.
 .. image:: gain_law.png
 
 Gain at 1550 MHz against VCTRL in both spans at -20, 27 and 120 C, bench
-``law`` at tt (``make chain``), on commit 1e029fb's circuits. The wide law
-runs from -24.5 to +30 dB and moves little with temperature; its midpoint in
-dB lies near 1.05 V because the gain in dB is the log of the steered share.
+``law`` at tt (``make chain``), on the circuits of commit f2164cd. The wide
+law runs from -24.5 to +31.9 dB at 27 C and moves little with temperature.
+Its midpoint in dB lies near 1.0 V, because the gain in dB is the log of the
+steered share. The fine law spans 22.2 dB.

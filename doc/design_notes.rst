@@ -216,17 +216,17 @@ First attempt, withdrawn
   currents were named as what had to come next.
 Second attempt, the fix
   The same split is back, with three changes. The PTAT core's start-up
-  device is a PMOS with no inverter (1.12), which keeps the operating point
-  of every sample at 120 C. R_REF is 1.99 kohm, which puts the tail
+  feeds its diode bank and cascode gate and has no inverter (1.12), which
+  keeps the operating point of every sample at 120 C. R_REF is 1.99 kohm, which puts the tail
   emitters at 0.43 V, 8% above the first cut's tail current, and RR has
   five 15.2 kohm units, which puts the nominal span at 22.19 dB at tt. With
   IREF at 16 uA the reference loop fell to 58.7 degrees at fast_hot, so RZ
   of its Miller compensation rose from 20 to 30 kohm, which gave 69.6
-  degrees. Ten samples in run ``run-148dba3`` gave 19.70 to 24.04 dB at tt,
-  and ``make fine30`` gave 19.52 to 24.26 dB, mean 22.18 dB, sigma 1.16 dB
+  degrees. Ten samples in run ``ci-10aa88c`` gave 21.37 to 23.62 dB at tt,
+  and ``make fine30`` gave 18.87 to 23.80 dB, mean 21.81 dB, sigma 1.21 dB
   (5.2). Every row of the chain was met at the five corners and the nine
-  crossings (5.1). The split raised the nominal drift, and the stretch row
-  drift_mismatch now misses on one sample (1.13).
+  crossings (5.1). The split raised the nominal drift, which leaves the
+  stretch row drift_mismatch little margin (1.13).
 
 1.11 Mismatch samples without an operating point
 ------------------------------------------------
@@ -281,7 +281,8 @@ Fix
   mirror unit of the dead core. The design therefore has XMS1 into VBN and
   a second such device, XMS2, into the cascode's gate stack, both gated by
   VSU. A running core holds VSU within about 40 mV of VCC, so both are off.
-  STARTUP_FIGURES
+  The startup row read 1.32 to 2.70 us at the five corners in run
+  ``ci-10aa88c``, and ten drift samples at fast_hot all gave a figure.
 
 1.13 Reference pair at an eighth of the tail unit's density
 -----------------------------------------------------------
@@ -290,8 +291,10 @@ Seen
   With the split of 1.10 the nominal drift at tt rose from 0.41 to 0.57 dB
   and slope_drift_high from 0.59 to 1.01 dB (run ``run-148dba3`` against
   ``ci-a75d41d``). The stretch row drift_mismatch read 0.30 to 2.20 dB over
-  ten samples, against 0.39 to 1.34 dB before, so it misses on sample 10.
-  Every other row stays met.
+  ten samples, against 0.39 to 1.34 dB before, so it missed on sample 10.
+  With the final start-up, whose extra device changes every draw, it reads
+  0.30 to 1.91 dB in run ``ci-10aa88c``, and the nominal figures are those
+  of ``run-148dba3``. Every other row stays met.
 Cause
   The 8 reference units a side carry together what one unit carried, so
   they run at an eighth of the tail unit's density. The tails' share then
@@ -304,10 +307,9 @@ Cause
   samples and still read 2.04 dB on sample 10 of drift_mismatch, so it was
   not kept.
 Fix
-  None yet, and the stretch row is in the pending list. A reference pair at
-  the tail unit's density needs 8 times the current through share mirrors
-  of 1 to 8, which adds about 4.4 mW and moves the base-drive loops' poles.
-  That has not been tried.
+  None yet. A reference pair at the tail unit's density needs 8 times the
+  current through share mirrors of 1 to 8, which adds about 4.4 mW and
+  moves the base-drive loops' poles. That has not been tried.
 
 2 Bench and measurement failures
 ================================
@@ -443,6 +445,26 @@ Fix
   the noise bench's frequency, Q is 9.45. This cost about 0.15 dB of maximum
   gain and added 0.12 dB of noise figure at slow_hot.
 
+2.10 Law bench lost single operating points on the split core
+--------------------------------------------------------------
+
+Seen
+  ``make chain`` stopped with "Transient op failed" on one of the law
+  bench's 246 operating points, with trouble in ``xdut.xptat.xq1_1``: at
+  120 C, VCTRL 2.15 V, wide span on commit 148dba3, and at -20 C, VCTRL
+  1.35 V, fine span on commit f2164cd. The first cut's core had run every
+  point, and every CI bench gave a figure at every corner and sample.
+Cause
+  Each ``ac`` of the law bench solves its operating point from scratch, and
+  the gmin continuation of the self-biased core sometimes lost the running
+  state. The reduced point at -20 C converged to VBN 0.7645 V, the running
+  state, once VBN had a first guess, and the start-up bench settles to the
+  running state at every corner.
+Fix
+  The law bench sets ``.nodeset v(xdut.xptat.vbn)=0.7``. ``make chain``
+  then ran every point on the circuits of commit f2164cd (13.5 min), and
+  the gain-law plot was made again.
+
 3 Bench run times
 =================
 
@@ -502,12 +524,15 @@ same call, in parallel.
 These times are from the first cut. Run ``ci-a75d41d`` took 571 s for the
 whole of ``.ci/run``, both configurations included. With the unit split of
 1.10 the fine bench with ten samples at tt took 354 s with four jobs, and
-``signoff run signoff/humsteer.toml`` took 605 s in run ``run-148dba3``.
+the law bench 810 s. ``signoff run signoff/humsteer.toml`` took 605 s in
+run ``run-148dba3`` (``make layout``, then ``signoff run`` on both
+configurations, in a checkout of commit 148dba3). The whole of ``.ci/run``
+took 1092 s in run ``ci-10aa88c`` while a thirty-sample fine-span run
+shared the machine.
 
-Every bench of the table ran at all five corners with the nominal devices
-and no ngspice error, in the runs named in the closing section of the
-datasheet. The mismatch samples of the drift bench's stretch row are the
-exception: see 4.1.
+Every bench of the table ran at all five corners, and the CI rows' mismatch
+samples at tt, with no ngspice error in run ``ci-10aa88c``. The law bench
+needs a first guess for the PTAT core (2.10).
 
 4 Open
 ======
@@ -515,11 +540,12 @@ exception: see 4.1.
 4.1 Drift under mismatch, a stretch row
 ---------------------------------------
 
-The stretch row drift_mismatch misses on one of ten samples at tt (2.20 dB
-against 2 dB, run ``run-148dba3``) and is in the pending list (1.13). At
-fast_hot, ten samples with the start-up of 1.12 all gave a figure, 0.26 to
-2.14 dB, sample 10 again above 2 dB (``sim drift fast_hot`` with ten
-samples on commit 148dba3).
+The stretch row drift_mismatch reads 0.30 to 1.91 dB over ten samples at tt
+in run ``ci-10aa88c``, against 2 dB. With the start-up of commit 148dba3 it
+had missed on one sample (2.20 dB). With the final start-up, whose extra
+device changes every sample's draws, ten samples at fast_hot read 0.21 to
+1.82 dB (``sim drift fast_hot`` with ten samples on commit f2164cd). The
+margin is small because the unit split raised the nominal drift (1.13).
 
 5 Checks outside CI
 ===================
@@ -533,8 +559,11 @@ with hbt wcs and res and cap bcs, ``fastdev_slowpas`` ff with hbt bcs and res
 and cap wcs, ``cold`` and ``hot`` -20 and 120 C, ``low`` and ``high`` 2.25 and
 2.75 V, and ``fast_hot_low`` is ff and bcs at 120 C and 2.25 V. ``make
 crossings`` ran every chain bench once at each, with nominal devices, on
-commit 148dba3 (folder ``build/crossings``, 814 s with seven jobs). Every
-row was met at every crossing and no run failed. The following table gives
+commit 148dba3 (folder ``build/crossings``, 814 s with seven jobs), whose
+circuits differ from the design only in the start-up devices of 1.12. Every
+row was met at every crossing and no run failed. The startup bench ran
+again at the nine crossings on the final start-up (commit f2164cd) and
+read 1.28 to 2.73 us. The following table gives
 the figures nearest their limits.
 
 .. list-table::
@@ -643,20 +672,48 @@ attempt of 1.10 missed three rows at the crossings.
 5.2 Fine span with thirty samples
 ---------------------------------
 
-``make fine30`` ran on the circuit of commit 148dba3 (folder
-``build/fine30``): 19.52 to 24.26 dB, mean 22.18 dB, sigma 1.16 dB, with
-every sample inside 18 to 26 dB. A run before it, with the start-up
-inverter of 1.12 still in and RR at 75 kohm (nominal 21.91 dB), gave 17.77
-to 24.41 dB, mean 21.69 dB and sigma 1.29 dB, one sample under 18 dB.
-Removing the two inverter devices changed the samples' draws: the ten CI
-samples moved from 20.12 to 24.41 dB to 19.70 to 24.04 dB while the nominal
-span rose by 0.28 dB, so the two runs are two different sets of thirty. On the withdrawn core of the first attempt the figures were 17.74
-to 23.86 dB, mean 21.59 dB and sigma 1.40 dB.
+``make fine30`` ran three times on the split core, each with thirty
+samples at tt (folder ``build/fine30``). The following table gives the
+runs. The samples' draws changed whenever a start-up device was added or
+removed: the ten CI samples moved while the nominal span stayed within
+0.3 dB. The three runs are therefore three different sets of thirty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Nominal
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+   * - Start-up inverter, RR 75 kohm (first circuit of the second attempt)
+     - 21.91 dB
+     - 17.77 dB
+     - 24.41 dB
+     - 21.69 dB
+     - 1.29 dB
+   * - Commit 148dba3, PMOS pulling VPG down
+     - 22.19 dB
+     - 19.52 dB
+     - 24.26 dB
+     - 22.18 dB
+     - 1.16 dB
+   * - Commit f2164cd, the design
+     - 22.19 dB
+     - 18.87 dB
+     - 23.80 dB
+     - 21.81 dB
+     - 1.21 dB
+
+The design's run keeps every sample inside 18 to 26 dB. On the withdrawn
+core of the first attempt the figures were 17.74 to 23.86 dB, mean
+21.59 dB and sigma 1.40 dB.
 
 5.3 Peak VCE under drive
 ------------------------
 
-The compression sweeps of run ``run-148dba3`` were read again up to each
+The compression sweeps of run ``ci-10aa88c`` were read again up to each
 corner's own 1 dB point (``python -m humsteer.measure compression
 --up-to-p1db``, as ``make vce-sweep`` does). The following table gives the
 largest VCE over the three stages and its device. ``x12`` is one of the two
@@ -696,9 +753,10 @@ its VCE passes 1.5 V at tt and at both fast corners before the 1 dB point.
 No row covers inputs above -2 dBm, and the row vce_peak is met at every
 corner up to -2 dBm (1.406 V at fast_cold). ``make vce-samples`` ran
 the compression bench at fast_cold with ten mismatch samples on commit
-148dba3: the peak VCE up to -2 dBm read 1.400 to 1.411 V (worst sample 10),
-against 1.406 V nominal, so every sample keeps 89 mV or more under the
-limit.
+f2164cd: the peak VCE up to -2 dBm read 1.403 to 1.424 V (worst sample 2),
+against 1.406 V nominal, so every sample keeps 76 mV or more under the
+limit. On commit 148dba3, whose samples drew differently, it read 1.400 to
+1.411 V.
 
 5.4 Compression transient length
 --------------------------------

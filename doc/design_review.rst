@@ -211,11 +211,12 @@ the CI run named in the README.
        of 20.5 dB sat off the window's centre.
      - serious
      - A core of 8 against 64 units at twice the current, 32-unit squarer
-       banks, an 8-unit reference pair a side and five RR units, with a PMOS
-       start-up device that keeps the operating point at 120 C. The nominal
-       span is 22.19 dB at tt, and thirty samples gave sigma 1.16 dB (19.52
-       to 24.26 dB). The split raised the nominal drift, and the stretch row
-       drift_mismatch misses on one sample (design notes 1.10, 1.12, 1.13).
+       banks, an 8-unit reference pair a side and five RR units, with a
+       start-up that feeds the core's diode bank and cascode gate. The
+       nominal span is 22.19 dB at tt, and thirty samples gave sigma
+       1.21 dB (18.87 to 23.80 dB). The split raised the nominal drift, which
+       leaves the stretch row drift_mismatch little margin (design notes
+       1.10, 1.12, 1.13).
      - fine_span_mismatch (ten samples at tt), ``make fine30``
    * - C2
      - The squarer's current loop and the VB shunt regulator had no stability

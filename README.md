@@ -40,11 +40,11 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `run-148dba3`: `make layout`, then `signoff run` on both configurations, in a checkout of commit 148dba3 on 2026-12-23 (605 s for `signoff/humsteer.toml` on 8 cores). The circuits are those of the commit that carries this table.
+Run `ci-10aa88c`: `.ci/run` on a fresh clone of commit 10aa88c with an empty HOME, 2026-12-23, 1092 s on 8 cores while a thirty-sample fine-span run shared the machine. It drew the input stage and ran `signoff run` on both configurations.
 
 `signoff/input_stage.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 11.203 dB at slow_hot (11.203 to 11.813 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
-`signoff/humsteer.toml` ended in SIGNOFF OPEN, with 22 of 23 rows met, the planted RR fault caught by steer_drift, and model_agreement (no model yet) left in the pending list. The stretch row drift_mismatch missed on one of ten samples (2.197 dB), which signoff prints as a note; the pending list carries it under a key of the project's own. Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
+`signoff/humsteer.toml` ended in SIGNOFF OPEN, with 22 of 23 rows met, the planted RR fault caught by steer_drift, and model_agreement (no model yet) left in the pending list. Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
@@ -54,12 +54,12 @@ Run `run-148dba3`: `make layout`, then `signoff run` on both configurations, in 
 | gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.456 dB | slow_hot | -24.609 to -24.456 | met |
 | noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.5935 dB | slow_hot | 7.3102 to 7.5935 | met |
 | p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 4.6315 dBm | slow_cold | 4.6315 to 10.094 | met |
-| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.62595 dB | slow_hot | 0.43898 to 0.62595 | met |
-| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 2.1974 dB | tt sample 10 | 0.30081 to 2.1974 | missed (stretch, pending) |
+| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.62599 dB | slow_hot | 0.43898 to 0.62599 | met |
+| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.9085 dB | tt sample 2 | 0.29519 to 1.9085 | met (stretch) |
 | fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 23.838 dB | fast_hot | 21.54 to 23.838 | met |
-| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 19.698 dB | tt sample 6 | 19.698 to 24.043 | met |
+| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 23.616 dB | tt sample 8 | 21.373 to 23.616 | met |
 | fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.19765 dB | slow_cold | 0.19765 to 0.23641 | met |
-| power | Supply power | at most 50 mW | 30.237 mW | tt | 30.237 to 30.237 | met |
+| power | Supply power | at most 50 mW | 30.236 mW | tt | 30.236 to 30.236 | met |
 | vce_max | Largest npn13G2 collector-emitter voltage | at most 1.5 V | 1.3807 V | fast_cold | 1.1089 to 1.3807 | met |
 | vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.4062 V | fast_cold | 1.0948 to 1.4062 | met |
 | lv_mos_max | Largest voltage across any sg13_lv MOS | at most 1.3 V | 0 V | tt | 0 to 0 | met |
