@@ -11,7 +11,7 @@ VSIG sig 0 dc 0
 set filetype=ascii
 
 * working point at the full supply (the dc value of VCC); the PTAT probe is
-* the drop on R1 of the core (VT ln8 when it runs), the reference probe the
+* the drop on R1 of the core (VT ln16 when it runs), the reference probe the
 * top of RR (VREF when the loop holds it), and the control probe the drop on
 * both loads of the control pair, which is ISQ times RC and so shows the
 * squarer's output arriving

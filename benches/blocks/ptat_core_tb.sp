@@ -49,7 +49,7 @@ let ipvb_ua = i(vvb)[length(ip) - 1] * 1e6
 let settle_1u_us = settle[0]
 let settle_50u_us = settle[1]
 let settle_us = vecmax(settle)
-let startup_off_ua = @n.xcore.xms1.nsg13_hv_pmos[ids] * 1e6
+let startup_off_ua = (@n.xcore.xms1.nsg13_hv_pmos[ids] + @n.xcore.xms2.nsg13_hv_pmos[ids]) * 1e6
 print ip_ua ipst_ua ipvb_ua settle_1u_us settle_50u_us settle_us startup_off_ua
 .endc
 .end
