@@ -1,0 +1,477 @@
+# ----------------------------------------------------------------------------
+# model.py  Behavioural model of the Humsteer chain
+# ----------------------------------------------------------------------------
+"""Gain, noise figure and third-order response of the chain from its equations.
+
+Control path. The divider gives vd = (VCTRL - V0) / N with N = 40, and the
+PTAT-squared control pair and the span selection give the steering voltage
+
+    v = A(T) tanh(vd / (2 n VT)) + voff,   A(T) = A (T/Tc)^2,
+
+with A, V0, n and voff of each span fitted at the corner temperature Tc.
+
+Stages. The tails split IT as the steering pair does,
+
+    x = 1 / (1 + exp(-(v - vs) / VT)),
+
+and each stage's gain is the sum of its two pairs' transconductances into the
+shared loads, each pair with its own excess phase, and a feed-through,
+
+    A(v, f) = H(f) gh + L(f) gl + F(f),
+    gh = 1 / (rh + 2 VT / (x IT)),   gl = 1 / (RE + 4 VT / ((1 - x) IT)).
+
+IT is PTAT, so gh and gl hold with temperature at a fixed x. The stage's
+third-order polynomial y = A (u + c2 u^2 + c3 u^3) takes c3 of each pair from
+a degenerated pair, c3 = k (-1 / (12 VT^2)) / (1 + T)^3 with T its loop gain,
+weighted by the pair's share of the transconductance. The k of each pair and
+c2 come from the large-signal sweeps.
+
+Noise adds by the Friis formula, every stage's noise factor taken against the
+source resistance at the stage-1 input and every gain as a voltage gain.
+The balun and match are scikit-rf networks.
+"""
+
+import math
+
+import numpy as np
+import skrf
+from scipy import interpolate, optimize
+from skrf.circuit import Circuit
+from skrf.media import DefinedGammaZ0
+
+from . import measure
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+T0 = 290.0
+SOURCE_OHM = measure.SOURCE_OHM
+DIVIDER_UNITS = 40
+STAGES = ("stage1", "stage2", "stage3")
+NOISE_GROUPS = ("source", "stage1", "stage2", "stage3", "mixer", "bias")
+
+# balun and match, as in the benches' source
+BALUN_L = 12e-9
+BALUN_C = 1.1e-12
+BLOCK_C = 47e-12
+INDUCTOR_Q = 10.0
+
+# time-domain records: 1 MHz bins up to the stage sweep's top frequency
+RATE = 20.48e9
+RECORD = 1e-6
+SEED = 1510
+
+BAND = np.linspace(950e6, 2150e6, 13)
+TONES = (959e6, 961e6)
+TONE_DBM = -20.0
+CARRIER_DBM = -20.0
+EMPTY = 1510e6
+CHANNEL_WIDTH = 36e6
+CARRIERS = [950e6 + 40e6 * k for k in range(31) if 950e6 + 40e6 * k != EMPTY]
+DRIFT_CELSIUS = (-20.0, 8.0, 36.0, 64.0, 92.0, 120.0)
+
+# design tail currents at 27 C, from the stages' tail resistors
+TAIL_CURRENT = {"stage1": 4.3e-3, "stage2": 3.25e-3, "stage3": 3.25e-3}
+
+# large-signal fit window of each stage, volts of differential input: about
+# 2.5 times the RMS of the 30 carriers at each stage's input at minimum gain
+FIT_WINDOW = {"stage1": 0.5, "stage2": 0.12, "stage3": 0.06}
+
+
+class ModelError(ValueError):
+    """A fit or an evaluation that can't be made from the block sweeps."""
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+
+
+def noise_group(device):
+    """Group of a device's noise, from its flat instance name."""
+    device = device.lower()
+    for stage in ("1", "2", "3"):
+        if device.startswith(f"xdut.xs{stage}."):
+            return f"stage{stage}"
+    if device.startswith("xsrc.") or device.startswith("rsrc"):
+        return "source"
+    if device.startswith("xmix."):
+        return "mixer"
+    return "bias"
+
+
+# ----------------------------------------------------------------------------
+# Control path
+# ----------------------------------------------------------------------------
+def _control_curve(vctrl, amplitude, centre, slope, offset, thermal):
+    return amplitude * np.tanh((vctrl - centre) / (2 * slope * DIVIDER_UNITS * thermal)) + offset
+
+
+class ControlLaw:
+    def __init__(self, spans, celsius):
+        self.spans = spans              # span: (amplitude, centre, slope, offset)
+        self.celsius = celsius
+
+    @classmethod
+    def fit(cls, sweeps, celsius):
+        thermal = thermal_voltage(celsius)
+        spans = {}
+        for span, (vctrl, steering) in sweeps.items():
+            vctrl, steering = np.asarray(vctrl), np.asarray(steering)
+            if len(vctrl) < 20:
+                raise ModelError(f"{span} control sweep has {len(vctrl)} points")
+            guess = (np.ptp(steering) / 2 / math.tanh(0.5), 1.2, 1.0, float(np.median(steering)))
+            try:
+                found, _ = optimize.curve_fit(
+                    lambda v, a, c, s, o: _control_curve(v, a, c, s, o, thermal), vctrl, steering, p0=guess)
+            except (RuntimeError, ValueError) as error:
+                raise ModelError(f"{span} control law did not fit: {error}") from None
+            spans[span] = tuple(float(value) for value in found)
+        return cls(spans, celsius)
+
+    def steering(self, vctrl, span, celsius=None):
+        celsius = self.celsius if celsius is None else celsius
+        amplitude, centre, slope, offset = self.spans[span]
+        ratio = (celsius + KELVIN) / (self.celsius + KELVIN)
+        return _control_curve(np.asarray(vctrl, dtype=float), amplitude * ratio ** 2, centre, slope,
+                              offset * ratio, thermal_voltage(celsius))
+
+    def residual(self, sweeps):
+        return max(float(np.max(np.abs(self.steering(vctrl, span) - np.asarray(steering))))
+                   for span, (vctrl, steering) in sweeps.items())
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+def share(steering, offset, thermal):
+    return 1.0 / (1.0 + np.exp(-(np.asarray(steering) - offset) / thermal))
+
+
+class Stage:
+    def __init__(self, name, celsius, current, high_ohm, low_ohm, offset, frequency, coefficients):
+        self.name = name
+        self.celsius = celsius
+        self.current = current          # tail current IT at Tc
+        self.high_ohm = high_ohm        # rh
+        self.low_ohm = low_ohm          # RE and the lo pair's own series resistance
+        self.offset = offset            # vs
+        self.frequency = frequency
+        self.coefficients = coefficients  # H, L, F on the frequency grid, shape (3, n)
+        self.polynomial = None          # (c2 high, c2 low, k3 high, k3 low)
+
+    def conductances(self, steering, celsius=None):
+        celsius = self.celsius if celsius is None else celsius
+        thermal = thermal_voltage(celsius)
+        current = self.current * (celsius + KELVIN) / (self.celsius + KELVIN)
+        x = share(steering, self.offset * self.celsius_ratio(celsius), thermal)
+        high = 1.0 / (self.high_ohm + 2 * thermal / (x * current))
+        low = 1.0 / (self.low_ohm + 4 * thermal / ((1 - x) * current))
+        return high, low
+
+    def gain(self, steering, frequency, celsius=None):
+        high, low = self.conductances(steering, celsius)
+        terms = [np.interp(frequency, self.frequency, row.real) + 1j * np.interp(frequency, self.frequency, row.imag)
+                 for row in self.coefficients]
+        return terms[0] * high + terms[1] * low + terms[2]
+
+    def cubic(self, steering, celsius=None):
+        """Normalised c2 and c3 of the stage at one steering voltage and temperature."""
+        if self.polynomial is None:
+            raise ModelError(f"{self.name} has no large-signal fit")
+        ratio = self.celsius_ratio(self.celsius if celsius is None else celsius)
+        points, c2, c3 = self.polynomial
+        normalised = np.clip(steering / ratio, points[0], points[-1])
+        shape2 = interpolate.PchipInterpolator(points, c2)
+        shape3 = interpolate.PchipInterpolator(points, c3)
+        return float(shape2(normalised)) / ratio, float(shape3(normalised)) / ratio ** 2
+
+    def celsius_ratio(self, celsius):
+        return (celsius + KELVIN) / (self.celsius + KELVIN)
+
+
+def fit_stage(name, steering, frequency, gains, celsius, reference):
+    """Stage parameters from its gain at every steering point.
+
+    gains has shape (steering points, frequencies). The tail current is the
+    design's, made PTAT, because H and L take up any scale of the
+    transconductances and only the loop gains IT rh and IT RE shape the law.
+    rh, RE and vs are fitted at the reference frequency, and at every
+    frequency the complex H, L and F then follow by linear least squares.
+    """
+    thermal = thermal_voltage(celsius)
+    current = TAIL_CURRENT[name] * (celsius + KELVIN) / (27.0 + KELVIN)
+    steering = np.asarray(steering)
+    column = int(np.argmin(np.abs(frequency - reference)))
+    measured = gains[:, column]
+    weights = 1.0 / np.abs(gains)
+
+    def design(parameters):
+        stage = Stage(name, celsius, current, parameters[0], parameters[1], parameters[2], frequency, None)
+        high, low = stage.conductances(steering)
+        return np.stack([high, low, np.ones_like(high)], axis=1)
+
+    def solve(matrix, values, weight):
+        found, *_ = np.linalg.lstsq(matrix * weight[:, None], values * weight, rcond=None)
+        return found
+
+    def residual(parameters):
+        matrix = design(parameters)
+        found = solve(matrix, measured, weights[:, column])
+        error = (matrix @ found - measured) * weights[:, column]
+        return np.concatenate([error.real, error.imag])
+
+    start = (5.0, 250.0, 0.0)
+    try:
+        result = optimize.least_squares(residual, start, x_scale=(5.0, 100.0, thermal), max_nfev=400,
+                                        bounds=((0.0, 0.0, -5 * thermal), (200.0, 5e3, 5 * thermal)))
+    except ValueError as error:
+        raise ModelError(f"{name} gain fit failed: {error}") from None
+    if not result.success:
+        raise ModelError(f"{name} gain fit did not converge: {result.message}")
+    matrix = design(result.x)
+    coefficients = np.stack([solve(matrix, gains[:, k], weights[:, k]) for k in range(len(frequency))], axis=1)
+    high_ohm, low_ohm, offset = (float(value) for value in result.x)
+    return Stage(name, celsius, current, high_ohm, low_ohm, offset, frequency, coefficients)
+
+
+def fit_polynomial(stage, points):
+    """Normalised cubic of a stage from DC transfers at several steering voltages.
+
+    points holds (steering, u, y) for each sweep. A cubic is fitted to y over
+    the stage's window of u, and its c2 = a2/a1 and c3 = a3/a1 are kept
+    against the steering voltage at the corner temperature.
+    """
+    window = FIT_WINDOW[stage.name]
+    found = []
+    for steering, u, y in sorted(points, key=lambda point: point[0]):
+        inside = np.abs(u) <= window
+        if np.count_nonzero(inside) < 9 or np.min(u) > -window or np.max(u) < window:
+            raise ModelError(f"{stage.name} transfer does not span +-{window} V with 9 points at steering {steering:.4f} V")
+        a0, a1, a2, a3 = np.polynomial.polynomial.polyfit(u[inside], y[inside], 3)
+        if not abs(a1) > 0:
+            raise ModelError(f"{stage.name} transfer has no slope at steering {steering:.4f} V")
+        found.append((float(steering), float(a1), float(a2 / a1), float(a3 / a1)))
+    steering = [point[0] for point in found]
+    if len(steering) < 2 or min(np.diff(steering)) <= 0:
+        raise ModelError(f"{stage.name} large-signal sweeps need two steering voltages or more")
+    stage.polynomial = (np.array(steering), np.array([point[2] for point in found]),
+                        np.array([point[3] for point in found]))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Balun and match
+# ----------------------------------------------------------------------------
+def balun(frequency):
+    """Z matrix of the source's lattice balun and DC blocks: ports SRC, RFP, RFN."""
+    grid = skrf.Frequency.from_f(np.maximum(frequency, 1e6), unit="hz")
+    media = DefinedGammaZ0(grid, z0=50)
+    omega = 2 * np.pi * grid.f
+
+    def inductor(name):
+        network = media.inductor(BALUN_L) ** media.resistor(omega * BALUN_L / INDUCTOR_Q)
+        network.name = name
+        return network
+
+    top, bottom = inductor("lsp"), inductor("lgn")
+    cross = media.capacitor(BALUN_C, name="csn")
+    shunt = media.capacitor(BALUN_C, name="cgp")
+    block_p = media.capacitor(BLOCK_C, name="cbp")
+    block_n = media.capacitor(BLOCK_C, name="cbn")
+    source = Circuit.Port(grid, "src", z0=SOURCE_OHM)
+    positive = Circuit.Port(grid, "rfp", z0=50)
+    negative = Circuit.Port(grid, "rfn", z0=50)
+    ground = Circuit.Ground(grid, "gnd", z0=50)
+    connections = [[(source, 0), (top, 0), (cross, 0)],
+                   [(top, 1), (shunt, 1), (block_p, 0)],
+                   [(cross, 1), (bottom, 1), (block_n, 0)],
+                   [(block_p, 1), (positive, 0)],
+                   [(block_n, 1), (negative, 0)],
+                   [(shunt, 0), (bottom, 0), (ground, 0)]]
+    return Circuit(connections).network.z
+
+
+def balun_gain(impedance, positive, negative):
+    """Differential voltage at RFP-RFN per volt of open-circuit source.
+
+    Each output is loaded to ground by its side of the stage-1 input, whose
+    termination sets both its differential and its common-mode impedance.
+    """
+    loads = np.zeros(impedance.shape, dtype=complex)
+    loads[:, 0, 0] = SOURCE_OHM
+    loads[:, 1, 1] = positive
+    loads[:, 2, 2] = negative
+    drive = np.zeros(impedance.shape[:2], dtype=complex)
+    drive[:, 0] = 1.0
+    currents = np.linalg.solve(impedance + loads, drive[..., None])[..., 0]
+    return -positive * currents[:, 1] + negative * currents[:, 2]
+
+
+# ----------------------------------------------------------------------------
+# Chain
+# ----------------------------------------------------------------------------
+class Amplifier:
+    def __init__(self, law, stages, steering, frequency, inputs, noise, celsius):
+        self.law = law
+        self.stages = stages
+        self.steering = np.asarray(steering)
+        self.frequency = frequency
+        self.inputs = inputs            # stage-1 input impedance of each side, (steering, side, frequency)
+        self.noise = noise              # (steering, input-referred density of each group at 2150 MHz)
+        self.celsius = celsius
+        self.balun_z = balun(frequency)
+
+    @classmethod
+    def fit(cls, law, steering, frequency, responses, noise, corners, transfers, celsius):
+        gains = {"stage1": np.array([r["o1"] / r["vin"] for r in responses]),
+                 "stage2": np.array([r["o2"] / r["o1"] for r in responses]),
+                 "stage3": np.array([r["mix"] / r["o2"] for r in responses])}
+        stages = [fit_stage(name, steering, frequency, gains[name], celsius, 1550e6) for name in STAGES]
+        for stage, index in zip(stages, ("1", "2", "3")):
+            fit_polynomial(stage, [(corner, transfer[f"u{index}"], transfer[f"y{index}"])
+                                   for corner, transfer in zip(corners, transfers)])
+        inputs = np.array([[r["vip"] / r["iip"], r["vin_n"] / r["iin_n"]] for r in responses])
+        column = int(np.argmin(np.abs(frequency - 2150e6)))
+        referred = []
+        for index, groups in noise:
+            response = responses[index]
+            after = {"source": response["mix"] / response["vin"], "stage1": response["mix"] / response["vin"],
+                     "bias": response["mix"] / response["vin"], "stage2": response["mix"] / response["o1"],
+                     "stage3": response["mix"] / response["o2"], "mixer": np.ones_like(response["mix"])}
+            referred.append((steering[index], {name: groups[name] / abs(after[name][column]) ** 2
+                                               for name in NOISE_GROUPS}))
+        return cls(law, stages, steering, frequency, inputs, referred, celsius)
+
+    # small signal
+    def input_impedance(self, steering, frequency):
+        spline = interpolate.interp1d(self.steering, self.inputs, axis=0, bounds_error=False,
+                                      fill_value=(self.inputs[0], self.inputs[-1]))
+        sides = spline(steering)
+        return [np.interp(frequency, self.frequency, side.real) + 1j * np.interp(frequency, self.frequency, side.imag)
+                for side in sides]
+
+    def front(self, steering, frequency):
+        z = np.stack([np.stack([np.interp(frequency, self.frequency, self.balun_z[:, i, j].real)
+                                + 1j * np.interp(frequency, self.frequency, self.balun_z[:, i, j].imag)
+                                for j in range(3)], axis=-1) for i in range(3)], axis=-2)
+        return balun_gain(z, *self.input_impedance(steering, frequency))
+
+    def gains(self, steering, frequency, celsius=None):
+        return [stage.gain(steering, frequency, celsius) for stage in self.stages]
+
+    def response(self, vctrl, span, frequency, celsius=None):
+        steering = float(self.law.steering(vctrl, span, celsius))
+        total = self.front(steering, frequency)
+        for gain in self.gains(steering, frequency, celsius):
+            total = total * gain
+        return total
+
+    def gain_db(self, vctrl, span, frequency, celsius=None):
+        return 20 * np.log10(np.abs(self.response(vctrl, span, np.atleast_1d(frequency), celsius))
+                             / measure.SOURCE_AVAILABLE_V)
+
+    # noise
+    def noise_figure_db(self, vctrl, span, frequency=2150e6):
+        """Friis: F = F1 + (F2 - 1)/G1 + (F3 - 1)/(G1 G2) + (Fmix - 1)/(G1 G2 G3)."""
+        steering = float(self.law.steering(vctrl, span))
+        frequency = np.atleast_1d(float(frequency))
+        source = 4 * BOLTZMANN * T0 * SOURCE_OHM * abs(self.front(steering, frequency)[0]) ** 2
+        points = [point for point, _ in self.noise]
+        density = {name: float(np.exp(np.interp(steering, points, np.log([groups[name] for _, groups in self.noise]))))
+                   for name in NOISE_GROUPS}
+        first, second, third = (abs(gain[0]) ** 2 for gain in self.gains(steering, frequency))
+        excess = [(density["source"] + density["stage1"] + density["bias"]) / source,
+                  density["stage2"] / source, density["stage3"] / source, density["mixer"] / source]
+        factor = 1 + excess[0] + excess[1] / first + excess[2] / (first * second) + excess[3] / (first * second * third)
+        return 10 * math.log10(factor)
+
+    # large signal
+    def output(self, source, vctrl, span, celsius=None):
+        """Voltage at the mixer bases for an open-circuit source record at RATE."""
+        steering = float(self.law.steering(vctrl, span, celsius))
+        frequency = np.fft.rfftfreq(len(source), 1 / RATE)
+        signal = np.fft.irfft(np.fft.rfft(source) * self.front(steering, frequency), len(source))
+        for stage, gain in zip(self.stages, self.gains(steering, frequency, celsius)):
+            c2, c3 = stage.cubic(steering, celsius)
+            shaped = signal + c2 * signal ** 2 + c3 * signal ** 3
+            signal = np.fft.irfft(np.fft.rfft(shaped) * gain, len(source))
+        return signal
+
+
+def record_times():
+    return np.arange(int(round(RATE * RECORD))) / RATE
+
+
+def compression(amplifier, levels_dbm, vctrl=0.2, span="wide", frequency=1550e6):
+    times = record_times()
+    gains = []
+    for dbm in levels_dbm:
+        amplitude = 2 * measure.available_amplitude(dbm)
+        output = amplifier.output(amplitude * np.cos(2 * np.pi * frequency * times), vctrl, span)
+        spectrum = np.fft.rfft(output) * 2 / len(times)
+        tone = int(round(frequency * RECORD))
+        gains.append(20 * math.log10(abs(spectrum[tone]) / (amplitude / 2)))
+    return gains
+
+
+def spectrum_dbc(output, frequencies):
+    power = np.abs(np.fft.rfft(output)) ** 2
+    bins = np.fft.rfftfreq(len(output), 1 / RATE)
+    reference = np.mean([power[int(round(f * RECORD))] for f in frequencies])
+    return bins, 10 * np.log10(np.maximum(power / reference, 1e-30))
+
+
+def figures(amplifier, chain):
+    """Figures of the model, the record for the datasheet and the spectra."""
+    found = {}
+    temp = amplifier.celsius
+    modelled = [float(amplifier.gain_db(vctrl, span, 1550e6)[0]) for span, vctrl, _ in chain]
+    found["model.gain_error_db"] = max(abs(m - c) for m, (_, _, c) in zip(modelled, chain))
+    found["model.gain_max_db"] = float(np.min(amplifier.gain_db(2.2, "wide", BAND)))
+    found["model.gain_min_db"] = float(np.max(amplifier.gain_db(0.2, "wide", BAND)))
+    found["model.nf_db"] = amplifier.noise_figure_db(2.2, "wide")
+
+    times = record_times()
+    tone_amplitude = 2 * measure.available_amplitude(TONE_DBM)
+    two_tone = tone_amplitude * sum(np.cos(2 * np.pi * f * times) for f in TONES)
+    tone_output = amplifier.output(two_tone, 0.2, "wide")
+    found["model.iip3_dbm"] = measure.two_tone_iip3(times, tone_output, TONES[0], TONES[1], TONE_DBM)
+
+    stimulus = measure.multitone(times, CARRIERS, 2 * measure.available_amplitude(CARRIER_DBM), SEED)
+    carrier_output = amplifier.output(stimulus, 0.2, "wide")
+    found["model.ecr_dbc"] = measure.empty_channel_ratio(times, carrier_output, CARRIERS, EMPTY, CHANNEL_WIDTH,
+                                                         stimulus)
+
+    drift = [float(np.ptp([amplifier.gain_db(1.2, "wide", f, celsius)[0] for celsius in DRIFT_CELSIUS]))
+             for f in (950e6, 1550e6, 2150e6)]
+    found["model.drift_db"] = max(drift)
+
+    controls = [round(0.2 + 0.1 * k, 2) for k in range(21)]
+    levels = [-20.0, -12.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0]
+    record = {
+        "temp_c": temp,
+        "agreement": {"vctrl_v": [c for _, c, _ in chain], "span": [s for s, _, _ in chain],
+                      "model_db": modelled, "chain_db": [g for _, _, g in chain]},
+        "noise": {"vctrl_v": controls,
+                  "gain_db": [float(amplifier.gain_db(c, "wide", 2150e6)[0]) for c in controls],
+                  "nf_db": [amplifier.noise_figure_db(c, "wide") for c in controls]},
+        "compression": {"input_dbm": levels, "gain_db": compression(amplifier, levels)},
+        "two_tone": {"tones_hz": list(TONES), "input_dbm": TONE_DBM, "iip3_dbm": found["model.iip3_dbm"]},
+        "channels": {"carriers_hz": CARRIERS, "empty_hz": EMPTY, "width_hz": CHANNEL_WIDTH,
+                     "input_dbm": CARRIER_DBM, "ecr_dbc": found["model.ecr_dbc"]},
+        "law": {"temp_c": [-20.0, 27.0, 120.0], "vctrl_v": controls,
+                "wide_db": [[float(amplifier.gain_db(c, "wide", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)],
+                "fine_db": [[float(amplifier.gain_db(c, "fine", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)]},
+        "parameters": {"control": amplifier.law.spans,
+                       "stages": {s.name: {"current_a": s.current, "high_ohm": s.high_ohm, "low_ohm": s.low_ohm,
+                                           "offset_v": s.offset,
+                                           "cubic": [list(map(float, row)) for row in s.polynomial]}
+                                  for s in amplifier.stages}},
+    }
+    tone_bins, tone_dbc = spectrum_dbc(tone_output, TONES)
+    carrier_bins, carrier_dbc = spectrum_dbc(carrier_output, CARRIERS)
+    keep = (tone_bins >= 900e6) & (tone_bins <= 1020e6)
+    band = (carrier_bins >= 800e6) & (carrier_bins <= 2300e6)
+    spectra = {"two_tone_hz": tone_bins[keep], "two_tone_dbc": tone_dbc[keep],
+               "channels_hz": carrier_bins[band], "channels_dbc": carrier_dbc[band]}
+    return found, record, spectra

@@ -1,0 +1,408 @@
+# ----------------------------------------------------------------------------
+# modelbench.py  Block sweeps, model fit and model figures
+# ----------------------------------------------------------------------------
+"""Command bench for the model figures, run by signoff at each corner.
+
+Four decks run in $SIGNOFF_DIR, one after the other, on the netlist that
+signoff simulates: the control path's steering voltage against VCTRL, the
+stages' gain and noise against a steering voltage driven at the steering
+pair's bases, the stages' large-signal transfer at DC, and the transistor
+chain's gain against VCTRL at 1550 MHz, which the model is compared with.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# steering points of the stage sweep, in units of VT at the corner
+STEER_VT = np.linspace(-9.0, 9.0, 11)
+
+# the noise runs take the longest, so only every other steering point has one
+NOISE_POINTS = (0, 4, 7, 10)
+
+# AC grid of the stage sweep: 60 MHz steps up to near the model's Nyquist
+# frequency, so that 950, 1550 and 2150 MHz fall on it
+AC_POINTS, AC_START, AC_STEP = 170, 50e6, 60e6
+
+# DC drive of the large-signal sweep, volts of stage input per volt of sweep
+DRIVE = {"stage1": 2.0, "stage2": 0.6, "stage3": 0.3}
+SWEEP_STEP = 0.04
+
+CHAIN_VCTRL = [round(0.2 + 0.2 * k, 2) for k in range(11)]
+
+
+class BenchError(RuntimeError):
+    """A deck that failed, or output that can't be read."""
+
+
+# ----------------------------------------------------------------------------
+# Netlist variants
+# ----------------------------------------------------------------------------
+def _cards(text):
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line)
+    return cards
+
+
+def subcircuit(text, cell):
+    """Cards of one subcircuit, from .subckt to .ends."""
+    body, inside = [], False
+    for card in _cards(text):
+        words = card.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() == cell.lower():
+            inside = True
+        if inside:
+            body.append(card)
+            if keyword == ".ends":
+                return body
+    raise BenchError(f"no cell {cell} in the netlist")
+
+
+def rewired(cards, name, ports, changes):
+    """A renamed copy of a subcircuit with extra ports and some terminals moved.
+
+    changes maps an instance name to {terminal position: new net}.
+    """
+    result, done = [], set()
+    for card in cards:
+        words = card.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            nets = [word for word in words[2:] if "=" not in word]
+            card = " ".join([".subckt", name] + nets + ports)
+        elif keyword == ".ends":
+            card = f".ends {name}"
+        elif keyword in changes:
+            for position, net in changes[keyword].items():
+                words[position] = net
+            card = " ".join(words)
+            done.add(keyword)
+        result.append(card)
+    missing = set(changes) - done
+    if missing:
+        raise BenchError(f"no instance {', '.join(sorted(missing))} in {cards[0].split()[1]}")
+    return result
+
+
+def variants(netlist, top):
+    """The top cell with its steering input on ports, and a copy whose gain stages take a DC drive."""
+    top_cards = subcircuit(top, "humsteer")
+    steered = rewired(top_cards, "humsteer_steered", ["SFP", "SFN"], {"xsteer": {3: "SFP", 4: "SFN"}})
+    driven_stage = rewired(subcircuit(netlist, "gain_stage"), "gain_stage_driven", ["DP", "DN"],
+                           {"xrbp": {2: "DP"}, "xrbn": {2: "DN"}})
+    driven = rewired(top_cards, "humsteer_driven", ["SFP", "SFN", "VB", "DP2", "DN2", "DP3", "DN3"],
+                     {"xsteer": {3: "SFP", 4: "SFN"}})
+    for index, card in enumerate(driven):
+        words = card.split()
+        if words and words[0].lower() in ("xs2", "xs3"):
+            stage = words[0][-1]
+            words[-1] = f"DP{stage} DN{stage} gain_stage_driven"
+            driven[index] = " ".join(words)
+    for cards in (steered, driven):
+        if not any(card.split()[:1] == ["XSTEER"] and "SFP" in card for card in cards):
+            raise BenchError("the steering block's inputs were not brought out")
+    return "\n".join(steered + [""] + driven_stage + [""] + driven) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def head(title, header, netlist, extra=()):
+    lines = [f"* Humsteer model bench, {title}",
+             f".include {header}",
+             f".include {netlist}"]
+    lines += [f".include {path}" for path in extra]
+    return lines
+
+
+def control_deck(header, netlist):
+    lines = head("control path", header, netlist,
+                 [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
+    lines += ["VCC  vcc 0 {vdd}",
+              "VSIG sig 0 dc 0 ac 0",
+              ".csparam vddc={vdd}",
+              ".control",
+              "set num_threads=1",
+              "set filetype=ascii"]
+    for span, level in (("wide", "0"), ("fine", "$&vddc")):
+        lines += [f"alter VRANGES dc = {level}",
+                  "dc VCTRLS 0.1 2.3 0.04",
+                  "let vf = v(xdut.vfp) - v(xdut.vfn)",
+                  "let cm = (v(xdut.vfp) + v(xdut.vfn))/2",
+                  f"write control_{span}.raw vf cm"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def signal_path(top_cell):
+    return ["VCC  vcc 0 {vdd}",
+            "VSIG sig 0 dc 0 ac 1",
+            "RSRC sig src 75 noisy=0",
+            "XSRC src rfp_s rfn_s rfsource",
+            "VPRP rfp_s rfip dc 0",
+            "VPRN rfn_s rfin dc 0",
+            f"XDUT vcc 0 rfip rfin rfop rfon vctrl vref range sfp sfn {top_cell}",
+            "XMIX rfop rfon mixcc 0 mixb mixerload"]
+
+
+def stage_deck(header, netlist, variant, steering, common):
+    parts = [variant, ROOT / "benches/parts/source.sp", ROOT / "benches/parts/mixer.sp",
+             ROOT / "benches/parts/controls.sp"]
+    lines = head("stage sweep", header, netlist, parts)
+    lines += signal_path("humsteer_steered")
+    lines += [f"VSTP sfp 0 dc {common}", f"VSTN sfn 0 dc {common}",
+              ".control",
+              "set num_threads=1",
+              "set filetype=ascii",
+              f"compose steer values {' '.join(f'({value:.6e})' for value in steering)}",
+              f"compose noisy values {' '.join('(1)' if k in NOISE_POINTS else '(0)' for k in range(len(steering)))}",
+              "let k = 0",
+              "let vp = 0",
+              "let vn = 0",
+              "while k < length(steer)",
+              f"  let vp = {common} + steer[k]/2",
+              f"  let vn = {common} - steer[k]/2",
+              "  alter VSTP dc = $&vp",
+              "  alter VSTN dc = $&vn",
+              f"  ac lin {AC_POINTS} {AC_START:g} {AC_START + (AC_POINTS - 1) * AC_STEP:g}",
+              "  let vin = v(rfip) - v(rfin)",
+              "  let vip = v(rfip)",
+              "  let vin_n = v(rfin)",
+              "  let iip = i(vprp)",
+              "  let iin_n = i(vprn)",
+              "  let o1 = v(xdut.o1p) - v(xdut.o1n)",
+              "  let o2 = v(xdut.o2p) - v(xdut.o2n)",
+              "  let mix = v(xmix.bp) - v(xmix.bn)",
+              '  set index = "$&k"',
+              "  write stage{$index}.raw vin vip vin_n iip iin_n o1 o2 mix",
+              "  if noisy[k] > 0",
+              "    noise v(xmix.bp, xmix.bn) VSIG lin 1 2150e6 2150e6 1",
+              "    write noise{$index}.raw",
+              "    destroy",
+              "  end",
+              "  let k = k + 1",
+              "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def large_signal_deck(header, netlist, variant, steering, common):
+    parts = [variant, ROOT / "benches/parts/mixer.sp", ROOT / "benches/parts/controls.sp"]
+    lines = head("large-signal transfer", header, netlist, parts)
+    lines += ["VCC  vcc 0 {vdd}",
+              "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range sfp sfn vb dp2 dn2 dp3 dn3 humsteer_driven",
+              "XMIX rfop rfon mixcc 0 mixb mixerload",
+              f"VSTP sfp 0 dc {common}", f"VSTN sfn 0 dc {common}",
+              "VSWEEP sweep 0 dc 0",
+              f"EX1  dp1 dn1 sweep 0 {DRIVE['stage1']}",
+              "RX1P dp1 rfip 75",
+              "RX1N dn1 rfin 75",
+              f"EX2P dp2 vb sweep 0 {DRIVE['stage2'] / 2}",
+              f"EX2N dn2 vb sweep 0 {-DRIVE['stage2'] / 2}",
+              f"EX3P dp3 vb sweep 0 {DRIVE['stage3'] / 2}",
+              f"EX3N dn3 vb sweep 0 {-DRIVE['stage3'] / 2}",
+              ".control",
+              "set num_threads=1",
+              "set filetype=ascii"]
+    for index, value in enumerate(steering):
+        lines += [f"alter VSTP dc = {common + value / 2:.6f}",
+                  f"alter VSTN dc = {common - value / 2:.6f}",
+                  f"dc VSWEEP -1 1 {SWEEP_STEP}",
+                  "let u1 = v(rfip) - v(rfin)",
+                  "let y1 = v(xdut.o1p) - v(xdut.o1n)",
+                  "let u2 = v(xdut.xs2.bp) - v(xdut.xs2.bn)",
+                  "let y2 = v(xdut.o2p) - v(xdut.o2n)",
+                  "let u3 = v(xdut.xs3.bp) - v(xdut.xs3.bn)",
+                  "let y3 = v(rfop) - v(rfon)",
+                  f"write transfer{index}.raw u1 y1 u2 y2 u3 y3"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_deck(header, netlist):
+    lines = head("transistor chain", header, netlist,
+                 [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
+    lines += ["VCC  vcc 0 {vdd}",
+              "VSIG sig 0 dc 0 ac 1",
+              ".csparam vddc={vdd}",
+              ".control",
+              "set num_threads=1",
+              f"compose controls values {' '.join(f'({value})' for value in CHAIN_VCTRL)}",
+              "let r = 0",
+              "let k = 0",
+              "let level = 0",
+              "let vc = 0",
+              "let g0 = 0",
+              'echo "chain" > chain.txt',
+              "while r < 2",
+              "  let level = vddc*r",
+              "  alter VRANGES dc = $&level",
+              "  let k = 0",
+              "  while k < length(controls)",
+              "    let vc = controls[k]",
+              "    alter VCTRLS dc = $&vc",
+              "    ac lin 1 1550e6 1550e6",
+              "    let g0 = mag(v(xmix.bp) - v(xmix.bn))",
+              '    echo "$&r $&vc $&g0" >> chain.txt',
+              "    let k = k + 1",
+              "  end",
+              "  let r = r + 1",
+              "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run(folder, name, text, outputs):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+    found = log.read_text(errors="replace")
+    # A singular-matrix warning on the first Newton pass is recovered by gmin
+    # stepping and is not a failure; an error, an abort or a missing file is.
+    failed = re.search(r"^error|fatal|timestep too small|aborted|could not be simulated|no convergence",
+                       found, re.I | re.M)
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if status or failed or missing:
+        raise BenchError(f"{name} failed in ngspice ({failed.group(0) if failed else 'missing ' + ', '.join(missing) if missing else 'exit ' + str(status)}), see {log}")
+
+
+def vector(plot, name):
+    return np.asarray(plot[name])
+
+
+def read_control(folder):
+    sweeps = {}
+    for span in ("wide", "fine"):
+        plot = raw.only(folder / f"control_{span}.raw")
+        sweep = np.real(np.asarray(plot.vectors[plot.names[0].lower()]))
+        sweeps[span] = (sweep, np.real(vector(plot, "vf")), np.real(vector(plot, "cm")))
+    return sweeps
+
+
+def noise_groups(plot):
+    """Output noise power density of each group of devices, from one noise run.
+
+    ngspice writes each device's total and then each of its generators under
+    the total's name with a suffix, so only vectors with no parent are summed.
+    """
+    names = set(plot.vectors)
+    if "onoise_spectrum" not in names:
+        raise BenchError(f"{plot.name}: no onoise_spectrum")
+    groups = {name: 0.0 for name in model.NOISE_GROUPS}
+    for name in names:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if any(name[:index] in names for index, letter in enumerate(name) if letter == "_" and index > 7):
+            continue
+        device = name[len("onoise_"):].split(".", 1)[-1]
+        groups[model.noise_group(device)] += abs(plot.vectors[name][0]) ** 2
+    return groups, abs(plot.vectors["onoise_spectrum"][0]) ** 2
+
+
+def read_stages(folder, steering):
+    frequency, responses, noise = None, [], []
+    for index in range(len(steering)):
+        plot = raw.only(folder / f"stage{index}.raw")
+        frequency = np.real(vector(plot, "frequency"))
+        responses.append({name: vector(plot, name) for name in ("vin", "vip", "vin_n", "iip", "iin_n", "o1", "o2", "mix")})
+        if index not in NOISE_POINTS:
+            continue
+        groups, total = noise_groups(raw.only(folder / f"noise{index}.raw"))
+        if not math.isclose(sum(groups.values()), total, rel_tol=1e-3):
+            raise BenchError(f"noise{index}.raw: device contributions add to {sum(groups.values()):.4g}, "
+                             f"not the total {total:.4g}")
+        noise.append((index, groups))
+    if len(frequency) != AC_POINTS:
+        raise BenchError(f"stage sweep has {len(frequency)} frequencies, not {AC_POINTS}")
+    return frequency, responses, noise
+
+
+def read_transfers(folder, count):
+    transfers = []
+    for index in range(count):
+        plot = raw.only(folder / f"transfer{index}.raw")
+        transfers.append({name: np.real(vector(plot, name)) for name in ("u1", "y1", "u2", "y2", "u3", "y3")})
+    return transfers
+
+
+def read_chain(folder):
+    rows = measure.table(folder / "chain.txt", 3)        # range vctrl magnitude
+    spans = {0.0: "wide", 1.0: "fine"}
+    points = [(spans[row[0]], row[1], measure.gain_db(row[2])) for row in rows if row[0] in spans]
+    if len(points) != 2 * len(CHAIN_VCTRL):
+        raise BenchError(f"chain.txt has {len(points)} points, not {2 * len(CHAIN_VCTRL)}")
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as missing:
+        print(f"error: model bench needs {missing}", file=sys.stderr)
+        return 1
+    try:
+        netlist = netlist_path.read_text()
+        variant = folder / "variants.spice"
+        variant.write_text(variants(netlist, (ROOT / "circuits/humsteer.sp").read_text()))
+        thermal = model.thermal_voltage(celsius)
+
+        run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
+        control = read_control(folder)
+        sweep, _, common_mode = control["wide"]
+        common = float(np.interp(1.2, sweep, common_mode))
+
+        steering = STEER_VT * thermal
+        run(folder, "stages", stage_deck(header, netlist_path, variant, steering, common),
+            [f"stage{k}.raw" for k in range(len(steering))] + [f"noise{k}.raw" for k in NOISE_POINTS])
+        frequency, responses, noise = read_stages(folder, steering)
+
+        law = model.ControlLaw.fit({span: (values[0], values[1]) for span, values in control.items()}, celsius)
+        corners = [law.steering(0.2, "wide"), 0.0, law.steering(2.2, "wide")]
+        run(folder, "transfer", large_signal_deck(header, netlist_path, variant, corners, common),
+            [f"transfer{k}.raw" for k in range(len(corners))])
+        transfers = read_transfers(folder, len(corners))
+
+        run(folder, "chain", chain_deck(header, netlist_path), ["chain.txt"])
+        chain = read_chain(folder)
+
+        amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius)
+        figures, record, spectra = model.figures(amplifier, chain)
+    except (BenchError, model.ModelError, measure.MeasureError, raw.RawError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    np.savez(folder / "spectra.npz", **spectra)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# test_model.py  Model fits against synthetic block sweeps
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from humsteer import model, modelbench, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+CELSIUS = 27.0
+
+
+# ----------------------------------------------------------------------------
+# Control path
+# ----------------------------------------------------------------------------
+def control_sweep(amplitude=0.52, centre=1.21, slope=1.07, offset=2.6e-3):
+    vctrl = np.linspace(0.1, 2.3, 111)
+    thermal = model.thermal_voltage(CELSIUS)
+    return vctrl, amplitude * np.tanh((vctrl - centre) / (2 * slope * 40 * thermal)) + offset
+
+
+def test_control_law_recovers_known_parameters():
+    known = (0.52, 1.21, 1.07, 2.6e-3)
+    law = model.ControlLaw.fit({"wide": control_sweep(*known), "fine": control_sweep(0.08, 1.2, 1.0, 0.0)}, CELSIUS)
+    assert law.spans["wide"] == pytest.approx(known, rel=1e-6, abs=1e-9)
+    assert law.residual({"wide": control_sweep(*known)}) < 1e-9
+
+
+def test_control_law_amplitude_goes_with_temperature_squared():
+    law = model.ControlLaw.fit({"wide": control_sweep(slope=1.0, offset=0.0)}, CELSIUS)
+    hot = model.thermal_voltage(120.0)
+    ratio = (120.0 + 273.15) / (CELSIUS + 273.15)
+    expected = 0.52 * ratio ** 2 * math.tanh((1.4 - 1.21) / (2 * 40 * hot))
+    assert float(law.steering(1.4, "wide", 120.0)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_control_law_with_a_short_sweep_fails():
+    vctrl, steering = control_sweep()
+    with pytest.raises(model.ModelError):
+        model.ControlLaw.fit({"wide": (vctrl[:10], steering[:10])}, CELSIUS)
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+def known_stage(name="stage2"):
+    frequency = np.array([950e6, 1550e6, 2150e6])
+    coefficients = np.array([[80 + 5j, 78 + 9j, 75 + 14j],
+                             [55 - 3j, 54 - 5j, 52 - 8j],
+                             [0.05 + 0.1j, 0.06 + 0.15j, 0.07 + 0.2j]])
+    return model.Stage(name, CELSIUS, model.TAIL_CURRENT[name], 3.0, 230.0, -4e-3, frequency, coefficients)
+
+
+def test_stage_fit_reproduces_known_stage_between_its_points():
+    # rh, RE and vs trade against H, L and F, so the fit is judged on the gain
+    # it gives between the sweep's steering points and not on each parameter
+    stage = known_stage()
+    thermal = model.thermal_voltage(CELSIUS)
+    steering = np.linspace(-9, 9, 11) * thermal
+    gains = np.array([stage.gain(v, stage.frequency) for v in steering])
+    fitted = model.fit_stage("stage2", steering, stage.frequency, gains, CELSIUS, 1550e6)
+    between = np.linspace(-8.1, 8.1, 10) * thermal
+    for frequency in stage.frequency:
+        expected = np.array([stage.gain(v, np.array([frequency]))[0] for v in between])
+        found = np.array([fitted.gain(v, np.array([frequency]))[0] for v in between])
+        assert np.max(np.abs(20 * np.log10(np.abs(found / expected)))) < 0.01
+        assert np.max(np.abs(np.angle(found / expected))) < 1e-3
+
+
+def test_stage_gain_swings_from_low_pair_to_high_pair():
+    stage = known_stage()
+    thermal = model.thermal_voltage(CELSIUS)
+    low = abs(stage.gain(-12 * thermal, np.array([1550e6]))[0])
+    high = abs(stage.gain(12 * thermal, np.array([1550e6]))[0])
+    current = model.TAIL_CURRENT["stage2"]
+    assert low == pytest.approx(abs((54 - 5j) / (230 + 4 * thermal / current) + 0.06 + 0.15j), rel=0.01)
+    assert high == pytest.approx(abs((78 + 9j) / (3 + 2 * thermal / current) + 0.06 + 0.15j), rel=0.01)
+
+
+def cubic_transfer(c2, c3, a1=0.5, span=0.6):
+    u = np.linspace(-span, span, 49)
+    return u, a1 * (u + c2 * u ** 2 + c3 * u ** 3)
+
+
+def test_polynomial_fit_recovers_known_cubic_and_scales_with_vt():
+    stage = known_stage("stage1")
+    points = [(-0.2, *cubic_transfer(0.001, -0.04)), (0.0, *cubic_transfer(0.0, -2.2)),
+              (0.2, *cubic_transfer(-0.002, -2.9))]
+    model.fit_polynomial(stage, points)
+    assert stage.cubic(-0.2) == pytest.approx((0.001, -0.04), rel=1e-6)
+    assert stage.cubic(0.2) == pytest.approx((-0.002, -2.9), rel=1e-6)
+    ratio = (120.0 + 273.15) / (CELSIUS + 273.15)
+    c2, c3 = stage.cubic(0.2 * ratio, 120.0)
+    assert (c2, c3) == pytest.approx((-0.002 / ratio, -2.9 / ratio ** 2), rel=1e-6)
+
+
+def test_polynomial_fit_on_a_narrow_transfer_fails():
+    stage = known_stage("stage1")
+    with pytest.raises(model.ModelError):
+        model.fit_polynomial(stage, [(0.0, *cubic_transfer(0.0, -2.2, span=0.3)), (0.2, *cubic_transfer(0.0, -2.9))])
+
+
+# ----------------------------------------------------------------------------
+# Balun, cascade and noise
+# ----------------------------------------------------------------------------
+def nodal_balun(frequency, load):
+    omega = 2 * np.pi * frequency
+    inductor = 1 / (1j * omega * model.BALUN_L * (1 + 1 / model.INDUCTOR_Q * -1j))
+    capacitor, block = 1j * omega * model.BALUN_C, 1j * omega * model.BLOCK_C
+    matrix = np.zeros((5, 5), dtype=complex)
+    for a, b, admittance in ((0, 1, inductor), (0, 2, capacitor), (1, None, capacitor), (2, None, inductor),
+                             (1, 3, block), (2, 4, block), (3, None, 1 / load), (4, None, 1 / load),
+                             (0, None, 1 / model.SOURCE_OHM)):
+        matrix[a, a] += admittance
+        if b is not None:
+            matrix[b, b] += admittance
+            matrix[a, b] -= admittance
+            matrix[b, a] -= admittance
+    current = np.zeros(5, dtype=complex)
+    current[0] = 1 / model.SOURCE_OHM
+    voltage = np.linalg.solve(matrix, current)
+    return voltage[3] - voltage[4]
+
+
+def test_balun_matches_nodal_analysis():
+    frequency = np.array([950e6, 1550e6, 2150e6])
+    found = model.balun_gain(model.balun(frequency), np.full(3, 75.0 + 0j), np.full(3, 75.0 + 0j))
+    expected = [nodal_balun(f, 75.0) for f in frequency]
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_groups_sum_each_device_once():
+    plot = raw.Plot("noise1", ["onoise_spectrum", "onoise_q.xdut.xs2.xq1.qnpn13g2", "onoise_q.xdut.xs2.xq1.qnpn13g2_ic",
+                               "onoise_q.xdut.xs2.xq1.qnpn13g2_ib", "onoise_r.xsrc.xlsp.rs", "onoise_r.xsrc.xlsp.rs_thermal",
+                               "onoise_q.xmix.xqp.qnpn13g2"],
+                    [[5.0], [3.0], [2.4], [1.8], [2.0], [2.0], [2.0 * math.sqrt(2)]])
+    groups, total = modelbench.noise_groups(plot)
+    assert total == pytest.approx(25.0)
+    assert groups["stage2"] == pytest.approx(9.0)
+    assert groups["source"] == pytest.approx(4.0)
+    assert groups["mixer"] == pytest.approx(8.0)
+    assert sum(groups.values()) == pytest.approx(21.0)
+
+
+def test_noise_run_without_total_fails():
+    plot = raw.Plot("noise1", ["onoise_r.xsrc.xlsp.rs"], [[2.0]])
+    with pytest.raises(modelbench.BenchError):
+        modelbench.noise_groups(plot)
+
+
+# ----------------------------------------------------------------------------
+# Netlist variants and runs
+# ----------------------------------------------------------------------------
+def project_netlist():
+    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("steering", "gain_stage"))
+
+
+def test_variants_bring_out_the_steering_input_and_the_stage_drives():
+    text = modelbench.variants(project_netlist(), (ROOT / "circuits/humsteer.sp").read_text())
+    cards = [card.split() for card in text.splitlines() if card.strip()]
+    steered = [card for card in cards if card[0] == "XSTEER"]
+    assert len(steered) == 2 and all(card[3:5] == ["SFP", "SFN"] for card in steered)
+    assert [card for card in cards if card[0] == "XRBP"][0][2] == "DP"
+    assert [card for card in cards if card[0] == "XS2"][-1][-3:] == ["DP2", "DN2", "gain_stage_driven"]
+
+
+def test_variants_of_a_netlist_without_gain_stage_fail():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.variants((ROOT / "circuits/steering.sp").read_text(), (ROOT / "circuits/humsteer.sp").read_text())
+
+
+def test_short_chain_table_fails(tmp_path):
+    (tmp_path / "chain.txt").write_text("chain\n0 0.2 0.03\n0 0.4 0.05\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_chain(tmp_path)
+
+
+def test_failed_deck_raises(tmp_path):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.run(tmp_path, "broken", "* broken deck\n.include no_such_file.sp\n.end\n", ["broken.raw"])
