@@ -15,11 +15,23 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from . import netlist, raw
 
 SOURCE_AVAILABLE_V = 0.5      # ac 1 behind 75 ohm: half the open-circuit voltage
 SOURCE_OHM = 75.0
 CONDUCTING_VBE_V = 0.5
+MISSING_DB = 20.0             # a tone or carrier this far under its neighbours is missing
+EMPTY_DB = 60.0               # a stimulus channel this far under its weakest carrier is empty
+
+# A resistive divider driven by the two tones on the two-tone bench's 10 ps
+# grid, linearized and written to ASCII, showed a flat floor near -148 dBc in
+# every 1 MHz bin. A product under -140 dBc of the stronger tone is therefore
+# taken as the simulator's own, and the record as linear.
+FLOOR_RATIO = 1e-7
+BIN_TOLERANCE = 1e-8          # bins; an offset of 1e-8 bin leaks -160 dBc into the next bin
+UNIFORM_TOLERANCE = 1e-6      # of the mean step
 
 
 class MeasureError(ValueError):
@@ -79,6 +91,112 @@ def fundamental(times, values, frequency, cycles):
         value = values[index] + weight * (values[index + 1] - values[index])
         total += value * cmath.exp(-2j * math.pi * frequency * time)
     return 2 * abs(total) / samples
+
+
+def multitone(times, frequencies_hz, amplitude_v, seed):
+    """Cosines of equal amplitude at each frequency, with seeded random phases."""
+    times = numpy.asarray(times, dtype=float)
+    frequencies = numpy.asarray(frequencies_hz, dtype=float)
+    phases = numpy.random.default_rng(seed).uniform(0, 2 * math.pi, len(frequencies))
+    return amplitude_v * numpy.cos(2 * math.pi * numpy.outer(times, frequencies) + phases).sum(axis=1)
+
+
+class Spectrum:
+    """Bin-exact spectrum of a uniformly sampled record, with no window."""
+
+    def __init__(self, times, values):
+        times = numpy.asarray(times, dtype=float)
+        values = numpy.asarray(values, dtype=float)
+        if times.ndim != 1 or times.shape != values.shape:
+            raise MeasureError("times and values differ in length")
+        if len(times) < 8:
+            raise MeasureError(f"record of {len(times)} samples is too short for a spectrum")
+        steps = numpy.diff(times)
+        step = (times[-1] - times[0]) / (len(times) - 1)
+        if not step > 0 or numpy.max(numpy.abs(steps - step)) > UNIFORM_TOLERANCE * step:
+            raise MeasureError("record is not uniformly sampled")
+        self.count = len(times)
+        self.resolution = 1.0 / (self.count * step)
+        self.amplitudes = 2 * numpy.abs(numpy.fft.rfft(values)) / self.count
+        self.swing = numpy.max(numpy.abs(values - values.mean()))
+
+    def bin(self, frequency, what):
+        exact = frequency / self.resolution
+        index = round(exact)
+        if abs(exact - index) > BIN_TOLERANCE:
+            raise MeasureError(f"{what} at {frequency / 1e6:.6g} MHz falls between bins of "
+                               f"{self.resolution / 1e6:.6g} MHz")
+        if not 0 < index < self.count // 2:
+            raise MeasureError(f"{what} at {frequency / 1e6:.6g} MHz is outside the record's "
+                               f"{self.count // 2} bins of {self.resolution / 1e6:.6g} MHz")
+        return index
+
+    def power(self, index):
+        return self.amplitudes[index] ** 2
+
+    def channel(self, centre, width):
+        """Bins within width/2 of centre, which must fall exactly."""
+        low = self.bin(centre - width / 2, "channel edge")
+        high = self.bin(centre + width / 2, "channel edge")
+        return list(range(low, high + 1))
+
+
+def decibels(ratio):
+    return 10 * math.log10(ratio)
+
+
+def two_tone_iip3(times, values, first_hz, second_hz, input_dbm):
+    """Input IIP3 in dBm from a two-tone record, each tone input_dbm at the input.
+
+    P_tone is the mean in dB of the two tones at the output and P_im3 the
+    larger of the products at 2 f1 - f2 and 2 f2 - f1.
+    """
+    if first_hz == second_hz:
+        raise MeasureError("the two tones are at the same frequency")
+    spectrum = Spectrum(times, values)
+    tones = [spectrum.bin(frequency, "tone") for frequency in (first_hz, second_hz)]
+    products = [spectrum.bin(2 * a - b, "third-order product")
+                for a, b in ((first_hz, second_hz), (second_hz, first_hz))]
+    levels = [spectrum.amplitudes[index] for index in tones]
+    strong, weak = max(levels), min(levels)
+    if not strong > FLOOR_RATIO * spectrum.swing:
+        raise MeasureError("neither tone is in the record")
+    if not weak > strong * 10 ** (-MISSING_DB / 20):
+        raise MeasureError(f"a tone is missing: {20 * math.log10(max(weak, 1e-300) / strong):.1f} dB "
+                           "under the other")
+    product = max(spectrum.amplitudes[index] for index in products)
+    if not product > FLOOR_RATIO * strong:
+        raise MeasureError("no third-order product above the floor, the record is linear")
+    tone_db = sum(decibels(spectrum.power(index)) for index in tones) / 2
+    return input_dbm + (tone_db - decibels(product ** 2)) / 2
+
+
+def empty_channel_ratio(times, output, carriers_hz, empty_hz, width_hz, stimulus):
+    """Mean carrier power over the total power within width_hz/2 of empty_hz, in dBc."""
+    carriers = list(carriers_hz)
+    if not carriers:
+        raise MeasureError("no carriers")
+    nearest = min(abs(carrier - empty_hz) for carrier in carriers)
+    if nearest <= width_hz / 2:
+        raise MeasureError(f"a carrier {nearest / 1e6:.6g} MHz from the empty channel lies inside it")
+    found = {}
+    for name, values in (("stimulus", stimulus), ("output", output)):
+        spectrum = Spectrum(times, values)
+        powers = numpy.array([spectrum.power(spectrum.bin(carrier, "carrier")) for carrier in carriers])
+        median = numpy.median(powers)
+        if not median > 0 or numpy.min(powers) < median * 10 ** (-MISSING_DB / 10):
+            weakest = carriers[int(numpy.argmin(powers))]
+            raise MeasureError(f"carrier at {weakest / 1e6:.6g} MHz is missing from the {name}")
+        spectrum.bin(empty_hz, "empty channel")
+        channel = sum(spectrum.power(index) for index in spectrum.channel(empty_hz, width_hz))
+        found[name] = (powers, channel)
+    powers, channel = found["stimulus"]
+    if not channel <= numpy.min(powers) * 10 ** (-EMPTY_DB / 10):
+        raise MeasureError(f"the stimulus's channel at {empty_hz / 1e6:.6g} MHz is not empty")
+    powers, channel = found["output"]
+    if not channel > FLOOR_RATIO ** 2 * numpy.mean(powers):
+        raise MeasureError("the output's empty channel holds only roundoff")
+    return decibels(numpy.mean(powers) / channel)
 
 
 def compression_point(levels_dbm, gains_db, drop_db=1.0):
@@ -326,6 +444,17 @@ def bench_law(folder, args):
     return figures
 
 
+def bench_two_tone(folder, args):
+    level = table(folder / "tone.txt", 1)[0][0]
+    plot = raw.only(folder / "two_tone.raw")
+    times = [value.real for value in plot["time"]]
+    output = [value.real for value in plot["vout"]]
+    # linearize writes both ends of the window, so the last sample repeats
+    # the first one bin period later and is dropped
+    iip3 = two_tone_iip3(times[:-1], output[:-1], *args.tones, level)
+    return {"iip3_dbm": iip3, "tone_dbm": level}
+
+
 def bench_power(folder, args):
     rows = table(folder / "power.txt", 3)          # vctrl vdd supply current
     if len(rows) < 3:
@@ -484,7 +613,7 @@ def bench_loop(folder, args):
 BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
            "startup": bench_startup, "loop": bench_loop, "steer": bench_steer,
-           "stage1": bench_stage1}
+           "stage1": bench_stage1, "two_tone": bench_two_tone}
 
 
 def main(argv=None):
@@ -493,6 +622,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--frequency", type=float, default=1.55e9)
     parser.add_argument("--cycles", type=int, default=4)
+    parser.add_argument("--tones", type=float, nargs=2, default=[959e6, 961e6], help="two-tone frequencies in Hz")
     parser.add_argument("--rated-dbm", type=float, default=-2.0)
     parser.add_argument("--up-to-p1db", action="store_true", help="read the peak VCE up to the 1 dB point, not the rated input")
     parser.add_argument("--vce-devices", nargs="*", default=[], help="instance paths whose npn13G2 peak VCE is read")

@@ -661,3 +661,143 @@ def test_loop_bench_with_missing_or_unknown_runs_fails(tmp_path):
     (tmp_path / "loop_squarer_i.raw").unlink()
     with pytest.raises(raw.RawError):
         measure.bench_loop(tmp_path, argparse.Namespace(loops=["squarer:1"]))
+
+
+# ----------------------------------------------------------------------------
+# Two-tone IIP3
+# ----------------------------------------------------------------------------
+FIRST, SECOND = 959e6, 961e6
+RECORD = [k * 1e-6 / 8192 for k in range(8192)]     # 1 us, 1 MHz bins
+
+
+def cubic(x, linear=2.0, third=-0.8):
+    return linear * x + third * x ** 3
+
+
+def cubic_iip3(linear=2.0, third=-0.8):
+    """IIP3 of a1 x + a3 x^3: the tone amplitude where |a1| A = 3/4 |a3| A^3."""
+    amplitude = math.sqrt(4 / 3 * abs(linear / third))
+    return 10 * math.log10(amplitude ** 2 / (2 * 75 * 1e-3))
+
+
+def two_tones(level_dbm, frequencies=(FIRST, SECOND), times=RECORD):
+    return measure.multitone(times, frequencies, measure.available_amplitude(level_dbm), seed=3)
+
+
+def test_iip3_of_known_cubic_in_both_orders():
+    output = cubic(two_tones(-20))
+    for first, second in ((FIRST, SECOND), (SECOND, FIRST)):
+        assert measure.two_tone_iip3(RECORD, output, first, second, -20) == pytest.approx(cubic_iip3(), abs=0.1)
+
+
+def test_iip3_same_for_either_sign_of_cubic():
+    compressing = measure.two_tone_iip3(RECORD, cubic(two_tones(-20), third=-0.8), FIRST, SECOND, -20)
+    expanding = measure.two_tone_iip3(RECORD, cubic(two_tones(-20), third=0.8), FIRST, SECOND, -20)
+    assert expanding == pytest.approx(compressing, abs=0.1)
+    assert measure.two_tone_iip3(RECORD, cubic(two_tones(-20), third=-1.6), FIRST, SECOND, -20) \
+        == pytest.approx(cubic_iip3(third=-1.6), abs=0.1)
+
+
+def test_iip3_with_a_tone_missing_fails():
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.two_tone_iip3(RECORD, cubic(two_tones(-20, (FIRST,))), FIRST, SECOND, -20)
+
+
+def test_iip3_of_linear_record_fails():
+    with pytest.raises(measure.MeasureError, match="linear"):
+        measure.two_tone_iip3(RECORD, cubic(two_tones(-20), third=0.0), FIRST, SECOND, -20)
+
+
+def test_iip3_of_tone_off_its_bin_fails():
+    output = cubic(two_tones(-20, (959.5e6, SECOND)))
+    with pytest.raises(measure.MeasureError, match="between bins"):
+        measure.two_tone_iip3(RECORD, output, 959.5e6, SECOND, -20)
+    short = RECORD[:8000]
+    with pytest.raises(measure.MeasureError, match="between bins"):
+        measure.two_tone_iip3(short, cubic(two_tones(-20, times=short)), FIRST, SECOND, -20)
+
+
+def test_iip3_of_uneven_record_fails():
+    times = list(RECORD)
+    times[100] += 0.3e-6 / 8192
+    with pytest.raises(measure.MeasureError, match="uniformly"):
+        measure.two_tone_iip3(times, cubic(two_tones(-20, times=times)), FIRST, SECOND, -20)
+
+
+def two_tone_run(folder, level=-10.0):
+    """A two-tone run folder as the deck writes it: both ends of a 1 us window."""
+    (folder / "tone.txt").write_text(f"tone\n{level}\n")
+    times = [20e-9 + k * 1e-6 / 8192 for k in range(8193)]
+    output = cubic(two_tones(level, times=times))
+    write_raw(folder / "two_tone.raw", "Transient Analysis (linearized)", ["time", "vout"],
+              [[t, y] for t, y in zip(times, output)])
+    return argparse.Namespace(tones=[FIRST, SECOND])
+
+
+def test_two_tone_bench_reads_known_cubic(tmp_path):
+    figures = measure.bench_two_tone(tmp_path, two_tone_run(tmp_path))
+    assert figures["iip3_dbm"] == pytest.approx(cubic_iip3(), abs=0.1)
+    assert figures["tone_dbm"] == -10.0
+
+
+def test_two_tone_bench_truncated_raw_fails(tmp_path):
+    args = two_tone_run(tmp_path)
+    path = tmp_path / "two_tone.raw"
+    text = path.read_text()
+    path.write_text(text[: len(text) * 2 // 3])
+    with pytest.raises(raw.RawError):
+        measure.bench_two_tone(tmp_path, args)
+
+
+def test_two_tone_bench_garbled_raw_fails(tmp_path):
+    args = two_tone_run(tmp_path)
+    path = tmp_path / "two_tone.raw"
+    lines = path.read_text().splitlines()
+    output = lines.index("Values:") + 1 + 3 * 2000 + 1
+    lines[output] = lines[output].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(raw.RawError):
+        measure.bench_two_tone(tmp_path, args)
+
+
+# ----------------------------------------------------------------------------
+# Empty-channel ratio
+# ----------------------------------------------------------------------------
+EMPTY = 1510e6
+CARRIERS = [950e6 + 40e6 * k for k in range(31) if 950e6 + 40e6 * k != EMPTY]
+GRID = [k * 100e-9 / 4096 for k in range(4096)]     # 100 ns, 10 MHz bins, 41 GHz sampling
+
+
+def carriers(frequencies=CARRIERS):
+    return measure.multitone(GRID, frequencies, measure.available_amplitude(-20), seed=7)
+
+
+def test_grid_has_thirty_carriers():
+    assert len(CARRIERS) == 30 and CARRIERS[0] == 950e6 and CARRIERS[-1] == 2150e6
+
+
+def test_empty_channel_ratio_is_third_order():
+    stimulus = carriers()
+    ratios = [measure.empty_channel_ratio(GRID, cubic(stimulus, linear=1.0, third=third), CARRIERS, EMPTY,
+                                          20e6, stimulus) for third in (-0.005, -0.05)]
+    assert ratios[0] - ratios[1] == pytest.approx(20.0, abs=0.1)
+    assert ratios[1] > 0
+
+
+def test_empty_channel_with_a_carrier_missing_fails():
+    stimulus = carriers([f for f in CARRIERS if f != 1990e6])
+    with pytest.raises(measure.MeasureError, match="1990 MHz is missing from the stimulus"):
+        measure.empty_channel_ratio(GRID, cubic(stimulus, linear=1.0, third=-0.2), CARRIERS, EMPTY,
+                                    20e6, stimulus)
+
+
+def test_empty_channel_with_a_carrier_in_it_fails():
+    stimulus = carriers(CARRIERS + [EMPTY])
+    with pytest.raises(measure.MeasureError, match="not empty"):
+        measure.empty_channel_ratio(GRID, cubic(stimulus, linear=1.0, third=-0.2), CARRIERS, EMPTY,
+                                    20e6, stimulus)
+    stimulus = carriers()
+    output = cubic(stimulus, linear=1.0, third=-0.2)
+    for empty, width in ((1550e6, 20e6), (1530e6, 40e6)):
+        with pytest.raises(measure.MeasureError, match="inside"):
+            measure.empty_channel_ratio(GRID, output, CARRIERS, empty, width, stimulus)
