@@ -14,7 +14,7 @@ CROSSING_BENCHES := gain noise compression drift fine power headroom startup loo
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners crossings fine30 vce-samples vce-sweep compression-long signoff layout layout-png clean
+.PHONY: all venv test char chain bench corners crossings fine30 vce-samples vce-sweep compression-long two-tone signoff layout layout-png clean
 
 all: test chain
 
@@ -93,6 +93,10 @@ fine30: venv
 compression-long: venv
 	signoff sim $(CONFIG) compression --corner fast_cold,slow_hot --samples 0 --at level_ns=60 \
 		-j $(JOBS) --out build/compression_long
+
+# Two-tone IIP3 of the transistors at minimum gain, outside CI
+two-tone: venv
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/two_tone
 
 signoff: venv
 	signoff run $(CONFIG)
