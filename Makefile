@@ -14,7 +14,7 @@ CROSSING_BENCHES := gain noise compression drift fine power headroom startup loo
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain bench corners crossings fine30 vce-samples vce-sweep compression-long signoff layout layout-png clean
+.PHONY: all venv test char chain plots bench corners crossings fine30 vce-samples vce-sweep compression-long signoff layout layout-png clean
 
 all: test chain
 
@@ -42,9 +42,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/input_stage.py
 
-# writes the committed doc/input_stage.png from the drawn GDS
-layout-png: layout
-	$(KLAYOUT) -rd gds=build/layout/input_stage.gds -rd png=doc/input_stage.png -r layout/snapshot.py
+layout-png: venv layout
+	$(PYTHON) -m humsteer.plots input_stage --gds $(GDS) --out doc
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -52,7 +51,6 @@ layout-png: layout
 chain: venv
 	signoff sim $(CONFIG) law --corner tt
 	signoff sim $(CONFIG) gain --corner tt
-	$(PYTHON) -m humsteer.plots law build/signoff/humsteer.sim.law/spec/law/tt doc/gain_law.png
 
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -93,6 +91,17 @@ fine30: venv
 compression-long: venv
 	signoff sim $(CONFIG) compression --corner fast_cold,slow_hot --samples 0 --at level_ns=60 \
 		-j $(JOBS) --out build/compression_long
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+RUN ?= build/signoff/humsteer
+LAW ?= build/signoff/humsteer.sim.law
+GDS ?= build/layout/input_stage.gds
+
+# RUN is a whole sign-off run (its spec/BENCH/tt folders), LAW what make chain writes
+plots: venv
+	$(PYTHON) -m humsteer.plots all --run $(RUN) --law $(LAW) --gds $(GDS) --out doc
 
 signoff: venv
 	signoff run $(CONFIG)

@@ -3,14 +3,16 @@
 # ----------------------------------------------------------------------------
 import argparse
 import cmath
+import json
 import math
 
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from humsteer import loopbench, measure, netlist, raw
+from humsteer import loopbench, measure, netlist, plots, raw
 
 FREQUENCY = 1.55e9
 
@@ -661,3 +663,93 @@ def test_loop_bench_with_missing_or_unknown_runs_fails(tmp_path):
     (tmp_path / "loop_squarer_i.raw").unlink()
     with pytest.raises(raw.RawError):
         measure.bench_loop(tmp_path, argparse.Namespace(loops=["squarer:1"]))
+
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+def gain_run(run):
+    folder = run / "spec" / "gain" / "tt"
+    folder.mkdir(parents=True)
+    frequencies = [950e6 + 100e6 * k for k in range(13)]
+    for name, gain in (("gain_max.raw", 30.0), ("gain_min.raw", -24.0)):
+        write_raw(folder / name, "AC Analysis", ["frequency", "vout"],
+                  [[f, 0.5 * 10 ** ((gain - k / 10) / 20)] for k, f in enumerate(frequencies)], True)
+    return folder
+
+
+def model_run(run, **changes):
+    folder = run / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    record = {
+        "temp_c": 27.0,
+        "agreement": {"vctrl_v": [0.2, 1.2, 2.2, 0.2, 1.2, 2.2], "span": ["wide"] * 3 + ["fine"] * 3,
+                      "model_db": [-24.0, 0.5, 30.0, 5.0, 16.0, 27.0],
+                      "chain_db": [-24.2, 0.0, 30.1, 5.1, 16.2, 26.8]},
+        "noise": {"vctrl_v": [0.2, 1.2, 2.2], "gain_db": [-24.0, 0.0, 30.0], "nf_db": [20.0, 11.0, 6.5]},
+        "compression": {"input_dbm": [-20.0, 0.0, 10.0], "gain_db": [-24.0, -24.3, -26.0]},
+        "two_tone": {"tones_hz": [959e6, 961e6], "input_dbm": -20.0, "iip3_dbm": 11.2},
+        "channels": {"carriers_hz": [950e6 + 40e6 * k for k in range(31) if k != 14], "empty_hz": 1510e6,
+                     "width_hz": 36e6, "input_dbm": -20.0, "ecr_dbc": 41.0},
+    }
+    for part, value in changes.items():
+        record[part] = value
+    (folder / "model.json").write_text(json.dumps(record))
+    two_tone_hz = np.linspace(940e6, 980e6, 81)
+    channels_hz = np.linspace(900e6, 2200e6, 261)
+    np.savez(folder / "spectra.npz", two_tone_hz=two_tone_hz, two_tone_dbc=-100 + 0 * two_tone_hz,
+             channels_hz=channels_hz, channels_dbc=-60 + 0 * channels_hz)
+    return folder
+
+
+def test_plot_is_small_and_written(tmp_path):
+    gain_run(tmp_path / "run")
+    model_run(tmp_path / "run")
+    for name in ("gain_frequency", "model_agreement", "spectra"):
+        assert plots.main([name, "--run", str(tmp_path / "run"), "--out", str(tmp_path)]) == 0
+        png = tmp_path / f"{name}.png"
+        assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert 2_000 < png.stat().st_size <= plots.MAX_BYTES
+
+
+def test_plot_of_missing_run_fails_and_keeps_old_png(tmp_path, capsys):
+    (tmp_path / "gain_frequency.png").write_bytes(b"old")
+    assert plots.main(["gain_frequency", "--run", str(tmp_path / "none"), "--out", str(tmp_path)]) == 1
+    assert "no such run folder" in capsys.readouterr().err
+    assert (tmp_path / "gain_frequency.png").read_bytes() == b"old"
+    gain_run(tmp_path / "run")
+    assert plots.main(["model_agreement", "--run", str(tmp_path / "run"), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "model_agreement.png").exists()
+
+
+def test_plot_of_cut_or_garbled_input_fails(tmp_path):
+    folder = gain_run(tmp_path / "run")
+    text = (folder / "gain_min.raw").read_text()
+    (folder / "gain_min.raw").write_text(text[:len(text) // 2])
+    assert plots.main(["gain_frequency", "--run", str(tmp_path / "run"), "--out", str(tmp_path)]) == 1
+    model_run(tmp_path / "short", agreement={"vctrl_v": [0.2, 1.2], "span": ["wide", "wide"],
+                                             "model_db": [1.0, 2.0], "chain_db": [1.0]})
+    assert plots.main(["model_agreement", "--run", str(tmp_path / "short"), "--out", str(tmp_path)]) == 1
+    model_run(tmp_path / "no_iip3", two_tone={"tones_hz": [959e6, 961e6], "input_dbm": -20.0})
+    assert plots.main(["spectra", "--run", str(tmp_path / "no_iip3"), "--out", str(tmp_path)]) == 1
+
+
+def test_transistor_noise_figure_read_once(tmp_path):
+    folder = tmp_path / "spec" / "noise" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Note: noise\nnf_db = 6.27471\n\n")
+    assert plots.transistor_nf(tmp_path) == pytest.approx(6.27471)
+    (folder / "run.log").write_text("nf_db = 6.2\nnf_db = 7.1\n")
+    with pytest.raises(plots.PlotError):
+        plots.transistor_nf(tmp_path)
+    (folder / "run.log").write_text("Transient op failed\n")
+    with pytest.raises(plots.PlotError):
+        plots.transistor_nf(tmp_path)
+
+
+def test_compression_plot_reads_the_known_cubic(tmp_path):
+    expected = cubic_sweep(tmp_path, list(range(-20, 13)))
+    levels, gains = plots.compression_sweep(tmp_path)
+    assert levels == list(range(-20, 13))
+    assert gains[0] == pytest.approx(20 * math.log10(2.0), abs=0.05)
+    assert measure.compression_point(levels, gains) == pytest.approx(expected, abs=0.1)
