@@ -70,6 +70,10 @@ CHANNEL_WIDTH = 36e6
 CARRIERS = [950e6 + 40e6 * k for k in range(31) if 950e6 + 40e6 * k != EMPTY]
 DRIFT_CELSIUS = (-20.0, 8.0, 36.0, 64.0, 92.0, 120.0)
 
+# largest miss of a stage's fitted law on its own sweep, above which the sweep
+# is taken as broken (an operating point that settled in another state)
+FIT_LIMIT_DB = 1.0
+
 # design tail currents at 27 C, from the stages' tail resistors
 TAIL_CURRENT = {"stage1": 4.3e-3, "stage2": 3.25e-3, "stage3": 3.25e-3}
 
@@ -228,6 +232,9 @@ def fit_stage(name, steering, frequency, gains, celsius, reference):
         raise ModelError(f"{name} gain fit failed: {error}") from None
     if not result.success:
         raise ModelError(f"{name} gain fit did not converge: {result.message}")
+    worst = 20 * math.log10(1 + float(np.max(np.abs(result.fun))))
+    if worst > FIT_LIMIT_DB:
+        raise ModelError(f"{name} gain law misses its own sweep by {worst:.2f} dB at {reference / 1e6:.0f} MHz")
     matrix = design(result.x)
     coefficients = np.stack([solve(matrix, gains[:, k], weights[:, k]) for k in range(len(frequency))], axis=1)
     high_ohm, low_ohm, offset = (float(value) for value in result.x)
@@ -426,25 +433,25 @@ def figures(amplifier, chain):
     found = {}
     temp = amplifier.celsius
     modelled = [float(amplifier.gain_db(vctrl, span, 1550e6)[0]) for span, vctrl, _ in chain]
-    found["model.gain_error_db"] = max(abs(m - c) for m, (_, _, c) in zip(modelled, chain))
-    found["model.gain_max_db"] = float(np.min(amplifier.gain_db(2.2, "wide", BAND)))
-    found["model.gain_min_db"] = float(np.max(amplifier.gain_db(0.2, "wide", BAND)))
-    found["model.nf_db"] = amplifier.noise_figure_db(2.2, "wide")
+    found["gain_error_db"] = max(abs(m - c) for m, (_, _, c) in zip(modelled, chain))
+    found["gain_max_db"] = float(np.min(amplifier.gain_db(2.2, "wide", BAND)))
+    found["gain_min_db"] = float(np.max(amplifier.gain_db(0.2, "wide", BAND)))
+    found["nf_db"] = amplifier.noise_figure_db(2.2, "wide")
 
     times = record_times()
     tone_amplitude = 2 * measure.available_amplitude(TONE_DBM)
     two_tone = tone_amplitude * sum(np.cos(2 * np.pi * f * times) for f in TONES)
     tone_output = amplifier.output(two_tone, 0.2, "wide")
-    found["model.iip3_dbm"] = measure.two_tone_iip3(times, tone_output, TONES[0], TONES[1], TONE_DBM)
+    found["iip3_dbm"] = measure.two_tone_iip3(times, tone_output, TONES[0], TONES[1], TONE_DBM)
 
     stimulus = measure.multitone(times, CARRIERS, 2 * measure.available_amplitude(CARRIER_DBM), SEED)
     carrier_output = amplifier.output(stimulus, 0.2, "wide")
-    found["model.ecr_dbc"] = measure.empty_channel_ratio(times, carrier_output, CARRIERS, EMPTY, CHANNEL_WIDTH,
+    found["ecr_dbc"] = measure.empty_channel_ratio(times, carrier_output, CARRIERS, EMPTY, CHANNEL_WIDTH,
                                                          stimulus)
 
     drift = [float(np.ptp([amplifier.gain_db(1.2, "wide", f, celsius)[0] for celsius in DRIFT_CELSIUS]))
              for f in (950e6, 1550e6, 2150e6)]
-    found["model.drift_db"] = max(drift)
+    found["drift_db"] = max(drift)
 
     controls = [round(0.2 + 0.1 * k, 2) for k in range(21)]
     levels = [-20.0, -12.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0]
@@ -456,9 +463,9 @@ def figures(amplifier, chain):
                   "gain_db": [float(amplifier.gain_db(c, "wide", 2150e6)[0]) for c in controls],
                   "nf_db": [amplifier.noise_figure_db(c, "wide") for c in controls]},
         "compression": {"input_dbm": levels, "gain_db": compression(amplifier, levels)},
-        "two_tone": {"tones_hz": list(TONES), "input_dbm": TONE_DBM, "iip3_dbm": found["model.iip3_dbm"]},
+        "two_tone": {"tones_hz": list(TONES), "input_dbm": TONE_DBM, "iip3_dbm": found["iip3_dbm"]},
         "channels": {"carriers_hz": CARRIERS, "empty_hz": EMPTY, "width_hz": CHANNEL_WIDTH,
-                     "input_dbm": CARRIER_DBM, "ecr_dbc": found["model.ecr_dbc"]},
+                     "input_dbm": CARRIER_DBM, "ecr_dbc": found["ecr_dbc"]},
         "law": {"temp_c": [-20.0, 27.0, 120.0], "vctrl_v": controls,
                 "wide_db": [[float(amplifier.gain_db(c, "wide", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)],
                 "fine_db": [[float(amplifier.gain_db(c, "fine", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)]},
