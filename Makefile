@@ -48,7 +48,7 @@ layout-png: venv layout
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-chain: venv
+chain: venv layout
 	signoff sim $(CONFIG) law --corner tt
 	signoff sim $(CONFIG) gain --corner tt
 

@@ -449,9 +449,10 @@ def figures(amplifier, chain):
     found["ecr_dbc"] = measure.empty_channel_ratio(times, carrier_output, CARRIERS, EMPTY, CHANNEL_WIDTH,
                                                          stimulus)
 
-    drift = [float(np.ptp([amplifier.gain_db(1.2, "wide", f, celsius)[0] for celsius in DRIFT_CELSIUS]))
-             for f in (950e6, 1550e6, 2150e6)]
-    found["drift_db"] = max(drift)
+    # spreads over temperature at the drift bench's controls and frequencies
+    for vctrl, name in ((1.2, "drift_db"), (1.0, "spread_1v0_db"), (1.4, "spread_1v4_db")):
+        found[name] = max(float(np.ptp([amplifier.gain_db(vctrl, "wide", f, celsius)[0] for celsius in DRIFT_CELSIUS]))
+                          for f in (950e6, 1550e6, 2150e6))
 
     controls = [round(0.2 + 0.1 * k, 2) for k in range(21)]
     levels = [-20.0, -12.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0]
