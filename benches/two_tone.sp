@@ -9,8 +9,10 @@ VSIG  sig  mid dc 0 sin(0 0.01 959e6)
 VSIG2 mid  0   dc 0 sin(0 0.01 961e6)
 .param tone_dbm = -10
 .param settle_ns = 20
+.param step_ps = 10
 .csparam tone_dbm = {tone_dbm}
 .csparam settle_ns = {settle_ns}
+.csparam step_ps = {step_ps}
 
 .control
 set filetype=ascii
@@ -27,10 +29,11 @@ alter @VSIG[sin] = [ 0 $&amplitude 959e6 ]
 alter @VSIG2[sin] = [ 0 $&amplitude 961e6 ]
 let start = settle_ns*1e-9
 let stop = start + 1e-6
+let step = step_ps*1e-12
 
-* The step is held at 10 ps, and linearize puts the output on that grid
+* The step is held at step_ps, and linearize puts the output on that grid
 * from start to stop (both ends), so the post reads exact bins.
-tran 10p $&stop $&start 10p
+tran $&step $&stop $&start $&step
 let vout = v(xmix.bp) - v(xmix.bn)
 linearize vout
 write two_tone.raw vout
