@@ -465,6 +465,87 @@ Fix
   then ran every point on the circuits of commit f2164cd (13.5 min), and
   the gain-law plot was made again.
 
+2.11 Noise of every device counted twice
+-----------------------------------------
+
+Seen
+  The first ``sim model tt`` stopped at its own check: the device
+  contributions of the stage sweep's noise run added to 2.31e-17 V^2/Hz
+  against an output density of 1.158e-17 V^2/Hz.
+Cause
+  Asked for a summary, ngspice writes each device's total and then each of its
+  generators under the total's name with a suffix (``qnpn13g2_ib``,
+  ``qnpn13g2_ic`` and so on). Some generator names of the rsil and rppd
+  models also hold spaces, which the raw reader cuts at the first word.
+Fix
+  Only vectors with no parent vector are summed, and their sum must equal the
+  output density within 0.1% (``test_noise_groups_sum_each_device_once``).
+
+2.12 Balun model without the input's common mode
+-------------------------------------------------
+
+Seen
+  With the stage-1 input taken as one differential impedance, the model's
+  voltage at RFIP-RFIN fell smoothly from -3.57 to -4.04 dB over the band,
+  while the stage sweep read -4.42 dB at 950 MHz, -3.84 dB at 1310 MHz and
+  -4.60 dB at 2150 MHz. The model's maximum gain over the band read 31.39 dB
+  against the gain bench's 30.68 dB at tt.
+Cause
+  The lattice balun is not balanced, so common-mode current flows, and each
+  side of the input terminates to VB through 75 ohm. A floating differential
+  load left the common mode open.
+Fix
+  Each side of the stage-1 input is taken from the stage sweep as its own
+  impedance to ground. The model's input voltage then matched the sweep
+  within 0.03 dB, its maximum gain read 30.85 dB and its noise figure at tt
+  6.258 dB, against the noise bench's 6.275 dB.
+
+2.13 Stage laws without unique parameters
+-----------------------------------------
+
+Seen
+  On a synthetic stage with rh 3 ohm, RE 230 ohm and vs -4 mV, the stage fit
+  returned rh 5.2 ohm, RE 202 ohm and vs -1.1 mV, and reproduced the gains
+  within 3e-8 dB. On the first stage sweep at tt it put stage 1's RE at
+  53 ohm (400 ohm is drawn) and the steering offsets at -23 to -43 mV. Fixing
+  vs at zero, or RE at its drawn value, left misses of 0.06 to 0.21 dB.
+Cause
+  H, L and F are free complex coefficients at each frequency, so rh, RE and vs
+  trade against them. At 1550 MHz the pairs' capacitances also bypass part of
+  RE, which the DC form of the law leaves out.
+Fix
+  The tail current is the design's, made PTAT. rh, RE and vs stay free as
+  effective values of each stage's law at 1550 MHz, from one fixed starting
+  point so that the fit repeats, and the test judges the fitted gain between
+  the sweep's steering points (within 0.01 dB) rather than each parameter. A
+  stage law that misses its own sweep by more than 1 dB fails the bench.
+
+2.14 Stage sweep with the steering pair driven from sources
+------------------------------------------------------------
+
+Seen
+  The first stage sweep drove the steering pair's bases from two sources at
+  11 points from -9 to +9 VT. At tt the point at +1.8 VT fell to a transient
+  operating point. In run ``ci-63eef10`` (``.ci/run`` on commit 63eef10) two
+  points at fast_hot ended in "Transient op failed, timestep too small", and
+  ngspice kept the previous point's solution, so the bench failed at
+  fast_hot and the quarter-length RE fault could not be judged. The law
+  bench's first guess for the PTAT core (2.10) made it worse: with it, the
+  chain deck's point at VCTRL 2.2 V at fast_hot took 175 s and failed, and
+  without it the same three points took 9 s.
+Cause
+  With the control path cut, the steering pair's bases and the base-drive
+  loops start from the sources' levels, and the gmin continuation of the
+  self-biased cores did not always find the running state.
+Fix
+  Every deck of the model bench sets the steering voltage through the real
+  control path, at VCTRL points of its own (0.1 to 2.3 V in 0.2 V steps,
+  between the chain's points), and reads the steering voltage there from
+  the control path's DC sweep. No deck carries a first guess. A stage law
+  that misses its sweep by more than 1 dB fails the bench, so a point left in
+  a dead state can't pass silently. ``sim model tt`` and ``sim model
+  fast_hot`` then ran with no failed or transient operating point.
+
 3 Bench run times
 =================
 
@@ -516,6 +597,14 @@ same call, in parallel.
      - 30 s
      - about 30 s
      - 1 command, seven loop runs
+   * - model
+     - 88 s
+     - 134 s at fast_hot
+     - 1 command, four decks
+   * - two_tone (no row; ``make two-tone``)
+     - 606 s
+     - not run
+     - 1 (1 us of transient)
    * - law (no row; ``make chain``)
      - 431 s
      - not run
@@ -778,3 +867,60 @@ stage gain at slow_hot (10.991 to 10.935 dB) and 0.037 dB of chain gain at
 tt, and moves P1dB and the peak VCE at fast_cold by under 0.005 dB and
 1 mV. Magic renames most devices (X0 to X16); the inner nets keep their
 schematic names in lower case.
+
+5.6 Two-tone IIP3 of the transistors
+------------------------------------
+
+The transistors' own two-tone IIP3 at minimum gain was read at tt with the
+bench ``two_tone``, which ``make two-tone`` runs (a transient of 1 us after 20 ns of
+settling, 10 ps steps, tones at 959 and 961 MHz, on commits 1e59283 and
+22fb5da, whose circuits are the design's). Against the model it reads as in the following
+table. The model's figure comes from ``sim model tt`` on commit e04eedb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone level
+     - Transistors
+     - Model
+   * - -15 dBm
+     - +16.6 dBm
+     - +20.3 dBm
+   * - -10 dBm
+     - +19.3 dBm
+     - +20.3 dBm
+   * - -5 dBm
+     - +20.7 dBm
+     - +20.3 dBm
+   * - -20 dBm (the model bench's level)
+     - not run
+     - +20.3 dBm
+
+Halving the step to 5 ps moved the transistors' figure by 0.02 dB at
+-10 dBm and 0.08 dB at -15 dBm, and 200 ns of settling moved it by
+0.004 dB. The third-order products stood at least 48 dB above the
+transient's floor. They rose only 4.6 dB from -15 to -10 dBm and 7.1 dB from
+-10 to -5 dBm, against 10 dB for a pure third-order term, so part of them
+grows slower than the cube of the input. The switched-off high-gain pair,
+which the input hard-switches at minimum gain, is the likely source, and a
+cubic can't follow it. The model therefore agrees with the transistors
+within 1 dB from -10 dBm up and reads high at lower levels, by 3.7 dB at
+-15 dBm. Both stay above the stretch limit of +8 dBm at every level run.
+
+5.7 Model against the transistors' compression and drift
+--------------------------------------------------------
+
+The model's gain under a single tone at 1550 MHz follows the compression
+bench within 0.1 dB up to +4 dBm at tt. Above that it compresses too
+little, and at +12 dBm it reads -25.9 dB against -29.7 dB (``make plots``,
+``doc/compression.png``), because each stage's cubic is fitted over the
+carriers' window (0.5 V at the stage-1 input) rather than over the
+compression range. The model is used for the two-tone and carrier records
+and not for P1dB, which is read from the transistors.
+
+The model's temperature terms are VT and the PTAT tail current. At mid
+control they cancel, so the model's drift at VCTRL 1.2 V is under 0.001 dB,
+against 0.57 dB from the drift bench at tt. The transistors' drift comes
+from what those terms leave out: the pairs' capacitances and fT, which move
+with temperature at a fixed share, and the ohmic drops of the steering
+reference pair (1.13).

@@ -5,9 +5,11 @@
 
 Four decks run in $SIGNOFF_DIR, one after the other, on the netlist that
 signoff simulates: the control path's steering voltage against VCTRL, the
-stages' gain and noise against a steering voltage driven at the steering
-pair's bases, the stages' large-signal transfer at DC, and the transistor
-chain's gain against VCTRL at 1550 MHz, which the model is compared with.
+stages' gain and noise in place in the chain against that steering voltage,
+the stages' large-signal transfer at DC, and the transistor chain's gain
+against VCTRL at 1550 MHz, which the model is compared with. The steering
+voltage is always set through the real control path, because operating
+points with the steering pair driven from sources failed at fast_hot.
 """
 
 import json
@@ -24,11 +26,16 @@ from . import measure, model, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# steering points of the stage sweep, in units of VT at the corner
-STEER_VT = np.linspace(-9.0, 9.0, 11)
+# Control points of the stage sweep, wide span. They fall between the chain's
+# own points, so that the comparison is made where the stage laws were not
+# swept, and they run past both ends of the control range.
+STAGE_VCTRL = [round(0.1 + 0.2 * k, 2) for k in range(12)]
 
-# the noise runs take the longest, so only every other steering point has one
-NOISE_POINTS = (0, 4, 7, 10)
+# the noise runs take the longest, so only four points have one
+NOISE_POINTS = (0, 5, 8, 11)
+
+# control points of the large-signal sweeps: minimum, mid and maximum gain
+TRANSFER_VCTRL = [0.2, 1.2, 2.2]
 
 # AC grid of the stage sweep: 60 MHz steps up to near the model's Nyquist
 # frequency, so that 950, 1550 and 2150 MHz fall on it
@@ -100,23 +107,19 @@ def rewired(cards, name, ports, changes):
 
 
 def variants(netlist, top):
-    """The top cell with its steering input on ports, and a copy whose gain stages take a DC drive."""
-    top_cards = subcircuit(top, "humsteer")
-    steered = rewired(top_cards, "humsteer_steered", ["SFP", "SFN"], {"xsteer": {3: "SFP", 4: "SFN"}})
+    """A copy of the top cell whose gain stages take a DC drive through their base bias."""
     driven_stage = rewired(subcircuit(netlist, "gain_stage"), "gain_stage_driven", ["DP", "DN"],
                            {"xrbp": {2: "DP"}, "xrbn": {2: "DN"}})
-    driven = rewired(top_cards, "humsteer_driven", ["SFP", "SFN", "VB", "DP2", "DN2", "DP3", "DN3"],
-                     {"xsteer": {3: "SFP", 4: "SFN"}})
+    driven = rewired(subcircuit(top, "humsteer"), "humsteer_driven", ["VB", "DP2", "DN2", "DP3", "DN3"], {})
     for index, card in enumerate(driven):
         words = card.split()
         if words and words[0].lower() in ("xs2", "xs3"):
             stage = words[0][-1]
             words[-1] = f"DP{stage} DN{stage} gain_stage_driven"
             driven[index] = " ".join(words)
-    for cards in (steered, driven):
-        if not any(card.split()[:1] == ["XSTEER"] and "SFP" in card for card in cards):
-            raise BenchError("the steering block's inputs were not brought out")
-    return "\n".join(steered + [""] + driven_stage + [""] + driven) + "\n"
+    if sum("gain_stage_driven" in card for card in driven) != 2:
+        raise BenchError("the top cell has no stages XS2 and XS3 to drive")
+    return "\n".join(driven_stage + [""] + driven) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -149,36 +152,28 @@ def control_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def signal_path(top_cell):
-    return ["VCC  vcc 0 {vdd}",
-            "VSIG sig 0 dc 0 ac 1",
-            "RSRC sig src 75 noisy=0",
-            "XSRC src rfp_s rfn_s rfsource",
-            "VPRP rfp_s rfip dc 0",
-            "VPRN rfn_s rfin dc 0",
-            f"XDUT vcc 0 rfip rfin rfop rfon vctrl vref range sfp sfn {top_cell}",
-            "XMIX rfop rfon mixcc 0 mixb mixerload"]
-
-
-def stage_deck(header, netlist, variant, steering, common):
-    parts = [variant, ROOT / "benches/parts/source.sp", ROOT / "benches/parts/mixer.sp",
+def stage_deck(header, netlist, controls):
+    parts = [ROOT / "circuits/humsteer.sp", ROOT / "benches/parts/source.sp", ROOT / "benches/parts/mixer.sp",
              ROOT / "benches/parts/controls.sp"]
     lines = head("stage sweep", header, netlist, parts)
-    lines += signal_path("humsteer_steered")
-    lines += [f"VSTP sfp 0 dc {common}", f"VSTN sfn 0 dc {common}",
+    lines += ["VCC  vcc 0 {vdd}",
+              "VSIG sig 0 dc 0 ac 1",
+              "RSRC sig src 75 noisy=0",
+              "XSRC src rfp_s rfn_s rfsource",
+              "VPRP rfp_s rfip dc 0",
+              "VPRN rfn_s rfin dc 0",
+              "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range humsteer",
+              "XMIX rfop rfon mixcc 0 mixb mixerload",
               ".control",
               "set num_threads=1",
               "set filetype=ascii",
-              f"compose steer values {' '.join(f'({value:.6e})' for value in steering)}",
-              f"compose noisy values {' '.join('(1)' if k in NOISE_POINTS else '(0)' for k in range(len(steering)))}",
+              f"compose controls values {' '.join(f'({value})' for value in controls)}",
+              f"compose noisy values {' '.join('(1)' if k in NOISE_POINTS else '(0)' for k in range(len(controls)))}",
               "let k = 0",
-              "let vp = 0",
-              "let vn = 0",
-              "while k < length(steer)",
-              f"  let vp = {common} + steer[k]/2",
-              f"  let vn = {common} - steer[k]/2",
-              "  alter VSTP dc = $&vp",
-              "  alter VSTN dc = $&vn",
+              "let vc = 0",
+              "while k < length(controls)",
+              "  let vc = controls[k]",
+              "  alter VCTRLS dc = $&vc",
               f"  ac lin {AC_POINTS} {AC_START:g} {AC_START + (AC_POINTS - 1) * AC_STEP:g}",
               "  let vin = v(rfip) - v(rfin)",
               "  let vip = v(rfip)",
@@ -201,13 +196,12 @@ def stage_deck(header, netlist, variant, steering, common):
     return "\n".join(lines) + "\n"
 
 
-def large_signal_deck(header, netlist, variant, steering, common):
+def large_signal_deck(header, netlist, variant, controls):
     parts = [variant, ROOT / "benches/parts/mixer.sp", ROOT / "benches/parts/controls.sp"]
     lines = head("large-signal transfer", header, netlist, parts)
     lines += ["VCC  vcc 0 {vdd}",
-              "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range sfp sfn vb dp2 dn2 dp3 dn3 humsteer_driven",
+              "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range vb dp2 dn2 dp3 dn3 humsteer_driven",
               "XMIX rfop rfon mixcc 0 mixb mixerload",
-              f"VSTP sfp 0 dc {common}", f"VSTN sfn 0 dc {common}",
               "VSWEEP sweep 0 dc 0",
               f"EX1  dp1 dn1 sweep 0 {DRIVE['stage1']}",
               "RX1P dp1 rfip 75",
@@ -219,9 +213,8 @@ def large_signal_deck(header, netlist, variant, steering, common):
               ".control",
               "set num_threads=1",
               "set filetype=ascii"]
-    for index, value in enumerate(steering):
-        lines += [f"alter VSTP dc = {common + value / 2:.6f}",
-                  f"alter VSTN dc = {common - value / 2:.6f}",
+    for index, value in enumerate(controls):
+        lines += [f"alter VCTRLS dc = {value}",
                   f"dc VSWEEP -1 1 {SWEEP_STEP}",
                   "let u1 = v(rfip) - v(rfin)",
                   "let y1 = v(xdut.o1p) - v(xdut.o1n)",
@@ -371,21 +364,19 @@ def main():
         netlist = netlist_path.read_text()
         variant = folder / "variants.spice"
         variant.write_text(variants(netlist, (ROOT / "circuits/humsteer.sp").read_text()))
-        thermal = model.thermal_voltage(celsius)
 
         run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
         control = read_control(folder)
-        sweep, _, common_mode = control["wide"]
-        common = float(np.interp(1.2, sweep, common_mode))
+        sweep, wide, _ = control["wide"]
+        law = model.ControlLaw.fit({span: (values[0], values[1]) for span, values in control.items()}, celsius)
 
-        steering = STEER_VT * thermal
-        run(folder, "stages", stage_deck(header, netlist_path, variant, steering, common),
-            [f"stage{k}.raw" for k in range(len(steering))] + [f"noise{k}.raw" for k in NOISE_POINTS])
+        steering = np.interp(STAGE_VCTRL, sweep, wide)
+        run(folder, "stages", stage_deck(header, netlist_path, STAGE_VCTRL),
+            [f"stage{k}.raw" for k in range(len(STAGE_VCTRL))] + [f"noise{k}.raw" for k in NOISE_POINTS])
         frequency, responses, noise = read_stages(folder, steering)
 
-        law = model.ControlLaw.fit({span: (values[0], values[1]) for span, values in control.items()}, celsius)
-        corners = [law.steering(0.2, "wide"), 0.0, law.steering(2.2, "wide")]
-        run(folder, "transfer", large_signal_deck(header, netlist_path, variant, corners, common),
+        corners = np.interp(TRANSFER_VCTRL, sweep, wide)
+        run(folder, "transfer", large_signal_deck(header, netlist_path, variant, TRANSFER_VCTRL),
             [f"transfer{k}.raw" for k in range(len(corners))])
         transfers = read_transfers(folder, len(corners))
 

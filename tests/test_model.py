@@ -158,13 +158,14 @@ def project_netlist():
     return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("steering", "gain_stage"))
 
 
-def test_variants_bring_out_the_steering_input_and_the_stage_drives():
+def test_variants_drive_both_gain_stages_through_their_base_bias():
     text = modelbench.variants(project_netlist(), (ROOT / "circuits/humsteer.sp").read_text())
     cards = [card.split() for card in text.splitlines() if card.strip()]
-    steered = [card for card in cards if card[0] == "XSTEER"]
-    assert len(steered) == 2 and all(card[3:5] == ["SFP", "SFN"] for card in steered)
+    assert [card for card in cards if card[0] == ".subckt" and card[1] == "humsteer_driven"][0][-5:] == \
+        ["VB", "DP2", "DN2", "DP3", "DN3"]
     assert [card for card in cards if card[0] == "XRBP"][0][2] == "DP"
-    assert [card for card in cards if card[0] == "XS2"][-1][-3:] == ["DP2", "DN2", "gain_stage_driven"]
+    assert [card for card in cards if card[0] == "XS2"][0][-3:] == ["DP2", "DN2", "gain_stage_driven"]
+    assert [card for card in cards if card[0] == "XS3"][0][-3:] == ["DP3", "DN3", "gain_stage_driven"]
 
 
 def test_variants_of_a_netlist_without_gain_stage_fail():
