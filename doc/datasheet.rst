@@ -45,6 +45,21 @@ Every block is a transistor-level ngspice subcircuit. The input stage is
 drawn with the kit's cells and simulated from its extracted layout, and every
 other block from its schematic.
 
+A behavioural model of the chain (``humsteer/model.py``) is fitted at every
+corner by the command bench ``model`` from block sweeps on the same netlist.
+The control path is swept in DC against VCTRL in both spans, and its steering
+voltage follows v = A tanh((VCTRL - V0) / (2 n N VT)) + voff with N = 40 and
+A growing as T squared with the control pair's PTAT-squared current. The
+stages are swept in place in the chain at twelve VCTRL points of the wide span
+(AC from 50 MHz to 10.19 GHz, and noise at 2150 MHz at four of them), and
+each stage's DC transfer is taken at minimum, mid and maximum gain. The tails
+split as 1 / (1 + exp(-v / VT)), each stage's gain is the sum of its two
+pairs' transconductances into the shared loads, noise adds by the Friis
+formula, and each stage's cubic is fitted over the swing that the 30 carriers
+give it. The balun and match are scikit-rf networks with inductors of Q 10.
+The two-tone and carrier records are 1 us long at 20.48 GS/s, and the
+carriers' phases come from a generator seeded with 1510.
+
 2 Ports
 =======
 

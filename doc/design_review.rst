@@ -180,8 +180,8 @@ from the runs named in the closing section of the datasheet.
   slope_drift_high gate the drift bench's spreads at VCTRL 1.0 and 1.4 V at
   2 dB at every corner.
 - S4 (control-pair offset): fixed in the circuit, with 64 unit instances a
-  side. The fine span under mismatch still misses (see the pending list), for
-  reasons beyond the control pair.
+  side. The fine span under mismatch was met once the rest of the gain-law
+  core was split into unit instances as well (design notes, section 1.10).
 - S5 (base-drive loops): fixed. The loop bench opens both base-drive loops in
   the whole chain at VCTRL 0.2, 1.2 and 2.2 V, and the project row
   base_drive_loops gates the lowest phase margin at 60 degrees.

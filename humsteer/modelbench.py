@@ -130,6 +130,10 @@ def head(title, header, netlist, extra=()):
              f".include {header}",
              f".include {netlist}"]
     lines += [f".include {path}" for path in extra]
+    # With the default 1e-12 S, the operating point at VCTRL 2.2 V at fast_hot
+    # failed on the circuit with a short RE, and 1e-11 S moved no gain of the
+    # chain by more than 0.003 dB (design notes 2.15).
+    lines += [".option gmin=1e-11"]
     return lines
 
 
