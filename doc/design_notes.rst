@@ -546,6 +546,26 @@ Fix
   a dead state can't pass silently. ``sim model tt`` and ``sim model
   fast_hot`` then ran with no failed or transient operating point.
 
+2.15 Short-RE fault without an operating point at fast_hot
+-----------------------------------------------------------
+
+Seen
+  In run ``ci-6114f81`` (``.ci/run`` on commit 6114f81) every row was met,
+  but the planted fault with RE at a quarter of its length was not judged:
+  at fast_hot the chain deck's operating point at VCTRL 2.2 V, wide span,
+  ended in "Transient op failed, timestep too small", so the model bench
+  gave no figure there. Taken alone, as the first point of a deck, the same
+  point failed too. Raising gminsteps to 30, srcsteps to 60 or itl1 to 500
+  did not help.
+Cause
+  The gmin continuation of the self-biased cores, as in 2.10 and 2.14.
+Fix
+  Every deck of the model bench sets gmin to 1e-11 S, ten times the default.
+  The faulted point then converged at once, and on the design's circuit at
+  fast_hot no gain of the chain deck moved by more than 0.003 dB. ``sim model
+  fast_hot`` on the design and on a copy with the fault both gave figures
+  (gain_min_db -24.51 and -7.71 dB).
+
 3 Bench run times
 =================
 
