@@ -147,17 +147,19 @@ following table.
 4 Electrical characteristics
 ============================
 
-Run ``ci-10aa88c`` ran ``.ci/run`` on a fresh clone of commit 10aa88c, which
-drew the input stage and ran ``signoff run`` on both configurations. Run
-``ci-4ba4830`` of commit 4ba4830 gave the same figures, which are given
-below. ``signoff/humsteer.toml`` holds the chain's rows and
+Run ``ci-3f965e8`` ran ``.ci/run`` on a fresh clone of commit 3f965e8 with
+an empty HOME. It drew the input stage and ran ``signoff run`` on both
+configurations, and both ended in SIGNOFF PASS with nothing pending.
+``signoff/humsteer.toml`` holds the chain's rows and
 ``signoff/input_stage.toml`` the drawn stage's checks. Every transistor
 figure in this datasheet comes from the whole chain with the input stage
 simulated from its extraction and every other block from its schematic (the
 run's cell netlist reads "input_stage, extracted by Magic", although signoff
-words each chain row "on the schematic"). The figures are the worst case
-over the corners named and their range over those corners. Mismatch rows ran ten samples at
-tt, and stretch rows gate nothing.
+words each chain row "on the schematic"). Every model figure comes from the
+model bench of the same run, fitted at each corner from block sweeps on the
+same netlist. The figures are the worst case over the corners named and
+their range over those corners. Mismatch rows ran ten samples at tt, and
+stretch rows gate nothing. The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -173,226 +175,226 @@ tt, and stretch rows gate nothing.
    * - Gain range
      - 950 to 2150 MHz, VCTRL 0.2 to 2.2 V, wide span, tt
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 55.14 dB
      -
      - at least 40 dB
    * - Gain range
      - as above, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 53.35 dB (slow_cold)
      - 53.35 to 56.59 dB
      - at least 40 dB
    * - Maximum gain
      - VCTRL 2.2 V, lowest over the band, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 28.87 dB (slow_cold)
      - 28.87 to 32.06 dB
      - at least 26 dB
    * - Minimum gain
      - VCTRL 0.2 V, highest over the band, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - -24.46 dB (slow_hot)
      - -24.61 to -24.46 dB
      - at most -14 dB
    * - Noise figure
      - VCTRL 2.2 V, 2150 MHz, source at 290 K, slow_hot and fast_hot
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 7.59 dB (slow_hot)
      - 7.31 to 7.59 dB
      - at most 8 dB
    * - Input P1dB
      - VCTRL 0.2 V, 1550 MHz, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - +4.63 dBm (slow_cold)
      - +4.63 to +10.09 dBm
      - at least -2 dBm
    * - Gain drift
      - VCTRL 1.2 V, wide, -20 to 120 C, 950, 1550 and 2150 MHz, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 0.63 dB (slow_hot)
      - 0.44 to 0.63 dB
      - at most 2 dB
    * - Gain drift, mismatch (stretch)
      - as above, ten samples at tt
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 1.91 dB (sample 2)
      - 0.30 to 1.91 dB
      - at most 2 dB
    * - Gain drift at VCTRL 1.0 V
      - as for gain drift
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 0.68 dB (fast_cold)
      - 0.38 to 0.68 dB
      - at most 2 dB
    * - Gain drift at VCTRL 1.4 V
      - as for gain drift
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 1.01 dB (tt)
      - 0.87 to 1.01 dB
      - at most 2 dB
    * - Steering-input drift
      - VCTRL 1.0 and 1.4 V, between -20 and 120 C
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 0.058 VT (fast_cold)
      - 0.013 to 0.058 VT
      - at most 0.15 VT
    * - Fine span
      - RANGE high, 1550 MHz, VCTRL 0.2 to 2.2 V, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 23.84 dB (fast_hot)
      - 21.54 to 23.84 dB
      - 18 to 26 dB
    * - Fine span, mismatch
      - as above, ten samples at tt
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 23.62 dB (sample 8)
      - 21.37 to 23.62 dB
      - 18 to 26 dB
    * - Smallest fine step
      - 40 equal VCTRL steps, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 0.198 dB (slow_cold)
      - 0.198 to 0.236 dB
      - at least 0.01 dB
    * - Supply power
      - tt, largest of VCTRL 0.2, 1.2 and 2.2 V, from a transient
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 30.24 mW
      -
      - at most 50 mW
    * - Largest npn13G2 VCE
      - operating points at VCTRL 0.2, 1.2 and 2.2 V, both spans, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 1.381 V (fast_cold)
      - 1.109 to 1.381 V
      - at most 1.5 V
    * - Largest VCE under drive
      - three stages, VCTRL 0.2 V, inputs up to -2 dBm, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 1.406 V (fast_cold)
      - 1.095 to 1.406 V
      - at most 1.5 V
    * - Largest sg13_lv MOS voltage
      - the chain holds no sg13_lv MOS
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 0 V
      -
      - at most 1.3 V
    * - Bias settling
      - 1 us and 50 us supply ramps from zero, to 2% of the working point
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 2.70 us (slow_cold)
      - 1.32 to 2.70 us
      - at most 10 us
    * - Reference-loop phase margin
      - with its real load, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 69.6 deg (fast_hot)
      - 69.6 to 93.9 deg
      - at least 60 deg
    * - Base-drive loop phase margin
      - both loops, VCTRL 0.2, 1.2 and 2.2 V, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 87.5 deg (fast_cold)
      - 87.5 to 88.6 deg
      - at least 60 deg
    * - Squarer-loop phase margin
      - with its real load, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 66.4 deg (fast_cold)
      - 66.4 to 82.7 deg
      - at least 60 deg
    * - Stage-bias loop phase margin
      - shunt clamp opened at its base, five corners
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 97.9 deg (fast_cold)
      - 97.9 to 114.0 deg
      - at least 60 deg
    * - Input-stage gain
      - VCTRL 2.2 V, lowest over the band, tt, slow_hot and fast_cold
      - schematic, stage 1 extracted
-     - ci-10aa88c
+     - ci-3f965e8
      - 11.20 dB (slow_hot)
      - 11.20 to 11.81 dB
      - at least 10 dB
    * - Input-stage DRC and LVS
      - the kit's rules, 17 devices and 9 ports
      - layout
-     - ci-10aa88c
+     - ci-3f965e8
      - no error, match
      -
      - no error, match
    * - Model against transistors
      - gain against VCTRL at 1550 MHz, both spans
      - model and schematic, stage 1 extracted
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
+     - ci-3f965e8
+     - 0.340 dB (fast_hot)
+     - 0.245 to 0.340 dB
      - at most 1 dB
    * - Maximum gain
      - VCTRL 2.2 V, lowest over the band
      - model
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
+     - ci-3f965e8
+     - 29.03 dB (slow_cold)
+     - 29.03 to 32.19 dB
      - no row
    * - Minimum gain
      - VCTRL 0.2 V, highest over the band
      - model
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
-     - no row
+     - ci-3f965e8
+     - -24.41 dB (slow_hot)
+     - -24.57 to -24.41 dB
+     - at most -14 dB (project row model_gain_min)
    * - Noise figure
      - VCTRL 2.2 V, 2150 MHz, source at 290 K
      - model
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
+     - ci-3f965e8
+     - 7.57 dB (slow_hot)
+     - 5.50 to 7.57 dB
      - no row
    * - Gain drift
      - VCTRL 1.2 V, wide, -20 to 120 C
      - model
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
+     - ci-3f965e8
+     - 0.0002 dB (fast_cold)
+     - 0.0001 to 0.0002 dB
      - no row
    * - IIP3 (stretch)
      - VCTRL 0.2 V, tones at 959 and 961 MHz
      - model
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
+     - ci-3f965e8
+     - +17.5 dBm (slow_cold)
+     - +17.5 to +23.3 dBm
      - at least +8 dBm
    * - Empty-channel ratio (stretch)
      - VCTRL 0.2 V, 30 carriers at -20 dBm on the 40 MHz grid, 1510 MHz empty
      - model
-     - MODEL_TBD
-     - MODEL_TBD
-     - MODEL_TBD
+     - ci-3f965e8
+     - 39.6 dBc (slow_cold)
+     - 39.6 to 50.9 dBc
      - at least 20 dBc
 
 The gain over the band at both ends of the control range is shown below at
@@ -414,8 +416,14 @@ steered share. The fine law spans 22.2 dB. At every VCTRL the three
 temperatures lie within 0.88 dB of each other in the wide span and within
 0.72 dB in the fine span, the largest spread being at VCTRL 2.2 V in both.
 
-The model's law is drawn over the transistors' below, with the difference in
-the lower panel.
+The model's law is drawn over the transistors' below at tt, with the
+difference in the lower panel (run ``ci-3f965e8``). Over the five corners it
+stays within 0.34 dB of the transistors. The model's temperature terms are
+VT and the PTAT tail currents, which cancel at mid control, so its drift at
+VCTRL 1.2 V is under 0.001 dB against the transistors' 0.44 to 0.63 dB. The
+transistors' drift comes from what the model leaves out, mainly the pairs'
+capacitances and the reference pair's ohmic drops over temperature (Humsteer
+design notes, section 5.7).
 
 .. image:: model_agreement.png
 
@@ -428,8 +436,10 @@ It reads 6.27 dB at tt (``signoff sim`` of bench noise at tt on commit
 4ba4830). The highest figure over the nine crossing corners is 7.886 dB, at
 ss transistors with fast passives, 120 C and 2.25 V (``make crossings`` on
 commit 148dba3, Humsteer design notes, section 5.1).
-The model's noise figure against gain in the wide span is shown below, with
-the transistors' figure at maximum gain as a marker.
+The model's noise figure at maximum gain reads 7.57 dB at slow_hot and
+7.29 dB at fast_hot, against the transistors' 7.59 and 7.31 dB (run
+``ci-3f965e8``). Its noise figure against gain in the wide span is shown
+below at slow_hot, with the transistors' figure at maximum gain as a marker.
 
 .. image:: noise_gain.png
 
@@ -441,7 +451,10 @@ input levels from -20 to +12 dBm of 5.2 ns each. At fast_cold and slow_hot,
 60 ns a level moved P1dB by under 0.03 dB and the peak VCE by under 1 mV
 (``make compression-long`` on an earlier stage_bias, Humsteer design notes,
 section 5.4). The gain against input level is shown below at tt with the
-model's curve.
+model's curve. The model follows the transistors within 0.1 dB up to
++4 dBm and compresses too little above, because each stage's cubic is fitted
+over the swing of the 30 carriers and not over the compression range, so
+P1dB is read from the transistors only.
 
 .. image:: compression.png
 
@@ -450,8 +463,16 @@ so its VCE passes 1.5 V before the 1 dB point at tt and at both fast corners
 (up to 1.765 V at fast_hot, the sweeps of run ``ci-10aa88c`` read as
 ``make vce-sweep`` reads them). No row covers inputs above -2 dBm.
 
-The two-tone and 30-carrier output spectra of the model at minimum gain are
-shown below, with the IIP3 and the empty-channel ratio in the panel titles.
+At minimum gain the model's IIP3 reads +17.5 to +23.3 dBm over the corners
+and its empty-channel ratio 39.6 to 50.9 dBc, both lowest at slow_cold (run
+``ci-3f965e8``, tones and carriers at -20 dBm each). The transistors' own
+two-tone IIP3 at tt reads +16.6, +19.3 and +20.7 dBm at -15, -10 and -5 dBm a
+tone, against +20.2 dBm from the model at every level. Part of the
+transistors' third-order product grows slower than the cube of the input,
+which a cubic can't follow, so the model reads high at low levels (Humsteer
+design notes, section 5.6). The two-tone and 30-carrier output spectra of
+the model at tt are shown below, with the IIP3 and the empty-channel ratio in
+the panel titles.
 
 .. image:: spectra.png
 
@@ -540,4 +561,9 @@ The following are not covered by a run:
   self-heating, to avoid a solver failure at zero current. Their rise is
   about 2 K or less in the bias cells.
 - Inputs above -2 dBm are outside every row (section 7).
+- The transistors' two-tone IIP3 was run once at tt, outside CI, and no
+  empty-channel record was run on transistors. Both stretch figures come
+  from the model.
+- The model's temperature terms are VT and the PTAT currents only, so its
+  drift is not a prediction of the transistors' (section 5).
 - The on-chip bandgap for VREF and a stepped gain code are later work.

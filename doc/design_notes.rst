@@ -892,10 +892,11 @@ schematic names in lower case.
 ------------------------------------
 
 The transistors' own two-tone IIP3 at minimum gain was read at tt with the
-bench ``two_tone``, which ``make two-tone`` runs (a transient of 1 us after 20 ns of
-settling, 10 ps steps, tones at 959 and 961 MHz, on commits 1e59283 and
-22fb5da, whose circuits are the design's). Against the model it reads as in the following
-table. The model's figure comes from ``sim model tt`` on commit e04eedb.
+bench ``two_tone``, which ``make two-tone`` runs (a transient of 1 us after
+20 ns of settling, 10 ps steps, tones at 959 and 961 MHz, on commits 1e59283
+and 22fb5da, whose circuits are the design's). Against the model it reads as
+in the following table. The model's figures come from its fit at tt in run ``ci-3f965e8``
+(the model bench's folder of that run), driven at each level.
 
 .. list-table::
    :header-rows: 1
@@ -905,16 +906,16 @@ table. The model's figure comes from ``sim model tt`` on commit e04eedb.
      - Model
    * - -15 dBm
      - +16.6 dBm
-     - +20.3 dBm
+     - +20.24 dBm
    * - -10 dBm
      - +19.3 dBm
-     - +20.3 dBm
+     - +20.25 dBm
    * - -5 dBm
      - +20.7 dBm
-     - +20.3 dBm
+     - +20.26 dBm
    * - -20 dBm (the model bench's level)
      - not run
-     - +20.3 dBm
+     - +20.24 dBm
 
 Halving the step to 5 ps moved the transistors' figure by 0.02 dB at
 -10 dBm and 0.08 dB at -15 dBm, and 200 ns of settling moved it by
@@ -932,8 +933,8 @@ within 1 dB from -10 dBm up and reads high at lower levels, by 3.7 dB at
 
 The model's gain under a single tone at 1550 MHz follows the compression
 bench within 0.1 dB up to +4 dBm at tt. Above that it compresses too
-little, and at +12 dBm it reads -25.9 dB against -29.7 dB (``make plots``,
-``doc/compression.png``), because each stage's cubic is fitted over the
+little, and at +12 dBm it reads -25.9 dB against -29.7 dB (run
+``ci-3f965e8``, drawn in the datasheet's compression plot), because each stage's cubic is fitted over the
 carriers' window (0.5 V at the stage-1 input) rather than over the
 compression range. The model is used for the two-tone and carrier records
 and not for P1dB, which is read from the transistors.

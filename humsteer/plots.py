@@ -33,6 +33,7 @@ from .measure import (MeasureError, available_amplitude, compression_point,  # n
                       fundamental, gain_db, table)
 
 CORNER        = "tt"
+NOISE_CORNER  = "slow_hot"      # a corner of the noise figure row, where CI runs the noise bench
 DPI           = 90
 COLOURS       = 64
 MAX_BYTES     = 60_000
@@ -51,12 +52,12 @@ class PlotError(ValueError):
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-def bench_folder(run, bench):
+def bench_folder(run, bench, corner=CORNER):
     if run is None:
         raise PlotError(f"no run folder given for the {bench} bench")
-    folder = Path(run) / "spec" / bench / CORNER
+    folder = Path(run) / "spec" / bench / corner
     if not folder.is_dir():
-        raise PlotError(f"{folder}: no such run folder (bench {bench} at {CORNER})")
+        raise PlotError(f"{folder}: no such run folder (bench {bench} at {corner})")
     return folder
 
 
@@ -84,8 +85,8 @@ def number(record, key, where):
     return float(value)
 
 
-def model_record(run, part):
-    path = bench_folder(run, "model") / "model.json"
+def model_record(run, part, corner=CORNER):
+    path = bench_folder(run, "model", corner) / "model.json"
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     try:
@@ -118,9 +119,9 @@ def window(frequencies, levels, low, high, where):
     return frequencies[inside], levels[inside]
 
 
-def transistor_nf(run):
+def transistor_nf(run, corner=CORNER):
     """The nf_db that the noise deck echoes into its log."""
-    path = bench_folder(run, "noise") / "run.log"
+    path = bench_folder(run, "noise", corner) / "run.log"
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     found = re.findall(r"^nf_db = (\S+)\s*$", path.read_text(errors="replace"), re.MULTILINE)
@@ -256,11 +257,11 @@ def compression(run, target):
 
 
 def noise_gain(run, target):
-    record, where = model_record(run, "noise")
+    record, where = model_record(run, "noise", NOISE_CORNER)
     gains = series(record, "gain_db", where)
     figures = series(record, "nf_db", where, gains.size)
-    nf = transistor_nf(run)
-    frequencies, top = sweep(bench_folder(run, "gain") / "gain_max.raw")
+    nf = transistor_nf(run, NOISE_CORNER)
+    frequencies, top = sweep(bench_folder(run, "gain", NOISE_CORNER) / "gain_max.raw")
     nearest = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - NOISE_HZ))
     if abs(frequencies[nearest] - NOISE_HZ) > 1e6:
         raise PlotError(f"gain_max.raw has no point at {NOISE_HZ / 1e6:g} MHz")
@@ -275,7 +276,7 @@ def noise_gain(run, target):
     axes_grid(axis)
     axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"{run}, benches noise, gain and model, corner {CORNER}")
+    footer(figure, f"{run}, benches noise, gain and model, corner {NOISE_CORNER}")
     return save(figure, target)
 
 

@@ -12,7 +12,11 @@ the wide span or a fine span of about a sixth of it.
 
 Every block is a schematic of transistors except the input stage, which is
 drawn with the kit's cells by a KLayout script and simulated in the chain
-from its extraction.
+from its extraction. A behavioural model of the chain in Python
+(`humsteer/model.py`, on numpy, scipy and scikit-rf) is fitted at every
+corner from block sweeps, held against the transistors on gain against
+VCTRL, and gives the two-tone IIP3 and the empty-channel ratio, which are
+too long to simulate on transistors in CI.
 
 ## Block diagram
 
@@ -40,11 +44,11 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-10aa88c`: `.ci/run` on a fresh clone of commit 10aa88c with an empty HOME, 2026-12-23, 1092 s on 8 cores while a thirty-sample fine-span run shared the machine. It drew the input stage and ran `signoff run` on both configurations.
+Run `ci-3f965e8`: `.ci/run` on a fresh clone of commit 3f965e8 with an empty HOME, 2026-12-23, 912 s on 8 cores. It drew the input stage and ran `signoff run` on both configurations, and both ended in SIGNOFF PASS.
 
-`signoff/input_stage.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 11.203 dB at slow_hot (11.203 to 11.813 dB over tt, slow_hot and fast_cold; at least 10 dB).
+`signoff/input_stage.toml`: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 11.203 dB at slow_hot (11.203 to 11.813 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
-`signoff/humsteer.toml` ended in SIGNOFF OPEN, with 22 of 23 rows met, the planted RR fault caught by steer_drift, and model_agreement (no model yet) left in the pending list. Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
+`signoff/humsteer.toml`: all 27 rows were met, and both planted circuit faults were caught at every corner (RR drawn in rppd by steer_drift, 0.639 to 0.668 VT; RE at a quarter of its length by model_gain_min, -8.35 to -7.71 dB). The pending list is empty. Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". The rows model_agreement, iip3, empty_channel and model_gain_min are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist, and every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
@@ -68,24 +72,30 @@ Run `ci-10aa88c`: `.ci/run` on a fresh clone of commit 10aa88c with an empty HOM
 | base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.502 deg | fast_cold | 87.502 to 88.586 | met |
 | squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 66.371 deg | fast_cold | 66.371 to 82.677 | met |
 | bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.907 deg | fast_cold | 97.907 to 113.95 | met |
-| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | | | | not measured (pending) |
-| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | | | | not measured (stretch) |
-| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | | | | not measured (stretch) |
+| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | 0.33984 dB | fast_hot | 0.24517 to 0.33984 | met |
+| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | 17.549 dBm | slow_cold | 17.549 to 23.302 | met (stretch) |
+| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | 39.587 dBc | slow_cold | 39.587 to 50.859 | met (stretch) |
 | slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 0.67541 dB | fast_cold | 0.38333 to 0.67541 | met |
 | slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 1.0147 dB | tt | 0.87234 to 1.0147 | met |
 | steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.05787 VT | fast_cold | 0.0127 to 0.05787 | met |
+| model_gain_min | Minimum gain from the model, 950 to 2150 MHz | at most -14 dB | -24.414 dB | slow_hot | -24.574 to -24.414 | met |
 
 ![Gain against VCTRL at 1550 MHz](doc/gain_law.png)
 
-The gain-law plot is made by `make chain` (bench `law`, typical corner, three
-temperatures, both spans), here on the circuits of commit 1e029fb, whose
-gain-law core is the one in the design.
+The gain law at 1550 MHz in both spans at -20, 27 and 120 C, from the law
+bench at tt on commit 4ba4830, whose circuits are the design's.
+
+![Model against transistors](doc/model_agreement.png)
+
+The model against the transistor chain at tt, from the model bench of run
+`ci-3f965e8`. Every plot in `doc/` is drawn by `make plots` from the runs'
+own output and says so in its footer.
 
 ![Drawn input stage](doc/input_stage.png)
 
-The drawn input stage, from `make layout-png`: the high-gain quad in
-common-centroid order above the tail row, mirrored about the vertical axis,
-with the load resistors side by side at the top.
+The drawn input stage: the high-gain quad in common-centroid order above the
+tail row, mirrored about the vertical axis, with the load resistors side by
+side at the top.
 
 ## Sign-off
 
@@ -103,15 +113,15 @@ is signed off; SIGNOFF OPEN means that rows or parts are still listed in
 On a fresh machine with `signoff`, ngspice, KLayout, Python 3 and the kit:
 
 ```
-make chain    # the main job: gain law and gain at the typical corner, writes doc/gain_law.png
-make test     # the tests of the measurement package
-make layout   # draws the input stage into build/layout/input_stage.gds
+make chain    # sets up the Python packages, draws the input stage, runs the gain law and gain at tt
+make test     # the tests of the measurement package and the model
 ```
 
 `make bench BENCH=gain CORNER=slow_hot` runs one bench at one corner,
 `make signoff` the chain's sign-off, and `.ci/run` the continuous integration
 (install, tables, tests, layout, sign-off of both configurations, pending
-list). `make layout-png` redraws `doc/input_stage.png` from the GDS.
+list). `make plots` draws the datasheet's curves from a sign-off run
+(`RUN`, by default `build/signoff/humsteer`) and from `make chain`.
 
 The checks outside CI have their own targets, and their results are in the
 design notes:
@@ -123,6 +133,7 @@ design notes:
 | `make vce-samples` | the peak VCE under drive with ten mismatch samples at fast_cold |
 | `make vce-sweep` | the peak VCE up to each corner's own 1 dB point |
 | `make compression-long` | the compression bench with 60 ns a level at fast_cold and slow_hot |
+| `make two-tone` | the transistors' own two-tone IIP3 at minimum gain at tt |
 
 ## Documents
 
