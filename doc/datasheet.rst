@@ -159,7 +159,11 @@ words each chain row "on the schematic"). Every model figure comes from the
 model bench of the same run, fitted at each corner from block sweeps on the
 same netlist. The figures are the worst case over the corners named and
 their range over those corners. Mismatch rows ran ten samples at tt, and
-stretch rows gate nothing. The figures are given in the following table.
+stretch rows gate nothing. Both planted circuit faults were caught at every
+corner: RR drawn in rppd moved the steering drift to 0.64 to 0.67 VT, and RE
+of the gain stages drawn at a quarter of its length moved the model's
+minimum gain to -8.35 to -7.71 dB. The figures are given in the following
+table.
 
 .. list-table::
    :header-rows: 1

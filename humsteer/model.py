@@ -20,11 +20,12 @@ shared loads, each pair with its own excess phase, and a feed-through,
     A(v, f) = H(f) gh + L(f) gl + F(f),
     gh = 1 / (rh + 2 VT / (x IT)),   gl = 1 / (RE + 4 VT / ((1 - x) IT)).
 
-IT is PTAT, so gh and gl hold with temperature at a fixed x. The stage's
-third-order polynomial y = A (u + c2 u^2 + c3 u^3) takes c3 of each pair from
-a degenerated pair, c3 = k (-1 / (12 VT^2)) / (1 + T)^3 with T its loop gain,
-weighted by the pair's share of the transconductance. The k of each pair and
-c2 come from the large-signal sweeps.
+IT is PTAT and vs goes with T, so gh and gl hold with temperature at a fixed
+v/VT. The stage's third-order polynomial y = A (u + c2 u^2 + c3 u^3) is
+fitted to its DC transfer over the swing that the 30 carriers give it, at
+minimum, mid and maximum gain, and is taken between those along v/VT. c2 and
+c3 scale as 1/VT and 1/VT^2, because each pair's loop gain IT RE / VT holds
+with a PTAT IT.
 
 Noise adds by the Friis formula, every stage's noise factor taken against the
 source resistance at the stage-1 input and every gain as a voltage gain.
@@ -161,7 +162,7 @@ class Stage:
         self.offset = offset            # vs
         self.frequency = frequency
         self.coefficients = coefficients  # H, L, F on the frequency grid, shape (3, n)
-        self.polynomial = None          # (c2 high, c2 low, k3 high, k3 low)
+        self.polynomial = None          # steering points, c2 and c3 at Tc
 
     def conductances(self, steering, celsius=None):
         celsius = self.celsius if celsius is None else celsius

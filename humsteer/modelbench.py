@@ -150,8 +150,7 @@ def control_deck(header, netlist):
         lines += [f"alter VRANGES dc = {level}",
                   "dc VCTRLS 0.1 2.3 0.04",
                   "let vf = v(xdut.vfp) - v(xdut.vfn)",
-                  "let cm = (v(xdut.vfp) + v(xdut.vfn))/2",
-                  f"write control_{span}.raw vf cm"]
+                  f"write control_{span}.raw vf"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -280,8 +279,12 @@ def run(folder, name, text, outputs):
     failed = re.search(r"^error|fatal|timestep too small|aborted|could not be simulated|no convergence",
                        found, re.I | re.M)
     missing = [output for output in outputs if not (folder / output).is_file()]
-    if status or failed or missing:
-        raise BenchError(f"{name} failed in ngspice ({failed.group(0) if failed else 'missing ' + ', '.join(missing) if missing else 'exit ' + str(status)}), see {log}")
+    if failed:
+        raise BenchError(f"{name} failed in ngspice ({failed.group(0)}), see {log}")
+    if missing:
+        raise BenchError(f"{name} wrote no {', '.join(missing)}, see {log}")
+    if status:
+        raise BenchError(f"{name} ended with exit status {status}, see {log}")
 
 
 def vector(plot, name):
@@ -293,7 +296,7 @@ def read_control(folder):
     for span in ("wide", "fine"):
         plot = raw.only(folder / f"control_{span}.raw")
         sweep = np.real(np.asarray(plot.vectors[plot.names[0].lower()]))
-        sweeps[span] = (sweep, np.real(vector(plot, "vf")), np.real(vector(plot, "cm")))
+        sweeps[span] = (sweep, np.real(vector(plot, "vf")))
     return sweeps
 
 
@@ -371,8 +374,8 @@ def main():
 
         run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
         control = read_control(folder)
-        sweep, wide, _ = control["wide"]
-        law = model.ControlLaw.fit({span: (values[0], values[1]) for span, values in control.items()}, celsius)
+        sweep, wide = control["wide"]
+        law = model.ControlLaw.fit(control, celsius)
 
         steering = np.interp(STAGE_VCTRL, sweep, wide)
         run(folder, "stages", stage_deck(header, netlist_path, STAGE_VCTRL),
