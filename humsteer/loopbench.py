@@ -11,12 +11,10 @@ the impedances on either side of the break.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,16 +43,6 @@ class LoopError(RuntimeError):
     """A loop that can't be opened or simulated."""
 
 
-def _cards(text):
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line)
-    return cards
-
-
 def _connection(words):
     """Nets and model of an instance card, without its parameters or comment."""
     connection = []
@@ -72,7 +60,7 @@ def opened(netlist, cell, instance, position, net):
     An instance with a parallel twin in the cell (one unit of a bank) is
     refused, because the twin would carry the loop past the break.
     """
-    cards, inside, done, result = _cards(netlist), False, False, []
+    cards, inside, done, result = spice.cards(netlist), False, False, []
     body, target = [], None
     for card in cards:
         words = card.split()
@@ -104,7 +92,7 @@ def opened(netlist, cell, instance, position, net):
 def _ports(text, cell):
     """Port names of a subcircuit, and its body's instance cards, from netlist text."""
     ports, body, inside = None, [], False
-    for card in _cards(text):
+    for card in spice.cards(text):
         words = card.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt" and words[1].lower() == cell.lower():
@@ -198,18 +186,10 @@ def main():
         except LoopError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        path = folder / f"{name}.sp"
-        path.write_text(deck(name, cell, net, near, settings, cells, header))
-        log = folder / f"{name}.log"
-        with log.open("w") as handle:
-            status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-        text = log.read_text(errors="replace")
-        # A singular-matrix warning on the first Newton pass is recovered by gmin
-        # stepping and is not a failure; an error, an abort or a missing raw is.
-        failed = re.search(r"^error|fatal|timestep too small|aborted|could not be simulated", text, re.I | re.M)
-        missing = [raw_name for raw_name in written(name, settings) if not (folder / raw_name).is_file()]
-        if status or failed or missing:
-            print(f"error: {name} failed in ngspice, see {log}", file=sys.stderr)
+        try:
+            spice.run(folder, name, deck(name, cell, net, near, settings, cells, header), written(name, settings))
+        except spice.DeckError as error:
+            print(f"error: {error}", file=sys.stderr)
             return 1
     counts = {}
     for name, _, _, _, _, settings in LOOPS:

@@ -415,18 +415,19 @@ def compression(amplifier, levels_dbm, vctrl=0.2, span="wide", frequency=1550e6)
     gains = []
     for dbm in levels_dbm:
         amplitude = 2 * measure.available_amplitude(dbm)
-        output = amplifier.output(amplitude * np.cos(2 * np.pi * frequency * times), vctrl, span)
-        spectrum = np.fft.rfft(output) * 2 / len(times)
-        tone = int(round(frequency * RECORD))
-        gains.append(20 * math.log10(abs(spectrum[tone]) / (amplitude / 2)))
+        spectrum = measure.Spectrum(times, amplifier.output(amplitude * np.cos(2 * np.pi * frequency * times),
+                                                            vctrl, span))
+        tone = spectrum.amplitudes[spectrum.bin(frequency, "tone")]
+        gains.append(20 * math.log10(tone / (amplitude / 2)))
     return gains
 
 
-def spectrum_dbc(output, frequencies):
-    power = np.abs(np.fft.rfft(output)) ** 2
-    bins = np.fft.rfftfreq(len(output), 1 / RATE)
-    reference = np.mean([power[int(round(f * RECORD))] for f in frequencies])
-    return bins, 10 * np.log10(np.maximum(power / reference, 1e-30))
+def spectrum_dbc(times, output, frequencies):
+    """Power of every bin against the mean of the tones or carriers, in dB."""
+    spectrum = measure.Spectrum(times, output)
+    reference = np.mean([spectrum.power(spectrum.bin(f, "tone")) for f in frequencies])
+    bins = np.arange(len(spectrum.amplitudes)) * spectrum.resolution
+    return bins, 10 * np.log10(np.maximum(spectrum.amplitudes ** 2 / reference, 1e-30))
 
 
 def figures(amplifier, chain):
@@ -477,8 +478,8 @@ def figures(amplifier, chain):
                                            "cubic": [list(map(float, row)) for row in s.polynomial]}
                                   for s in amplifier.stages}},
     }
-    tone_bins, tone_dbc = spectrum_dbc(tone_output, TONES)
-    carrier_bins, carrier_dbc = spectrum_dbc(carrier_output, CARRIERS)
+    tone_bins, tone_dbc = spectrum_dbc(times, tone_output, TONES)
+    carrier_bins, carrier_dbc = spectrum_dbc(times, carrier_output, CARRIERS)
     keep = (tone_bins >= 900e6) & (tone_bins <= 1020e6)
     band = (carrier_bins >= 800e6) & (carrier_bins <= 2300e6)
     spectra = {"two_tone_hz": tone_bins[keep], "two_tone_dbc": tone_dbc[keep],

@@ -15,14 +15,12 @@ points with the steering pair driven from sources failed at fast_hot.
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, raw
+from . import measure, model, raw, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -55,20 +53,10 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Netlist variants
 # ----------------------------------------------------------------------------
-def _cards(text):
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line)
-    return cards
-
-
 def subcircuit(text, cell):
     """Cards of one subcircuit, from .subckt to .ends."""
     body, inside = [], False
-    for card in _cards(text):
+    for card in spice.cards(text):
         words = card.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt" and words[1].lower() == cell.lower():
@@ -137,15 +125,16 @@ def head(title, header, netlist, extra=()):
     return lines
 
 
+CONTROL = [".control", "set num_threads=1", "set filetype=ascii"]
+
+
 def control_deck(header, netlist):
     lines = head("control path", header, netlist,
                  [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
     lines += ["VCC  vcc 0 {vdd}",
               "VSIG sig 0 dc 0 ac 0",
               ".csparam vddc={vdd}",
-              ".control",
-              "set num_threads=1",
-              "set filetype=ascii"]
+              *CONTROL]
     for span, level in (("wide", "0"), ("fine", "$&vddc")):
         lines += [f"alter VRANGES dc = {level}",
                   "dc VCTRLS 0.1 2.3 0.04",
@@ -167,9 +156,7 @@ def stage_deck(header, netlist, controls):
               "VPRN rfn_s rfin dc 0",
               "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range humsteer",
               "XMIX rfop rfon mixcc 0 mixb mixerload",
-              ".control",
-              "set num_threads=1",
-              "set filetype=ascii",
+              *CONTROL,
               f"compose controls values {' '.join(f'({value})' for value in controls)}",
               f"compose noisy values {' '.join('(1)' if k in NOISE_POINTS else '(0)' for k in range(len(controls)))}",
               "let k = 0",
@@ -213,9 +200,7 @@ def large_signal_deck(header, netlist, variant, controls):
               f"EX2N dn2 vb sweep 0 {-DRIVE['stage2'] / 2}",
               f"EX3P dp3 vb sweep 0 {DRIVE['stage3'] / 2}",
               f"EX3N dn3 vb sweep 0 {-DRIVE['stage3'] / 2}",
-              ".control",
-              "set num_threads=1",
-              "set filetype=ascii"]
+              *CONTROL]
     for index, value in enumerate(controls):
         lines += [f"alter VCTRLS dc = {value}",
                   f"dc VSWEEP -1 1 {SWEEP_STEP}",
@@ -236,8 +221,7 @@ def chain_deck(header, netlist):
     lines += ["VCC  vcc 0 {vdd}",
               "VSIG sig 0 dc 0 ac 1",
               ".csparam vddc={vdd}",
-              ".control",
-              "set num_threads=1",
+              *CONTROL,
               f"compose controls values {' '.join(f'({value})' for value in CHAIN_VCTRL)}",
               "let r = 0",
               "let k = 0",
@@ -266,27 +250,6 @@ def chain_deck(header, netlist):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run(folder, name, text, outputs):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-    found = log.read_text(errors="replace")
-    # A singular-matrix warning on the first Newton pass is recovered by gmin
-    # stepping and is not a failure; an error, an abort or a missing file is.
-    failed = re.search(r"^error|fatal|timestep too small|aborted|could not be simulated|no convergence",
-                       found, re.I | re.M)
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if failed:
-        raise BenchError(f"{name} failed in ngspice ({failed.group(0)}), see {log}")
-    if missing:
-        raise BenchError(f"{name} wrote no {', '.join(missing)}, see {log}")
-    if status:
-        raise BenchError(f"{name} ended with exit status {status}, see {log}")
-
-
 def vector(plot, name):
     return np.asarray(plot[name])
 
@@ -372,27 +335,27 @@ def main():
         variant = folder / "variants.spice"
         variant.write_text(variants(netlist, (ROOT / "circuits/humsteer.sp").read_text()))
 
-        run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
+        spice.run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
         control = read_control(folder)
         sweep, wide = control["wide"]
         law = model.ControlLaw.fit(control, celsius)
 
         steering = np.interp(STAGE_VCTRL, sweep, wide)
-        run(folder, "stages", stage_deck(header, netlist_path, STAGE_VCTRL),
+        spice.run(folder, "stages", stage_deck(header, netlist_path, STAGE_VCTRL),
             [f"stage{k}.raw" for k in range(len(STAGE_VCTRL))] + [f"noise{k}.raw" for k in NOISE_POINTS])
         frequency, responses, noise = read_stages(folder, steering)
 
         corners = np.interp(TRANSFER_VCTRL, sweep, wide)
-        run(folder, "transfer", large_signal_deck(header, netlist_path, variant, TRANSFER_VCTRL),
+        spice.run(folder, "transfer", large_signal_deck(header, netlist_path, variant, TRANSFER_VCTRL),
             [f"transfer{k}.raw" for k in range(len(corners))])
         transfers = read_transfers(folder, len(corners))
 
-        run(folder, "chain", chain_deck(header, netlist_path), ["chain.txt"])
+        spice.run(folder, "chain", chain_deck(header, netlist_path), ["chain.txt"])
         chain = read_chain(folder)
 
         amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius)
         figures, record, spectra = model.figures(amplifier, chain)
-    except (BenchError, model.ModelError, measure.MeasureError, raw.RawError) as error:
+    except (BenchError, spice.DeckError, model.ModelError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -192,6 +192,16 @@ def axes_grid(axis):
     axis.grid(True, alpha=0.3)
 
 
+def finish(figure, axis, title, source, target):
+    """Title, grid, legend and footer of a one-panel plot, then save it."""
+    axis.set_title(title, fontsize=9)
+    axes_grid(axis)
+    axis.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, source)
+    return save(figure, target)
+
+
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
@@ -225,12 +235,8 @@ def gain_frequency(run, target):
         axis.axhline(limit, color="r", linestyle=":", linewidth=1)
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("Gain (dB)")
-    axis.set_title("Gain over the band, wide span, against its limits (transistors)", fontsize=9)
-    axes_grid(axis)
-    axis.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"{run}, bench gain, corner {CORNER}")
-    return save(figure, target)
+    return finish(figure, axis, "Gain over the band, wide span, against its limits (transistors)",
+                  f"{run}, bench gain, corner {CORNER}", target)
 
 
 def compression(run, target):
@@ -248,12 +254,8 @@ def compression(run, target):
                   textcoords="offset points")
     axis.set_xlabel("Available input power (dBm)")
     axis.set_ylabel("Gain at 1550 MHz (dB)")
-    axis.set_title("Compression at minimum gain, VCTRL 0.2 V", fontsize=9)
-    axes_grid(axis)
-    axis.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"{run}, benches compression and model, corner {CORNER}")
-    return save(figure, target)
+    return finish(figure, axis, "Compression at minimum gain, VCTRL 0.2 V",
+                  f"{run}, benches compression and model, corner {CORNER}", target)
 
 
 def noise_gain(run, target):
@@ -272,12 +274,8 @@ def noise_gain(run, target):
     axis.plot([top[nearest]], [nf], "ko", label="transistors, VCTRL 2.2 V")
     axis.set_xlabel("Gain at 2150 MHz (dB)")
     axis.set_ylabel("Noise figure at 2150 MHz (dB)")
-    axis.set_title("Noise figure against gain, wide span, source at 290 K", fontsize=9)
-    axes_grid(axis)
-    axis.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, f"{run}, benches noise, gain and model, corner {NOISE_CORNER}")
-    return save(figure, target)
+    return finish(figure, axis, "Noise figure against gain, wide span, source at 290 K",
+                  f"{run}, benches noise, gain and model, corner {NOISE_CORNER}", target)
 
 
 def model_agreement(run, target):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from humsteer import model, modelbench, raw
+from humsteer import model, modelbench, raw, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELSIUS = 27.0
@@ -180,5 +180,5 @@ def test_short_chain_table_fails(tmp_path):
 
 
 def test_failed_deck_raises(tmp_path):
-    with pytest.raises(modelbench.BenchError):
-        modelbench.run(tmp_path, "broken", "* broken deck\n.include no_such_file.sp\n.end\n", ["broken.raw"])
+    with pytest.raises(spice.DeckError):
+        spice.run(tmp_path, "broken", "* broken deck\n.include no_such_file.sp\n.end\n", ["broken.raw"])

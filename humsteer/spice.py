@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# spice.py  Netlist cards and ngspice runs of the command benches
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+
+# A singular-matrix warning on the first Newton pass is recovered by gmin
+# stepping and is not a failure; an error, an abort or a missing file is.
+FAILED = re.compile(r"^error|fatal|timestep too small|aborted|could not be simulated|no convergence", re.I | re.M)
+
+
+class DeckError(RuntimeError):
+    """A deck that ngspice did not run through."""
+
+
+def cards(text):
+    """Logical lines of netlist text, continuation lines joined."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def run(folder, name, text, outputs):
+    """Write NAME.sp in folder, run it on one thread and check its log and outputs."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+    failed = FAILED.search(log.read_text(errors="replace"))
+    if failed:
+        raise DeckError(f"{name} failed in ngspice ({failed.group(0)}), see {log}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise DeckError(f"{name} wrote no {', '.join(missing)}, see {log}")
+    if status:
+        raise DeckError(f"{name} ended with exit status {status}, see {log}")
