@@ -14,7 +14,7 @@ CROSSING_BENCHES := gain noise compression drift fine power headroom startup loo
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain plots bench corners crossings fine30 vce-samples vce-sweep compression-long two-tone signoff layout layout-png clean
+.PHONY: all venv test char chain law plots bench corners crossings fine30 vce-samples vce-sweep compression-long two-tone signoff layout layout-png clean
 
 all: test chain
 
@@ -48,9 +48,14 @@ layout-png: venv layout
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+# quick look: the law at 27 C in 0.2 V steps, then the band gain
 chain: venv layout
-	signoff sim $(CONFIG) law --corner tt
-	signoff sim $(CONFIG) gain --corner tt
+	signoff sim $(CONFIG) law --corner tt --at law_step=0.2 --out build/chain/law
+	signoff sim $(CONFIG) gain --corner tt --out build/chain/gain
+
+# the datasheet's law: 0.05 V steps at -20, 27 and 120 C
+law: venv layout
+	signoff sim $(CONFIG) law --corner tt --at temp=-20,27,120 -j 3 --out build/law
 
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -76,7 +81,7 @@ vce-sweep: venv
 		-j $(JOBS) --out build/vce_sweep
 	for corner in $(CORNERS); do echo "$$corner"; \
 		$(PYTHON) -m humsteer.measure compression --dir build/vce_sweep/spec/compression/$$corner \
-			--vce-devices $(STAGES) --up-to-p1db || exit 1; done
+			--vce-devices $(STAGES) --up-to-p1db --safe-vce 1.5 || exit 1; done
 
 # fine span, 30 mismatch samples at tt
 fine30: venv
@@ -100,10 +105,10 @@ two-tone: venv
 # Datasheet curves
 # ----------------------------------------------------------------------------
 RUN ?= build/signoff/humsteer
-LAW ?= build/signoff/humsteer.sim.law
+LAW ?= build/law
 GDS ?= build/layout/input_stage.gds
 
-# RUN is a whole sign-off run (its spec/BENCH/tt folders), LAW what make chain writes
+# RUN is a whole sign-off run (its spec/BENCH/tt folders), LAW what make law writes
 plots: venv
 	$(PYTHON) -m humsteer.plots all --run $(RUN) --law $(LAW) --gds $(GDS) --out doc
 

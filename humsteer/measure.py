@@ -351,6 +351,23 @@ def bench_stage1(folder, args):
     return {"gain_db": lowest(gain_db(abs(value)) for value in plot["vout"])}
 
 
+def safe_level(levels, peaks, limit):
+    """Highest level of a sweep at and below which every peak VCE stays at or under limit.
+
+    peaks are (vce, device, level) for every device at every level.
+    """
+    safe = None
+    for level in sorted(levels):
+        if highest(peak[0] for peak in peaks if peak[2] == level) > limit:
+            break
+        safe = level
+    if safe is None:
+        raise MeasureError(f"peak VCE above {limit:g} V at the lowest level, {min(levels):g} dBm")
+    if safe == max(levels):
+        print(f"note: peak VCE at or under {limit:g} V up to the sweep's top, {safe:g} dBm")
+    return safe
+
+
 def bench_compression(folder, args):
     levels = table(folder / "levels.txt", 2)
     names = tuple(args.vce_devices)
@@ -378,6 +395,10 @@ def bench_compression(folder, args):
     figures = {"p1db_dbm": p1db, "gain_small_db": gains[0]}
     if not names:
         return figures
+
+    # largest level up to which no device passes the safe VCE
+    if args.safe_vce is not None:
+        figures["vce_safe_dbm"] = safe_level([level for _, level in levels], peaks, args.safe_vce)
 
     # peak VCE up to the rated input, or up to the sweep's own 1 dB point
     highest_level = p1db if args.up_to_p1db else args.rated_dbm
@@ -431,16 +452,44 @@ def bench_fine(folder, args):
     return span_and_step([gain_db(row[1]) for row in rows])
 
 
+def useful_range(points, least_slope=1.0):
+    """Control range around the steepest step where the law rises faster than
+    least_slope dB/V, and the largest fall of gain above it (a fold).
+
+    points are (vctrl, gain_db) in rising control order.
+    """
+    slopes = [(g1 - g0) / (v1 - v0) for (v0, g0), (v1, g1) in zip(points, points[1:])]
+    steepest = slopes.index(highest(slopes))
+    start = end = steepest
+    while start > 0 and slopes[start - 1] > least_slope:
+        start -= 1
+    while end < len(slopes) - 1 and slopes[end + 1] > least_slope:
+        end += 1
+    fold, (peak_at, peak) = 0.0, points[end + 1]
+    fold_from = fold_to = peak_at
+    for vctrl, gain in points[end + 1:]:
+        if gain > peak:
+            peak_at, peak = vctrl, gain
+        elif peak - gain > fold:
+            fold, fold_from, fold_to = peak - gain, peak_at, vctrl
+    return {"useful_from_v": points[start][0], "useful_to_v": points[end + 1][0],
+            "fold_db": fold, "fold_from_v": fold_from, "fold_to_v": fold_to}
+
+
 def bench_law(folder, args):
     rows = table(folder / "law.txt", 4)         # temp range vctrl magnitude
+    if len({row[0] for row in rows}) != 1:
+        raise MeasureError(f"{folder}: law at more than one temperature")
     figures = {}
     for span, name in ((0.0, "wide"), (1.0, "fine")):
-        points = sorted((row[2], gain_db(row[3])) for row in rows if row[0] == 27.0 and row[1] == span)
-        if len(points) < 41:
-            raise MeasureError(f"{name} law at 27 C has {len(points)} points, fewer than 41")
+        points = sorted((row[2], gain_db(row[3])) for row in rows if row[1] == span)
+        if len(points) < 11:
+            raise MeasureError(f"{name} law has {len(points)} points, fewer than 11")
         found = span_and_step([gain for _, gain in points])
         figures[f"{name}_span_db"] = found["span_db"]
         figures[f"{name}_min_step_db"] = found["min_step_db"]
+        if name == "wide":
+            figures.update({f"wide_{key}": value for key, value in useful_range(points).items()})
     return figures
 
 
@@ -624,6 +673,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=4)
     parser.add_argument("--tones", type=float, nargs=2, default=[959e6, 961e6], help="two-tone frequencies in Hz")
     parser.add_argument("--rated-dbm", type=float, default=-2.0)
+    parser.add_argument("--safe-vce", type=float, help="print the highest level whose peak VCE stays at or under this")
     parser.add_argument("--up-to-p1db", action="store_true", help="read the peak VCE up to the 1 dB point, not the rated input")
     parser.add_argument("--vce-devices", nargs="*", default=[], help="instance paths whose npn13G2 peak VCE is read")
     parser.add_argument("--vb-node", default="xdut.vb")

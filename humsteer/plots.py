@@ -205,15 +205,16 @@ def finish(figure, axis, title, source, target):
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
-def law(folder, target, source=None):
-    rows = table(Path(folder) / "law.txt", 4)       # temp range vctrl magnitude
+def law(folders, target, source):
+    """The law of one or more runs of the law bench, each at one temperature."""
+    rows = [row for folder in folders for row in table(Path(folder) / "law.txt", 4)]   # temp range vctrl magnitude
     figure, axis = plt.subplots(figsize=(6, 4))
     styles = {-20.0: "b", 27.0: "k", 120.0: "r"}
     for temp in sorted({row[0] for row in rows}):
         for span, line in ((0.0, "-"), (1.0, "--")):
             points = sorted((row[2], gain_db(row[3])) for row in rows if row[0] == temp and row[1] == span)
             if not points:
-                raise PlotError(f"{folder}: no {'fine' if span else 'wide'} law at {temp:g} C")
+                raise PlotError(f"{source}: no {'fine' if span else 'wide'} law at {temp:g} C")
             label = f"{temp:.0f} C, {'fine' if span else 'wide'}"
             axis.plot([p[0] for p in points], [p[1] for p in points], styles.get(temp, "g") + line, label=label)
     axis.set_xlabel("VCTRL (V)")
@@ -221,7 +222,7 @@ def law(folder, target, source=None):
     axes_grid(axis)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, source or f"{folder}, bench law")
+    footer(figure, source)
     return save(figure, target)
 
 
@@ -393,7 +394,10 @@ def draw(name, args, target):
     if name == "gain_law":
         if args.law is None:
             raise PlotError("no run folder given for the law bench")
-        return law(bench_folder(args.law, "law"), target, f"{args.law}, bench law, corner {CORNER}")
+        folders = sorted((Path(args.law) / "spec" / "law").glob(f"{CORNER}*"))
+        if not folders:
+            raise PlotError(f"{args.law}: no run of the law bench at {CORNER}")
+        return law(folders, target, f"{args.law}, bench law, corner {CORNER}")
     if name == "input_stage":
         return input_stage(args.gds, target)
     return RUN_PLOTS[name](args.run, target)

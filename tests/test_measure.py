@@ -105,7 +105,8 @@ def cubic_sweep(folder, levels, linear=2.0, cubic=0.8):
 
 
 def compression_args():
-    return argparse.Namespace(frequency=FREQUENCY, cycles=4, rated_dbm=-2.0, vce_devices="", up_to_p1db=False)
+    return argparse.Namespace(frequency=FREQUENCY, cycles=4, rated_dbm=-2.0, vce_devices="", up_to_p1db=False,
+                              safe_vce=None)
 
 
 def test_compression_of_known_cubic(tmp_path):
@@ -188,18 +189,54 @@ def test_fine_span_and_step(tmp_path):
     assert figures["min_step_db"] == pytest.approx(0.002, abs=1e-6)
 
 
-def test_law_spans_at_27_c_only(tmp_path):
+def law_rows(temp, wide, fine, points=41):
     lines = ["law"]
-    for temp, slope in ((-20.0, 2.0), (27.0, 1.0), (120.0, 3.0)):
-        for span, scale in ((0, 1.0), (1, 0.5)):
-            for k in range(41):
-                vctrl = 0.2 + 0.05 * k
-                lines.append(f"{temp} {span} {vctrl} {0.5 * 10 ** (slope * scale * k / 20)}")
+    for span, gain in ((0, wide), (1, fine)):
+        for k in range(points):
+            vctrl = 0.2 + 2.0 * k / (points - 1)
+            lines.append(f"{temp} {span} {vctrl} {0.5 * 10 ** (gain(vctrl) / 20)}")
+    return lines
+
+
+def test_law_spans(tmp_path):
+    lines = law_rows(27.0, lambda v: 20 * v, lambda v: 10 * v)
     (tmp_path / "law.txt").write_text("\n".join(reversed(lines[1:])).join(["law\n", "\n"]))
     figures = measure.bench_law(tmp_path, None)
     assert figures["wide_span_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["fine_span_db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["fine_min_step_db"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_law_at_two_temperatures_fails(tmp_path):
+    lines = law_rows(27.0, lambda v: 20 * v, lambda v: 10 * v) + law_rows(120.0, lambda v: 20 * v, lambda v: 10 * v)[1:]
+    (tmp_path / "law.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_law(tmp_path, None)
+
+
+def folded(vctrl):
+    """20 dB/V from 0.7 to 1.6 V, 0.5 dB/V outside, and 0.3 dB lost from 1.8 to 1.9 V."""
+    gain = 0.5 * vctrl + 19.5 * min(max(vctrl - 0.7, 0.0), 0.9)
+    return gain - 3.5 * min(max(vctrl - 1.8, 0.0), 0.1)
+
+
+def test_law_useful_range_and_fold_in_both_orders(tmp_path):
+    lines = law_rows(-20.0, folded, lambda v: 10 * v)
+    for rows in (lines[1:], lines[:0:-1]):
+        (tmp_path / "law.txt").write_text("law\n" + "\n".join(rows) + "\n")
+        figures = measure.bench_law(tmp_path, None)
+        assert figures["wide_useful_from_v"] == pytest.approx(0.7, abs=1e-9)
+        assert figures["wide_useful_to_v"] == pytest.approx(1.6, abs=1e-9)
+        assert figures["wide_fold_db"] == pytest.approx(0.3, abs=1e-6)
+        assert figures["wide_fold_from_v"] == pytest.approx(1.8, abs=1e-9)
+        assert figures["wide_fold_to_v"] == pytest.approx(1.9, abs=1e-9)
+
+
+def test_law_with_too_few_points_fails(tmp_path):
+    lines = law_rows(27.0, lambda v: 20 * v, lambda v: 10 * v, points=10)
+    (tmp_path / "law.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_law(tmp_path, None)
 
 
 def test_drift_spreads_in_both_orders(tmp_path):
@@ -524,6 +561,27 @@ def test_compression_peak_up_to_own_compression_point(tmp_path):
     last = math.floor(swept["p1db_dbm"])
     assert last > -2
     assert swept["vce_peak_v"] == pytest.approx(1.1 + 0.01 * (last + 20))
+
+
+def test_compression_safe_level_of_a_rising_collector(tmp_path):
+    extracted_sweep(tmp_path, CHAIN, rise=0.02)
+    args = compression_args()
+    args.vce_devices = ["xdut.xs1."]
+    args.safe_vce = 1.5
+    assert measure.bench_compression(tmp_path, args)["vce_safe_dbm"] == 0
+
+
+def test_safe_level_stops_at_the_first_level_over_in_both_orders():
+    levels = [-20, -2, 0, 2, 3, 4]
+    vce = {-20: 1.2, -2: 1.4, 0: 1.45, 2: 1.49, 3: 1.52, 4: 1.48}
+    peaks = [(vce[level] - 0.1 * k, f"x{k}", level) for level in levels for k in range(3)]
+    for order in (1, -1):
+        assert measure.safe_level(levels[::order], peaks[::order], 1.5) == 2
+
+
+def test_safe_level_over_at_the_lowest_level_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.safe_level([-20, -10], [(1.6, "x1", -20), (1.2, "x1", -10)], 1.5)
 
 
 def test_compression_with_a_stage_missing_fails(tmp_path):
