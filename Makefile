@@ -52,6 +52,7 @@ layout-png: venv layout
 chain: venv layout
 	signoff sim $(CONFIG) law --corner tt --at law_step=0.2 --out build/chain/law
 	signoff sim $(CONFIG) gain --corner tt --out build/chain/gain
+	$(PYTHON) -m humsteer.plots gain_law --law build/chain/law --out build/chain
 
 # the datasheet's law: 0.05 V steps at -20, 27 and 120 C
 law: venv layout
