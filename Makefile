@@ -41,9 +41,11 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/input_stage.py
+	$(KLAYOUT) -r layout/gain_stage.py
 
 layout-png: venv layout
-	$(PYTHON) -m humsteer.plots input_stage --gds $(GDS) --out doc
+	$(PYTHON) -m humsteer.plots input_stage --layout $(LAYOUT) --out doc
+	$(PYTHON) -m humsteer.plots gain_stage --layout $(LAYOUT) --out doc
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -101,11 +103,11 @@ two-tone: venv
 # ----------------------------------------------------------------------------
 RUN ?= build/signoff/humsteer
 LAW ?= build/signoff/humsteer.sim.law
-GDS ?= build/layout/input_stage.gds
+LAYOUT ?= build/layout
 
 # RUN is a whole sign-off run (its spec/BENCH/tt folders), LAW what make chain writes
 plots: venv
-	$(PYTHON) -m humsteer.plots all --run $(RUN) --law $(LAW) --gds $(GDS) --out doc
+	$(PYTHON) -m humsteer.plots all --run $(RUN) --law $(LAW) --layout $(LAYOUT) --out doc
 
 signoff: venv
 	signoff run $(CONFIG)

@@ -18,6 +18,26 @@
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 
+* ----------------------------------------------------------------------------
+* Drawn gain stages' extracted wiring
+* ----------------------------------------------------------------------------
+* The gain stages run here from their schematic, which has no wiring. Each
+* port net gets the total extracted capacitance of that port in the drawn
+* cell (coupling to its differential partner counted twice), so that stage 1
+* sees no lighter load than in the drawn chain. Each input also carries the
+* 21.3 fF of its base node, seen through the 3 pF coupling capacitor.
+CWS2_INP   xdut.o1p   0  44.4f
+CWS2_INN   xdut.o1n   0  44.5f
+CWS2_OUTP  xdut.o2p   0  13.1f
+CWS2_OUTN  xdut.o2n   0  13.1f
+CWS3_INP   xdut.o2p   0  44.4f
+CWS3_INN   xdut.o2n   0  44.5f
+CWS3_OUTP  rfop       0  13.1f
+CWS3_OUTN  rfon       0  13.1f
+CWS23_VB   xdut.vb    0  9.0f
+CWS23_VBHI xdut.vbhi  0  7.3f
+CWS23_VBLO xdut.vblo  0  15.9f
+
 .control
 set filetype=ascii
 alter VCTRLS dc = 2.2

@@ -6,8 +6,10 @@
 * ----------------------------------------------------------------------------
 * input coupling and base bias
 * ----------------------------------------------------------------------------
-XCCP   INP   BP    cap_cmim w=45u l=45u      ; 3 pF, corner far below 950 MHz
-XCCN   INN   BN    cap_cmim w=45u l=45u
+* Top plate first: the bottom plate and its substrate capacitance sit on the
+* driven input, not on the high-impedance base.
+XCCP   BP    INP   cap_cmim w=45u l=45u      ; 3 pF, corner far below 950 MHz
+XCCN   BN    INN   cap_cmim w=45u l=45u
 XRBP   BP    VB    GND rppd w=1u l=19u       ; 5 kohm, light load on the previous stage
 XRBN   BN    VB    GND rppd w=1u l=19u
 
@@ -41,23 +43,5 @@ XQTH2  EHI   VBHI  ETAIL GND npn13G2 Nx=6
 XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=6    ; half tail, 6 units
 XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=6
 XRET   ETAIL GND   GND rsil w=8u l=151u      ; 133 ohm, 3.25 mA at 0.43 V
-
-* ----------------------------------------------------------------------------
-* wire estimates
-* ----------------------------------------------------------------------------
-Cw_inp   INP   GND 15f
-Cw_inn   INN   GND 15f
-Cw_bp    BP    GND 10f
-Cw_bn    BN    GND 10f
-Cw_vtop  VTOP  GND 10f
-Cw_outp  OUTP  GND 25f
-Cw_outn  OUTN  GND 25f
-Cw_ehi   EHI   GND 10f
-Cw_elop  ELOP  GND 8f
-Cw_elon  ELON  GND 8f
-Cw_etail ETAIL GND 15f
-Cw_vbhi  VBHI  GND 15f
-Cw_vblo  VBLO  GND 15f
-Cw_vb    VB    GND 10f
 
 .ends gain_stage

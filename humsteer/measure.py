@@ -48,6 +48,13 @@ def gain_db(magnitude):
     return 20 * math.log10(magnitude / SOURCE_AVAILABLE_V)
 
 
+def stage_gain_db(source, output):
+    """Voltage gain from a stage's input phasor to its output phasor, in dB."""
+    if not (abs(source) > 0 and abs(output) > 0):
+        raise MeasureError(f"stage input {source!r} or output {output!r} has no gain in dB")
+    return 20 * math.log10(abs(output) / abs(source))
+
+
 def available_amplitude(dbm):
     """Peak voltage that an available power of dbm puts across a matched 75 ohm load."""
     return math.sqrt(2 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
@@ -351,6 +358,13 @@ def bench_stage1(folder, args):
     return {"gain_db": lowest(gain_db(abs(value)) for value in plot["vout"])}
 
 
+def bench_stage2(folder, args):
+    plot = raw.only(folder / "stage2.raw")
+    if len(plot) < 13:
+        raise MeasureError(f"stage-2 sweep has {len(plot)} frequencies, fewer than 13")
+    return {"gain_db": lowest(stage_gain_db(source, output) for source, output in zip(plot["vin"], plot["vout"]))}
+
+
 def bench_compression(folder, args):
     levels = table(folder / "levels.txt", 2)
     names = tuple(args.vce_devices)
@@ -613,7 +627,7 @@ def bench_loop(folder, args):
 BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
            "startup": bench_startup, "loop": bench_loop, "steer": bench_steer,
-           "stage1": bench_stage1, "two_tone": bench_two_tone}
+           "stage1": bench_stage1, "stage2": bench_stage2, "two_tone": bench_two_tone}
 
 
 def main(argv=None):

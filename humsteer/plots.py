@@ -347,9 +347,8 @@ def spectra(run, target):
     return save(figure, target)
 
 
-def input_stage(gds, target):
-    if gds is None:
-        raise PlotError("no GDS given for the input stage")
+def drawing(gds, target):
+    """Snapshot of a drawn cell's GDS from KLayout, footed like the other plots."""
     gds = Path(gds)
     if not gds.is_file():
         raise PlotError(f"{gds}: no such GDS (make layout draws it)")
@@ -386,7 +385,8 @@ def input_stage(gds, target):
 # ----------------------------------------------------------------------------
 RUN_PLOTS = {"gain_frequency": gain_frequency, "compression": compression, "noise_gain": noise_gain,
              "model_agreement": model_agreement, "spectra": spectra}
-PLOTS = ["gain_law", *RUN_PLOTS, "input_stage"]
+DRAWN = ["input_stage", "gain_stage"]
+PLOTS = ["gain_law", *RUN_PLOTS, *DRAWN]
 
 
 def draw(name, args, target):
@@ -394,8 +394,10 @@ def draw(name, args, target):
         if args.law is None:
             raise PlotError("no run folder given for the law bench")
         return law(bench_folder(args.law, "law"), target, f"{args.law}, bench law, corner {CORNER}")
-    if name == "input_stage":
-        return input_stage(args.gds, target)
+    if name in DRAWN:
+        if args.layout is None:
+            raise PlotError("no layout folder given for the drawn cells")
+        return drawing(Path(args.layout) / f"{name}.gds", target)
     return RUN_PLOTS[name](args.run, target)
 
 
@@ -404,7 +406,7 @@ def main(argv=None):
     parser.add_argument("plot", choices=["all", *PLOTS])
     parser.add_argument("--run", help="folder of a signoff run or sim, holding spec/BENCH/tt")
     parser.add_argument("--law", help="folder of the law bench's run")
-    parser.add_argument("--gds", help="GDS of the drawn input stage")
+    parser.add_argument("--layout", help="folder of the drawn cells' GDS files, as make layout writes them")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     args = parser.parse_args(argv)
 

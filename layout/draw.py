@@ -38,9 +38,12 @@ class Drawing:
         self.shapes(METALS[level - 1]).insert(box)
 
     def hwire(self, level, x1, x2, y, width=0.6):
+        """Wire from x1 to x2, running half its width past both ends."""
+        x1, x2 = min(x1, x2), max(x1, x2)
         self.rect(level, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
 
     def vwire(self, level, x, y1, y2, width=0.6):
+        y1, y2 = min(y1, y2), max(y1, y2)
         self.rect(level, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
 
     def vias(self, level, x1, y1, x2, y2):
@@ -97,6 +100,10 @@ class Drawing:
                          for shape in shapes.each()]
         return pins
 
+    def width(self, name, params):
+        """Outline width of a PCell, which place() will reuse."""
+        return self.layout.create_cell(name, "SG13_dev", params).dbbox().width()
+
     def npn(self, nx, x, y, mirror=False):
         """npn13G2 on a row at y: collector bar above the emitter, base bar below."""
         pins = self.place("npn13G2", {"Nx": nx}, x, y, mirror)
@@ -120,5 +127,8 @@ class Drawing:
         self.top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(x, y)))
 
     def write(self, path):
+        spare = [cell.cell_index() for cell in self.layout.top_cells() if cell.cell_index() != self.top.cell_index()]
+        for index in spare:
+            self.layout.delete_cell(index)
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)

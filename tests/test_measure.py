@@ -552,6 +552,45 @@ def test_stage1_short_sweep_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_stage1(tmp_path, None)
 
+
+# ----------------------------------------------------------------------------
+# Stage-2 gain
+# ----------------------------------------------------------------------------
+def stage2_raw(path, gains, source=0.2 - 0.1j):
+    frequencies = [950e6 + 100e6 * k for k in range(len(gains))]
+    rows = [[f, source, source * 1j * 10 ** (g / 20)] for f, g in zip(frequencies, gains)]
+    write_raw(path / "stage2.raw", "AC Analysis", ["frequency", "vin", "vout"], rows, True)
+
+
+def test_stage2_gain_of_known_ratio(tmp_path):
+    stage2_raw(tmp_path, [9.37] * 13)
+    assert measure.bench_stage2(tmp_path, None)["gain_db"] == pytest.approx(9.37)
+
+
+def test_stage2_picks_band_worst_in_both_orders(tmp_path):
+    gains = [9.9, 9.8, 9.6, 9.5, 9.4, 9.3, 9.2, 9.1, 9.0, 8.9, 8.7, 8.6, 8.54]
+    for order in (1, -1):
+        stage2_raw(tmp_path, gains[::order])
+        assert measure.bench_stage2(tmp_path, None)["gain_db"] == pytest.approx(8.54)
+
+
+def test_stage2_short_dead_or_garbled_sweep_fails(tmp_path):
+    stage2_raw(tmp_path, [9.37] * 12)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stage2(tmp_path, None)
+    stage2_raw(tmp_path, [9.37] * 13, source=0)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stage2(tmp_path, None)
+    text = (tmp_path / "stage2.raw").read_text()
+    (tmp_path / "stage2.raw").write_text(text.replace("vin", "vsig"))
+    with pytest.raises(raw.RawError):
+        measure.bench_stage2(tmp_path, None)
+    stage2_raw(tmp_path, [9.37] * 13)
+    text = (tmp_path / "stage2.raw").read_text()
+    (tmp_path / "stage2.raw").write_text(text[:len(text) // 2])
+    with pytest.raises(raw.RawError):
+        measure.bench_stage2(tmp_path, None)
+
 BANK = """.subckt bank VCC GND IN OUT
 XQ1A OUT IN TAIL GND npn13G2 Nx=1 ; one of two units
 XQ1B OUT IN TAIL GND npn13G2 Nx=1

@@ -1,0 +1,46 @@
+* Humsteer second-stage gain bench
+* ----------------------------------------------------------------------------
+* stage2.sp  Second-stage gain in the chain at maximum gain
+* ----------------------------------------------------------------------------
+* Only the gain stage comes from the configuration, so every other block is
+* included here from its schematic.
+.include circuits/ptat_core.sp
+.include circuits/ref_current.sp
+.include circuits/squarer.sp
+.include circuits/ctrl_divider.sp
+.include circuits/ctrl_pair.sp
+.include circuits/span_select.sp
+.include circuits/steering.sp
+.include circuits/stage_bias.sp
+.include circuits/input_stage.sp
+.include benches/parts/fixture.sp
+.include benches/parts/controls.sp
+VCC  vcc 0 {vdd}
+VSIG sig 0 dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Drawn input stage's extracted wiring
+* ----------------------------------------------------------------------------
+* The input stage runs here from its schematic, which has no wiring. Each
+* port net gets the total extracted capacitance of that port in the drawn
+* cell (coupling to its differential partner counted twice), so that stage 2
+* is driven and loaded as in the drawn chain.
+CWS1_INP   rfip       0  16.8f
+CWS1_INN   rfin       0  17.0f
+CWS1_OUTP  xdut.o1p   0  14.4f
+CWS1_OUTN  xdut.o1n   0  14.3f
+CWS1_VB    xdut.vb    0  7.6f
+CWS1_VBHI  xdut.vbhi  0  4.7f
+CWS1_VBLO  xdut.vblo  0  8.5f
+
+.control
+set filetype=ascii
+alter VCTRLS dc = 2.2
+ac lin 13 950e6 2150e6
+
+* stage-2 input and output
+let vin = v(xdut.o1p) - v(xdut.o1n)
+let vout = v(xdut.o2p) - v(xdut.o2n)
+write stage2.raw vin vout
+.endc
+.end
