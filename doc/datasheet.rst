@@ -427,7 +427,7 @@ VT and the PTAT tail currents, which cancel at mid control, so its drift at
 VCTRL 1.2 V is under 0.001 dB against the transistors' 0.44 to 0.63 dB. The
 transistors' drift comes from what the model leaves out, mainly the pairs'
 capacitances and the reference pair's ohmic drops over temperature (Humsteer
-design notes, section 5.7).
+design notes, section 5.8).
 
 .. image:: model_agreement.png
 
@@ -474,7 +474,7 @@ two-tone IIP3 at tt reads +16.6, +19.3 and +20.7 dBm at -15, -10 and -5 dBm a
 tone, against +20.2 dBm from the model at every level. Part of the
 transistors' third-order product grows slower than the cube of the input,
 which a cubic can't follow, so the model reads high at low levels (Humsteer
-design notes, section 5.6). The two-tone and 30-carrier output spectra of
+design notes, section 5.7). The two-tone and 30-carrier output spectra of
 the model at tt are shown below, with the IIP3 and the empty-channel ratio in
 the panel titles.
 

@@ -311,6 +311,43 @@ Fix
   current through share mirrors of 1 to 8, which adds about 4.4 mW and
   moves the base-drive loops' poles. That has not been tried.
 
+1.14 Base trunk of the drawn gain stage left open on one side
+-------------------------------------------------------------
+
+Seen
+  The first extraction of the drawn gain stage (``signoff extract
+  signoff/gain_stage.toml``) did not match: the top plate of XCCN and XRBN
+  formed one net and the three bases of BN another, while the BP side
+  matched.
+Cause
+  The wire helpers ran a wire half its width past its first and last point
+  only when the points were given in increasing order. Given the other
+  way, the wire stopped 0.3 um short at both ends. The Metal4 entry on the
+  right side ran from the MIM's drop towards the axis, so it met the base
+  trunk only at one corner. The input stage's script gives many wires in
+  decreasing order too, but each of its ends lies on a stack, which hid the
+  fault there.
+Fix
+  Both helpers order their points first. The input stage's extraction is
+  unchanged by the fix, capacitance for capacitance, and the gain stage
+  matched (19 devices, 9 ports).
+
+1.15 Via stacks with one cut where four were drawn
+--------------------------------------------------
+
+Seen
+  When the input stage's helpers moved into their own module, an XOR of the
+  GDS before and after differed only on Via1, Via2 and Via3.
+Cause
+  Each stack pad fills a 0.6 um box with 0.19 um cuts at 0.41 um pitch,
+  which is exactly two cuts a side. Rounding of (0.6 - 0.19) / 0.41 gave one
+  cut instead of two at some positions, so 769 Via1, 48 Via2 and 27 Via3
+  cuts were drawn where 840, 104 and 64 were meant.
+Fix
+  The cut count has a small margin against rounding. DRC, LVS and the
+  extraction of the input stage are unchanged, because the extraction
+  carries no wire resistance.
+
 2 Bench and measurement failures
 ================================
 
@@ -888,7 +925,98 @@ tt, and moves P1dB and the peak VCE at fast_cold by under 0.005 dB and
 1 mV. Magic renames most devices (X0 to X16); the inner nets keep their
 schematic names in lower case.
 
-5.6 Two-tone IIP3 of the transistors
+5.6 Extracted gain stage
+------------------------
+
+Stages 2 and 3 are one drawn cell, placed twice in the chain (layout
+``layout/gain_stage.py``, drawn by ``make layout``). The two halves mirror
+about the vertical axis. The high-gain quad is in common-centroid order
+(XQHP1 and XQHN1 in the upper row, XQHN2 and XQHP2 below), the low-gain
+pair lies under it, and the tails lie in one row with XQTLP and XQTLN
+outside XQTH1 and XQTH2. The loads stand side by side under XRCM on the
+axis. Each coupling MIM lies beside the transistors with its base-bias
+resistor between them, and its bottom plate is the input port, so that the
+plate's substrate capacitance loads the previous stage's low-impedance
+output and not the base. Its top plate leaves on TopMetal1 past the bottom
+plate's edge and drops to the Metal4 base trunk. The two crossings of the
+quad, the tail resistor XRET (ETAIL on its left end, GND on its right) and
+the substrate ties are the only shapes off the mirror.
+
+The drawn stage passes DRC and LVS (19 devices and 9 ports matched) and
+covers 16,946 um2, against 12,257 um2 for the input stage. Its extraction
+holds 348.1 fF of wiring capacitance, against 306.3 fF for the input stage
+(both from ``signoff run`` of the stage's configuration on commit c9bba21).
+Of the gain stage's figure, 191 fF sits on the floating nets of the resistor
+bodies, 119 fF of it under XRET. The next table gives the total capacitance
+on each port net and base node, with coupling to the differential partner
+counted twice, from the same extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Input stage
+     - Gain stage
+   * - INP, INN
+     - 16.8 fF, 17.0 fF
+     - 23.2 fF, 23.2 fF (20.3 fF of it to ground, mostly the MIM bottom plate)
+   * - OUTP, OUTN
+     - 14.4 fF, 14.3 fF
+     - 13.1 fF, 13.1 fF
+   * - VB, VBHI, VBLO
+     - 7.6 fF, 4.7 fF, 8.5 fF
+     - 4.5 fF, 3.7 fF, 7.9 fF
+   * - BP, BN (base nodes)
+     - none
+     - 21.3 fF, 21.4 fF
+
+The stage benches hold the neighbouring cell on its schematic, so each
+carries that cell's port figures from this table as capacitors on the port
+nets (stage1 also the base nodes' 21.3 fF on its load, through the 3 pF
+coupling). The same benches with both stages extracted and no such
+capacitors read stage1_gain 11.159 dB and stage2 8.510 dB at slow_hot,
+against 11.139 dB and 8.510 dB from the benches, so neither bench is
+lighter than the drawn chain (``signoff sim`` of a configuration outside
+``signoff/`` that includes the chain's, on commit c9bba21).
+
+The stage gain of the drawn stage against its schematic is given in the
+next table. The schematic with wire estimates is that of commit 70dde46,
+run before the stage2 bench carried the input stage's port wiring. The
+schematic without wiring and the extraction are from ``signoff sim
+signoff/gain_stage.toml stage2 --corner tt,slow_hot,fast_cold`` on commit
+c9bba21, with and without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, wire estimates
+     - Schematic, no wiring
+     - Extracted
+   * - tt
+     - 9.367 dB
+     - 9.498 dB
+     - 9.338 dB
+   * - slow_hot
+     - 8.537 dB
+     - 8.765 dB
+     - 8.510 dB
+   * - fast_cold
+     - 9.848 dB
+     - 9.933 dB
+     - 9.815 dB
+
+The drawn stage keeps 0.51 dB over the 8 dB row at slow_hot. In the chain,
+with both drawn cells extracted, gain_max at slow_cold reads 28.801 dB
+against 28.871 dB with the gain stages on their estimated schematic (``sim
+gain slow_cold``), and the noise figure at slow_hot reads 7.598 dB against
+7.594 dB (``sim noise slow_hot``). The extracted runs are on commit c9bba21
+and the schematic ones on commit 70dde46, and the runs' cell netlists read
+"gain_stage, extracted by Magic" and "input_stage, extracted by Magic"
+where extracted. No other chain bench has been run on the extracted gain
+stage yet, and the stage has not been through a mismatch run.
+
+5.7 Two-tone IIP3 of the transistors
 ------------------------------------
 
 The transistors' own two-tone IIP3 at minimum gain was read at tt with the
@@ -928,7 +1056,7 @@ cubic can't follow it. The model therefore agrees with the transistors
 within 1 dB from -10 dBm up and reads high at lower levels, by 3.7 dB at
 -15 dBm. Both stay above the stretch limit of +8 dBm at every level run.
 
-5.7 Model against the transistors' compression and drift
+5.8 Model against the transistors' compression and drift
 --------------------------------------------------------
 
 The model's gain under a single tone at 1550 MHz follows the compression
