@@ -127,6 +127,7 @@ class Drawing:
         self.top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(x, y)))
 
     def write(self, path):
+        # PCell variants asked for by width() and never placed
         spare = [cell.cell_index() for cell in self.layout.top_cells() if cell.cell_index() != self.top.cell_index()]
         for index in spare:
             self.layout.delete_cell(index)

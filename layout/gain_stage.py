@@ -58,7 +58,15 @@ qtln = cell.npn(TAIL_NX, 3 * INNER, ROW[3], mirror=True)
 # ----------------------------------------------------------------------------
 # Resistors and coupling capacitors
 # ----------------------------------------------------------------------------
-LOAD_Y, DEGEN_Y, TAIL_Y, TRUNK, BIAS_X, ENTRY_Y, MIM_X, MIM_Y = 11, -25.5, -37, 20.5, 25, 8, 32.1, -9.4
+# placement (um)
+LOAD_Y  = 11        # load bodies' lower ends
+DEGEN_Y = -25.5     # XRE, under the tails
+TAIL_Y  = -37       # XRET, under XRE
+TRUNK   = 20.5      # Metal4 base trunks, off the axis
+BIAS_X  = 25        # base-bias resistors, off the axis
+ENTRY_Y = 8         # top plates' way in to the trunks
+MIM_X   = 32.1      # MIM edges, off the axis
+MIM_Y   = -9.4      # MIM lower edges, above the low-gain emitter risers
 
 rln = cell.resistor("rsil", *LOAD, -3, LOAD_Y)
 rlp = cell.resistor("rsil", *LOAD, 3, LOAD_Y)
@@ -68,7 +76,6 @@ ret = cell.resistor("rsil", *TAIL, 0, TAIL_Y, turn=True)
 rbp = cell.resistor("rppd", *BIAS, -BIAS_X, ENTRY_Y + 0.8)
 rbn = cell.resistor("rppd", *BIAS, BIAS_X, ENTRY_Y + 0.8)
 
-# MIM edge MIM_X off the axis, so that the bottom plate clears the trunks
 half = float(COUPLE[0].rstrip("u")) / 2
 ccp = cell.mim(*COUPLE, -MIM_X - half, MIM_Y)
 ccn = cell.mim(*COUPLE, MIM_X + half, MIM_Y)
