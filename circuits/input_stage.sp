@@ -19,25 +19,25 @@ XRLN   VTOP  OUTN  GND rsil w=4u l=27u      ; 49 ohm
 * ----------------------------------------------------------------------------
 * high-gain pair
 * ----------------------------------------------------------------------------
-XQHP1  OUTN  INP   EHI   GND npn13G2 Nx=10  ; 20 emitters a side, 0.1 mA each at x=1
-XQHP2  OUTN  INP   EHI   GND npn13G2 Nx=10
-XQHN1  OUTP  INN   EHI   GND npn13G2 Nx=10
-XQHN2  OUTP  INN   EHI   GND npn13G2 Nx=10
+XQHP1  OUTN  INP   EHI   GND npn13G2 Nx=13  ; 26 emitters a side at 0.1 mA each, for low base resistance
+XQHP2  OUTN  INP   EHI   GND npn13G2 Nx=13
+XQHN1  OUTP  INN   EHI   GND npn13G2 Nx=13
+XQHN2  OUTP  INN   EHI   GND npn13G2 Nx=13
 
 * ----------------------------------------------------------------------------
 * low-gain pair
 * ----------------------------------------------------------------------------
-XQLP   OUTN  INP   ELOP  GND npn13G2 Nx=8   ; 0.25 mA per emitter, VBE low for tail headroom
-XQLN   OUTP  INN   ELON  GND npn13G2 Nx=8
+XQLP   OUTN  INP   ELOP  GND npn13G2 Nx=10  ; 0.25 mA per emitter, VBE low for tail headroom
+XQLN   OUTP  INN   ELON  GND npn13G2 Nx=10
 XRE    ELOP  ELON  GND rsil w=1u l=56u      ; 400 ohm, sets -13 dB
 
 * ----------------------------------------------------------------------------
 * tails
 * ----------------------------------------------------------------------------
-XQTH1  EHI   VBHI  ETAIL GND npn13G2 Nx=8   ; n = 16 units of the 250 uA reference
-XQTH2  EHI   VBHI  ETAIL GND npn13G2 Nx=8
-XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=8   ; half tail, 8 units
-XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=8
-XRET   ETAIL GND   GND rsil w=10u l=142u    ; 100 ohm, 4.3 mA at 0.43 V
+XQTH1  EHI   VBHI  ETAIL GND npn13G2 Nx=10  ; n = 20 units of the 250 uA reference
+XQTH2  EHI   VBHI  ETAIL GND npn13G2 Nx=10
+XQTLP  ELOP  VBLO  ETAIL GND npn13G2 Nx=10  ; half tail, 10 units
+XQTLN  ELON  VBLO  ETAIL GND npn13G2 Nx=10
+XRET   ETAIL GND   GND rsil w=10u l=113u    ; 80 ohm, 5.4 mA at 0.43 V
 
 .ends input_stage

@@ -96,26 +96,26 @@ def resistor(kind, w, l, x, y, turn=False):
 # ----------------------------------------------------------------------------
 # Transistor rows
 # ----------------------------------------------------------------------------
-# Neighbours share their substrate ring: 22.45 um pitch at Nx=10, 18.75 um at
-# Nx=8 and 6.21 um between rows.
+# Neighbours share their substrate ring: 28.0 um pitch at Nx=13, 22.45 um at
+# Nx=10 and 6.21 um between rows.
 ROW = [0.0, -6.21, -12.42, -18.63]
-QUAD, HALF, TAIL = 11.225, 9.375, 28.125
+QUAD, HALF, TAIL = 14.0, 11.225, 33.675
 
 # cross-coupled high-gain quad
-qhp1 = npn(10, -QUAD, ROW[0])
-qhn1 = npn(10, QUAD, ROW[0], mirror=True)
-qhn2 = npn(10, -QUAD, ROW[1])
-qhp2 = npn(10, QUAD, ROW[1], mirror=True)
+qhp1 = npn(13, -QUAD, ROW[0])
+qhn1 = npn(13, QUAD, ROW[0], mirror=True)
+qhn2 = npn(13, -QUAD, ROW[1])
+qhp2 = npn(13, QUAD, ROW[1], mirror=True)
 
 # low-gain pair
-qlp = npn(8, -HALF, ROW[2])
-qln = npn(8, HALF, ROW[2], mirror=True)
+qlp = npn(10, -HALF, ROW[2])
+qln = npn(10, HALF, ROW[2], mirror=True)
 
 # tails, low halves outside the high ones
-qtlp = npn(8, -TAIL, ROW[3])
-qth1 = npn(8, -HALF, ROW[3])
-qth2 = npn(8, HALF, ROW[3], mirror=True)
-qtln = npn(8, TAIL, ROW[3], mirror=True)
+qtlp = npn(10, -TAIL, ROW[3])
+qth1 = npn(10, -HALF, ROW[3])
+qth2 = npn(10, HALF, ROW[3], mirror=True)
+qtln = npn(10, TAIL, ROW[3], mirror=True)
 
 # ----------------------------------------------------------------------------
 # Resistors
@@ -126,7 +126,7 @@ rln = resistor("rsil", "4u", "27u", -3, 11)
 rlp = resistor("rsil", "4u", "27u", 3, 11)
 rcm = resistor("rsil", "8u", "22u", 0, 39.5, turn=True)
 re = resistor("rsil", "1u", "56u", 0, -24.2, turn=True)
-ret = resistor("rsil", "10u", "142u", 0, -36, turn=True)
+ret = resistor("rsil", "10u", "113u", 0, -36, turn=True)
 
 # ----------------------------------------------------------------------------
 # Loads
@@ -204,9 +204,9 @@ for sign, device, tail, end in ((-1, qlp, qtlp, re[0]), (1, qln, qtln, re[1])):
 # ----------------------------------------------------------------------------
 rect(1, qth1["b"].right, qth1["b"].bottom, -qth1["b"].right, qth1["b"].top)
 label(1, "VBHI", 0, qth1["b"].center().y)
-for x, device in ((-24, qtlp), (24, qtln)):
+for x, device in ((-26, qtlp), (26, qtln)):
     tap(device["b"], x, device["b"].bottom - 0.64)
-hwire(3, -24, 24, qtlp["b"].bottom - 0.64)
+hwire(3, -26, 26, qtlp["b"].bottom - 0.64)
 label(1, "VBLO", qtlp["b"].left + 1, qtlp["b"].center().y)
 
 # ----------------------------------------------------------------------------
