@@ -14,7 +14,7 @@ CROSSING_BENCHES := gain noise compression drift fine power headroom startup loo
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain plots bench corners crossings fine30 vce-samples vce-sweep compression-long two-tone signoff layout layout-png clean
+.PHONY: all venv test char chain plots bench corners crossings fine30 vce-samples vce-sweep compression-long two-tone noise-budget signoff layout layout-png clean
 
 all: test chain
 
@@ -91,6 +91,16 @@ fine30: venv
 compression-long: venv
 	signoff sim $(CONFIG) compression --corner fast_cold,slow_hot --samples 0 --at level_ns=60 \
 		-j $(JOBS) --out build/compression_long
+
+# Output noise at maximum gain by device group, in percent, at any chain or
+# crossing corner
+BUDGET_CORNERS ?= slow_hot
+
+noise-budget: venv layout
+	signoff sim sweeps/crossings.toml noise_budget --corner $(shell echo $(BUDGET_CORNERS) | tr ' ' ',') \
+		--samples 0 -j $(JOBS) --out build/noise_budget
+	for corner in $(BUDGET_CORNERS); do echo "$$corner"; \
+		column -t build/noise_budget/spec/noise_budget/$$corner/post.log || exit 1; done
 
 # Two-tone IIP3 of the transistors at minimum gain, outside CI
 two-tone: venv

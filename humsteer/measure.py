@@ -310,6 +310,99 @@ def headroom(devices, values):
 
 
 # ----------------------------------------------------------------------------
+# Noise budget
+# ----------------------------------------------------------------------------
+STAGES = ("xdut.xs1.", "xdut.xs2.", "xdut.xs3.")
+SOURCE_DEVICES = ("xsrc.", "rsrc")
+ROLES = ("termination", "base_bias", "high_pair", "low_pair", "tails", "loads", "other")
+GENERATORS = {"rb": "base_resistance", "rbi": "base_resistance", "rbp": "base_resistance",
+              "ic": "collector_shot", "ib": "base_shot", "re": "emitter_resistance"}
+SOURCE_KELVIN = 290.0
+BOLTZMANN = 1.380649e-23
+
+
+def noise_figure_db(input_density):
+    """Noise figure from the input-referred density of a noiseless 75 ohm source's deck."""
+    return 10 * math.log10(1 + input_density ** 2 / (4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_OHM))
+
+
+def stage_role(device, prefix):
+    """Part of a steered stage that a kit device belongs to, from the stage's inner nets."""
+    ehi, elop, elon, etail, vtop = (prefix + name for name in ("ehi", "elop", "elon", "etail", "vtop"))
+    if device.model == "npn13g2":
+        if device.nets["c"] in (ehi, elop, elon):
+            return "tails"
+        if device.nets["e"] == ehi:
+            return "high_pair"
+        if device.nets["e"] in (elop, elon):
+            return "low_pair"
+        return "other"
+    if device.model == "rppd":
+        return "termination" if prefix == STAGES[0] else "base_bias"
+    nets = set(device.nets.values())
+    if etail in nets:
+        return "tails"
+    if vtop in nets:
+        return "loads"
+    return "other"
+
+
+def budget_groups():
+    """Every group of the budget, in the order printed."""
+    groups = []
+    for number, prefix in enumerate(STAGES, 1):
+        roles = [role for role in ROLES if role != ("base_bias" if prefix == STAGES[0] else "termination")]
+        groups += [f"stage{number}_{role}" for role in roles]
+        groups += [f"stage{number}_high_pair_{kind}" for kind in dict.fromkeys(GENERATORS.values())]
+    return groups + ["source", "rest"]
+
+
+def noise_group(path, owner):
+    for number, prefix in enumerate(STAGES, 1):
+        if path.startswith(prefix):
+            return f"stage{number}_{stage_role(owner, prefix) if owner else 'other'}"
+    return "source" if path.startswith(SOURCE_DEVICES) else "rest"
+
+
+def noise_budget(plot, devices):
+    """Share of the output noise power of each device group, in percent.
+
+    ngspice writes each device's total and then each of its generators under
+    the total's name with a suffix, so only vectors with no parent are summed,
+    and the generators of the high-gain pairs are split out by kind beside them.
+    """
+    names = set(plot.vectors)
+    if "onoise_spectrum" not in names:
+        raise MeasureError(f"{plot.name}: no onoise_spectrum")
+    total = abs(plot.vectors["onoise_spectrum"][0]) ** 2
+    owners = {device.name: device for device in devices}
+    shares = dict.fromkeys(budget_groups(), 0.0)
+    totals, generators = {}, []
+    for name in names:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        parents = [name[:index] for index, letter in enumerate(name) if letter == "_" and index > 7]
+        parent = next((candidate for candidate in parents if candidate in names), None)
+        if parent:
+            generators.append((name, parent))
+            continue
+        body = name[len("onoise_"):]
+        path = body.split(".", 1)[-1]
+        parts = path.split(".")
+        owner = next((owners[".".join(parts[:count])] for count in range(len(parts) - 1, 0, -1)
+                      if ".".join(parts[:count]) in owners), None)
+        totals[name] = noise_group(path, owner)
+        shares[totals[name]] += abs(plot.vectors[name][0]) ** 2
+    if not math.isclose(sum(shares.values()), total, rel_tol=1e-3):
+        raise MeasureError(f"device contributions add to {sum(shares.values()):.4g}, not the total {total:.4g}")
+    for name, parent in generators:
+        kind = GENERATORS.get(name[len(parent) + 1:])
+        if kind and totals[parent].endswith("_high_pair"):
+            shares[f"{totals[parent]}_{kind}"] += abs(plot.vectors[name][0]) ** 2
+    return {f"{group}_pct": 100 * power / total for group, power in shares.items()}
+
+
+# ----------------------------------------------------------------------------
 # Bench files
 # ----------------------------------------------------------------------------
 def table(path, columns):
@@ -349,6 +442,12 @@ def bench_stage1(folder, args):
     if len(plot) < 13:
         raise MeasureError(f"stage-1 sweep has {len(plot)} frequencies, fewer than 13")
     return {"gain_db": lowest(gain_db(abs(value)) for value in plot["vout"])}
+
+
+def bench_noise_budget(folder, args):
+    plot = raw.only(folder / "budget.raw")
+    devices = netlist.devices(folder / "run.sp", [Path.cwd()], passives=True)
+    return {"nf_db": noise_figure_db(abs(plot["inoise_spectrum"][0])), **noise_budget(plot, devices)}
 
 
 def bench_compression(folder, args):
@@ -613,7 +712,7 @@ def bench_loop(folder, args):
 BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compression, "drift": bench_drift,
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
            "startup": bench_startup, "loop": bench_loop, "steer": bench_steer,
-           "stage1": bench_stage1, "two_tone": bench_two_tone}
+           "stage1": bench_stage1, "two_tone": bench_two_tone, "noise_budget": bench_noise_budget}
 
 
 def main(argv=None):

@@ -96,7 +96,7 @@ def _split(cards):
     return subckts, top
 
 
-def _expand(cards, prefix, mapping, subckts, devices):
+def _expand(cards, prefix, mapping, subckts, devices, passives):
     for card in cards:
         words = [word for word in card.split() if "=" not in word]
         if not words or words[0][0].lower() != "x":
@@ -113,16 +113,23 @@ def _expand(cards, prefix, mapping, subckts, devices):
             ports, body = subckts[model]
             if len(ports) != len(flat):
                 raise NetlistError(f"{path}: {model} takes {len(ports)} ports, given {len(flat)}")
-            _expand(body, path + ".", dict(zip(ports, flat)), subckts, devices)
-        elif model not in KIT_PASSIVES:
+            _expand(body, path + ".", dict(zip(ports, flat)), subckts, devices, passives)
+        elif model in KIT_PASSIVES:
+            if passives:
+                devices.append(Device(path, model, {str(index): net for index, net in enumerate(flat, 1)}))
+        else:
             raise NetlistError(f"{path}: {model} is neither a subcircuit of the deck nor a kit device")
 
 
-def devices(deck, roots=()):
-    """Every kit transistor below the deck's top level, with flat net names."""
+def devices(deck, roots=(), passives=False):
+    """Every kit transistor below the deck's top level, with flat net names.
+
+    With passives, the kit's resistors and capacitors come too, their nets
+    keyed by position ("1", "2", ...).
+    """
     subckts, top = _split(_cards(deck, [Path(root) for root in roots], set()))
     found = []
-    _expand(top, "", {}, subckts, found)
+    _expand(top, "", {}, subckts, found, passives)
     return found
 
 

@@ -596,6 +596,83 @@ def test_every_loop_opens_in_its_cell(loop):
 
 
 # ----------------------------------------------------------------------------
+# Noise budget
+# ----------------------------------------------------------------------------
+# output noise power of each device of the extracted chain deck, and the
+# generators written under some of them
+BUDGET = {
+    "onoise_n.xdut.xs1.x0.nr1": 30.0,          # rppd INP to VB
+    "onoise_n.xdut.xs1.x3.nr1": 10.0,          # rppd INN to VB
+    "onoise_q.xdut.xs1.x7.qnpn13g2": 20.0,     # high-gain pair
+    "onoise_r.xdut.xs1.x7.rsub": 1.0,
+    "onoise_q.xdut.xs1.x11.qnpn13g2": 2.0,     # high-gain tail
+    "onoise_n.xdut.xs1.x1.nr1": 1.0,           # RET
+    "onoise_q.xdut.xs1.xqlp.qnpn13g2": 3.0,    # low-gain pair
+    "onoise_n.xdut.xs1.x2.nr1": 8.0,           # load
+    "onoise_n.xdut.xs1.x6.nr1": 2.0,           # common load
+    "onoise_n.xdut.xs1.x4.nr1": 4.0,           # RE
+    "onoise_r.xsrc.xlsp.rp": 5.0,
+    "onoise_rrefs": 14.0,
+}
+GENERATORS = {
+    "onoise_n.xdut.xs1.x0.nr1_body": 29.0,
+    "onoise_q.xdut.xs1.x7.qnpn13g2_ic": 12.0,
+    "onoise_q.xdut.xs1.x7.qnpn13g2_rbi": 5.0,
+    "onoise_q.xdut.xs1.x7.qnpn13g2_rb": 2.0,
+    "onoise_q.xdut.xs1.x7.qnpn13g2_re": 1.0,
+    "onoise_q.xdut.xs1.x11.qnpn13g2_ic": 2.0,
+    "onoise_r.xsrc.xlsp.rp_thermal": 5.0,
+}
+
+
+def budget_plot(total=100.0):
+    powers = {"onoise_spectrum": total, **BUDGET, **GENERATORS}
+    return raw.Plot("noise1", list(powers), [[math.sqrt(power)] for power in powers.values()])
+
+
+def test_noise_budget_groups_extracted_stage_by_its_nets(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(CHAIN)
+    shares = measure.noise_budget(budget_plot(), netlist.devices(deck, passives=True))
+    assert shares["stage1_termination_pct"] == pytest.approx(40.0)
+    assert shares["stage1_high_pair_pct"] == pytest.approx(21.0)
+    assert shares["stage1_tails_pct"] == pytest.approx(3.0)
+    assert shares["stage1_low_pair_pct"] == pytest.approx(3.0)
+    assert shares["stage1_loads_pct"] == pytest.approx(10.0)
+    assert shares["stage1_other_pct"] == pytest.approx(4.0)
+    assert shares["source_pct"] == pytest.approx(5.0)
+    assert shares["rest_pct"] == pytest.approx(14.0)
+    assert shares["stage1_high_pair_collector_shot_pct"] == pytest.approx(12.0)
+    assert shares["stage1_high_pair_base_resistance_pct"] == pytest.approx(7.0)
+    assert shares["stage1_high_pair_emitter_resistance_pct"] == pytest.approx(1.0)
+    assert shares["stage2_high_pair_pct"] == 0.0
+    assert list(shares) == [f"{group}_pct" for group in measure.budget_groups()]
+
+
+def test_noise_budget_that_misses_the_total_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(CHAIN)
+    devices = netlist.devices(deck, passives=True)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_budget(budget_plot(total=101.0), devices)
+    plot = raw.Plot("noise1", list(BUDGET), [[math.sqrt(power)] for power in BUDGET.values()])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_budget(plot, devices)
+
+
+def test_noise_budget_bench_reads_its_raw_file(tmp_path):
+    (tmp_path / "run.sp").write_text(CHAIN)
+    source = 4 * 1.380649e-23 * 290 * 75
+    powers = {"inoise_spectrum": source, "onoise_spectrum": 100.0, **BUDGET,
+              "onoise_n.xdut.xs1.x0.nr1_body thermal noise": 29.0}
+    write_raw(tmp_path / "budget.raw", "Noise Spectral Density Curves", list(powers),
+              [[math.sqrt(power) for power in powers.values()]])
+    figures = measure.bench_noise_budget(tmp_path, None)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2))
+    assert figures["stage1_termination_pct"] == pytest.approx(40.0)
+
+
+# ----------------------------------------------------------------------------
 # Loop bench figures
 # ----------------------------------------------------------------------------
 LOOP_FREQUENCIES = [10 ** (1 + k / 50) for k in range(400)]
