@@ -32,6 +32,12 @@ STAGE_VCTRL = [round(0.1 + 0.2 * k, 2) for k in range(12)]
 # the noise runs take the longest, so only four points have one
 NOISE_POINTS = (0, 5, 8, 11)
 
+# The PTAT core's VBN in its running state, from the headroom bench's
+# operating points (0.707 V at 27 C, 0.59 V at 120 C, 0.77 V at -20 C), as a
+# first guess for the chain deck
+VBN_27C_V = 0.707
+VBN_SLOPE_V_PER_K = -1.25e-3
+
 # control points of the large-signal sweeps: minimum, mid and maximum gain
 TRANSFER_VCTRL = [0.2, 1.2, 2.2]
 
@@ -215,9 +221,13 @@ def large_signal_deck(header, netlist, variant, controls):
     return "\n".join(lines) + "\n"
 
 
-def chain_deck(header, netlist):
+def chain_deck(header, netlist, celsius):
     lines = head("transistor chain", header, netlist,
                  [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
+    # Each point solves its operating point from scratch, and with the input
+    # stage scaled for noise the PTAT core lost its running state at single
+    # points at fast_hot, with or without the short RE (design notes 2.16).
+    lines += [f".nodeset v(xdut.xptat.vbn)={VBN_27C_V + VBN_SLOPE_V_PER_K * (celsius - 27):.3f}"]
     lines += ["VCC  vcc 0 {vdd}",
               "VSIG sig 0 dc 0 ac 1",
               ".csparam vddc={vdd}",
@@ -350,7 +360,7 @@ def main():
             [f"transfer{k}.raw" for k in range(len(corners))])
         transfers = read_transfers(folder, len(corners))
 
-        spice.run(folder, "chain", chain_deck(header, netlist_path), ["chain.txt"])
+        spice.run(folder, "chain", chain_deck(header, netlist_path, celsius), ["chain.txt"])
         chain = read_chain(folder)
 
         amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius)

@@ -182,3 +182,10 @@ def test_short_chain_table_fails(tmp_path):
 def test_failed_deck_raises(tmp_path):
     with pytest.raises(spice.DeckError):
         spice.run(tmp_path, "broken", "* broken deck\n.include no_such_file.sp\n.end\n", ["broken.raw"])
+
+
+def test_chain_deck_guesses_the_core_at_its_temperature():
+    guesses = {celsius: [card for card in modelbench.chain_deck("h.spice", "n.spice", celsius).splitlines()
+                         if card.startswith(".nodeset")] for celsius in (-20.0, 27.0, 120.0)}
+    assert guesses == {-20.0: [".nodeset v(xdut.xptat.vbn)=0.766"], 27.0: [".nodeset v(xdut.xptat.vbn)=0.707"],
+                       120.0: [".nodeset v(xdut.xptat.vbn)=0.591"]}
