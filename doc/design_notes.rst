@@ -311,6 +311,23 @@ Fix
   current through share mirrors of 1 to 8, which adds about 4.4 mW and
   moves the base-drive loops' poles. That has not been tried.
 
+1.14 Tail-base taps off the widened tail row
+--------------------------------------------
+
+Seen
+  With the input stage scaled for noise (5.9), ``signoff run
+  signoff/input_stage.toml`` failed DRC on M1.a (Metal1 width) at
+  (-24.388, -19.83) um and three more places. LVS, extraction and the stage
+  row passed.
+Cause
+  The VBLO taps stood at x = 24 um. With the tail devices at Nx=10 the low
+  half-tails moved out to a centre of 33.675 um, and their base bars now end
+  at 24.375 um, so each tap left a 12 nm sliver of Metal1 past the bar.
+Fix
+  The taps and their Metal3 line moved to x = 26 um, inside the bars and
+  2 um clear of the RE risers at 28.5 um. The configuration then passed
+  every check, the planted layout fault included.
+
 2 Bench and measurement failures
 ================================
 
@@ -565,6 +582,32 @@ Fix
   fast_hot no gain of the chain deck moved by more than 0.003 dB. ``sim model
   fast_hot`` on the design and on a copy with the fault both gave figures
   (gain_min_db -24.51 and -7.71 dB).
+
+2.16 Chain deck lost single points after the input stage was scaled
+--------------------------------------------------------------------
+
+Seen
+  On the input stage scaled for noise (commit f4a2a31) ``sim model
+  fast_hot`` stopped with "Transient op failed" in the chain deck at
+  VCTRL 1.2 V, wide span, and the point failed alone too. Every other bench
+  and corner gave its figures. Raising gmin from 1e-11 to 1e-10 S let every
+  point converge, with and without the short RE of the planted fault, but
+  moved the chain's gains by up to 0.09 dB at slow_cold. A fixed nodeset of
+  VBN at 0.7 V, as the law bench uses, mended fast_hot and lost the fine
+  span's point at VCTRL 0.8 V at slow_hot. At 0.6 V every point of the design
+  converged, but the faulted circuit lost a point at fast_hot.
+Cause
+  The gmin continuation of the self-biased cores, as in 2.10 and 2.15. A
+  first guess far from the running state at the corner's own temperature
+  helps at one corner and hurts at another.
+Fix
+  The chain deck sets VBN's first guess to its running value at the
+  corner's temperature, 0.707 V at 27 C falling 1.25 mV/K (0.591 V at
+  120 C, 0.766 V at -20 C, as the headroom bench reads it). Every point of
+  the chain then converged at all five corners with and without the short
+  RE, and every converged gain was the same as without the guess to the
+  last printed digit. ``sim model`` at the five corners on commit d5eb207
+  met every model row.
 
 3 Bench run times
 =================
