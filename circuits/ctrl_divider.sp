@@ -4,12 +4,13 @@
 .subckt ctrl_divider VCC GND VCTRL VREF VDP VDN
 
 * ----------------------------------------------------------------------------
-* division string, 39 units above VDP and one below
+* division string, 27 units above VDP and one below
 * ----------------------------------------------------------------------------
 * Every arm is a count of one rsil unit (about 1.97 kohm), so the ratio of
-* 1/40 is set by counts alone. N = 40 brings the wide ends to about 7 VT
-* after the control pair's own compression.
-XRS1  VCTRL ST1   GND rsil w=0.5u l=142u  ; unit, string current under 13 uA
+* 1/28 is set by counts alone. N = 28 brings the wide ends to about 7.8 VT
+* after the control pair's own compression. The control pair's offset is
+* referred to VCTRL multiplied by N, so N is kept low for its drift.
+XRS1  VCTRL ST1   GND rsil w=0.5u l=142u  ; unit, string current under 19 uA
 XRS2  ST1   ST2   GND rsil w=0.5u l=142u
 XRS3  ST2   ST3   GND rsil w=0.5u l=142u
 XRS4  ST3   ST4   GND rsil w=0.5u l=142u
@@ -35,29 +36,17 @@ XRS23 ST22  ST23  GND rsil w=0.5u l=142u
 XRS24 ST23  ST24  GND rsil w=0.5u l=142u
 XRS25 ST24  ST25  GND rsil w=0.5u l=142u
 XRS26 ST25  ST26  GND rsil w=0.5u l=142u
-XRS27 ST26  ST27  GND rsil w=0.5u l=142u
-XRS28 ST27  ST28  GND rsil w=0.5u l=142u
-XRS29 ST28  ST29  GND rsil w=0.5u l=142u
-XRS30 ST29  ST30  GND rsil w=0.5u l=142u
-XRS31 ST30  ST31  GND rsil w=0.5u l=142u
-XRS32 ST31  ST32  GND rsil w=0.5u l=142u
-XRS33 ST32  ST33  GND rsil w=0.5u l=142u
-XRS34 ST33  ST34  GND rsil w=0.5u l=142u
-XRS35 ST34  ST35  GND rsil w=0.5u l=142u
-XRS36 ST35  ST36  GND rsil w=0.5u l=142u
-XRS37 ST36  ST37  GND rsil w=0.5u l=142u
-XRS38 ST37  ST38  GND rsil w=0.5u l=142u
-XRS39 ST38  VDP   GND rsil w=0.5u l=142u
-XRS40 VDP   VREF  GND rsil w=0.5u l=142u
+XRS27 ST26  VDP   GND rsil w=0.5u l=142u
+XRS28 VDP   VREF  GND rsil w=0.5u l=142u
 
 * ----------------------------------------------------------------------------
 * VDN arm
 * ----------------------------------------------------------------------------
-* One resistor of 39/40 unit gives VDN the source resistance of VDP, so the
+* One resistor of 27/28 unit gives VDN the source resistance of VDP, so the
 * pair's base currents cancel. A count-based dummy string (one unit beside
-* 39 in series) was tried first, but its nodes carry almost no current and
+* 27 in series) was tried first, but its nodes carry almost no current and
 * made the operating point fail with singular-matrix warnings at 120 C.
-XRDN VREF VDN GND rsil w=0.5u l=138.4u  ; 1918 ohm = 1967 ohm * 39/40
+XRDN VREF VDN GND rsil w=0.5u l=136.9u  ; 1897 ohm = 1967 ohm * 27/28
 
 * ----------------------------------------------------------------------------
 * wire estimates

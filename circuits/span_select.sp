@@ -26,10 +26,10 @@ XMBPN VSN RANGE VFN VCC sg13_hv_pmos w=40u l=0.5u ad=12p as=12p pd=80.6u ps=80.6
 * ----------------------------------------------------------------------------
 * The gate sits between two halves of the shunt, so its ron adds to the
 * shunt symmetrically and the common mode is not moved.
-XR2P  VFP MSP GND rsil w=0.5u l=217u  ; 3 kohm half shunt
+XR2P  VFP MSP GND rsil w=0.5u l=235u  ; 3.25 kohm half shunt, fine span near 22 dB
 XMSN  MSP RANGE MSN GND sg13_hv_nmos w=20u l=0.5u ad=6p as=6p pd=40.6u ps=40.6u    ; ron well under the shunt
 XMSP  MSP RB    MSN VCC sg13_hv_pmos w=40u l=0.5u ad=12p as=12p pd=80.6u ps=80.6u  ; ron well under the shunt
-XR2N  MSN VFN GND rsil w=0.5u l=217u  ; matches XR2P
+XR2N  MSN VFN GND rsil w=0.5u l=235u  ; matches XR2P
 
 * ----------------------------------------------------------------------------
 * wire estimates

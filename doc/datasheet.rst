@@ -48,7 +48,7 @@ other block from its schematic.
 A behavioural model of the chain (``humsteer/model.py``) is fitted at every
 corner by the command bench ``model`` from block sweeps on the same netlist.
 The control path is swept in DC against VCTRL in both spans, and its steering
-voltage follows v = A tanh((VCTRL - V0) / (2 n N VT)) + voff with N = 40 and
+voltage follows v = A tanh((VCTRL - V0) / (2 n N VT)) + voff with N = 28 and
 A growing as T squared with the control pair's PTAT-squared current. The
 stages are swept in place in the chain at twelve VCTRL points of the wide span
 (AC from 50 MHz to 10.19 GHz, and noise at 2150 MHz at four of them), and

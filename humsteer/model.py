@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Gain, noise figure and third-order response of the chain from its equations.
 
-Control path. The divider gives vd = (VCTRL - V0) / N with N = 40, and the
+Control path. The divider gives vd = (VCTRL - V0) / N with N = 28, and the
 PTAT-squared control pair and the span selection give the steering voltage
 
     v = A(T) tanh(vd / (2 n VT)) + voff,   A(T) = A (T/Tc)^2,
@@ -47,7 +47,7 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 T0 = 290.0
 SOURCE_OHM = measure.SOURCE_OHM
-DIVIDER_UNITS = 40
+DIVIDER_UNITS = 28
 STAGES = ("stage1", "stage2", "stage3")
 NOISE_GROUPS = ("source", "stage1", "stage2", "stage3", "mixer", "bias")
 

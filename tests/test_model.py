@@ -19,7 +19,7 @@ CELSIUS = 27.0
 def control_sweep(amplitude=0.52, centre=1.21, slope=1.07, offset=2.6e-3):
     vctrl = np.linspace(0.1, 2.3, 111)
     thermal = model.thermal_voltage(CELSIUS)
-    return vctrl, amplitude * np.tanh((vctrl - centre) / (2 * slope * 40 * thermal)) + offset
+    return vctrl, amplitude * np.tanh((vctrl - centre) / (2 * slope * model.DIVIDER_UNITS * thermal)) + offset
 
 
 def test_control_law_recovers_known_parameters():
@@ -33,7 +33,7 @@ def test_control_law_amplitude_goes_with_temperature_squared():
     law = model.ControlLaw.fit({"wide": control_sweep(slope=1.0, offset=0.0)}, CELSIUS)
     hot = model.thermal_voltage(120.0)
     ratio = (120.0 + 273.15) / (CELSIUS + 273.15)
-    expected = 0.52 * ratio ** 2 * math.tanh((1.4 - 1.21) / (2 * 40 * hot))
+    expected = 0.52 * ratio ** 2 * math.tanh((1.4 - 1.21) / (2 * model.DIVIDER_UNITS * hot))
     assert float(law.steering(1.4, "wide", 120.0)) == pytest.approx(expected, rel=1e-6)
 
 
