@@ -79,6 +79,10 @@ XMOL VCL CL VCC VCC sg13_hv_pmos w=120u l=1u ad=36p as=36p pd=240.6u ps=240.6u  
 * ----------------------------------------------------------------------------
 * reference pair
 * ----------------------------------------------------------------------------
+* XRTC is rppd, whose temperature coefficient is far below rsil's, so the
+* tail current rises slightly slower than PTAT over rsil. This cancels most of
+* the stages' own gain rise with temperature at mid control (see the design
+* notes), and its value was set at the slow corner, where that rise is largest.
 XQRH1 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1  ; 8 units a side, each at 1/8 of the tail unit's density
 XQRH2 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
 XQRH3 VCH  VBHI ER  GND npn13G2 selft=0 Nx=1
@@ -95,7 +99,8 @@ XQRL5 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
 XQRL6 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
 XQRL7 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
 XQRL8 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
-XRREF ER   GND  GND rsil w=1u l=286u    ; 1.99 kohm, tail emitters at 0.43 V after the VT ln8 of the units
+XRREF ER   GND  GND rsil w=1u l=297.7u  ; 2.05 kohm, 1.97 kohm with XRTC, tail emitters at 0.43 V after the VT ln8 of the units
+XRTC  ER   GND  GND rppd w=1u l=194.4u  ; 50 kohm, 3.9% of the emitter current at 27 C
 
 * ----------------------------------------------------------------------------
 * base drive loops
