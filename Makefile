@@ -14,7 +14,7 @@ CROSSING_BENCHES := gain noise compression drift fine power headroom startup loo
 JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test char chain plots bench corners crossings fine30 vce-samples vce-sweep compression-long two-tone signoff layout layout-png clean
+.PHONY: all venv test char chain plots bench corners crossings fine30 drift30 vce-samples vce-sweep compression-long two-tone signoff layout layout-png clean
 
 all: test chain
 
@@ -85,6 +85,15 @@ fine30: venv
 		if (n == 1 || $$3 < lo) lo = $$3; if (n == 1 || $$3 > hi) hi = $$3 } \
 		END { m = s / n; printf "fine span over %d samples: min %.2f, max %.2f, mean %.2f, sigma %.2f dB\n", \
 		n, lo, hi, m, sqrt((q - n * m * m) / (n - 1)) }' build/fine30/spec/values.csv; \
+	exit $$status
+
+# drift at mid control, 30 mismatch samples at tt
+drift30: venv
+	signoff sim $(CONFIG) drift --corner tt --samples 30 -j $(JOBS) --out build/drift30; status=$$?; \
+	awk -F, '$$1 == "drift_mismatch" { n++; s += $$3; q += $$3 * $$3; \
+		if (n == 1 || $$3 < lo) lo = $$3; if (n == 1 || $$3 > hi) hi = $$3 } \
+		END { m = s / n; printf "drift over %d samples: min %.3f, max %.3f, mean %.3f, sigma %.3f dB\n", \
+		n, lo, hi, m, sqrt((q - n * m * m) / (n - 1)) }' build/drift30/spec/values.csv; \
 	exit $$status
 
 # Compression with 60 ns a level, against the 5.2 ns of CI

@@ -307,9 +307,80 @@ Cause
   samples and still read 2.04 dB on sample 10 of drift_mismatch, so it was
   not kept.
 Fix
-  None yet. A reference pair at the tail unit's density needs 8 times the
-  current through share mirrors of 1 to 8, which adds about 4.4 mW and
-  moves the base-drive loops' poles. That has not been tried.
+  Not taken in this form. At mid control the tails' share was later found to
+  equal the reference pair's within 0.0004 at every temperature, so the
+  density acts only through the tails' current over temperature, and 1.14
+  sets that current directly. A reference pair at the tail unit's density
+  (8 times its current, about 4.4 mW more) was therefore not tried.
+
+1.14 Temperature law with 0.09 dB of margin under mismatch
+----------------------------------------------------------
+
+Seen
+  ``sim drift tt`` with ten samples on commit 84adbd6 read drift_mismatch
+  0.295 to 1.909 dB (sigma 0.45 dB) against 2 dB, and the nominal drift read
+  0.569 dB at tt, 0.626 dB at the slow corners and 0.439 dB at the fast ones
+  (``sim drift`` at the other four corners, no samples).
+Cause
+  Two parts, read from operating points and variants of that run's deck.
+
+  Nominal. At VCTRL 1.2 V the second stage's high-gain share read 0.50029 to
+  0.50035 from -20 to 120 C, so the drift is the stages' own gain at a fixed
+  share. The tails' emitter voltage in units of VT rose 4.0% over that range
+  at tt: 2.0% in the PTAT core's delta-VBE, 1.3% in the IPST mirror to the
+  steering tail, whose drain rises 0.13 V with temperature, and 0.7% in the
+  step from the reference pair to the tails. RREF 5% longer, which raises the
+  tail current about 6%, raised the mid-control gain by 1.03 to 1.06 dB at every
+  temperature and frequency, so the tails' rise above PTAT over rsil
+  accounts for about 0.7 dB. The rest of the stages' gain falls with temperature, and faster at
+  2150 MHz than at 950 MHz, because the rsil loads grow 50% over the range
+  and lower the interstage poles. From -20 to 120 C the 2150 MHz gain ends
+  0.55 dB below the 950 MHz gain at tt and 0.75 dB at the slow corners (the
+  first and second stages carry 0.20 and 0.27 dB of it at tt). On the
+  long-mirror circuit below, the kit's wcs resistors alone at tt lowered the
+  law's centre by 0.18 dB and grew its tilt from 0.54 to 0.65 dB, wcs HBTs
+  alone grew the tilt to 0.60 dB, and ss MOS alone changed neither. A
+  change of the tail current moves every frequency nearly equally, so the
+  slow corners cannot read below half their tilt, about 0.38 dB. VB moved
+  by 50 mV either way changed the tilt by under 0.01 dB.
+
+  Mismatch. The one-sigma moves of 5.8 put 0.51 dB on each side of the
+  control pair and 0.11 dB on the IPST mirror's diode XMD, and every other
+  group under 0.04 dB. The control pair's offset from its areas is VT times
+  the area ratio's log, which grows with temperature while the divided
+  control voltage does not, so referred to VCTRL it drifts by N times that.
+Fix
+  First attempt (working tree of commit 84adbd6, not committed): the control
+  pair grew from 64 to 128 units a side, and 77 kohm of rppd in parallel with
+  RREF (rsil, lengthened to 2.02 kohm so that the pair still reads 1.97 kohm
+  at 27 C) gave the tails a slightly smaller rise. The nominal drift read
+  0.343 dB at tt, 0.393 dB at slow_hot and 0.222 dB at fast_cold (slow_cold
+  and fast_hot not run). Ten samples at tt read 0.351 to 1.535 dB, over
+  1.5 dB on samples 4 and 10. Those samples drew control-pair area ratios of
+  2.6% and 2.2% (2.1 and 1.8 sigma of 128 units a side), and on sample 10
+  the tails' emitter voltage rose 4.0% over temperature against 2.6% nominal.
+  The largest single term of 5.8 that moves the tails' rise is the IPST
+  mirror's diode.
+
+  The IPST mirror was then built of w 40u, l 4u units, which cut the diode's
+  share from 0.11 to about 0.03 dB, but it also removed the part of the
+  tails' rise that comes from the mirror's output conductance. That part is
+  larger at 2.25 V, where the mirror's drain sits 0.25 V lower, and it had
+  been cancelling the slow corners' larger fall. The slow corner's law then
+  sat 0.17 dB lower than tt's, and by the trim's measured effect no value of
+  it kept both under 0.4 dB (at best about 0.41 dB). Units of w 20u, l 2u left the best case at
+  about 0.40 dB at tt and slow_hot together. The mirror stayed as it was.
+
+  Second attempt, the fix (commits 336ba06 and 0b44e7c): the input section of
+  the divider has N = 28 (27 units above VDP and one below), RC falls with N
+  to 15.3 kohm so that the steering input near mid control is unchanged, and
+  the control pair keeps 128 units a side. The control pair's offset referred
+  to VCTRL then drifts half as much as with 64 units and N = 40. The wide
+  ends reach about 7.8 VT instead of 8.4 VT, which cost 1.4 dB of fine span,
+  so the fine shunt's halves rose from 3 to 3.25 kohm. RREF is 2.05 kohm of
+  rsil with 50 kohm of rppd in parallel, set at the slow corner, where the
+  limit binds. The model and the datasheet take N = 28.
+  DRIFT_RESULTS
 
 2 Bench and measurement failures
 ================================
@@ -649,12 +720,19 @@ needs a first guess for the PTAT core (2.10).
 4.1 Drift under mismatch, a stretch row
 ---------------------------------------
 
-The stretch row drift_mismatch reads 0.30 to 1.91 dB over ten samples at tt
-in run ``ci-10aa88c``, against 2 dB. With the start-up of commit 148dba3 it
-had missed on one sample (2.20 dB). With the final start-up, whose extra
-device changes every sample's draws, ten samples at fast_hot read 0.21 to
-1.82 dB (``sim drift fast_hot`` with ten samples on commit f2164cd). The
-margin is small because the unit split raised the nominal drift (1.13).
+The stretch row drift_mismatch reads 0.298 to 1.239 dB over ten samples at
+tt since 1.14 (``sim drift`` at all five corners with ten samples on commit
+0b44e7c), against 2 dB, and 0.30 to 1.91 dB before it. The same run read
+0.200 to 1.114 dB over ten samples at fast_cold and fast_hot, and 0.395 to
+1.256 dB over samples 2 to 10 at slow_cold and slow_hot. Sample 1 at the slow
+corners lost its operating point at 120 C (dynamic and true gmin stepping
+and source stepping failed, trouble in ``xdut.xptat.xq1_1``), as in 1.11,
+so no figure stands for it. With a first guess of 0.6 V for
+``xdut.xptat.vbn`` the same deck solved every point at 120 C and gave a gain
+of 14.78 dB at VCTRL 1.2 V and 950 MHz, so the running state is there. CI
+runs this row's samples at tt only. The nominal drift at the slow corners,
+0.393 dB, is within 0.02 dB of the least that a change of the tail current
+can give there (1.14).
 
 5 Checks outside CI
 ===================
@@ -942,6 +1020,268 @@ and not for P1dB, which is read from the transistors.
 The model's temperature terms are VT and the PTAT tail current. At mid
 control they cancel, so the model's drift at VCTRL 1.2 V is under 0.001 dB,
 against 0.57 dB from the drift bench at tt. The transistors' drift comes
-from what those terms leave out: the pairs' capacitances and fT, which move
-with temperature at a fixed share, and the ohmic drops of the steering
-reference pair (1.13).
+from what those terms leave out: the tail current's rise above PTAT over
+rsil, and the interstage poles, which fall as the rsil loads grow with
+temperature (1.14).
+
+5.8 One-sigma moves on the temperature law
+------------------------------------------
+
+Each device group was moved alone by one sigma of the kit's mismatch at tt,
+and the drift bench's three figures were read again. An npn13G2 group of n
+instances moved its area by 10%/sqrt(n) an instance, a MOS group its
+threshold by the kit's delvto sigma over sqrt(n) in the direction of less
+drive (a source in series with each gate), and a resistor its length by its
+own sigma from 200 draws of the kit's mismatch library. The moves were made
+by ``scripts/sigma_moves.py`` on copies of the netlist of ``sim drift tt``
+(no samples) on commit 84adbd6, which has 64 control-pair units a side and
+N = 40. The following table gives the change of each figure from the nominal
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Move
+     - drift_db
+     - spread_1v0_db
+     - spread_1v4_db
+   * - Nominal (no move)
+     - none
+     - 0.569
+     - 0.605
+     - 1.015
+   * - PTAT core XQ1 bank
+     - 8 npn, area +3.54%
+     - +0.007
+     - -0.018
+     - +0.001
+   * - PTAT core XQ8 bank
+     - 64 npn, area +1.25%
+     - -0.002
+     - +0.007
+     - +0.000
+   * - PTAT core R1
+     - R +0.069%
+     - +0.000
+     - -0.001
+     - +0.000
+   * - PTAT mirror diode XMPD
+     - 4 PMOS, VT 0.38 mV
+     - -0.022
+     - -0.017
+     - -0.029
+   * - PTAT mirror to Q1, XMPB
+     - 8 PMOS, VT 0.27 mV
+     - +0.004
+     - +0.003
+     - +0.005
+   * - PTAT output XMSQ (IPSQ)
+     - 4 PMOS, VT 0.38 mV
+     - +0.001
+     - +0.029
+     - +0.007
+   * - PTAT output XMST (IPST)
+     - 5 PMOS, VT 0.34 mV, more drive
+     - -0.014
+     - +0.015
+     - -0.013
+   * - Squarer XQ1 bank
+     - 32 npn, area +1.77%
+     - +0.006
+     - -0.005
+     - +0.005
+   * - Squarer XQ2 bank
+     - 32 npn, area +1.77%
+     - +0.006
+     - -0.005
+     - +0.005
+   * - Squarer XQ3 bank
+     - 32 npn, area +1.77%
+     - -0.006
+     - +0.005
+     - -0.005
+   * - Squarer XQ4 bank
+     - 32 npn, area +1.77%
+     - -0.006
+     - +0.005
+     - -0.005
+   * - Squarer sink XMNO
+     - 2 NMOS, VT 0.55 mV
+     - -0.000
+     - -0.038
+     - -0.008
+   * - Squarer output XMNS
+     - 2 NMOS, VT 0.55 mV
+     - +0.000
+     - +0.038
+     - +0.008
+   * - RR
+     - 5 rsil, R +0.036%
+     - -0.000
+     - +0.000
+     - -0.000
+   * - Reference amplifier XMA
+     - NMOS, VT 2.21 mV
+     - +0.001
+     - -0.001
+     - +0.000
+   * - Reference copy XCOPY
+     - PMOS, VT 0.50 mV
+     - -0.001
+     - -0.003
+     - -0.001
+   * - Divider string XRS1 to XRS39
+     - 39 rsil, R +0.035%
+     - +0.000
+     - -0.000
+     - -0.000
+   * - Divider XRS40
+     - rsil, R +0.22%
+     - -0.001
+     - +0.002
+     - +0.000
+   * - Divider XRDN
+     - rsil, R +0.22%
+     - +0.001
+     - -0.001
+     - +0.000
+   * - Control pair, XQP side
+     - 64 npn, area +1.25%
+     - +0.506
+     - -0.090
+     - +0.141
+   * - Control pair, XQN side
+     - 64 npn, area +1.25%
+     - -0.049
+     - +0.716
+     - -0.179
+   * - Control load XRCP
+     - rsil, R +0.067%
+     - +0.029
+     - -0.039
+     - +0.008
+   * - Control load XRCN
+     - rsil, R +0.067%
+     - -0.029
+     - +0.039
+     - -0.009
+   * - Control follower XQFP
+     - 4 npn, area +5%
+     - +0.015
+     - -0.002
+     - +0.003
+   * - Control follower XQFN
+     - 4 npn, area +5%
+     - -0.014
+     - +0.001
+     - -0.003
+   * - Control cascode XMCP
+     - NMOS, VT 2.21 mV
+     - -0.001
+     - +0.001
+     - -0.000
+   * - Steering pair, XQSP side
+     - 16 npn, area +2.5%
+     - +0.010
+     - -0.005
+     - +0.002
+   * - Steering pair, XQSN side
+     - 16 npn, area +2.5%
+     - -0.009
+     - +0.003
+     - -0.002
+   * - Share mirror diode XMPH
+     - PMOS, VT 0.41 mV
+     - -0.015
+     - +0.022
+     - -0.013
+   * - Share mirror output XMOH
+     - PMOS, VT 0.41 mV
+     - +0.015
+     - -0.022
+     - +0.013
+   * - Share mirror diode XMPL
+     - PMOS, VT 0.41 mV
+     - -0.003
+     - +0.006
+     - -0.001
+   * - Share mirror output XMOL
+     - PMOS, VT 0.41 mV
+     - +0.003
+     - -0.006
+     - +0.001
+   * - Reference pair, XQRH side
+     - 8 npn, area +3.54%
+     - -0.017
+     - +0.009
+     - -0.003
+   * - Reference pair, XQRL side
+     - 8 npn, area +3.54%
+     - +0.017
+     - -0.007
+     - +0.004
+   * - IPST mirror diode XMD
+     - NMOS, VT 2.21 mV
+     - -0.106
+     - +0.120
+     - -0.101
+   * - IPST mirror outputs XMT
+     - 10 NMOS, VT 0.70 mV
+     - +0.034
+     - -0.038
+     - +0.033
+   * - Stage 1 high-gain tail
+     - 2 npn, area +7.07%
+     - +0.006
+     - -0.007
+     - -0.002
+   * - Stage 1 low-gain half tail XQTLP
+     - npn, area +10%
+     - -0.005
+     - -0.006
+     - -0.001
+   * - Stage 1 low-gain half tail XQTLN
+     - npn, area +10%
+     - -0.005
+     - -0.008
+     - -0.002
+   * - Stage 2 high-gain tail
+     - 2 npn, area +7.07%
+     - +0.005
+     - -0.001
+     - -0.002
+   * - Stage 2 low-gain half tail XQTLP
+     - npn, area +10%
+     - -0.004
+     - -0.007
+     - -0.001
+   * - Stage 2 low-gain half tail XQTLN
+     - npn, area +10%
+     - -0.004
+     - -0.008
+     - -0.001
+   * - Stage 3 high-gain tail
+     - 2 npn, area +7.07%
+     - +0.004
+     - -0.000
+     - -0.002
+   * - Stage 3 low-gain half tail XQTLP
+     - npn, area +10%
+     - -0.004
+     - -0.008
+     - -0.001
+
+Every other MOS that was moved (XMPC and XMN8 of the PTAT core, XMND, XMPF
+and XMNC of the squarer, XMB, XMLA and XPASS of ref_current, the control
+pair's replica XMD, stage_bias's XMD and XMS, and XMNB of steering) changed
+no figure by more than 0.003 dB. XMST with less drive lost the operating
+point at 120 C (trouble in ``xdut.xptat.xq1_1``), so its row is the move
+with more drive.
+
+The figures are spreads, so a move that tilts the law can lower one of them.
+The signed change of the gain from -20 to 120 C at 950 MHz and VCTRL 1.2 V
+was +0.51 dB for the XQP side and -0.56 dB for the XQN side. The control
+pair alone gives about 0.76 dB sigma of that change, the IPST mirror's
+diode 0.11 dB and all the rest together about 0.07 dB. The ten samples of
+the same commit spread that change by 0.65 dB rms.

@@ -130,6 +130,7 @@ design notes:
 |---|---|
 | `make crossings` | every chain bench at the nine crossing corners of `sweeps/crossings.toml` |
 | `make fine30` | the fine span with 30 mismatch samples at tt |
+| `make drift30` | the mid-control gain drift with 30 mismatch samples at tt |
 | `make vce-samples` | the peak VCE under drive with ten mismatch samples at fast_cold |
 | `make vce-sweep` | the peak VCE up to each corner's own 1 dB point |
 | `make compression-long` | the compression bench with 60 ns a level at fast_cold and slow_hot |
