@@ -25,13 +25,13 @@ VSIG sig 0 dc 0 ac 1
 * port net gets the total extracted capacitance of that port in the drawn
 * cell (coupling to its differential partner counted twice), so that stage 2
 * is driven and loaded as in the drawn chain.
-CWS1_INP   rfip       0  16.8f
-CWS1_INN   rfin       0  17.0f
-CWS1_OUTP  xdut.o1p   0  14.4f
-CWS1_OUTN  xdut.o1n   0  14.3f
+CWS1_INP   rfip       0  19.1f
+CWS1_INN   rfin       0  19.3f
+CWS1_OUTP  xdut.o1p   0  16.7f
+CWS1_OUTN  xdut.o1n   0  16.6f
 CWS1_VB    xdut.vb    0  7.6f
-CWS1_VBHI  xdut.vbhi  0  4.7f
-CWS1_VBLO  xdut.vblo  0  8.5f
+CWS1_VBHI  xdut.vbhi  0  5.8f
+CWS1_VBLO  xdut.vblo  0  9.9f
 
 .control
 set filetype=ascii
