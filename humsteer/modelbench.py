@@ -100,10 +100,31 @@ def rewired(cards, name, ports, changes):
     return result
 
 
+def base_bias(cards):
+    """The base-bias resistors of a gain stage, found by their nets, each with
+    its VB terminal moved to the drive DP or DN.
+
+    An extracted stage names its devices afresh and may list a resistor's
+    terminals either way round, so neither name nor order is relied on.
+    """
+    changes = {}
+    for card in cards:
+        words = card.split()
+        if len(words) < 5 or words[4].lower() != "rppd":
+            continue
+        nets = [word.lower() for word in words[1:3]]
+        for base, drive in (("bp", "DP"), ("bn", "DN")):
+            if sorted(nets) == sorted([base, "vb"]):
+                changes[words[0].lower()] = {1 + nets.index("vb"): drive}
+    if sorted(next(iter(change.values())) for change in changes.values()) != ["DN", "DP"]:
+        raise BenchError(f"gain_stage has not one rppd from VB to each of BP and BN: {sorted(changes)}")
+    return changes
+
+
 def variants(netlist, top):
     """A copy of the top cell whose gain stages take a DC drive through their base bias."""
-    driven_stage = rewired(subcircuit(netlist, "gain_stage"), "gain_stage_driven", ["DP", "DN"],
-                           {"xrbp": {2: "DP"}, "xrbn": {2: "DN"}})
+    stage = subcircuit(netlist, "gain_stage")
+    driven_stage = rewired(stage, "gain_stage_driven", ["DP", "DN"], base_bias(stage))
     driven = rewired(subcircuit(top, "humsteer"), "humsteer_driven", ["VB", "DP2", "DN2", "DP3", "DN3"], {})
     for index, card in enumerate(driven):
         words = card.split()

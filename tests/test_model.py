@@ -168,6 +168,29 @@ def test_variants_drive_both_gain_stages_through_their_base_bias():
     assert [card for card in cards if card[0] == "XS3"][0][-3:] == ["DP3", "DN3", "gain_stage_driven"]
 
 
+EXTRACTED_STAGE = """.subckt gain_stage VCC GND INP INN VB VBHI VBLO OUTP OUTN
+X4 VB bn GND rppd l=19u w=1u b=0
+X5 VB bp GND rppd l=19u w=1u b=0
+X6 bp INP cap_cmim w=45u l=45u
+X7 OUTN bp ehi GND npn13g2 nx=8
+.ends gain_stage
+"""
+
+
+def test_variants_find_an_extracted_stage_bias_by_its_nets():
+    text = modelbench.variants(EXTRACTED_STAGE, (ROOT / "circuits/humsteer.sp").read_text())
+    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.strip()}
+    assert cards["X4"][:3] == ["X4", "DN", "bn"]
+    assert cards["X5"][:3] == ["X5", "DP", "bp"]
+    assert cards["X6"][1:3] == ["bp", "INP"]
+
+
+def test_variants_of_a_stage_with_one_base_bias_fail():
+    stage = EXTRACTED_STAGE.replace("X4 VB bn", "X4 VBHI bn")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.variants(stage, (ROOT / "circuits/humsteer.sp").read_text())
+
+
 def test_variants_of_a_netlist_without_gain_stage_fail():
     with pytest.raises(modelbench.BenchError):
         modelbench.variants((ROOT / "circuits/steering.sp").read_text(), (ROOT / "circuits/humsteer.sp").read_text())
