@@ -99,8 +99,8 @@ XQRL5 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
 XQRL6 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
 XQRL7 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
 XQRL8 VCL  VBLO ER  GND npn13G2 selft=0 Nx=1
-XRREF ER   GND  GND rsil w=1u l=297.7u  ; 2.05 kohm, 1.97 kohm with XRTC, tail emitters at 0.43 V after the VT ln8 of the units
-XRTC  ER   GND  GND rppd w=1u l=194.4u  ; 50 kohm, 3.9% of the emitter current at 27 C
+XRREF ER   GND  GND rsil w=1u l=295.8u  ; 2.04 kohm, 1.97 kohm with XRTC, tail emitters at 0.43 V after the VT ln8 of the units
+XRTC  ER   GND  GND rppd w=1u l=233.3u  ; 60 kohm, 3.3% of the emitter current at 27 C, the least drift at the slow corner
 
 * ----------------------------------------------------------------------------
 * base drive loops
