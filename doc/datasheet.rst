@@ -41,9 +41,10 @@ The signal path and the bias loop are shown below.
                                               ▼              ▼          ▼
     RFIP,RFIN ─────────────────────────► input_stage ─► gain_stage ─► gain_stage ─► RFOP,RFON
 
-Every block is a transistor-level ngspice subcircuit. The input stage is
-drawn with the kit's cells and simulated from its extracted layout, and every
-other block from its schematic.
+Every block is a transistor-level ngspice subcircuit. The three RF stages
+are drawn with the kit's cells: the input stage, and the gain stage, one
+cell placed twice as stages 2 and 3. Every bench simulates them from their
+extracted layouts, and every other block from its schematic.
 
 A behavioural model of the chain (``humsteer/model.py``) is fitted at every
 corner by the command bench ``model`` from block sweeps on the same netlist.
@@ -410,15 +411,42 @@ tt, against the limits of maximum and minimum gain.
 ===========================
 
 The gain law at 1550 MHz is shown below in both spans at -20, 27 and 120 C
-(bench ``law`` at tt, run by ``make chain``, here on commit 4ba4830).
+(bench ``law`` at tt in 0.05 V steps, run by ``make law`` on commit
+36578ba).
 
 .. image:: gain_law.png
 
-At 27 C the wide law runs from -24.5 to +31.9 dB. Its midpoint in dB lies
-near 1.02 V rather than at VREF, because the gain in dB is the log of the
-steered share. The fine law spans 22.2 dB. At every VCTRL the three
-temperatures lie within 0.88 dB of each other in the wide span and within
-0.72 dB in the fine span, the largest spread being at VCTRL 2.2 V in both.
+At 27 C the wide law runs from -24.4 to +33.8 dB. Its midpoint in dB lies
+between 1.00 and 1.05 V rather than at VREF, because the gain in dB is the
+log of the steered share. Its slope at VCTRL 1.2 V is 71.6, 73.4 and
+75.0 dB/V at -20, 27 and 120 C. The fine law spans 20.9, 22.2 and 23.5 dB
+at the three temperatures. At every VCTRL the three temperatures lie within
+1.09 dB of each other in the wide span (largest at 0.85 V) and within
+1.74 dB in the fine span (largest at 0.2 V).
+
+The wide law's useful control range, where its slope exceeds 1 dB/V at
+every temperature, is 0.25 to 1.65 V, as the following table gives from the
+same run. Above it the gain folds slightly near maximum gain: moving the
+last of the tail current from the starved low-gain pairs into the
+high-gain pairs lowers the sum, most of all cold (Humsteer design notes,
+section 1.18). A control loop that needs slope should stay inside the
+useful range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Slope over 1 dB/V
+     - Fold above it
+   * - -20 C
+     - 0.20 to 1.65 V
+     - 0.021 dB, from 1.70 to 1.95 V
+   * - 27 C
+     - 0.20 to 1.65 V
+     - 0.007 dB, from 1.75 to 1.90 V
+   * - 120 C
+     - 0.25 to 1.65 V
+     - none
 
 The model's law is drawn over the transistors' below at tt, with the
 difference in the lower panel (run ``ci-3f965e8``). Over the five corners it
@@ -462,10 +490,40 @@ P1dB is read from the transistors only.
 
 .. image:: compression.png
 
-Above the rated -2 dBm the starved tail of stage 1 follows the input's peaks,
-so its VCE passes 1.5 V before the 1 dB point at tt and at both fast corners
-(up to 1.765 V at fast_hot, the sweeps of run ``ci-10aa88c`` read as
-``make vce-sweep`` reads them). No row covers inputs above -2 dBm.
+Above the rated -2 dBm the starved tail of stage 1 follows the input's
+peaks, so its VCE passes 1.5 V before the 1 dB point at every corner but
+slow_hot. The largest input at minimum gain for which every npn13G2 stays
+at or under 1.5 V collector-emitter is given in the following table, from
+sweeps in 1 dB steps (``make vce-sweep`` on commit 36578ba, Humsteer
+design notes, section 5.3). No row covers inputs above -2 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest safe input
+     - P1dB
+     - Largest VCE up to P1dB
+   * - tt
+     - +4 dBm
+     - +8.69 dBm
+     - 1.674 V
+   * - slow_hot
+     - +9 dBm
+     - +9.31 dBm
+     - 1.500 V
+   * - fast_cold
+     - +1 dBm
+     - +7.78 dBm
+     - 1.763 V
+   * - slow_cold
+     - +5 dBm
+     - +6.32 dBm
+     - 1.534 V
+   * - fast_hot
+     - +3 dBm
+     - +11.21 dBm
+     - 1.872 V
 
 At minimum gain the model's IIP3 reads +17.5 to +23.3 dBm over the corners
 and its empty-channel ratio 39.6 to 50.9 dBc, both lowest at slow_cold (run
@@ -555,19 +613,21 @@ The following are not covered by a run:
 
 - The crossing corners are run once outside CI, not on every landing, and
   the law bench runs at tt alone.
-- Mismatch runs only at tt in CI. Samples at fast_cold and fast_hot were run
-  once outside CI (section 8).
-- Only the input stage is drawn. Every other block is simulated from its
-  schematic with estimated wire loads, and no inductance is extracted.
+- Mismatch runs only at tt in CI. Drift samples at the other corners and
+  thirty drift samples at tt were run once outside CI (section 8).
+- The three RF stages are drawn and extracted for capacitance only: no wire
+  resistance or inductance is extracted. Every bias and control block is
+  simulated from its schematic with estimated wire loads.
 - The kit flow's own LVS target is not used, because it fails as installed.
   LVS comes from signoff's drawn checks.
 - The npn13G2 in the bias and control cells and in the mixer load run without
   self-heating, to avoid a solver failure at zero current. Their rise is
   about 2 K or less in the bias cells.
-- Inputs above -2 dBm are outside every row (section 7).
-- The transistors' two-tone IIP3 was run once at tt, outside CI, and no
-  empty-channel record was run on transistors. Both stretch figures come
-  from the model.
+- Inputs above -2 dBm are outside every row. The largest safe input at
+  each corner is given in section 7 from one run outside CI.
+- The transistors' two-tone IIP3 was run once at tt, outside CI, on an
+  earlier input stage, and no empty-channel record was run on transistors.
+  Both stretch figures come from the model.
 - The model's temperature terms are VT and the PTAT currents only, so its
   drift is not a prediction of the transistors' (section 5).
 - The on-chip bandgap for VREF and a stepped gain code are later work.

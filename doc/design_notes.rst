@@ -344,7 +344,7 @@ Cause
   slow corners cannot read below half their tilt, about 0.38 dB. VB moved
   by 50 mV either way changed the tilt by under 0.01 dB.
 
-  Mismatch. The one-sigma moves of 5.8 put 0.51 dB on each side of the
+  Mismatch. The one-sigma moves of 5.9 put 0.51 dB on each side of the
   control pair and 0.11 dB on the IPST mirror's diode XMD, and every other
   group under 0.04 dB. The control pair's offset from its areas is VT times
   the area ratio's log, which grows with temperature while the divided
@@ -359,7 +359,7 @@ Fix
   1.5 dB on samples 4 and 10. Those samples drew control-pair area ratios of
   2.6% and 2.2% (2.1 and 1.8 sigma of 128 units a side), and on sample 10
   the tails' emitter voltage rose 4.0% over temperature against 2.6% nominal.
-  The largest single term of 5.8 that moves the tails' rise is the IPST
+  The largest single term of 5.9 that moves the tails' rise is the IPST
   mirror's diode.
 
   The IPST mirror was then built of w 40u, l 4u units, which cut the diode's
@@ -371,7 +371,7 @@ Fix
   it kept both under 0.4 dB (at best about 0.41 dB). Units of w 20u, l 2u left the best case at
   about 0.40 dB at tt and slow_hot together. The mirror stayed as it was.
 
-  Second attempt, the fix (commits 336ba06 and 0b44e7c): the input section of
+  Second attempt (commits 336ba06 and 0b44e7c): the input section of
   the divider has N = 28 (27 units above VDP and one below), RC falls with N
   to 15.3 kohm so that the steering input near mid control is unchanged, and
   the control pair keeps 128 units a side. The control pair's offset referred
@@ -380,9 +380,62 @@ Fix
   so the fine shunt's halves rose from 3 to 3.25 kohm. RREF is 2.05 kohm of
   rsil with 50 kohm of rppd in parallel, set at the slow corner, where the
   limit binds. The model and the datasheet take N = 28.
-  DRIFT_RESULTS
+  On the drift work's own tree (commit 0b44e7c) this read 0.393 dB at
+  the slow corners. The input stage was then scaled by 5/4 for the noise
+  figure (5.10), which put more capacitance on the first interstage node
+  and grew the slow corners' tilt, and the same RREF read 0.454 dB at
+  slow_hot (``sim drift slow_hot`` on commit 14bc647).
 
-1.14 Base trunk of the drawn gain stage left open on one side
+  Third attempt (commit e6830df): the rppd shunt was set again for the
+  scaled input stage, with RREF's rsil trimmed so that the pair still reads
+  1.97 kohm at 27 C. The following table gives the nominal drift (``sim
+  drift`` with no samples on working copies of commit 14bc647 whose only
+  change was the pair; the 50 kohm row is the run above). The drift bench
+  sweeps its own temperature, so slow_cold reads as slow_hot and fast_hot
+  as fast_cold.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Shunt
+       - slow_hot
+       - tt
+       - fast_cold
+     * - 36 kohm
+       - 0.563 dB
+       - 0.422 dB
+       - 0.352 dB
+     * - 43 kohm
+       - 0.498 dB
+       - 0.362 dB
+       - 0.293 dB
+     * - 50 kohm
+       - 0.454 dB
+       - not run
+       - not run
+     * - 60 kohm
+       - 0.423 dB
+       - 0.360 dB
+       - 0.236 dB
+     * - 72 kohm
+       - 0.473 dB
+       - 0.408 dB
+       - 0.283 dB
+
+  At 60 kohm the slow corner's 950 MHz gain rises 0.423 dB from -20 to
+  120 C and its 2150 MHz gain spreads 0.409 dB (up 0.036 dB, then down
+  0.373 dB). A shunt moves every frequency nearly alike, so it trades one
+  of these against the other; their sum, about 0.83 dB, is the tilt of
+  the interstage poles, and no shunt brings both under 0.4 dB while it
+  exceeds 0.8 dB. The design keeps 60 kohm. After three attempts the
+  nominal drift stays above 0.4 dB at the slow corners, with its best
+  figure 0.423 dB. Holding the poles would need loads whose resistance does
+  not grow with temperature, with RREF of the same kind so that the gain's
+  ratio still cancels; that means redrawing both stages and was not
+  attempted. The figures of the design at every corner and under mismatch
+  are in 4.1.
+
+1.15 Base trunk of the drawn gain stage left open on one side
 -------------------------------------------------------------
 
 Seen
@@ -403,7 +456,7 @@ Fix
   unchanged by the fix, capacitance for capacitance, and the gain stage
   matched (19 devices, 9 ports).
 
-1.15 Via stacks with one cut where four were drawn
+1.16 Via stacks with one cut where four were drawn
 --------------------------------------------------
 
 Seen
@@ -419,11 +472,11 @@ Fix
   extraction of the input stage are unchanged, because the extraction
   carries no wire resistance.
 
-1.16 Tail-base taps off the widened tail row
+1.17 Tail-base taps off the widened tail row
 --------------------------------------------
 
 Seen
-  With the input stage scaled for noise (5.9), ``signoff run
+  With the input stage scaled for noise (5.10), ``signoff run
   signoff/input_stage.toml`` failed DRC on M1.a (Metal1 width) at
   (-24.388, -19.83) um and three more places. LVS, extraction and the stage
   row passed.
@@ -435,6 +488,36 @@ Fix
   The taps and their Metal3 line moved to x = 26 um, inside the bars and
   2 um clear of the RE risers at 28.5 um. The configuration then passed
   every check, the planted layout fault included.
+
+1.18 Wide law folding near maximum gain
+---------------------------------------
+
+Seen
+  In the review of the signed-off chain the law bench at tt read the
+  wide-span gain falling by up to 8.5 mdB a step between VCTRL 1.70 and
+  1.85 V at -20 C, where the law is all but flat. On the design (``make law`` on commit 36578ba, 0.05 V steps) the
+  slope stays above 1 dB/V from 0.20 V (0.25 V at 120 C) up to 1.65 V at
+  all three temperatures, and beyond it the gain falls by 0.021 dB from
+  1.70 to 1.95 V at -20 C and by 0.007 dB from 1.75 to 1.90 V at 27 C. At
+  120 C it does not fall.
+Cause
+  Read from the stages' small-signal terms, not from a separate run. Near
+  maximum gain each stage's low-gain pair carries almost nothing, and at so
+  little current its emitter resistor is negligible against 1/gm, so each
+  unit of tail current in it adds transconductance at the full rate of
+  1/(2 VT). The high-gain pair carries almost all of the tail, where its
+  emitter and base resistance Rx hold its transconductance to
+  gm/(1 + gm Rx), so a further unit of current adds only
+  1/(2 VT)/(1 + gm Rx)^2. Moving the last of the current from the low
+  pair to the high one therefore lowers the sum. At a given current gm
+  grows as VT falls, so gm Rx and the fold are largest cold, and by 120 C
+  the fold has gone.
+Fix
+  None in the circuit: the fold is under 0.03 dB and lies above the useful
+  range. The datasheet gives the useful range and the fold at each
+  temperature. A control loop that must see slope should stay inside 0.25
+  to 1.65 V, and the gain code, which is later work, is to keep its codes
+  there.
 
 2 Bench and measurement failures
 ================================
@@ -980,12 +1063,15 @@ core of the first attempt the figures were 17.74 to 23.86 dB, mean
 5.3 Peak VCE under drive
 ------------------------
 
-The compression sweeps of run ``ci-10aa88c`` were read again up to each
-corner's own 1 dB point (``python -m humsteer.measure compression
---up-to-p1db``, as ``make vce-sweep`` does). The following table gives the
-largest VCE over the three stages and its device. ``x12`` is one of the two
-high-gain tail devices of the drawn stage (XQTH1 and XQTH2 in the
-schematic).
+``make vce-sweep`` ran the compression bench at the five corners with
+nominal devices on commit 36578ba, and read each sweep up to its own 1 dB
+point and for the largest safe input: the highest level of the sweep at and
+below which every npn13G2 of the three stages stays at or under 1.5 V
+collector-emitter. The sweep's levels are 1 dB apart from -4 to +12 dBm,
+so the safe input is exact to the step below the first level that passes
+1.5 V. The following table gives the figures. ``x13`` is one of the two
+high-gain tail devices of the drawn input stage (XQTH1 and XQTH2 in the
+schematic), as the run's extracted netlist shows.
 
 .. list-table::
    :header-rows: 1
@@ -993,37 +1079,45 @@ schematic).
    * - Corner
      - P1dB
      - Largest VCE up to P1dB
-     - Device, level
+     - Largest safe input
+     - First device over 1.5 V, level, VCE
    * - tt
-     - +6.99 dBm
-     - 1.606 V
-     - ``xdut.xs1.x12``, +6 dBm
+     - +8.69 dBm
+     - 1.674 V
+     - +4 dBm
+     - ``xdut.xs1.x13``, +5 dBm, 1.534 V
    * - slow_hot
-     - +8.39 dBm
-     - 1.460 V
-     - ``xdut.xs1.xqln``, +8 dBm
+     - +9.31 dBm
+     - 1.500 V
+     - +9 dBm
+     - ``xdut.xs1.xqln``, +10 dBm, 1.506 V
    * - fast_cold
-     - +6.08 dBm
-     - 1.715 V
-     - ``xdut.xs1.x12``, +6 dBm
+     - +7.78 dBm
+     - 1.763 V
+     - +1 dBm
+     - ``xdut.xs1.x13``, +2 dBm, 1.508 V
    * - slow_cold
-     - +4.63 dBm
-     - 1.436 V
-     - ``xdut.xs1.x12``, +4 dBm
+     - +6.32 dBm
+     - 1.534 V
+     - +5 dBm
+     - ``xdut.xs1.x13``, +6 dBm, 1.534 V
    * - fast_hot
-     - +10.09 dBm
-     - 1.765 V
-     - ``xdut.xs1.xqln``, +9 dBm
+     - +11.21 dBm
+     - 1.872 V
+     - +3 dBm
+     - ``xdut.xs1.x13``, +4 dBm, 1.509 V
 
-Above the rated -2 dBm the starved tail still peak-detects the input, so
-its VCE passes 1.5 V at tt and at both fast corners before the 1 dB point.
-No row covers inputs above -2 dBm, and the row vce_peak is met at every
-corner up to -2 dBm (1.406 V at fast_cold). ``make vce-samples`` ran
-the compression bench at fast_cold with ten mismatch samples on commit
-f2164cd: the peak VCE up to -2 dBm read 1.403 to 1.424 V (worst sample 2),
-against 1.406 V nominal, so every sample keeps 76 mV or more under the
-limit. On commit 148dba3, whose samples drew differently, it read 1.400 to
-1.411 V.
+Every corner keeps its npn13G2 at or under 1.5 V up to +1 dBm, 3 dB above
+the rated -2 dBm. Above it the starved tail of stage 1 still peak-detects
+the input, so the VCE passes 1.5 V before the 1 dB point at every corner
+but slow_hot. No row covers inputs above -2 dBm, and the row vce_peak is
+met at every corner up to -2 dBm (1.390 V at fast_cold in the same run).
+On the input stage before its scaling (run ``ci-10aa88c``, read the same
+way) the largest VCE up to P1dB was 1.606 V at tt and 1.765 V at fast_hot.
+``make vce-samples`` ran the compression bench at fast_cold with ten
+mismatch samples on commit f2164cd, also before the scaling: the peak VCE
+up to -2 dBm read 1.403 to 1.424 V (worst sample 2), against 1.406 V
+nominal. It has not been run on the scaled stage.
 
 5.4 Compression transient length
 --------------------------------
@@ -1195,7 +1289,7 @@ from what those terms leave out: the tail current's rise above PTAT over
 rsil, and the interstage poles, which fall as the rsil loads grow with
 temperature (1.14).
 
-5.8 One-sigma moves on the temperature law
+5.9 One-sigma moves on the temperature law
 ------------------------------------------
 
 Each device group was moved alone by one sigma of the kit's mismatch at tt,
@@ -1456,3 +1550,84 @@ was +0.51 dB for the XQP side and -0.56 dB for the XQN side. The control
 pair alone gives about 0.76 dB sigma of that change, the IPST mirror's
 diode 0.11 dB and all the rest together about 0.07 dB. The ten samples of
 the same commit spread that change by 0.65 dB rms.
+
+5.10 Noise budget at slow_hot
+-----------------------------
+
+``make noise-budget`` runs ``.noise`` of the chain at VCTRL 2.2 V and
+2150 MHz and sorts every device's share of the output noise power into
+groups, from the stages' inner nets. The high-gain pairs' shares are split
+by generator beside them. The following table gives the budget at
+slow_hot before and after the change below. Both runs simulated all three
+RF stages from their extraction. The first ran on commit 2358f92 (the gain
+stage just drawn, the input stage as signed off) with the budget bench and
+its measurement applied from commit 32e859b, the second ``make
+noise-budget`` on commit 36578ba.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before, commit 2358f92
+     - After, commit 36578ba
+   * - Termination (XRTP, XRTN)
+     - 37.0%
+     - 43.1%
+   * - Source and balun
+     - 3.7%
+     - 4.3%
+   * - Stage-1 high-gain pairs
+     - 39.0%
+     - 36.5%
+   * - of it base resistance
+     - 15.9%
+     - 14.6%
+   * - of it collector shot noise
+     - 19.6%
+     - 18.6%
+   * - of it emitter resistance
+     - 2.9%
+     - 2.7%
+   * - of it base shot noise
+     - 0.4%
+     - 0.6%
+   * - Stage-1 low-gain pair
+     - 0.03%
+     - 0.04%
+   * - Tails of all three stages
+     - 0.02%
+     - 0.04%
+   * - Stage-1 loads
+     - 11.4%
+     - 8.6%
+   * - Stage 2 (pairs 5.7% and 4.7%, loads 1.8% and 1.4%)
+     - 7.7%
+     - 6.3%
+   * - Stage 3
+     - 1.1%
+     - 0.9%
+   * - The rest (stage 1's other devices, every bias cell)
+     - 0.1%
+     - 0.2%
+   * - Noise figure
+     - 7.598 dB
+     - 7.033 dB
+
+The termination, which runs at the junction temperature, and stage 1's
+high-gain pairs make three quarters of the noise. Of what a design change
+can reach inside the stage, base resistance and collector shot noise of
+the quad lead, then stage 1's loads and everything after stage 1, which
+stage 1's gain divides.
+
+First attempt, the fix (commit 32e859b): stage 1 was scaled by 5/4 at the
+same current density. The quad has 26 emitters a side at 0.1 mA each
+(from 20), the low-gain pair and the tail units 10 (from 8), and XRET is
+80 ohm for 5.4 mA (from 100 ohm and 4.3 mA). The loads stay at 49 ohm, so
+stage 1's gain rises by about 1.9 dB at maximum gain. Base resistance
+falls with the emitter count, and the higher gain lowers the share of the
+loads and of stages 2 and 3. The termination's share rises only because
+the rest fell. The noise figure at slow_hot fell by 0.57 dB, and the
+supply power at tt rose by about 3 mW. The figures at every corner and
+crossing are in the README's results table and in 5.1. The widened tail
+row needed new taps (1.17), and the chain deck a first guess at each
+temperature (2.16).

@@ -274,3 +274,91 @@ the CI run named in the README.
        prints the count of every device kind it scanned.
      - gain and noise benches, ``benches/blocks/balun_inductor_tb.sp``,
        headroom bench
+
+5 Findings on the signed-off chain
+==================================
+
+The signed-off chain was reviewed with a fresh CI run, a reading of every
+netlist, the drawing, the crossings and the model, a law sweep at three
+temperatures, a transistor run with the specification's carriers, and a
+timing of ``make chain``. Each finding is listed in the following table with
+its fix and what covers it. The CI figures are those of the run named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model's linearity is not the transistors': each stage's cubic
+       comes from its DC transfer, and unmodulated carriers hid 11 dB of
+       empty-channel ratio at slow_cold that modulated ones cost.
+     - serious
+     - Open. The model's large-signal terms are to be fitted from RF
+       records of each stage with modulated carriers, once the gain code
+       exists. Until then the datasheet gives the model's IIP3 and
+       empty-channel ratio as the model's and not the transistors'.
+     - nothing yet; later work
+   * - D2
+     - The noise figure had 0.41 dB of margin at slow_hot and 0.11 dB at a
+       crossing, and drawing stages 2 and 3 would load the interstage
+       nodes further.
+     - serious
+     - A budget by device group at slow_hot with all three stages
+       extracted showed the termination and stage 1's high-gain pairs at
+       three quarters of the noise. Stage 1 was scaled by 5/4 at the same
+       current density, which lowered base resistance and raised its gain
+       (design notes 5.10). «D2FIG»
+     - noise_figure at every CI corner, ``make crossings`` (design notes
+       5.1), ``make noise-budget``
+   * - D3
+     - The temperature law had 0.09 dB of margin under mismatch, and the
+       nominal drift rose to 0.63 dB with the unit split of C1.
+     - serious
+     - One-sigma moves of every device group (design notes 5.9) put the
+       mismatch on the control pair and the IPST mirror's diode. The
+       control pair has 128 units a side behind a divider of N = 28, and
+       RREF's rppd shunt is set at the slow corner (design notes 1.14).
+       «D3FIG»
+     - drift, drift_mismatch, slope_drift_low, slope_drift_high,
+       ``make drift30`` (design notes 4.1)
+   * - D4
+     - The model predicts no drift, since its temperature terms are VT and
+       the PTAT currents.
+     - serious
+     - Open. The stage laws are to be fitted from sweeps at -20, 27 and
+       120 C with a project row on the model's drift error, once the gain
+       code exists. The datasheet says that the model's drift is no
+       prediction.
+     - nothing yet; later work
+   * - D5
+     - The peak VCE passes 1.5 V above the rated -2 dBm, which a tuner
+       meets while its AGC acquires.
+     - minor
+     - The compression sweep reads the largest input at minimum gain for
+       which every npn13G2 stays at or under 1.5 V, and the datasheet gives
+       it at each corner. «D5FIG»
+     - ``make vce-sweep`` (design notes 5.3)
+   * - D6
+     - The wide law folds by a few mdB a step near maximum gain.
+     - minor
+     - The law bench reads the useful range, where the slope exceeds
+       1 dB/V, and the fold beyond it. At -20, 27 and 120 C the range is
+       0.25 to 1.65 V, and the fold is 0.021 dB at -20 C, 0.007 dB at
+       27 C and none at 120 C (``make law`` on commit 36578ba). Its cause
+       is in design notes 1.18. The gain code is to keep its codes inside
+       the range.
+     - ``make law``, the datasheet's law section
+   * - D7
+     - ``make chain``, the README's first command, took 9 min 36 s, almost
+       all in the law bench's 246 points.
+     - minor
+     - ``make chain`` runs the law at 27 C in 0.2 V steps and the band
+       gain at tt, and ``make law`` the full law at three temperatures.
+       «D7FIG»
+     - the README's commands

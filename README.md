@@ -10,9 +10,10 @@ tail current between a high-gain and a low-gain pair, so that the gain in dB
 follows VCTRL with a slope that does not drift with temperature. RANGE selects
 the wide span or a fine span of about a sixth of it.
 
-Every block is a schematic of transistors except the input stage, which is
-drawn with the kit's cells by a KLayout script and simulated in the chain
-from its extraction. A behavioural model of the chain in Python
+Every block is a schematic of transistors, and the three RF stages are also
+drawn with the kit's cells by KLayout scripts: the input stage, and the gain
+stage, one cell placed twice as stages 2 and 3. The chain simulates all
+three from their extraction. A behavioural model of the chain in Python
 (`humsteer/model.py`, on numpy, scipy and scikit-rf) is fitted at every
 corner from block sweeps, held against the transistors on gain against
 VCTRL, and gives the two-tone IIP3 and the empty-channel ratio, which are
@@ -97,14 +98,23 @@ The drawn input stage: the high-gain quad in common-centroid order above the
 tail row, mirrored about the vertical axis, with the load resistors side by
 side at the top.
 
+![Drawn gain stage](doc/gain_stage.png)
+
+The drawn gain stage (stages 2 and 3): the high-gain quad in common-centroid
+order above the low-gain pair and the tail row, mirrored about the vertical
+axis, with the coupling MIMs and base-bias resistors at the sides and the
+loads side by side at the top.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which must be on the PATH
 with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. The chain's
 configuration is `signoff/humsteer.toml`, which includes the locked limits
-`signoff/humsteer.limits.toml`. The drawn input stage has its own,
-`signoff/input_stage.toml` with `signoff/input_stage.limits.toml`, which
-runs the kit's DRC, LVS and extraction and the stage's gain row. Only a run whose last line reads SIGNOFF PASS
+`signoff/humsteer.limits.toml`. Each drawn stage has its own:
+`signoff/input_stage.toml` with `signoff/input_stage.limits.toml`, and
+`signoff/gain_stage.toml` with `signoff/gain_stage.limits.toml`. Each runs
+the kit's DRC, LVS and extraction of its drawing, its stage's gain row and a
+planted layout fault. Only a run whose last line reads SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that rows or parts are still listed in
 `signoff/pending`, each with its reason.
 
@@ -113,15 +123,22 @@ is signed off; SIGNOFF OPEN means that rows or parts are still listed in
 On a fresh machine with `signoff`, ngspice, KLayout, Python 3 and the kit:
 
 ```
-make chain    # sets up the Python packages, draws the input stage, runs the gain law and gain at tt
+make chain    # sets up the Python packages, draws both RF cells, runs the gain law at 27 C and the band gain at tt
 make test     # the tests of the measurement package and the model
 ```
 
+`make chain` takes about a minute: the law bench in 0.2 V steps at 27 C and
+the gain bench at tt, drawn together in `build/chain/gain_law.png`. `make
+law` runs the datasheet's law, in 0.05 V steps at -20, 27 and 120 C, in
+about four minutes with three jobs.
+
 `make bench BENCH=gain CORNER=slow_hot` runs one bench at one corner,
 `make signoff` the chain's sign-off, and `.ci/run` the continuous integration
-(install, tables, tests, layout, sign-off of both configurations, pending
+(install, tables, tests, layout, sign-off of all three configurations, pending
 list). `make plots` draws the datasheet's curves from a sign-off run
-(`RUN`, by default `build/signoff/humsteer`) and from `make chain`.
+(`RUN`, by default `build/signoff/humsteer`), from `make law` (`LAW`, by
+default `build/law`) and from the drawn cells (`LAYOUT`, by default
+`build/layout`).
 
 The checks outside CI have their own targets, and their results are in the
 design notes:
@@ -135,6 +152,9 @@ design notes:
 | `make vce-sweep` | the peak VCE up to each corner's own 1 dB point |
 | `make compression-long` | the compression bench with 60 ns a level at fast_cold and slow_hot |
 | `make two-tone` | the transistors' own two-tone IIP3 at minimum gain at tt |
+| `make noise-budget` | the output noise at maximum gain by device group, at slow_hot (`BUDGET_CORNERS`) |
+| `make law` | the gain law in both spans at -20, 27 and 120 C, with its useful range and fold |
+| `make layout-png` | the drawings of both drawn cells as PNG in `doc/` |
 
 ## Documents
 
