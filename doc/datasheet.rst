@@ -148,23 +148,24 @@ following table.
 4 Electrical characteristics
 ============================
 
-Run ``ci-3f965e8`` ran ``.ci/run`` on a fresh clone of commit 3f965e8 with
-an empty HOME. It drew the input stage and ran ``signoff run`` on both
-configurations, and both ended in SIGNOFF PASS with nothing pending.
-``signoff/humsteer.toml`` holds the chain's rows and
-``signoff/input_stage.toml`` the drawn stage's checks. Every transistor
-figure in this datasheet comes from the whole chain with the input stage
-simulated from its extraction and every other block from its schematic (the
-run's cell netlist reads "input_stage, extracted by Magic", although signoff
-words each chain row "on the schematic"). Every model figure comes from the
-model bench of the same run, fitted at each corner from block sweeps on the
-same netlist. The figures are the worst case over the corners named and
-their range over those corners. Mismatch rows ran ten samples at tt, and
-stretch rows gate nothing. Both planted circuit faults were caught at every
-corner: RR drawn in rppd moved the steering drift to 0.64 to 0.67 VT, and RE
-of the gain stages drawn at a quarter of its length moved the model's
-minimum gain to -8.35 to -7.71 dB. The figures are given in the following
-table.
+Run ``ci-4d1fdaf`` ran ``.ci/run`` on a fresh clone of commit 4d1fdaf with
+an empty HOME. It drew the input stage and the gain stage and ran ``signoff
+run`` on all three configurations, and all three ended in SIGNOFF PASS with
+nothing pending. ``signoff/humsteer.toml`` holds the chain's rows, and
+``signoff/input_stage.toml`` and ``signoff/gain_stage.toml`` the drawn
+stages' checks. Every transistor figure in this datasheet comes from the
+whole chain with all three RF stages simulated from their extraction and
+every other block from its schematic (the run's cell netlist reads
+"input_stage, extracted by Magic" and "gain_stage, extracted by Magic",
+although signoff words each chain row "on the schematic"). Every model
+figure comes from the model bench of the same run, fitted at each corner
+from block sweeps on the same netlist. The figures are the worst case over
+the corners named and their range over those corners. Mismatch rows ran ten
+samples at tt, and stretch rows gate nothing. Both planted circuit faults
+were caught at every corner: RR drawn in rppd moved the steering drift to
+0.62 to 0.65 VT, and RE of the gain stage drawn at a quarter of its length
+moved the model's minimum gain to -8.07 to -7.61 dB. The figures are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -179,227 +180,241 @@ table.
      - Limit
    * - Gain range
      - 950 to 2150 MHz, VCTRL 0.2 to 2.2 V, wide span, tt
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 55.14 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 56.69 dB
      -
      - at least 40 dB
    * - Gain range
      - as above, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 53.35 dB (slow_cold)
-     - 53.35 to 56.59 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 54.83 dB (slow_cold)
+     - 54.83 to 58.11 dB
      - at least 40 dB
    * - Maximum gain
      - VCTRL 2.2 V, lowest over the band, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 28.87 dB (slow_cold)
-     - 28.87 to 32.06 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 30.64 dB (slow_hot)
+     - 30.64 to 33.69 dB
      - at least 26 dB
    * - Minimum gain
      - VCTRL 0.2 V, highest over the band, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - -24.46 dB (slow_hot)
-     - -24.61 to -24.46 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - -24.19 dB (slow_cold)
+     - -24.43 to -24.19 dB
      - at most -14 dB
    * - Noise figure
      - VCTRL 2.2 V, 2150 MHz, source at 290 K, slow_hot and fast_hot
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 7.59 dB (slow_hot)
-     - 7.31 to 7.59 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 7.03 dB (slow_hot)
+     - 6.85 to 7.03 dB
      - at most 8 dB
    * - Input P1dB
      - VCTRL 0.2 V, 1550 MHz, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - +4.63 dBm (slow_cold)
-     - +4.63 to +10.09 dBm
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - +6.32 dBm (slow_cold)
+     - +6.32 to +11.21 dBm
      - at least -2 dBm
    * - Gain drift
      - VCTRL 1.2 V, wide, -20 to 120 C, 950, 1550 and 2150 MHz, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 0.63 dB (slow_hot)
-     - 0.44 to 0.63 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 0.42 dB (slow_hot)
+     - 0.24 to 0.42 dB
      - at most 2 dB
    * - Gain drift, mismatch (stretch)
      - as above, ten samples at tt
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 1.91 dB (sample 2)
-     - 0.30 to 1.91 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 1.30 dB (sample 4)
+     - 0.35 to 1.30 dB
      - at most 2 dB
    * - Gain drift at VCTRL 1.0 V
      - as for gain drift
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 0.68 dB (fast_cold)
-     - 0.38 to 0.68 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 1.04 dB (fast_cold)
+     - 0.78 to 1.04 dB
      - at most 2 dB
    * - Gain drift at VCTRL 1.4 V
      - as for gain drift
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 1.01 dB (tt)
-     - 0.87 to 1.01 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 0.82 dB (tt)
+     - 0.69 to 0.82 dB
      - at most 2 dB
    * - Steering-input drift
      - VCTRL 1.0 and 1.4 V, between -20 and 120 C
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 0.058 VT (fast_cold)
-     - 0.013 to 0.058 VT
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 0.070 VT (fast_cold)
+     - 0.004 to 0.070 VT
      - at most 0.15 VT
    * - Fine span
      - RANGE high, 1550 MHz, VCTRL 0.2 to 2.2 V, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 23.84 dB (fast_hot)
-     - 21.54 to 23.84 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 24.72 dB (fast_hot)
+     - 20.78 to 24.72 dB
      - 18 to 26 dB
    * - Fine span, mismatch
      - as above, ten samples at tt
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 23.62 dB (sample 8)
-     - 21.37 to 23.62 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 24.12 dB (sample 8)
+     - 20.53 to 24.12 dB
      - 18 to 26 dB
    * - Smallest fine step
      - 40 equal VCTRL steps, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 0.198 dB (slow_cold)
-     - 0.198 to 0.236 dB
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 0.168 dB (slow_cold)
+     - 0.168 to 0.220 dB
      - at least 0.01 dB
    * - Supply power
      - tt, largest of VCTRL 0.2, 1.2 and 2.2 V, from a transient
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 30.24 mW
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 33.20 mW
      -
      - at most 50 mW
    * - Largest npn13G2 VCE
      - operating points at VCTRL 0.2, 1.2 and 2.2 V, both spans, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 1.381 V (fast_cold)
-     - 1.109 to 1.381 V
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 1.382 V (fast_cold)
+     - 1.109 to 1.382 V
      - at most 1.5 V
    * - Largest VCE under drive
      - three stages, VCTRL 0.2 V, inputs up to -2 dBm, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 1.406 V (fast_cold)
-     - 1.095 to 1.406 V
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 1.390 V (fast_cold)
+     - 1.084 to 1.390 V
      - at most 1.5 V
    * - Largest sg13_lv MOS voltage
      - the chain holds no sg13_lv MOS
-     - schematic, stage 1 extracted
-     - ci-3f965e8
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
      - 0 V
      -
      - at most 1.3 V
    * - Bias settling
      - 1 us and 50 us supply ramps from zero, to 2% of the working point
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 2.70 us (slow_cold)
-     - 1.32 to 2.70 us
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 2.52 us (slow_cold)
+     - 1.10 to 2.52 us
      - at most 10 us
    * - Reference-loop phase margin
      - with its real load, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
      - 69.6 deg (fast_hot)
      - 69.6 to 93.9 deg
      - at least 60 deg
    * - Base-drive loop phase margin
      - both loops, VCTRL 0.2, 1.2 and 2.2 V, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 87.5 deg (fast_cold)
-     - 87.5 to 88.6 deg
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
+     - 87.8 deg (fast_cold)
+     - 87.8 to 88.7 deg
      - at least 60 deg
    * - Squarer-loop phase margin
      - with its real load, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
      - 66.4 deg (fast_cold)
      - 66.4 to 82.7 deg
      - at least 60 deg
    * - Stage-bias loop phase margin
      - shunt clamp opened at its base, five corners
-     - schematic, stage 1 extracted
-     - ci-3f965e8
+     - transistors, RF stages extracted
+     - ci-4d1fdaf
      - 97.9 deg (fast_cold)
-     - 97.9 to 114.0 deg
+     - 97.9 to 114.5 deg
      - at least 60 deg
    * - Input-stage gain
      - VCTRL 2.2 V, lowest over the band, tt, slow_hot and fast_cold
-     - schematic, stage 1 extracted
-     - ci-3f965e8
-     - 11.20 dB (slow_hot)
-     - 11.20 to 11.81 dB
+     - input stage extracted, rest schematic
+     - ci-4d1fdaf
+     - 12.67 dB (slow_hot)
+     - 12.67 to 13.62 dB
      - at least 10 dB
+   * - Gain-stage gain
+     - VCTRL 2.2 V, O1 to O2, lowest over the band, tt, slow_hot and fast_cold
+     - gain stage extracted, rest schematic
+     - ci-4d1fdaf
+     - 8.52 dB (slow_hot)
+     - 8.52 to 9.89 dB
+     - at least 8 dB
    * - Input-stage DRC and LVS
      - the kit's rules, 17 devices and 9 ports
      - layout
-     - ci-3f965e8
+     - ci-4d1fdaf
+     - no error, match
+     -
+     - no error, match
+   * - Gain-stage DRC and LVS
+     - the kit's rules, 19 devices and 9 ports
+     - layout
+     - ci-4d1fdaf
      - no error, match
      -
      - no error, match
    * - Model against transistors
      - gain against VCTRL at 1550 MHz, both spans
-     - model and schematic, stage 1 extracted
-     - ci-3f965e8
-     - 0.340 dB (fast_hot)
-     - 0.245 to 0.340 dB
+     - model, RF stages extracted
+     - ci-4d1fdaf
+     - 0.325 dB (fast_hot)
+     - 0.241 to 0.325 dB
      - at most 1 dB
    * - Maximum gain
      - VCTRL 2.2 V, lowest over the band
      - model
-     - ci-3f965e8
-     - 29.03 dB (slow_cold)
-     - 29.03 to 32.19 dB
+     - ci-4d1fdaf
+     - 30.77 dB (slow_hot)
+     - 30.77 to 33.82 dB
      - no row
    * - Minimum gain
      - VCTRL 0.2 V, highest over the band
      - model
-     - ci-3f965e8
-     - -24.41 dB (slow_hot)
-     - -24.57 to -24.41 dB
+     - ci-4d1fdaf
+     - -24.20 dB (slow_cold)
+     - -24.41 to -24.20 dB
      - at most -14 dB (project row model_gain_min)
    * - Noise figure
      - VCTRL 2.2 V, 2150 MHz, source at 290 K
      - model
-     - ci-3f965e8
-     - 7.57 dB (slow_hot)
-     - 5.50 to 7.57 dB
+     - ci-4d1fdaf
+     - 7.02 dB (slow_hot)
+     - 5.14 to 7.02 dB
      - no row
    * - Gain drift
      - VCTRL 1.2 V, wide, -20 to 120 C
      - model
-     - ci-3f965e8
-     - 0.0002 dB (fast_cold)
-     - 0.0001 to 0.0002 dB
+     - ci-4d1fdaf
+     - 0.0003 dB (fast_cold)
+     - 0.0001 to 0.0003 dB
      - no row
    * - IIP3 (stretch)
      - VCTRL 0.2 V, tones at 959 and 961 MHz
      - model
-     - ci-3f965e8
-     - +17.5 dBm (slow_cold)
-     - +17.5 to +23.3 dBm
+     - ci-4d1fdaf
+     - +18.1 dBm (slow_cold)
+     - +18.1 to +23.8 dBm
      - at least +8 dBm
    * - Empty-channel ratio (stretch)
      - VCTRL 0.2 V, 30 carriers at -20 dBm on the 40 MHz grid, 1510 MHz empty
      - model
-     - ci-3f965e8
-     - 39.6 dBc (slow_cold)
-     - 39.6 to 50.9 dBc
+     - ci-4d1fdaf
+     - 40.8 dBc (slow_cold)
+     - 40.8 to 51.8 dBc
      - at least 20 dBc
 
 The gain over the band at both ends of the control range is shown below at
@@ -449,13 +464,14 @@ useful range.
      - none
 
 The model's law is drawn over the transistors' below at tt, with the
-difference in the lower panel (run ``ci-3f965e8``). Over the five corners it
-stays within 0.34 dB of the transistors. The model's temperature terms are
-VT and the PTAT tail currents, which cancel at mid control, so its drift at
-VCTRL 1.2 V is under 0.001 dB against the transistors' 0.44 to 0.63 dB. The
-transistors' drift comes from what the model leaves out, mainly the pairs'
-capacitances and the reference pair's ohmic drops over temperature (Humsteer
-design notes, section 5.8).
+difference in the lower panel (run ``ci-4d1fdaf``). Over the five corners it
+stays within 0.325 dB of the transistors. The model's temperature terms
+are VT and the PTAT tail currents, which cancel at mid control, so its drift
+at VCTRL 1.2 V is under 0.001 dB against the transistors' 0.24 to 0.42 dB.
+The transistors' drift comes from what the model leaves out, mainly the
+tails' rise above PTAT over rsil and the interstage poles, which fall as
+the rsil loads grow with temperature (Humsteer design notes, sections 1.14
+and 5.8).
 
 .. image:: model_agreement.png
 
@@ -464,13 +480,18 @@ design notes, section 5.8).
 
 The noise figure is taken from ``.noise`` at 2150 MHz at maximum gain, with
 the 75 ohm source's noise added at 290 K whatever the junction temperature.
-It reads 6.27 dB at tt (``signoff sim`` of bench noise at tt on commit
-4ba4830). The highest figure over the nine crossing corners is 7.886 dB, at
-ss transistors with fast passives, 120 C and 2.25 V (``make crossings`` on
-commit 148dba3, Humsteer design notes, section 5.1).
-The model's noise figure at maximum gain reads 7.57 dB at slow_hot and
-7.29 dB at fast_hot, against the transistors' 7.59 and 7.31 dB (run
-``ci-3f965e8``). Its noise figure against gain in the wide span is shown
+It reads 5.82 dB at tt (``signoff sim`` of bench noise at tt on commit
+36578ba), and 6.85 to 7.03 dB at the hot corners in CI, highest at
+slow_hot (run ``ci-4d1fdaf``). The highest figure over the nine crossing
+corners is 7.336 dB, at ss transistors with fast passives, 120 C and
+2.25 V (``make crossings`` on commit 36578ba, Humsteer design notes,
+section 5.1). At slow_hot the termination makes 43% of the output noise,
+stage 1's high-gain pairs 36% (15% base resistance, 19% collector shot
+noise), stage 1's loads 9%, stage 2 6%, the source and balun 4% and stage 3
+1% (``make noise-budget`` on commit 36578ba, section 5.10).
+The model's noise figure at maximum gain reads 7.02 dB at slow_hot and
+6.84 dB at fast_hot, against the transistors' 7.03 and 6.85 dB (run
+``ci-4d1fdaf``). Its noise figure against gain in the wide span is shown
 below at slow_hot, with the transistors' figure at maximum gain as a marker.
 
 .. image:: noise_gain.png
@@ -483,8 +504,9 @@ input levels from -20 to +12 dBm of 5.2 ns each. At fast_cold and slow_hot,
 60 ns a level moved P1dB by under 0.03 dB and the peak VCE by under 1 mV
 (``make compression-long`` on an earlier stage_bias, Humsteer design notes,
 section 5.4). The gain against input level is shown below at tt with the
-model's curve. The model follows the transistors within 0.1 dB up to
-+4 dBm and compresses too little above, because each stage's cubic is fitted
+model's curve (run ``ci-4d1fdaf``). The model follows the transistors
+within 0.07 dB up to +7 dBm and compresses too little above (by 2.7 dB at
++12 dBm), because each stage's cubic is fitted
 over the swing of the 30 carriers and not over the compression range, so
 P1dB is read from the transistors only.
 
@@ -525,13 +547,14 @@ design notes, section 5.3). No row covers inputs above -2 dBm.
      - +11.21 dBm
      - 1.872 V
 
-At minimum gain the model's IIP3 reads +17.5 to +23.3 dBm over the corners
-and its empty-channel ratio 39.6 to 50.9 dBc, both lowest at slow_cold (run
-``ci-3f965e8``, tones and carriers at -20 dBm each). The transistors' own
-two-tone IIP3 at tt reads +16.6, +19.3 and +20.7 dBm at -15, -10 and -5 dBm a
-tone, against +20.2 dBm from the model at every level. Part of the
-transistors' third-order product grows slower than the cube of the input,
-which a cubic can't follow, so the model reads high at low levels (Humsteer
+At minimum gain the model's IIP3 reads +18.1 to +23.8 dBm over the corners
+and its empty-channel ratio 40.8 to 51.8 dBc, both lowest at slow_cold (run
+``ci-4d1fdaf``, tones and carriers at -20 dBm each). The transistors' own
+two-tone IIP3 at tt, run before the input stage was scaled, read +16.6,
++19.3 and +20.7 dBm at -15, -10 and -5 dBm a tone, against +20.2 dBm from
+the model of that circuit at every level. Part of the transistors'
+third-order product grows slower than the cube of the input, which a cubic
+can't follow, so the model reads high at low levels (Humsteer
 design notes, section 5.7). The two-tone and 30-carrier output spectra of
 the model at tt are shown below, with the IIP3 and the empty-channel ratio in
 the panel titles.
@@ -545,8 +568,10 @@ Every device is mismatched in the sample runs. The kit gives each npn13G2
 instance 10% sigma of area whatever its size, so every ratio-critical device
 is built from repeated unit instances. The fine span is proportional to the
 control gain, which rests on the device areas of the PTAT core, the squarer
-and the steering reference pair, so it is the figure most exposed. The runs
-outside CI are listed in the following table.
+and the steering reference pair, and the drift at mid control on the
+control pair's area ratio, whose offset grows with temperature. CI runs ten
+samples at tt (section 4). The runs outside CI are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -555,23 +580,23 @@ outside CI are listed in the following table.
      - Figure
      - Samples
      - Result
-   * - ``make fine30`` on commit f2164cd
+   * - ``make drift30`` on commit 36578ba
+     - Gain drift at VCTRL 1.2 V, -20 to 120 C, tt
+     - 30
+     - 0.345 to 1.574 dB, mean 0.629 dB, sigma 0.275 dB
+   * - ``make fine30`` on commit 36578ba
      - Fine span at tt
      - 30
-     - 18.87 to 23.80 dB, mean 21.81 dB, sigma 1.21 dB
-   * - ``make vce-samples`` on commit f2164cd
+     - 19.76 to 24.12 dB, mean 21.98 dB, sigma 1.09 dB
+   * - ``make vce-samples`` on commit 36578ba
      - Largest VCE under drive up to -2 dBm at fast_cold
      - 10
-     - 1.403 to 1.424 V
-   * - ``signoff sim`` of bench drift at fast_hot on commit f2164cd
-     - Gain drift at VCTRL 1.2 V
-     - 10
-     - 0.21 to 1.82 dB
+     - 1.378 to 1.411 V (worst sample 2), against 1.390 V nominal
 
-The circuits have not changed since commit f2164cd. The stretch row of drift
-under mismatch keeps little margin, because the steering reference pair runs
-at an eighth of the tail unit's current density, so its share tracks the
-tails' only as far as their ohmic drops match over temperature.
+One drift sample of the thirty, sample 27, reads 1.574 dB, over the
+1.5 dB that the design aims for, and the next highest 0.819 dB (Humsteer
+design notes, section 4.1). The one-sigma move of each device group on
+the drift is tabulated in the design notes, section 5.9.
 
 9 Start-up and stability
 ========================
@@ -580,31 +605,50 @@ Start-up is read from supply ramps of 1 us and 50 us from zero, with every
 control and the mixer's supply rising with VCC. The supply current and three
 probes (PTAT core, reference current and the control pair's load drop) must
 each reach a least working value and settle within 2% of the working point.
-At the nine crossing corners settling took 1.28 to 2.73 us (commit f2164cd).
+At the nine crossing corners settling took 1.06 to 2.53 us (``make
+crossings`` on commit 36578ba).
 
 Each loop is opened at one terminal inside its own cell and read by voltage
 and current injection with its real load. The reference loop is opened at
 its error amplifier's input and the stage-bias loop at the shunt clamp's
 base. The lowest margins at the crossings were 69.7 deg for the reference
-loop (ff, 120 C, 2.25 V) and 67.5 deg for the squarer loop (ss transistors
-with fast passives at -20 C, ``make crossings`` on commit 148dba3).
+loop (ff, 120 C, 2.25 V) and 67.4 deg for the squarer loop (ss transistors
+with fast passives at -20 C and 2.25 V, ``make crossings`` on commit
+36578ba).
 
 10 Layout
 =========
 
-The input stage is drawn by a KLayout script from the kit's npn13G2, rsil and
-rppd cells and is shown below. The high-gain quad is placed in
+The three RF stages are drawn by KLayout scripts from the kit's npn13G2,
+rsil, rppd and cmim cells, with the drawing helpers in one module, and
+``make layout`` writes both cells. Both pass the kit's DRC and signoff's
+LVS, and each has a planted layout fault that stays DRC clean and is caught
+by LVS (run ``ci-4d1fdaf``).
+
+The input stage is shown below. The high-gain quad is placed in
 common-centroid order above the tail row, mirrored about the vertical axis,
-with the load resistors side by side at the top. The cell is 12257 um2.
+with the load resistors side by side at the top. The cell is 9825 um2, with
+291.9 fF of extracted wiring capacitance, 17 devices and 9 ports.
 
 .. image:: input_stage.png
 
-Extraction is of capacitance only and gives 306 fF of wiring. Against its
-schematic the drawn stage cost 0.056 dB of stage gain at slow_hot and
-0.037 dB of chain gain at tt, and moved P1dB and the peak VCE at fast_cold by
-under 0.005 dB and 1 mV (Humsteer design notes, section 5.5). A planted
-layout fault that crosses the collectors of the second quad row stays DRC
-clean and is caught by LVS.
+The gain stage, one cell placed twice as stages 2 and 3, is shown below.
+The high-gain quad is in common-centroid order above the low-gain pair, the
+tails lie in one row with the low half-tails outside the high ones, the
+loads stand side by side under the common-mode resistor, and the coupling
+MIMs and base-bias resistors lie symmetric at the sides, with each MIM's
+bottom plate on the input. The cell is 16946 um2, with 348.1 fF of
+extracted wiring capacitance, 19 devices and 9 ports.
+
+.. image:: gain_stage.png
+
+Extraction is of capacitance only. Against its schematic without wiring,
+the drawn gain stage cost 0.26 dB of stage gain at slow_hot (8.510 against
+8.765 dB on commit c9bba21, Humsteer design notes, section 5.6). In run ``ci-4d1fdaf`` the
+stage rows read 12.67 dB at slow_hot (12.67 to 13.62 dB
+over tt, slow_hot and fast_cold) for the input stage and 8.52 dB at slow_hot
+(8.52 to 9.89 dB over tt, slow_hot and fast_cold) for the gain stage,
+against at least 10 and 8 dB.
 
 11 What is not run
 ==================

@@ -87,7 +87,7 @@ Fix
   4.4 MHz.
 
 1.5 Input pairs above the VCE limit at fast_cold under rated drive
------------------------------------------------------------------
+------------------------------------------------------------------
 
 Seen
   ``sim compression fast_cold`` gave vce_peak_v = 1.566 V over stage 1 at
@@ -877,25 +877,41 @@ Every bench of the table ran at all five corners, and the CI rows' mismatch
 samples at tt, with no ngspice error in run ``ci-10aa88c``. The law bench
 needs a first guess for the PTAT core (2.10).
 
+On the design with all three RF stages extracted (commit 36578ba), while up
+to four other runs shared the machine: ``make law`` (the law bench at three
+temperatures in 0.05 V steps, three jobs) took 604 s, ``make vce-sweep``
+(five compression runs, two jobs) 1084 s, ``make noise-budget`` 14 s,
+``make drift30`` (thirty samples, four jobs) 810 s and ``make crossings``
+(three jobs) 3000 s. The stage2 bench of ``signoff/gain_stage.toml`` takes
+about 3 s a corner. On the quiet machine, with the Python packages
+installed, ``make chain`` took 83 s (the law bench at 27 C in 0.2 V steps
+65 s, the gain bench 8 s) and ``make law`` 325 s, on commit 36578ba.
+
 4 Open
 ======
 
 4.1 Drift under mismatch, a stretch row
 ---------------------------------------
 
-The stretch row drift_mismatch reads 0.298 to 1.239 dB over ten samples at
-tt since 1.14 (``sim drift`` at all five corners with ten samples on commit
-0b44e7c), against 2 dB, and 0.30 to 1.91 dB before it. The same run read
-0.200 to 1.114 dB over ten samples at fast_cold and fast_hot, and 0.395 to
-1.256 dB over samples 2 to 10 at slow_cold and slow_hot. Sample 1 at the slow
-corners lost its operating point at 120 C (dynamic and true gmin stepping
-and source stepping failed, trouble in ``xdut.xptat.xq1_1``), as in 1.11,
-so no figure stands for it. With a first guess of 0.6 V for
-``xdut.xptat.vbn`` the same deck solved every point at 120 C and gave a gain
-of 14.78 dB at VCTRL 1.2 V and 950 MHz, so the running state is there. CI
-runs this row's samples at tt only. The nominal drift at the slow corners,
-0.393 dB, is within 0.02 dB of the least that a change of the tail current
-can give there (1.14).
+The design was to bring the nominal drift to 0.4 dB or less at every corner
+and the stretch row drift_mismatch to 1.5 dB or less over its ten samples.
+In run ``ci-4d1fdaf`` the nominal drift reads 0.360 dB at tt, 0.423 dB at
+slow_hot and slow_cold and 0.236 dB at fast_cold and fast_hot, so the slow
+corners stay 0.023 dB above the aim after the three attempts of 1.14. The
+ten samples at tt read 0.351 to 1.299 dB (sample 4), inside 1.5 dB.
+
+``make drift30`` ran thirty fixed-seed samples at tt on commit 36578ba
+(folder ``build/drift30``, 13.5 min with four jobs while other runs shared
+the machine). They read 0.345 to 1.574 dB, mean 0.629 dB and sigma
+0.275 dB. One sample, 27, passes 1.5 dB; the next highest read 0.819 and
+0.748 dB (samples 20 and 12). The same sample spreads the gain at VCTRL
+1.0 V by 2.677 dB over temperature, the most of any sample, where the row
+slope_drift_low holds the nominal circuit to 2 dB (1.044 dB at fast_cold
+in the CI run) and no row holds samples. The one-sigma moves of 5.9, run
+on the earlier circuit with 64 units a side, put most of the mismatch
+drift on the control pair's area ratio, whose offset grows with
+temperature. Twice the control-pair units would lower that part by a
+further square root of two; it was not tried.
 
 5 Checks outside CI
 ===================
@@ -908,20 +924,21 @@ process against passives, temperature and supply: ``slowdev_fastpas`` is ss
 with hbt wcs and res and cap bcs, ``fastdev_slowpas`` ff with hbt bcs and res
 and cap wcs, ``cold`` and ``hot`` -20 and 120 C, ``low`` and ``high`` 2.25 and
 2.75 V, and ``fast_hot_low`` is ff and bcs at 120 C and 2.25 V. ``make
-crossings`` ran every chain bench once at each, with nominal devices, on
-commit 148dba3 (folder ``build/crossings``, 814 s with seven jobs), whose
-circuits differ from the design only in the start-up devices of 1.12. Every
-row was met at every crossing and no run failed. The startup bench ran
-again at the nine crossings on the final start-up (commit f2164cd) and
-read 1.28 to 2.73 us. The following table gives
-the figures nearest their limits.
+crossings`` ran every chain bench once at each, with nominal devices and all
+three RF stages from their extraction, on commit 36578ba (folder
+``build/crossings``, 50 min with three jobs while other runs shared the
+machine). Every row was met at every crossing and no run failed. The
+following table gives the figures nearest their limits, with the margins of
+maximum gain and noise figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - gain_max (dB)
+     - Margin over 26 dB
      - noise_figure (dB)
+     - Margin under 8 dB
      - p1db (dBm)
      - vce_peak (V)
      - fine_span (dB)
@@ -929,104 +946,127 @@ the figures nearest their limits.
      - squarer_loop (deg)
      - power (mW)
    * - fast_hot_low
-     - 30.93
-     - 7.392
-     - +9.15
-     - 1.118
-     - 22.82
+     - 32.60
+     - 6.60
+     - 6.911
+     - 1.089
+     - +10.05
+     - 1.109
+     - 23.89
      - 69.7
      - 81.0
-     - 32.1
+     - 35.1
    * - slowdev_fastpas_cold_low
-     - 27.22
-     - 6.123
-     - +5.40
-     - 1.201
-     - 21.31
+     - 29.10
+     - 3.10
+     - 5.639
+     - 2.361
+     - +7.06
+     - 1.184
+     - 20.03
      - 86.8
-     - 67.5
-     - 29.1
+     - 67.4
+     - 32.2
    * - slowdev_fastpas_cold_high
-     - 28.48
-     - 6.039
-     - +5.96
-     - 1.412
-     - 19.49
+     - 30.33
+     - 4.33
+     - 5.578
+     - 2.422
+     - +7.56
+     - 1.393
+     - 18.97
      - 86.7
      - 67.5
-     - 38.4
+     - 42.3
    * - slowdev_fastpas_hot_low
-     - 28.28
-     - 7.886
-     - +9.14
-     - 1.085
-     - 20.93
+     - 29.88
+     - 3.88
+     - 7.336
+     - 0.664
+     - +10.09
+     - 1.072
+     - 21.69
      - 71.2
      - 81.3
-     - 31.3
+     - 34.3
    * - slowdev_fastpas_hot_high
-     - 29.37
-     - 7.798
-     - +9.91
-     - 1.307
-     - 21.09
+     - 30.92
+     - 4.92
+     - 7.271
+     - 0.729
+     - +11.11
+     - 1.284
+     - 21.73
      - 71.0
-     - 81.3
-     - 40.4
+     - 81.2
+     - 44.1
    * - fastdev_slowpas_cold_low
-     - 31.57
-     - 5.310
-     - +4.75
-     - 1.220
-     - 22.67
+     - 33.41
+     - 7.41
+     - 4.910
+     - 3.090
+     - +6.48
+     - 1.205
+     - 22.34
      - 94.5
      - 69.4
-     - 22.7
+     - 25.0
    * - fastdev_slowpas_cold_high
-     - 33.05
-     - 5.220
-     - +5.32
-     - 1.429
-     - 23.09
+     - 34.85
+     - 8.85
+     - 4.844
+     - 3.156
+     - +7.09
+     - 1.402
+     - 22.70
      - 94.5
      - 69.5
-     - 30.0
+     - 33.0
    * - fastdev_slowpas_hot_low
-     - 31.73
-     - 7.133
-     - +8.40
-     - 1.126
-     - 23.43
+     - 33.27
+     - 7.27
+     - 6.631
+     - 1.369
+     - +9.24
+     - 1.120
+     - 24.48
      - 76.2
      - 82.4
-     - 24.4
+     - 26.7
    * - fastdev_slowpas_hot_high
-     - 32.93
-     - 7.037
-     - +9.35
-     - 1.325
-     - 24.51
+     - 34.42
+     - 8.42
+     - 6.558
+     - 1.442
+     - +10.49
+     - 1.321
+     - 25.39
      - 76.1
      - 82.4
-     - 31.6
+     - 34.5
 
-The closest cases are the noise figure at slowdev_fastpas_hot_low, 7.886 dB
-against 8 dB, and the maximum gain at slowdev_fastpas_cold_low, 27.22 dB
-against 26 dB. No project row holds them, because the crossings are not
-corners of the CI configuration. On the first cut's core (commit a75d41d)
-the same cases read 7.999 and 26.44 dB. The 8% higher tail current of 1.10
-gave the margin back. Before the supply-ramp benches were mended (2.6),
-power and startup had failed at the ss crossings at -20 C, and the first
-attempt of 1.10 missed three rows at the crossings.
+
+The noise figure's highest crossing is slowdev_fastpas_hot_low, 7.336 dB,
+which leaves 0.66 dB under 8 dB, against the aim of 0.3 dB. Before the
+input stage was scaled (5.10) it read 7.886 dB there (commit 148dba3, gain
+stage on its schematic). The lowest maximum gain is 29.10 dB at
+slowdev_fastpas_cold_low, 3.10 dB over the limit, against 27.22 dB on
+commit 148dba3; the scaled stage 1 gave it back. The fine span comes
+nearest its window at fastdev_slowpas_hot_high, 25.39 dB against at most
+26 dB. The other rows' worst figures at the crossings are drift
+0.691 dB, slope_drift_low 1.241 dB and slope_drift_high 1.235 dB against
+2 dB, startup 2.53 us, base_drive_loops 87.7 deg, bias_loop 96.3 deg and
+steer_drift 0.073 VT, all met. No project row holds the crossings, because
+they are not corners of the CI configuration.
 
 5.2 Fine span with thirty samples
 ---------------------------------
 
-``make fine30`` ran three times on the split core, each with thirty
+``make fine30`` ran four times on the split core, each with thirty
 samples at tt (folder ``build/fine30``). The following table gives the
-runs. The samples' draws changed whenever a start-up device was added or
-removed: the ten CI samples moved while the nominal span stayed within
-0.3 dB. The three runs are therefore three different sets of thirty.
+runs. The samples' draws changed whenever a device was added or removed:
+the ten CI samples moved while the nominal span stayed within 0.3 dB. The
+four runs are therefore four different sets of thirty.
 
 .. list-table::
    :header-rows: 1
@@ -1049,14 +1089,22 @@ removed: the ten CI samples moved while the nominal span stayed within
      - 24.26 dB
      - 22.18 dB
      - 1.16 dB
-   * - Commit f2164cd, the design
+   * - Commit f2164cd, before the control path's changes of 1.14
      - 22.19 dB
      - 18.87 dB
      - 23.80 dB
      - 21.81 dB
      - 1.21 dB
+   * - Commit 36578ba, the design
+     - 22.22 dB
+     - 19.76 dB (sample 24)
+     - 24.12 dB (sample 8)
+     - 21.98 dB
+     - 1.09 dB
 
-The design's run keeps every sample inside 18 to 26 dB. On the withdrawn
+The design's run (30.6 min with three jobs while other runs shared the
+machine) keeps every sample inside 18 to 26 dB, with 1.76 dB to the lower
+edge and 1.88 dB to the upper. On the withdrawn
 core of the first attempt the figures were 17.74 to 23.86 dB, mean
 21.59 dB and sigma 1.40 dB.
 
@@ -1115,9 +1163,10 @@ met at every corner up to -2 dBm (1.390 V at fast_cold in the same run).
 On the input stage before its scaling (run ``ci-10aa88c``, read the same
 way) the largest VCE up to P1dB was 1.606 V at tt and 1.765 V at fast_hot.
 ``make vce-samples`` ran the compression bench at fast_cold with ten
-mismatch samples on commit f2164cd, also before the scaling: the peak VCE
-up to -2 dBm read 1.403 to 1.424 V (worst sample 2), against 1.406 V
-nominal. It has not been run on the scaled stage.
+mismatch samples on commit 36578ba: the peak VCE up to -2 dBm read 1.378 to
+1.411 V (worst sample 2), against 1.390 V nominal, so every sample keeps
+89 mV or more under the limit. Before the scaling (commit f2164cd) it read
+1.403 to 1.424 V.
 
 5.4 Compression transient length
 --------------------------------
@@ -1140,6 +1189,14 @@ tt, and moves P1dB and the peak VCE at fast_cold by under 0.005 dB and
 1 mV. Magic renames most devices (X0 to X16); the inner nets keep their
 schematic names in lower case.
 
+Scaled for noise (5.10), the stage still passes DRC and LVS (17 devices,
+9 ports) and extracts 291.9 fF of wiring, and stage1_gain reads 12.668 dB
+at slow_hot (12.668 to 13.616 dB over tt, slow_hot and fast_cold; run
+``ci-4d1fdaf``), against 11.203 dB before the scaling (run ``ci-3f965e8``).
+Its bounding box fell from 12,257 to 9,825 um2 although it holds more
+emitters, because the widest shape is the turned tail resistor XRET, which
+the scaling shortened from 142 to 113 um.
+
 5.6 Extracted gain stage
 ------------------------
 
@@ -1158,7 +1215,7 @@ quad, the tail resistor XRET (ETAIL on its left end, GND on its right) and
 the substrate ties are the only shapes off the mirror.
 
 The drawn stage passes DRC and LVS (19 devices and 9 ports matched) and
-covers 16,946 um2, against 12,257 um2 for the input stage. Its extraction
+covers 16,946 um2, against 12,257 um2 for the input stage of that commit. Its extraction
 holds 348.1 fF of wiring capacitance, against 306.3 fF for the input stage
 (both from ``signoff run`` of the stage's configuration on commit c9bba21).
 Of the gain stage's figure, 191 fF sits on the floating nets of the resistor
@@ -1228,8 +1285,14 @@ gain slow_cold``), and the noise figure at slow_hot reads 7.598 dB against
 7.594 dB (``sim noise slow_hot``). The extracted runs are on commit c9bba21
 and the schematic ones on commit 70dde46, and the runs' cell netlists read
 "gain_stage, extracted by Magic" and "input_stage, extracted by Magic"
-where extracted. No other chain bench has been run on the extracted gain
-stage yet, and the stage has not been through a mismatch run.
+where extracted. These comparisons are on the input stage before its
+scaling (5.10).
+
+On the design (run ``ci-4d1fdaf``) every chain bench ran on all three
+extracted stages at all five corners, and the mismatch rows' ten samples at
+tt. stage2_gain reads
+8.515 dB at slow_hot (8.515 to 9.887 dB), gain_max 30.642 dB at slow_cold
+and 30.636 dB at slow_hot, and the noise figure 7.033 dB at slow_hot.
 
 5.7 Two-tone IIP3 of the transistors
 ------------------------------------
@@ -1275,16 +1338,17 @@ within 1 dB from -10 dBm up and reads high at lower levels, by 3.7 dB at
 --------------------------------------------------------
 
 The model's gain under a single tone at 1550 MHz follows the compression
-bench within 0.1 dB up to +4 dBm at tt. Above that it compresses too
-little, and at +12 dBm it reads -25.9 dB against -29.7 dB (run
-``ci-3f965e8``, drawn in the datasheet's compression plot), because each stage's cubic is fitted over the
-carriers' window (0.5 V at the stage-1 input) rather than over the
+bench within 0.07 dB up to +7 dBm at tt. Above that it compresses too
+little, and at +12 dBm it reads -25.6 dB against -28.3 dB (run
+``ci-4d1fdaf``, drawn in the datasheet's compression plot; on the earlier
+input stage of run ``ci-3f965e8`` it read -25.9 against -29.7 dB), because
+each stage's cubic is fitted over the carriers' window (0.5 V at the stage-1 input) rather than over the
 compression range. The model is used for the two-tone and carrier records
 and not for P1dB, which is read from the transistors.
 
 The model's temperature terms are VT and the PTAT tail current. At mid
 control they cancel, so the model's drift at VCTRL 1.2 V is under 0.001 dB,
-against 0.57 dB from the drift bench at tt. The transistors' drift comes
+against 0.360 dB from the drift bench at tt (run ``ci-4d1fdaf``). The transistors' drift comes
 from what those terms leave out: the tail current's rise above PTAT over
 rsil, and the interstage poles, which fall as the rsil loads grow with
 temperature (1.14).
@@ -1623,11 +1687,12 @@ First attempt, the fix (commit 32e859b): stage 1 was scaled by 5/4 at the
 same current density. The quad has 26 emitters a side at 0.1 mA each
 (from 20), the low-gain pair and the tail units 10 (from 8), and XRET is
 80 ohm for 5.4 mA (from 100 ohm and 4.3 mA). The loads stay at 49 ohm, so
-stage 1's gain rises by about 1.9 dB at maximum gain. Base resistance
-falls with the emitter count, and the higher gain lowers the share of the
-loads and of stages 2 and 3. The termination's share rises only because
-the rest fell. The noise figure at slow_hot fell by 0.57 dB, and the
-supply power at tt rose by about 3 mW. The figures at every corner and
+stage 1's gain rises: stage1_gain at slow_hot read 12.67 dB against
+11.20 dB (runs ``ci-4d1fdaf`` and ``ci-3f965e8``). Base resistance falls
+with the emitter count, and the higher gain lowers the share of the loads
+and of stages 2 and 3. The termination's share rises only because the rest
+fell. The noise figure at slow_hot fell by 0.57 dB, and the supply power at
+tt rose from 30.24 to 33.20 mW (same runs). The figures at every corner and
 crossing are in the README's results table and in 5.1. The widened tail
 row needed new taps (1.17), and the chain deck a first guess at each
 temperature (2.16).

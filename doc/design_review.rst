@@ -313,7 +313,9 @@ the README.
        extracted showed the termination and stage 1's high-gain pairs at
        three quarters of the noise. Stage 1 was scaled by 5/4 at the same
        current density, which lowered base resistance and raised its gain
-       (design notes 5.10). «D2FIG»
+       (design notes 5.10). noise_figure reads 6.85 to 7.03 dB at the hot corners (run
+       ``ci-4d1fdaf``), 0.97 dB under the limit, and 7.336 dB at worst over
+       the crossings, 0.66 dB under (``make crossings`` on commit 36578ba).
      - noise_figure at every CI corner, ``make crossings`` (design notes
        5.1), ``make noise-budget``
    * - D3
@@ -324,7 +326,13 @@ the README.
        mismatch on the control pair and the IPST mirror's diode. The
        control pair has 128 units a side behind a divider of N = 28, and
        RREF's rppd shunt is set at the slow corner (design notes 1.14).
-       «D3FIG»
+       The nominal drift reads 0.236 to 0.423 dB (run ``ci-4d1fdaf``): the
+       aim of 0.4 dB stays missed at the slow corners by 0.023 dB after
+       three recorded attempts, because a trim of the tails moves every
+       frequency alike and the slow corners' frequency tilt over
+       temperature is 0.83 dB. drift_mismatch reads 0.351 to 1.299 dB over
+       its ten samples; thirty samples read 0.345 to 1.574 dB, mean
+       0.629 dB, sigma 0.275 dB (``make drift30`` on commit 36578ba).
      - drift, drift_mismatch, slope_drift_low, slope_drift_high,
        ``make drift30`` (design notes 4.1)
    * - D4
@@ -342,7 +350,8 @@ the README.
      - minor
      - The compression sweep reads the largest input at minimum gain for
        which every npn13G2 stays at or under 1.5 V, and the datasheet gives
-       it at each corner. «D5FIG»
+       it at each corner. It reads +4, +9, +1, +5 and +3 dBm at tt, slow_hot, fast_cold,
+       slow_cold and fast_hot (``make vce-sweep`` on commit 36578ba).
      - ``make vce-sweep`` (design notes 5.3)
    * - D6
      - The wide law folds by a few mdB a step near maximum gain.
@@ -360,5 +369,7 @@ the README.
      - minor
      - ``make chain`` runs the law at 27 C in 0.2 V steps and the band
        gain at tt, and ``make law`` the full law at three temperatures.
-       «D7FIG»
+       On the quiet machine ``make chain`` took 83 s, 65 s of it the law
+       bench's 22 points, and ``make law`` 325 s with three jobs (commit
+       36578ba).
      - the README's commands

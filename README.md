@@ -45,51 +45,55 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-3f965e8`: `.ci/run` on a fresh clone of commit 3f965e8 with an empty HOME, 2026-12-23, 912 s on 8 cores. It drew the input stage and ran `signoff run` on both configurations, and both ended in SIGNOFF PASS.
+Run `ci-4d1fdaf`: `.ci/run` on a fresh clone of commit 4d1fdaf with an empty HOME, 2026-12-23, 2212 s on 8 cores while other runs shared the machine. It drew the input stage and the gain stage and ran `signoff run` on all three configurations, and all three ended in SIGNOFF PASS. All three RF stages are extracted: every chain bench simulated the input stage and both gain stages from their drawings (the run's cells.spice reads "input_stage, extracted by Magic" and "gain_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic".
 
-`signoff/input_stage.toml`: DRC, LVS and extraction of the drawn stage passed, the planted layout fault was caught by LVS, and stage1_gain read 11.203 dB at slow_hot (11.203 to 11.813 dB over tt, slow_hot and fast_cold; at least 10 dB).
+`signoff/input_stage.toml`: DRC, LVS and extraction of the drawn stage passed (17 devices, 9 ports, 291.9 fF of wiring), the planted layout fault was caught by LVS, and stage1_gain read 12.668 dB at slow_hot (12.668 to 13.616 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
-`signoff/humsteer.toml`: all 27 rows were met, and both planted circuit faults were caught at every corner (RR drawn in rppd by steer_drift, 0.639 to 0.668 VT; RE at a quarter of its length by model_gain_min, -8.35 to -7.71 dB). The pending list is empty. Every chain bench simulated the input stage from its extraction (the run's cells.spice reads "input_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic". The rows model_agreement, iip3, empty_channel and model_gain_min are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist, and every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
+`signoff/gain_stage.toml`: DRC, LVS and extraction of the drawn stage passed (19 devices, 9 ports, 348.1 fF of wiring), the planted layout fault (crossed bases of the second quad row) was caught by LVS, and stage2_gain read 8.515 dB at slow_hot (8.515 to 9.887 dB over tt, slow_hot and fast_cold; at least 8 dB).
+
+`signoff/humsteer.toml`: all 27 rows were met, and both planted circuit faults were caught at every corner (RR drawn in rppd by steer_drift, 0.625 to 0.651 VT; RE of the gain stage drawn at a quarter of its length by model_gain_min, -8.07 to -7.61 dB). The pending list is empty. The rows model_agreement, iip3, empty_channel and model_gain_min are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist, and every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot); mismatch rows ran ten samples at tt. lv_mos_max reads 0 V because the chain holds no sg13_lv MOS, as the headroom bench's device counts show.
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
-| range_tt | Gain range, 950 to 2150 MHz, typical corner | at least 40 dB | 55.14 dB | tt | 55.14 to 55.14 | met |
-| range | Gain range, 950 to 2150 MHz | at least 40 dB | 53.345 dB | slow_cold | 53.345 to 56.588 | met |
-| gain_max | Maximum gain, 950 to 2150 MHz | at least 26 dB | 28.87 dB | slow_cold | 28.87 to 32.064 | met |
-| gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.456 dB | slow_hot | -24.609 to -24.456 | met |
-| noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.5935 dB | slow_hot | 7.3102 to 7.5935 | met |
-| p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 4.6315 dBm | slow_cold | 4.6315 to 10.094 | met |
-| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.62599 dB | slow_hot | 0.43898 to 0.62599 | met |
-| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.9085 dB | tt sample 2 | 0.29519 to 1.9085 | met (stretch) |
-| fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 23.838 dB | fast_hot | 21.54 to 23.838 | met |
-| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 23.616 dB | tt sample 8 | 21.373 to 23.616 | met |
-| fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.19765 dB | slow_cold | 0.19765 to 0.23641 | met |
-| power | Supply power | at most 50 mW | 30.236 mW | tt | 30.236 to 30.236 | met |
-| vce_max | Largest npn13G2 collector-emitter voltage | at most 1.5 V | 1.3807 V | fast_cold | 1.1089 to 1.3807 | met |
-| vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.4062 V | fast_cold | 1.0948 to 1.4062 | met |
+| range_tt | Gain range, 950 to 2150 MHz, typical corner | at least 40 dB | 56.687 dB | tt | 56.687 to 56.687 | met |
+| range | Gain range, 950 to 2150 MHz | at least 40 dB | 54.832 dB | slow_cold | 54.832 to 58.114 | met |
+| gain_max | Maximum gain, 950 to 2150 MHz | at least 26 dB | 30.636 dB | slow_hot | 30.636 to 33.687 | met |
+| gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.19 dB | slow_cold | -24.426 to -24.19 | met |
+| noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.0327 dB | slow_hot | 6.851 to 7.0327 | met |
+| p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 6.3151 dBm | slow_cold | 6.3151 to 11.213 | met |
+| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.42315 dB | slow_hot | 0.23607 to 0.42315 | met |
+| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.2988 dB | tt sample 4 | 0.35074 to 1.2988 | met (stretch) |
+| fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 24.718 dB | fast_hot | 20.785 to 24.718 | met |
+| fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 24.12 dB | tt sample 8 | 20.532 to 24.12 | met |
+| fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.16753 dB | slow_cold | 0.16753 to 0.21974 | met |
+| power | Supply power | at most 50 mW | 33.197 mW | tt | 33.197 to 33.197 | met |
+| vce_max | Largest npn13G2 collector-emitter voltage | at most 1.5 V | 1.3823 V | fast_cold | 1.1086 to 1.3823 | met |
+| vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.39 V | fast_cold | 1.0842 to 1.39 | met |
 | lv_mos_max | Largest voltage across any sg13_lv MOS | at most 1.3 V | 0 V | tt | 0 to 0 | met |
-| startup | Bias settling after the supply ramp | at most 10 us | 2.695 us | slow_cold | 1.315 to 2.695 | met |
-| reference_loop | Phase margin of the reference-current loop | at least 60 deg | 69.556 deg | fast_hot | 69.556 to 93.941 | met |
-| base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.502 deg | fast_cold | 87.502 to 88.586 | met |
-| squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 66.371 deg | fast_cold | 66.371 to 82.677 | met |
-| bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.907 deg | fast_cold | 97.907 to 113.95 | met |
-| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | 0.33984 dB | fast_hot | 0.24517 to 0.33984 | met |
-| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | 17.549 dBm | slow_cold | 17.549 to 23.302 | met (stretch) |
-| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | 39.587 dBc | slow_cold | 39.587 to 50.859 | met (stretch) |
-| slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 0.67541 dB | fast_cold | 0.38333 to 0.67541 | met |
-| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 1.0147 dB | tt | 0.87234 to 1.0147 | met |
-| steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.05787 VT | fast_cold | 0.0127 to 0.05787 | met |
-| model_gain_min | Minimum gain from the model, 950 to 2150 MHz | at most -14 dB | -24.414 dB | slow_hot | -24.574 to -24.414 | met |
+| startup | Bias settling after the supply ramp | at most 10 us | 2.515 us | slow_cold | 1.105 to 2.515 | met |
+| reference_loop | Phase margin of the reference-current loop | at least 60 deg | 69.551 deg | fast_hot | 69.551 to 93.943 | met |
+| base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.757 deg | fast_cold | 87.757 to 88.75 | met |
+| squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 66.354 deg | fast_cold | 66.354 to 82.67 | met |
+| bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.915 deg | fast_cold | 97.915 to 114.5 | met |
+| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | 0.3246 dB | fast_hot | 0.24129 to 0.3246 | met |
+| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | 18.125 dBm | slow_cold | 18.125 to 23.777 | met (stretch) |
+| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | 40.783 dBc | slow_cold | 40.783 to 51.82 | met (stretch) |
+| slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 1.0435 dB | fast_cold | 0.78019 to 1.0435 | met |
+| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 0.82436 dB | tt | 0.68905 to 0.82436 | met |
+| steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.06988 VT | fast_cold | 0.00372 to 0.06988 | met |
+| model_gain_min | Minimum gain from the model, 950 to 2150 MHz | at most -14 dB | -24.197 dB | slow_cold | -24.41 to -24.197 | met |
+
+The design also aims at margins that no row holds: a noise figure of at most 7.5 dB at every corner (met, 7.033 dB at slow_hot) and 7.7 dB at every crossing (met, 7.336 dB, `make crossings`), and a nominal drift of at most 0.4 dB at every corner, which the slow corners miss at 0.423 dB after three recorded attempts (`doc/design_notes.rst`, sections 1.14 and 4.1).
 
 ![Gain against VCTRL at 1550 MHz](doc/gain_law.png)
 
-The gain law at 1550 MHz in both spans at -20, 27 and 120 C, from the law
-bench at tt on commit 4ba4830, whose circuits are the design's.
+The gain law at 1550 MHz in both spans at -20, 27 and 120 C, from `make law`
+at tt on commit 36578ba, whose circuits are the design's.
 
 ![Model against transistors](doc/model_agreement.png)
 
 The model against the transistor chain at tt, from the model bench of run
-`ci-3f965e8`. Every plot in `doc/` is drawn by `make plots` from the runs'
+`ci-4d1fdaf`. Every plot in `doc/` is drawn by `make plots` from the runs'
 own output and says so in its footer.
 
 ![Drawn input stage](doc/input_stage.png)
@@ -127,10 +131,11 @@ make chain    # sets up the Python packages, draws both RF cells, runs the gain 
 make test     # the tests of the measurement package and the model
 ```
 
-`make chain` takes about a minute: the law bench in 0.2 V steps at 27 C and
+`make chain` takes about a minute and a half (83 s on this machine once the
+Python packages are installed): the law bench in 0.2 V steps at 27 C and
 the gain bench at tt, drawn together in `build/chain/gain_law.png`. `make
 law` runs the datasheet's law, in 0.05 V steps at -20, 27 and 120 C, in
-about four minutes with three jobs.
+325 s with three jobs.
 
 `make bench BENCH=gain CORNER=slow_hot` runs one bench at one corner,
 `make signoff` the chain's sign-off, and `.ci/run` the continuous integration
