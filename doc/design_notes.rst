@@ -495,8 +495,8 @@ Fix
 Seen
   In the review of the signed-off chain the law bench at tt read the
   wide-span gain falling by up to 8.5 mdB a step between VCTRL 1.70 and
-  1.85 V at -20 C, where the law is all but flat. On the design (``make law`` on commit 36578ba, 0.05 V steps) the
-  slope stays above 1 dB/V from 0.20 V (0.25 V at 120 C) up to 1.65 V at
+  1.85 V at -20 C, where the law is all but flat. On the design (``make
+  law`` on commit 36578ba, 0.05 V steps) the slope stays above 1 dB/V from 0.20 V (0.25 V at 120 C) up to 1.65 V at
   all three temperatures, and beyond it the gain falls by 0.021 dB from
   1.70 to 1.95 V at -20 C and by 0.007 dB from 1.75 to 1.90 V at 27 C. At
   120 C it does not fall.

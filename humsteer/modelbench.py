@@ -116,7 +116,8 @@ def base_bias(cards):
         for base, drive in (("bp", "DP"), ("bn", "DN")):
             if sorted(nets) == sorted([base, "vb"]):
                 changes[words[0].lower()] = {1 + nets.index("vb"): drive}
-    if sorted(next(iter(change.values())) for change in changes.values()) != ["DN", "DP"]:
+    drives = sorted(drive for change in changes.values() for drive in change.values())
+    if drives != ["DN", "DP"]:
         raise BenchError(f"gain_stage has not one rppd from VB to each of BP and BN: {sorted(changes)}")
     return changes
 
