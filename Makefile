@@ -15,6 +15,7 @@ JOBS ?= 4
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv test char chain law plots bench corners crossings fine30 drift30 vce-samples vce-sweep \
+        logic cosim flow code \
         compression-long two-tone noise-budget signoff layout layout-png clean
 
 all: test chain
@@ -34,6 +35,20 @@ test: venv
 
 char: venv
 	$(PYTHON) char/tables.py
+
+# ----------------------------------------------------------------------------
+# Gain-code logic
+# ----------------------------------------------------------------------------
+logic:
+	bash tb/run.sh
+
+# the logic for ngspice's d_cosim, read by the ramp bench
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/gain_code_cosim.vvp benches/parts/gain_code_cosim.sv rtl/gain_code.sv
+
+flow:
+	flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -63,6 +78,10 @@ law: venv layout
 
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the datasheet's gain against code at -20, 27 and 120 C
+code: venv layout
+	signoff sim $(CONFIG) code --corner tt --at temp=-20,27,120 -j 3 --out build/code
 
 corners: venv
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
@@ -129,11 +148,12 @@ two-tone: venv
 # ----------------------------------------------------------------------------
 RUN ?= build/signoff/humsteer
 LAW ?= build/law
+CODE ?= build/code
 LAYOUT ?= build/layout
 
 # RUN is a whole sign-off run (its spec/BENCH/tt folders), LAW what make law writes
 plots: venv
-	$(PYTHON) -m humsteer.plots all --run $(RUN) --law $(LAW) --layout $(LAYOUT) --out doc
+	$(PYTHON) -m humsteer.plots all --run $(RUN) --law $(LAW) --code $(CODE) --layout $(LAYOUT) --out doc
 
 signoff: venv
 	signoff run $(CONFIG)

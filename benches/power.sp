@@ -17,6 +17,7 @@ alter @VREFS[dc] = 0
 alter @VCTRLS[dc] = 0
 alter @VMIXCC[dc] = 0
 alter @VMIXB[dc] = 0
+alter @VDVDD[dc] = 0
 
 let j = 0
 while j < 3
@@ -25,7 +26,9 @@ while j < 3
   tran 20n 15u
   meas tran supply avg i(VCC) from=12u to=15u
   meas tran level avg v(vcc) from=12u to=15u
-  echo "$&vc $&level $&supply" >> power.txt
+  meas tran logic avg i(VDVDD) from=12u to=15u
+  meas tran logic_level avg v(dvdd) from=12u to=15u
+  echo "$&vc $&level $&supply $&logic_level $&logic" >> power.txt
   let j = j + 1
 end
 .endc

@@ -12,9 +12,17 @@
 .include circuits/span_select.sp
 .include circuits/steering.sp
 .include circuits/stage_bias.sp
+.include circuits/dvdd_detect.sp
+.include circuits/level_shifter.sp
+.include circuits/code_dac.sp
+.include circuits/mode_switch.sp
 .include circuits/input_stage.sp
 .include benches/parts/fixture.sp
 .include benches/parts/controls.sp
+
+* The drawn stages' corners carry no logic supply. DVDD only has to be valid
+* here, where the logic is held in reset and the amplifier follows VCTRL.
+.param dvdd = 1.2
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 

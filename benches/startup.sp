@@ -1,14 +1,20 @@
 * Humsteer start-up bench
 * ----------------------------------------------------------------------------
-* startup.sp  Bias settling after 1 us and 50 us supply ramps
+* startup.sp  Bias settling after supply ramps, logic supply late or early
 * ----------------------------------------------------------------------------
 .include benches/parts/fixture.sp
 .include benches/parts/controls_ramp.sp
 VCC  vcc 0 dc {vdd} pwl(0 0 1u {vdd})
 VSIG sig 0 dc 0
+.csparam vddc = {vdd}
+.csparam dvddc = {dvdd}
 
 .control
 set filetype=ascii
+
+* VT is made before the first analysis, so that it lives in the constant
+* plot and stays visible from every analysis plot.
+let vt = boltz*($temp + 273.15)/echarge
 
 * working point at the full supply (the dc value of VCC); the PTAT probe is
 * the drop on R1 of the core (VT ln16 when it runs), the reference probe the
@@ -23,6 +29,12 @@ let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
 echo "working" > working.txt
 echo "$&supply $&ptat $&reference $&control" >> working.txt
 
+* steering input in the VCTRL mode, in VT, with DVDD valid and the logic in
+* reset
+let steering = (v(xdut.vfp) - v(xdut.vfn))/vt
+echo "steering" > steering.txt
+echo "$&steering" >> steering.txt
+
 * 1 us ramp
 * A source's dc value sets the transient's first operating point, so every
 * ramped source is set to 0 V there and each ramp starts from an unpowered
@@ -32,6 +44,7 @@ alter @VREFS[dc] = 0
 alter @VCTRLS[dc] = 0
 alter @VMIXCC[dc] = 0
 alter @VMIXB[dc] = 0
+alter @VDVDD[dc] = 0
 tran 10n 25u
 let supply = -i(VCC)
 let ptat = v(xdut.xptat.e8)
@@ -54,5 +67,27 @@ let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
 let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
 write start1.raw v(vcc) supply ptat reference control
+
+* DVDD held at 0 for 50 us after a 1 us ramp of VCC, then ramped over 1 us
+alter @VCC[pwl] = [ 0 0 1u $&vddc ]
+alter @VREFS[pwl] = [ 0 0 0.9u 1.2 ]
+alter @VCTRLS[pwl] = [ 0 0 0.9u 1.2 ]
+alter @VMIXB[pwl] = [ 0 0 0.9u 1.3 ]
+alter @VMIXCC[pwl] = [ 0 0 0.9u $&vddc ]
+alter @VDVDD[pwl] = [ 0 0 51u 0 52u $&dvddc ]
+tran 50n 60u 0 20n
+let steering = (v(xdut.vfp) - v(xdut.vfn))/vt
+write start2.raw v(vcc) v(dvdd) steering
+
+* DVDD ramped over 1 us, then VCC 5 us later
+alter @VCC[pwl] = [ 0 0 5u 0 6u $&vddc ]
+alter @VREFS[pwl] = [ 0 0 5u 0 5.9u 1.2 ]
+alter @VCTRLS[pwl] = [ 0 0 5u 0 5.9u 1.2 ]
+alter @VMIXB[pwl] = [ 0 0 5u 0 5.9u 1.3 ]
+alter @VMIXCC[pwl] = [ 0 0 5u 0 5.9u $&vddc ]
+alter @VDVDD[pwl] = [ 0 0 1u $&dvddc ]
+tran 50n 25u 0 20n
+let steering = (v(xdut.vfp) - v(xdut.vfn))/vt
+write start3.raw v(vcc) v(dvdd) steering
 .endc
 .end

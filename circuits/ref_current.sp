@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ref_current.sp  VREF over rsil reference current, IREF = VREF / RR
 * ----------------------------------------------------------------------------
-.subckt ref_current VCC GND VREF IREF
+.subckt ref_current VCC GND VREF IREF GATE
 
 * ----------------------------------------------------------------------------
 * error amplifier, hv NMOS pair with PMOS mirror

@@ -45,7 +45,7 @@ Fix
   across the follower.
 
 1.3 Operating points of mismatch samples fell to transient ones
-----------------------------------------------------------------
+---------------------------------------------------------------
 
 Seen
   ``sim fine tt`` ran past 15 minutes. Samples 5, 6, 7 and 9 logged "Dynamic
@@ -519,6 +519,86 @@ Fix
   to 1.65 V, and the gain code, which is later work, is to keep its codes
   there.
 
+1.19 Tap-tree code DAC tripled the chain's operating point
+----------------------------------------------------------
+
+Seen
+  The first code DAC was a string of rsil units from an IREF copy, tapped
+  by a six-level tree of switches that the Gray lines of the code drove
+  through six level shifters, with an hv amplifier holding the tapped
+  unit at 16 units above VREF and driving a second control divider. Its
+  codes met the code rows at tt, but one operating point and one ac point
+  of the chain took 12.4 s and 2852 Newton iterations against 4.3 s and
+  about 2100 before it (both decks taken from ``sim steer tt`` and ``sim
+  code tt`` on the working tree, one ngspice on one thread). The matrix
+  load per iteration had grown from 1.33 to 2.76 ms.
+Cause
+  The tree alone holds 126 switches (252 with transmission gates), the
+  six shifters 84 devices, and each sg13 MOS is a PSP model compiled by
+  OpenVAF, which cost about 4 us a load here. Every bench of the chain
+  carries the DAC, and most of them are made of operating points.
+Fix
+  A DAC of current units at the control pair's input (circuits/code_dac.sp):
+  one hv NMOS unit for each code step, its source on the logic's
+  thermometer line, so that a line turns its unit off and each code step
+  turns one unit off. Only DSEL needs a shifter. It holds 66 MOS where the
+  tree DAC and its six Gray-line shifters held 223, and the same deck took
+  7.1 s and 2912 iterations for an operating point and an ac point (``sim
+  code tt`` on the new DAC). The gain still moves one code a step and
+  stays monotonic whatever the units' mismatch.
+
+1.20 Switch tree of NMOS alone without an operating point
+---------------------------------------------------------
+
+Seen
+  In the tap-tree DAC of 1.19, with NMOS switches alone, the block's
+  operating point failed at code 2 and at no other code (``scripts/spice_run.sh``
+  on the DAC block at tt), with "Timestep too small" on the top of the
+  string.
+Cause
+  The tapped node sat at 1.29 V, where an hv NMOS with its gate at 2.25 V
+  barely conducts. A guess of the solver with the amplifier's output high
+  put every tap above that, turned every switch on the path off, and left
+  the amplifier's input without a DC path.
+Fix
+  A 1 Mohm rhigh from the tree's root to the amplifier's other input held
+  the root where the loop puts it and cured the operating point. The
+  current-unit DAC of 1.19 has no tree.
+
+1.21 Code 16 spread by 1 dB over temperature
+--------------------------------------------
+
+Seen
+  The law bench at -20, 27 and 120 C (``make law`` on commit 36578ba) gave
+  the gain at VCTRL 0.90 V as -12.37, -12.86 and -13.42 dB, a spread of
+  1.05 dB, where code 16 of the planned codes sits. Codes fixed in VCTRL
+  would miss the code_drift limit of 1 dB at tt already.
+Cause
+  Below VREF the law is steeper hot than cold: the gain at a control
+  voltage below VREF moves as if the control span were about 4% wider at
+  120 C than at -20 C. The drift row at mid control does not see it,
+  because the law does not move at VREF.
+Fix
+  The DAC's output resistor RB is 12% rppd, whose temperature coefficient
+  is 170 ppm/K against 3100 ppm/K of rsil, so each code's distance from
+  VREF falls by about 250 ppm/K with the units' own mirror. ``sim code tt``
+  then read code.drift_db 0.297 dB.
+
+1.22 Mode change stepped the gain by 1.35 dB
+--------------------------------------------
+
+Seen
+  The ramp bench at tt read ramp.max_step_db 1.355 dB. The steering
+  voltage rang by 0.1 VT for about 20 ns after each change of mode, both
+  with VCTRL matched to code 32's gain within 0.04 VT.
+Cause
+  The mode switch's four transmission gates took the DSEL shifter's 2 ns
+  edges, and the charge of their channels reached the control pair's
+  inputs faster than the 2 kohm sources could drain it.
+Fix
+  A 200 kohm rhigh in each gate line stretches the edges to about 15 ns.
+  The same bench then read 0.759 dB, the step from code 31 to 32.
+
 2 Bench and measurement failures
 ================================
 
@@ -654,7 +734,7 @@ Fix
   gain and added 0.12 dB of noise figure at slow_hot.
 
 2.10 Law bench lost single operating points on the split core
---------------------------------------------------------------
+-------------------------------------------------------------
 
 Seen
   ``make chain`` stopped with "Transient op failed" on one of the law
@@ -674,7 +754,7 @@ Fix
   the gain-law plot was made again.
 
 2.11 Noise of every device counted twice
------------------------------------------
+----------------------------------------
 
 Seen
   The first ``sim model tt`` stopped at its own check: the device
@@ -690,7 +770,7 @@ Fix
   output density within 0.1% (``test_noise_groups_sum_each_device_once``).
 
 2.12 Balun model without the input's common mode
--------------------------------------------------
+------------------------------------------------
 
 Seen
   With the stage-1 input taken as one differential impedance, the model's
@@ -729,7 +809,7 @@ Fix
   stage law that misses its own sweep by more than 1 dB fails the bench.
 
 2.14 Stage sweep with the steering pair driven from sources
-------------------------------------------------------------
+-----------------------------------------------------------
 
 Seen
   The first stage sweep drove the steering pair's bases from two sources at
@@ -755,7 +835,7 @@ Fix
   fast_hot`` then ran with no failed or transient operating point.
 
 2.15 Short-RE fault without an operating point at fast_hot
------------------------------------------------------------
+----------------------------------------------------------
 
 Seen
   In run ``ci-6114f81`` (``.ci/run`` on commit 6114f81) every row was met,
@@ -775,7 +855,7 @@ Fix
   (gain_min_db -24.51 and -7.71 dB).
 
 2.16 Chain deck lost single points after the input stage was scaled
---------------------------------------------------------------------
+-------------------------------------------------------------------
 
 Seen
   On the input stage scaled for noise (commit f4a2a31) ``sim model
@@ -799,6 +879,66 @@ Fix
   RE, and every converged gain was the same as without the guess to the
   last printed digit. ``sim model`` at the five corners on commit d5eb207
   met every model row.
+
+2.17 Logic spent after the first analysis of a deck
+---------------------------------------------------
+
+Seen
+  The first ramp bench took its static law from ac points and then ran
+  the transient in one deck. The transient failed with "mismatched
+  XSPICE/co-simulator input counts: 13/0" and "This VVP simulation has
+  already run and can not be reused".
+Cause
+  ngspice's Icarus link runs the compiled logic once in a process, and
+  every analysis sets up the co-simulation again.
+Fix
+  The ramp bench is a command bench (``humsteer/rampbench.py``) that runs
+  two plain decks, benches/ramp_law.sp without the logic and
+  benches/ramp.sp with it and a single transient.
+
+2.18 Static law read from small-signal node values
+--------------------------------------------------
+
+Seen
+  The static law of the ramp bench read a steering voltage of 0.0002 VT at
+  every control.
+Cause
+  After an ac analysis the node vectors hold the small-signal response,
+  not the operating point.
+Fix
+  The steering voltage of the law comes from a dc sweep over the same
+  controls, and the gain from one ac point at each.
+
+2.19 Logic outputs missing from ngspice
+---------------------------------------
+
+Seen
+  With the 63 thermometer lines in one 64-bit output port of the logic's
+  wrapper, no line reached ngspice, and the demo deck's measures came back
+  empty.
+Cause
+  ngspice's Icarus shim carries each port as one 32-bit word.
+Fix
+  The wrapper splits the outputs over two 32-bit ports, which the shim
+  joins in order on the instance line. The wrapper also sets a timescale
+  of 1 ns, because Icarus's own unit of 1 s held every output until the
+  next whole second, and the input bridges switch at one threshold,
+  because an unknown level between two thresholds reached the logic as a
+  second clock edge and ramped the code twice as fast.
+
+2.20 Vectors of the new benches lost between analyses
+-----------------------------------------------------
+
+Seen
+  The first code bench stopped at the codes over temperature with 'RHS
+  "j + 1" invalid', and the first start-up runs with DVDD late and early
+  wrote nothing ("no writable vector found").
+Cause
+  As in 2.1: vectors made by let after an analysis live in that
+  analysis's plot, and a later analysis cannot see them.
+Fix
+  Every vector that a later analysis uses is made before the first one,
+  and the start-up ramps take the supply from a parameter.
 
 3 Bench run times
 =================

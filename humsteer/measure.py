@@ -32,6 +32,11 @@ EMPTY_DB = 60.0               # a stimulus channel this far under its weakest ca
 FLOOR_RATIO = 1e-7
 BIN_TOLERANCE = 1e-8          # bins; an offset of 1e-8 bin leaks -160 dBc into the next bin
 UNIFORM_TOLERANCE = 1e-6      # of the mean step
+CODES = 64                    # gain codes 0 to 63
+DRIFT_CODES = (16, 32, 48)    # codes whose gain is read over temperature
+DRIFT_TEMPS = (-20, 27, 120)  # C
+RAMP_TOLERANCE_VT = 0.05      # settled steering voltage
+BIAS_SETTLED_S = 10e-6        # the start-up limit, after VCC crosses 90%
 
 
 class MeasureError(ValueError):
@@ -218,6 +223,70 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
             share = (low_gain - target) / (low_gain - high_gain)
             return low_level + share * (high_level - low_level)
     raise MeasureError(f"the gain never fell {drop_db} dB below {reference:.2f} dB up to {pairs[-1][0]} dBm")
+
+
+def code_figures(gains_db):
+    """Range, smallest and largest step and distance from the end-point line of a code sweep."""
+    gains = list(gains_db)
+    if len(gains) < 3:
+        raise MeasureError(f"code sweep has {len(gains)} codes, fewer than 3")
+    last = len(gains) - 1
+    steps = [high - low for low, high in zip(gains, gains[1:])]
+    line = [gains[0] + (gains[last] - gains[0]) * code / last for code in range(len(gains))]
+    return {"range_db": gains[last] - gains[0], "min_step_db": lowest(steps), "max_step_db": highest(steps),
+            "linearity_db": highest(abs(gain - straight) for gain, straight in zip(gains, line))}
+
+
+def law_lookup(steering, gains_db):
+    """Gain in dB at a steering voltage, interpolated on a static law of rising steering."""
+    points = sorted(zip(steering, gains_db))
+    if len(points) < 3:
+        raise MeasureError(f"static law has {len(points)} points, fewer than 3")
+    if any(high[0] - low[0] <= 0 for low, high in zip(points, points[1:])):
+        raise MeasureError("static law's steering voltage does not rise with the control")
+
+    def gain(value):
+        if not points[0][0] <= value <= points[-1][0]:
+            raise MeasureError(f"steering voltage {value:.4g} VT is outside the static law "
+                               f"({points[0][0]:.4g} to {points[-1][0]:.4g} VT)")
+        return float(numpy.interp(value, [p[0] for p in points], [p[1] for p in points]))
+    return gain
+
+
+def ramp_figures(times, steering, gain, events, tolerance_vt=RAMP_TOLERANCE_VT):
+    """Settling time, gain overshoot and largest gain step of a ramp record.
+
+    events maps a name to its window (start, end) in seconds. The window named
+    settle is a load of a far code: its final value is the last sample in the
+    window, and the overshoot is the gain beyond that value in the direction
+    of travel. Every other window is a single step, read as the largest gain
+    distance from the value just before it starts.
+    """
+    def window(start, end):
+        inside = [(t, v) for t, v in zip(times, steering) if start <= t <= end]
+        before = [v for t, v in zip(times, steering) if t < start]
+        if len(inside) < 3 or not before:
+            raise MeasureError(f"ramp record holds no window from {start:g} to {end:g} s")
+        return before[-1], inside
+
+    if "settle" not in events or len(events) < 2:
+        raise MeasureError(f"ramp events {sorted(events)} lack the settle window or a step")
+    start, end = events["settle"]
+    first, inside = window(start, end)
+    final = inside[-1][1]
+    outside = [t for t, v in inside if abs(v - final) > tolerance_vt]
+    settle = (outside[-1] - start) if outside else 0.0
+    if outside and outside[-1] >= inside[-2][0]:
+        raise MeasureError("steering voltage had not settled by the end of its window")
+    direction = 1.0 if final >= first else -1.0
+    overshoot = max(0.0, highest(direction * (gain(v) - gain(final)) for _, v in inside))
+    step = 0.0
+    for name, (start, end) in events.items():
+        if name == "settle":
+            continue
+        first, inside = window(start, end)
+        step = max(step, highest(abs(gain(v) - gain(first)) for _, v in inside))
+    return {"settle_us": settle * 1e6, "overshoot_db": overshoot, "max_step_db": step}
 
 
 def settle_time(times, values, target, start, tolerance=0.02):
@@ -589,6 +658,49 @@ def useful_range(points, least_slope=1.0):
             "fold_db": fold, "fold_from_v": fold_from, "fold_to_v": fold_to}
 
 
+def bench_code(folder, args):
+    rows = table(folder / "code.txt", 3)           # temp code magnitude
+    sweep, probes = rows[:CODES], rows[CODES:]
+    if [int(row[1]) for row in sweep] != list(range(CODES)) or any(row[1] % 1 for row in sweep):
+        raise MeasureError(f"code sweep is not codes 0 to {CODES - 1} in order")
+    if len({row[0] for row in sweep}) != 1:
+        raise MeasureError("code sweep at more than one temperature")
+    figures = code_figures(gain_db(row[2]) for row in sweep)
+    if len(probes) != len(DRIFT_CODES) * len(DRIFT_TEMPS):
+        raise MeasureError(f"code drift has {len(probes)} readings, not {len(DRIFT_CODES) * len(DRIFT_TEMPS)}")
+    by_code = {}
+    for temp, code, magnitude in probes:
+        by_code.setdefault(code, {})[temp] = gain_db(magnitude)
+    if sorted(by_code) != list(DRIFT_CODES) or any(sorted(gains) != list(DRIFT_TEMPS) for gains in by_code.values()):
+        raise MeasureError(f"code drift needs codes {DRIFT_CODES} at {DRIFT_TEMPS} C, got {sorted(by_code)}")
+    figures["drift_db"] = highest(spread(gains.values()) for gains in by_code.values())
+    return figures
+
+
+def bench_ramp(folder, args):
+    steering = {round(vctrl, 4): value for vctrl, value in table(folder / "ramp_steer.txt", 2)}
+    law = table(folder / "ramp_law.txt", 2)         # vctrl magnitude
+    if sorted(steering) != sorted(round(vctrl, 4) for vctrl, _ in law):
+        raise MeasureError("static law's gains and steering voltages are not at the same controls")
+    gain = law_lookup([steering[round(vctrl, 4)] for vctrl, _ in law], [gain_db(magnitude) for _, magnitude in law])
+    path = folder / "ramp_events.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    events = {}
+    for words in (line.split() for line in path.read_text().splitlines()[1:] if line.strip()):
+        try:
+            name, start, end = words[0], float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"ramp event {' '.join(words)!r} is not a name and two times") from None
+        if len(words) != 3 or name in events or not start < end:
+            raise MeasureError(f"ramp event {' '.join(words)!r} is repeated or garbled")
+        events[name] = (start * 1e-9, end * 1e-9)
+    plot = raw.only(folder / "ramp.raw")
+    times = [value.real for value in plot["time"]]
+    steering = [value.real for value in plot["vs"]]
+    return ramp_figures(times, steering, gain, events)
+
+
 def bench_law(folder, args):
     rows = table(folder / "law.txt", 4)         # temp range vctrl magnitude
     if len({row[0] for row in rows}) != 1:
@@ -618,10 +730,11 @@ def bench_two_tone(folder, args):
 
 
 def bench_power(folder, args):
-    rows = table(folder / "power.txt", 3)          # vctrl vdd supply current
+    rows = table(folder / "power.txt", 5)          # vctrl vdd supply dvdd logic-supply current
     if len(rows) < 3:
         raise MeasureError("power needs three control settings")
-    return {"power_mw": highest(row[1] * abs(row[2]) * 1e3 for row in rows)}
+    return {"power_mw": highest((row[1] * abs(row[2]) + row[3] * abs(row[4])) * 1e3 for row in rows),
+            "dvdd_ua": highest(abs(row[4]) * 1e6 for row in rows)}
 
 
 def bench_headroom(folder, args):
@@ -687,7 +800,29 @@ def bench_startup(folder, args):
             if found > settle:
                 settle, slowest = found, f"{probe} after ramp {index}"
     print(f"note: slowest to settle is {slowest}")
-    return {"settle_us": settle * 1e6}
+    return {"settle_us": settle * 1e6, "dvdd_error_vt": dvdd_error(folder)}
+
+
+def dvdd_error(folder, runs=("start2.raw", "start3.raw")):
+    """Largest distance of the steering input from its VCTRL-mode value once the bias has settled.
+
+    In these runs the logic is held in reset, and DVDD is absent for part of
+    each, so the whole record after VCC's ramp and the bias settling time
+    must keep the VCTRL-mode value.
+    """
+    reference = table(folder / "steering.txt", 1)[0][0]
+    worst = 0.0
+    for name in runs:
+        plot = raw.only(folder / name)
+        times = [value.real for value in plot["time"]]
+        supply = [value.real for value in plot["v(vcc)"]]
+        steering = [value.real for value in plot["steering"]]
+        start = crossing_time(times, supply, 0.9 * max(supply)) + BIAS_SETTLED_S
+        window = [abs(value - reference) for t, value in zip(times, steering) if t >= start]
+        if len(window) < 10:
+            raise MeasureError(f"{name}: {len(window)} samples after the bias has settled, fewer than 10")
+        worst = max(worst, max(window))
+    return worst
 
 
 def double_injection(voltage_plot, current_plot):
@@ -776,7 +911,8 @@ BENCHES = {"law": bench_law, "gain": bench_gain, "compression": bench_compressio
            "fine": bench_fine, "power": bench_power, "headroom": bench_headroom,
            "startup": bench_startup, "loop": bench_loop, "steer": bench_steer,
            "stage1": bench_stage1, "stage2": bench_stage2, "two_tone": bench_two_tone,
-           "noise_budget": bench_noise_budget}
+           "noise_budget": bench_noise_budget, "code": bench_code,
+           "ramp": bench_ramp}
 
 
 def main(argv=None):

@@ -24,6 +24,9 @@ from . import measure, model, raw, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# the logic supply and gain-code lines of the top cell, as lines.sp names them
+LINES = "dvdd dsel " + " ".join(f"th{k}" for k in range(63))
+
 # Control points of the stage sweep, wide span. They fall between the chain's
 # own points, so that the comparison is made where the stage laws were not
 # swept, and they run past both ends of the control range.
@@ -182,7 +185,7 @@ def stage_deck(header, netlist, controls):
               "XSRC src rfp_s rfn_s rfsource",
               "VPRP rfp_s rfip dc 0",
               "VPRN rfn_s rfin dc 0",
-              "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range humsteer",
+              f"XDUT vcc 0 rfip rfin rfop rfon vctrl vref range {LINES} humsteer",
               "XMIX rfop rfon mixcc 0 mixb mixerload",
               *CONTROL,
               f"compose controls values {' '.join(f'({value})' for value in controls)}",
@@ -218,7 +221,7 @@ def large_signal_deck(header, netlist, variant, controls):
     parts = [variant, ROOT / "benches/parts/mixer.sp", ROOT / "benches/parts/controls.sp"]
     lines = head("large-signal transfer", header, netlist, parts)
     lines += ["VCC  vcc 0 {vdd}",
-              "XDUT vcc 0 rfip rfin rfop rfon vctrl vref range vb dp2 dn2 dp3 dn3 humsteer_driven",
+              f"XDUT vcc 0 rfip rfin rfop rfon vctrl vref range {LINES} vb dp2 dn2 dp3 dn3 humsteer_driven",
               "XMIX rfop rfon mixcc 0 mixb mixerload",
               "VSWEEP sweep 0 dc 0",
               f"EX1  dp1 dn1 sweep 0 {DRIVE['stage1']}",

@@ -226,6 +226,35 @@ def law(folders, target, source):
     return save(figure, target)
 
 
+def code_law(folders, target, source):
+    """Gain against code of one or more runs of the code bench, each at one temperature."""
+    figure, (gains, steps) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    styles = {-20.0: "b", 27.0: "k", 120.0: "r"}
+    drawn = 0
+    for folder in folders:
+        rows = table(Path(folder) / "code.txt", 3)[:64]      # temp code magnitude
+        if [int(row[1]) for row in rows] != list(range(64)):
+            raise PlotError(f"{folder}: code sweep is not codes 0 to 63")
+        temp = rows[0][0]
+        curve = [gain_db(row[2]) for row in rows]
+        label = f"{temp:.0f} C"
+        gains.plot(range(64), curve, styles.get(temp, "g") + "-", label=label)
+        steps.plot(range(1, 64), np.diff(curve), styles.get(temp, "g") + ".-", label=label, markersize=3)
+        drawn += 1
+    if not drawn:
+        raise PlotError(f"{source}: no code sweep")
+    gains.set_ylabel("Gain at 1550 MHz (dB)")
+    steps.set_ylabel("Step (dB)")
+    steps.set_xlabel("Code")
+    for axis in (gains, steps):
+        axes_grid(axis)
+    gains.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, source)
+    return save(figure, target)
+
+
 def gain_frequency(run, target):
     folder = bench_folder(run, "gain")
     figure, axis = plt.subplots(figsize=(6, 4))
@@ -387,7 +416,7 @@ def drawing(gds, target):
 RUN_PLOTS = {"gain_frequency": gain_frequency, "compression": compression, "noise_gain": noise_gain,
              "model_agreement": model_agreement, "spectra": spectra}
 DRAWN = ["input_stage", "gain_stage"]
-PLOTS = ["gain_law", *RUN_PLOTS, *DRAWN]
+PLOTS = ["gain_law", "code_law", *RUN_PLOTS, *DRAWN]
 
 
 def draw(name, args, target):
@@ -398,6 +427,14 @@ def draw(name, args, target):
         if not folders:
             raise PlotError(f"{args.law}: no run of the law bench at {CORNER}")
         return law(folders, target, f"{args.law}, bench law, corner {CORNER}")
+    if name == "code_law":
+        if args.code is None:
+            raise PlotError("no run folder given for the code bench over temperature")
+        folders = sorted((Path(args.code) / "spec" / "code").glob(f"{CORNER}_temp*"),
+                         key=lambda folder: float(folder.name.split("_temp_")[1]))
+        if not folders:
+            raise PlotError(f"{args.code}: no run of the code bench at {CORNER} over temperature")
+        return code_law(folders, target, f"{args.code}, bench code, corner {CORNER}")
     if name in DRAWN:
         if args.layout is None:
             raise PlotError("no layout folder given for the drawn cells")
@@ -410,6 +447,7 @@ def main(argv=None):
     parser.add_argument("plot", choices=["all", *PLOTS])
     parser.add_argument("--run", help="folder of a signoff run or sim, holding spec/BENCH/tt")
     parser.add_argument("--law", help="folder of the law bench's run")
+    parser.add_argument("--code", help="folder of the code bench's run at -20, 27 and 120 C")
     parser.add_argument("--layout", help="folder of the drawn cells' GDS files, as make layout writes them")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     args = parser.parse_args(argv)

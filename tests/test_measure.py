@@ -271,8 +271,17 @@ def test_steer_with_one_temperature_fails(tmp_path):
 
 
 def test_power_picks_largest(tmp_path):
+    rows = "0.2 2.5 -0.012 1.2 -2e-6\n1.2 2.5 -0.014 1.2 -1e-6\n2.2 2.5 -0.013 1.2 -3e-6\n"
+    (tmp_path / "power.txt").write_text("power\n" + rows)
+    figures = measure.bench_power(tmp_path, None)
+    assert figures["power_mw"] == pytest.approx(35.0 + 1.2e-3)
+    assert figures["dvdd_ua"] == pytest.approx(3.0)
+
+
+def test_power_without_the_logic_supply_fails(tmp_path):
     (tmp_path / "power.txt").write_text("power\n0.2 2.5 -0.012\n1.2 2.5 -0.014\n2.2 2.5 -0.013\n")
-    assert measure.bench_power(tmp_path, None)["power_mw"] == pytest.approx(35.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_power(tmp_path, None)
 
 
 # ----------------------------------------------------------------------------
@@ -304,7 +313,22 @@ def startup_run(folder, control_final=0.4, working_control=0.4):
             rows.append([t, 2.5 * ramp, 0.0115 * settle, 0.0558 * settle, 1.2 * settle, control])
         write_raw(folder / f"start{index}.raw", "Transient Analysis",
                   ["time", "v(vcc)", "i(supply)", "v(ptat)", "v(reference)", "v(control)"], rows)
+    dvdd_runs(folder)
     return argparse.Namespace(probes=["ptat:0.02", "reference:0.6", "control:0.1"])
+
+
+def dvdd_runs(folder, late=0.03, early=0.02, reference=-1.5):
+    """Steering records of the late and early DVDD runs, each off its VCTRL-mode value by a known bump."""
+    (folder / "steering.txt").write_text(f"steering\n{reference}\n")
+    times = [k * 0.1e-6 for k in range(400)]
+    for name, vcc_at, bump_at, bump in (("start2", 0.0, 30e-6, late), ("start3", 5e-6, 20e-6, early)):
+        rows = []
+        for t in times:
+            ramp = min(max(t - vcc_at, 0.0) / 1e-6, 1.0)
+            # an excursion of 1 VT during the bias settling, which is not read
+            wake = 1.0 if vcc_at <= t < vcc_at + 8e-6 else 0.0
+            rows.append([t, 2.5 * ramp, 1.2, reference + wake + bump * math.exp(-((t - bump_at) / 1e-6) ** 2)])
+        write_raw(folder / f"{name}.raw", "Transient Analysis", ["time", "v(vcc)", "v(dvdd)", "steering"], rows)
 
 
 def test_startup_settles_known_time(tmp_path):
@@ -318,6 +342,19 @@ def test_startup_with_dead_control_path_fails(tmp_path):
         measure.bench_startup(tmp_path, startup_run(tmp_path, control_final=0.001))
     with pytest.raises(measure.MeasureError, match="floor"):
         measure.bench_startup(tmp_path, startup_run(tmp_path, control_final=0.001, working_control=0.001))
+
+
+def test_dvdd_error_reads_the_larger_bump_after_settling(tmp_path):
+    for late, early in ((0.03, 0.02), (0.02, 0.03)):
+        dvdd_runs(tmp_path, late, early)
+        assert measure.dvdd_error(tmp_path) == pytest.approx(0.03, abs=1e-4)
+
+
+def test_dvdd_error_without_a_run_fails(tmp_path):
+    dvdd_runs(tmp_path)
+    (tmp_path / "start3.raw").unlink()
+    with pytest.raises(raw.RawError):
+        measure.dvdd_error(tmp_path)
 
 
 def test_probe_floors():
@@ -334,8 +371,10 @@ def test_startup_deck_writes_every_probe_of_the_post_line():
     probes = [name for name, _ in measure.probe_floors(words[words.index("--probes") + 1:])]
     assert "control" in probes
     deck = (root / benches["startup"]["deck"]).read_text().lower()
-    writes = [line.split()[2:] for line in deck.splitlines() if line.startswith("write start")]
+    writes = [line.split()[2:] for line in deck.splitlines() if line.startswith(("write start0", "write start1"))]
     assert len(writes) == 2 and all(written == ["v(vcc)", "supply", *probes] for written in writes)
+    for name in ("start2", "start3"):
+        assert f"write {name}.raw v(vcc) v(dvdd) steering" in deck
     assert f'echo "$&supply {" ".join(f"$&{name}" for name in probes)}" >> working.txt' in deck
 
 
@@ -1065,3 +1104,130 @@ def test_compression_plot_reads_the_known_cubic(tmp_path):
     assert levels == list(range(-20, 13))
     assert gains[0] == pytest.approx(20 * math.log10(2.0), abs=0.05)
     assert measure.compression_point(levels, gains) == pytest.approx(expected, abs=0.1)
+
+
+def code_table(gain, drift=lambda code, temp: 0.0, temp=27.0):
+    """A code bench's table: gain(code) in dB at temp, then the drift codes over temperature."""
+    magnitude = lambda db: measure.SOURCE_AVAILABLE_V * 10 ** (db / 20)
+    lines = ["code"] + [f"{temp} {code} {magnitude(gain(code)):.12e}" for code in range(64)]
+    lines += [f"{t} {code} {magnitude(gain(code) + drift(code, t)):.12e}"
+              for t in (-20, 27, 120) for code in (16, 32, 48)]
+    return lines
+
+
+def test_code_figures_of_a_known_law(tmp_path):
+    # 0.75 dB a code, one step of 0.25 dB at code 10 and one of 1.25 dB at code 40
+    gain = lambda code: 0.75 * code - 0.5 * (code > 10) + 0.5 * (code > 40)
+    drift = lambda code, temp: {16: 0.002, 32: 0.006, 48: 0.004}[code] * (temp + 20)
+    (tmp_path / "code.txt").write_text("\n".join(code_table(gain, drift)) + "\n")
+    figures = measure.bench_code(tmp_path, None)
+    assert figures["range_db"] == pytest.approx(47.25, abs=1e-6)
+    assert figures["min_step_db"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["max_step_db"] == pytest.approx(1.25, abs=1e-6)
+    assert figures["linearity_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["drift_db"] == pytest.approx(0.84, abs=1e-6)
+
+
+def test_code_linearity_against_the_end_point_line():
+    # a bow of 1 dB at mid code on a straight 48 dB line, in both directions
+    for sign in (1, -1):
+        gains = [0.75 * code + sign * (1 - ((code - 31.5) / 31.5) ** 2) for code in range(64)]
+        figures = measure.code_figures(gains)
+        assert figures["linearity_db"] == pytest.approx(max(1 - ((c - 31.5) / 31.5) ** 2 for c in range(64)), abs=1e-9)
+        assert figures["range_db"] == pytest.approx(47.25, abs=1e-9)
+
+
+def test_code_step_down_reads_negative():
+    gains = [0.75 * code for code in range(64)]
+    gains[20] = gains[19] - 0.1
+    figures = measure.code_figures(gains)
+    assert figures["min_step_db"] == pytest.approx(-0.1, abs=1e-9)
+    assert figures["max_step_db"] == pytest.approx(0.75 * 21 - gains[20], abs=1e-9)
+
+
+def test_code_sweep_out_of_order_fails(tmp_path):
+    lines = code_table(lambda code: 0.75 * code)
+    lines[5], lines[6] = lines[6], lines[5]
+    (tmp_path / "code.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_code(tmp_path, None)
+
+
+def test_code_drift_reading_missing_fails(tmp_path):
+    lines = code_table(lambda code: 0.75 * code)[:-1]
+    (tmp_path / "code.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_code(tmp_path, None)
+
+
+def test_code_truncated_row_fails(tmp_path):
+    lines = code_table(lambda code: 0.75 * code)
+    lines[30] = lines[30].rsplit(" ", 1)[0]
+    (tmp_path / "code.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_code(tmp_path, None)
+
+
+def ramp_record(final=4.0, overshoot=0.3, tau=200e-9):
+    """Steering voltage rising from 2 to final VT at 1 us with a damped overshoot, and a step at 5 us."""
+    times = [k * 5e-9 for k in range(1601)]
+    values = []
+    for t in times:
+        if t < 1e-6:
+            value = 2.0
+        elif t < 5e-6:
+            x = (t - 1e-6) / tau
+            value = final - (final - 2.0) * math.exp(-x) * math.cos(x) + overshoot * math.exp(-x / 4) * math.sin(x)
+        else:
+            value = final + 0.5 * (1 - math.exp(-(t - 5e-6) / tau))
+        values.append(value)
+    return times, values
+
+
+def test_ramp_settle_overshoot_and_step_of_a_known_record():
+    times, values = ramp_record()
+    gain = measure.law_lookup([0.0, 3.0, 10.0], [0.0, 3.0, 10.0])     # 1 dB per VT
+    events = {"settle": (1e-6, 5e-6), "step": (5e-6, 8e-6)}
+    figures = measure.ramp_figures(times, values, gain, events)
+    window = [(t, v) for t, v in zip(times, values) if 1e-6 <= t <= 5e-6]
+    final = window[-1][1]
+    assert figures["overshoot_db"] == pytest.approx(max(v for _, v in window) - final, abs=1e-9)
+    assert figures["overshoot_db"] > 0.1
+    last_out = max(t for t, v in window if abs(v - final) > 0.05)
+    assert figures["settle_us"] == pytest.approx((last_out - 1e-6) * 1e6, abs=1e-9)
+    assert 0.3 < figures["settle_us"] < 3.0
+    assert figures["max_step_db"] == pytest.approx(0.5, abs=5e-3)
+
+
+def test_ramp_falling_load_reads_overshoot_below():
+    times, values = ramp_record()
+    mirrored = [4.0 - v for v in values]
+    gain = measure.law_lookup([-10.0, 0.0, 10.0], [-10.0, 0.0, 10.0])
+    events = {"settle": (1e-6, 5e-6), "step": (5e-6, 8e-6)}
+    up = measure.ramp_figures(times, values, gain, events)
+    down = measure.ramp_figures(times, mirrored, gain, events)
+    assert down["overshoot_db"] == pytest.approx(up["overshoot_db"], abs=1e-9)
+    assert down["settle_us"] == pytest.approx(up["settle_us"], abs=1e-9)
+
+
+def test_ramp_law_lookup_halves_a_steeper_law():
+    gain = measure.law_lookup([0.0, 1.0, 2.0], [0.0, 2.0, 3.0])
+    assert gain(0.5) == pytest.approx(1.0)
+    assert gain(1.5) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        gain(2.5)
+
+
+def test_ramp_unsettled_window_fails():
+    times, values = ramp_record(tau=3e-6)
+    gain = measure.law_lookup([0.0, 10.0, 20.0], [0.0, 10.0, 20.0])
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_figures(times, values, gain, {"settle": (1e-6, 5e-6), "step": (5e-6, 8e-6)})
+
+
+def test_ramp_events_garbled_fails(tmp_path):
+    (tmp_path / "ramp_steer.txt").write_text("steer\n0.8 1\n0.9 2\n1.0 3\n")
+    (tmp_path / "ramp_law.txt").write_text("law\n0.8 0.1\n0.9 0.2\n1.0 0.3\n")
+    (tmp_path / "ramp_events.txt").write_text("events\nsettle 2015\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ramp(tmp_path, None)

@@ -12,7 +12,7 @@ Vcc    vcc   0 {vdd}
 Vref   vrefs 0 1.2
 Rref   vrefs vref 100
 Xcore  vcc 0 ipsq ipst ipvb ptat_core
-Xref   vcc 0 vref iref ref_current
+Xref   vcc 0 vref iref pgate ref_current
 Xsq    vcc 0 ipsq iref isq squarer
 Xvb    vcc 0 ipvb vb stage_bias
 

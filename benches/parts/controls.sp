@@ -10,6 +10,8 @@ RCTRLS  vctrl_s  vctrl 1k
 VRANGES range_s  0 0
 RRANGES range_s  range 1k
 
+.include benches/parts/lines.sp
+
 * the mixer's own supply and input bias, kept off the amplifier's supply current
 VMIXCC  mixcc    0 {vdd}
 VMIXB   mixb     0 1.3

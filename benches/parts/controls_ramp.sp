@@ -18,6 +18,8 @@ RCTRLS  vctrl_s  vctrl 1k
 VRANGES range_s  0 0
 RRANGES range_s  range 1k
 
+.include benches/parts/lines_ramp.sp
+
 * the mixer's own supply and input bias, kept off the amplifier's supply current
 VMIXCC  mixcc    0 dc {vdd} pwl(0 0 0.9u {vdd})
 VMIXB   mixb     0 dc 1.3 pwl(0 0 0.9u 1.3)
