@@ -7,6 +7,13 @@
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 
+* A first guess for the PTAT core's diode bank, at its running value near
+* 92 C. With the gain code in the chain, the operating point at 92 C and
+* VCTRL 1.2 V failed at slow_hot and slow_cold without it; with it every
+* point converged at slow_hot, slow_cold, fast_cold and sample 7 at tt, and
+* fast_cold's gains moved by under 2e-6 of themselves.
+.nodeset v(xdut.xptat.vbn)=0.63
+
 .control
 * Control vectors are made before the first analysis, so that they live in
 * the constant plot and stay visible from every analysis plot.

@@ -25,21 +25,31 @@ therefore PTAT, and the steering ratio exp(v/VT) does not move with
 temperature. RANGE high switches an attenuator in front of the steering pair,
 which gives a fine span of about 22 dB over the same VCTRL range.
 
+With DMODE high the control pair takes its input from a code DAC instead of
+the control divider, and the gain follows a 6-bit code in steps of about
+0.76 dB over about 48 dB (section 11). Gain-code logic on its own 1.2 V
+supply ramps the applied code towards the loaded one, one step at a time,
+and drives one thermometer line for each of the DAC's 63 current units.
+
 The signal path and the bias loop are shown below.
 
 ::
 
     VREF ──► ref_current ──IREF──┐
-                                 ▼
-    ptat_core ──IPSQ──────────► squarer ──ISQ──┐
-       │ │                                     ▼
-       │ │   VCTRL ─► ctrl_divider ─VDP,VDN─► ctrl_pair ─VSP,VSN─► span_select ◄─ RANGE
-       │ │                                                              │ VFP,VFN
-       │ └──IPST──────────────────────────────────────────────────► steering
-       │                                                                │ VBHI,VBLO
-       └──IPVB─► stage_bias ──VB──────────────┬──────────────┬──────────┤
-                                              ▼              ▼          ▼
-    RFIP,RFIN ─────────────────────────► input_stage ─► gain_stage ─► gain_stage ─► RFOP,RFON
+                │ PG             ▼
+                │   ptat_core ──IPSQ──► squarer ──ISQ──┐
+                │      │ │                             ▼
+                │      │ │   VCTRL ─► ctrl_divider ─VDPA,VDNA─► mode_switch ─VDP,VDN─► ctrl_pair ─VSP,VSN─► span_select ◄─ RANGE
+                │      │ │                                        ▲  ▲ SEL                                      │ VFP,VFN
+                └──────┼─┼──────────────────────► code_dac ─VDPD,VDND  │                                        │
+                       │ │                          ▲ TH0..TH62        │                                        │
+    CLK,RSTN,CODE,     │ │       gain_code logic ───┘      DSEL ─► level_shifter ◄─ HOLD ◄─ dvdd_detect ◄─ DVDD │
+    LOAD,RAMP,DMODE ──►│ │       (rtl/gain_code.sv, DVDD) ──┘                                                   │
+                       │ └──IPST──────────────────────────────────────────────────────────────────────────► steering
+                       │                                                                                        │ VBHI,VBLO
+                       └──IPVB─► stage_bias ──VB──────────────┬──────────────┬──────────────────────────────────┤
+                                                              ▼              ▼                                  ▼
+    RFIP,RFIN ──────────────────────────────────────────► input_stage ─► gain_stage ─────────────────────► gain_stage ─► RFOP,RFON
 
 Every block is a transistor-level ngspice subcircuit. The three RF stages
 are drawn with the kit's cells: the input stage, and the gain stage, one
@@ -94,6 +104,16 @@ The top cell humsteer has the ports in the following table.
    * - RANGE
      - input
      - Static CMOS level, low for the wide span and high (VCC) for the fine span
+   * - DVDD
+     - supply
+     - Supply of the gain-code logic, 1.14 to 1.26 V
+   * - CLK, RSTN, CODE[5:0], LOAD, RAMP[2:0], DMODE
+     - input
+     - Gain-code pins on DVDD, given in section 11
+
+In the netlists the logic and the amplifier are two cells: the amplifier's
+top cell humsteer takes DVDD, the logic's 63 thermometer lines TH0 to TH62
+and its mode line DSEL in place of the logic's pins.
 
 3 Operating conditions
 ======================
@@ -650,7 +670,154 @@ over tt, slow_hot and fast_cold) for the input stage and 8.52 dB at slow_hot
 (8.52 to 9.89 dB over tt, slow_hot and fast_cold) for the gain stage,
 against at least 10 and 8 dB.
 
-11 What is not run
+11 Digital gain mode
+====================
+
+11.1 Operation
+--------------
+
+With DMODE high the gain follows a 6-bit code in place of VCTRL, in steps
+of about 0.76 dB over about 48 dB. The gain-code logic (rtl/gain_code.sv, on
+DVDD) takes CODE as its target on a clock edge with LOAD high, and moves the
+applied code one step towards the target every 2^RAMP clocks, so that a new
+code never steps the gain by more than one code at a time. The applied code
+drives 63 thermometer lines from flops: line k is high once the code passes
+k, so each step changes one line. Each line is the source of one current
+unit of the code DAC, which sinks its share from the control pair's input
+while its line is low, and the DAC is monotonic by construction whatever its
+units' mismatch. The units are sized for equal steps in dB on the gain law
+at 27 C, and the DAC's output resistor is 12% rppd, which cancels the law's
+drift of slope below VREF.
+
+DMODE reaches the amplifier through the logic. It takes effect on the first
+clock edge at which the applied code equals the target, and the mode switch
+then moves the control pair's inputs between the control divider (VCTRL)
+and the DAC. RSTN low puts the target, the applied code and the mode at 0,
+so the amplifier leaves reset at its lowest code in the VCTRL mode. Until
+DVDD is valid, a detector in the VCC domain holds the DSEL shifter low, which
+keeps the VCTRL mode, and without DVDD every thermometer line is low, which
+is code 0.
+
+The gain-code pins are given in the following table. Every pin is a CMOS
+level on DVDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - 50 MHz clock
+   * - RSTN
+     - input
+     - Asynchronous reset, active low: code 0, VCTRL mode
+   * - CODE[5:0]
+     - input
+     - Target code, 0 (minimum gain) to 63 (maximum gain)
+   * - LOAD
+     - input
+     - High at a rising clock edge: CODE becomes the target
+   * - RAMP[2:0]
+     - input
+     - One code step every 2^RAMP clocks, 20 ns to 2.56 us
+   * - DMODE
+     - input
+     - High: the gain follows the code; low: it follows VCTRL. Applied once
+       the code has reached its target
+
+A load and the ramp that follows are drawn below for RAMP = 0, with CODE 8
+loaded at code 0. The first step follows one clock after the load edge, and
+DSEL follows DMODE on the first edge after arrival.
+
+::
+
+    CLK      ______|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|___
+    LOAD     _____|‾‾|_______________________________________________
+    CODE     ===X==8==X==============================================
+    target   ===0==X========================8========================
+    applied  =====0====X=1=X=2=X=3=X=4=X=5=X=6=X=7=X========8========
+    DMODE    ___________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    DSEL     __________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
+
+11.2 Handoff between the modes
+------------------------------
+
+To change from VCTRL to the code without a step of gain, load the code whose
+gain matches the present VCTRL (table below), wait for the ramp to arrive,
+then raise DMODE. To change back, set VCTRL to the value of the present code
+and then lower DMODE. A handoff at a matched gain moved the gain by at most
+@ramp_step@ dB in run @run@. The VCTRL value of each eighth code at tt is
+given in the following table. It is the DAC's output referred through the
+control divider's 1/28, from the DAC block at tt and 27 C
+(``scripts/spice_run.sh benches/blocks/code_dac_tb.sp tt`` on the circuits
+of commit 77f43b1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 8
+     - 16
+     - 24
+     - 32
+     - 40
+     - 48
+     - 56
+     - 63
+   * - VCTRL (V)
+     - 0.676
+     - 0.811
+     - 0.890
+     - 0.952
+     - 1.009
+     - 1.064
+     - 1.125
+     - 1.198
+     - 1.288
+
+11.3 Gain against code
+----------------------
+
+The gain at 1550 MHz against code at -20, 27 and 120 C is plotted below,
+with the step between adjacent codes underneath (``make code`` on commit
+@code_commit@, corner tt).
+
+.. image:: code_law.png
+
+The code rows of run @run@ are given in the following table, worst over
+the five corners.
+
+@code_rows@
+
+11.4 Ramp
+---------
+
+The ramp bench runs the logic in ngspice through d_cosim (Icarus) with the
+chain, loads a code eight codes up with RAMP at 0, steps from 31 to 32, and
+changes the mode both ways with VCTRL at code 32's value. A steering voltage
+is turned into gain by the static law of the same corner. In run @run@ the
+steering voltage settled within 0.05 VT @ramp_settle@ after the load, the
+gain went @ramp_overshoot@ beyond its target, and no case stepped the gain by
+more than @ramp_step@ dB.
+
+11.5 Logic
+----------
+
+The logic is @cells@ standard cells of the kit (@flops@ flops) on a die of
+@die@, placed and routed by the kit's stock OpenROAD flow
+(``flow/run.sh``) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries, which bound DVDD's range of 1.14 to 1.26 V, and a 5% derate. In
+run @run@ the setup slack at the slow library was @setup@ ns, the hold
+slack at the fast library @hold@ ns, and the final route had @violations@
+violations. The logic's testbench checked @checks@ outputs against a
+reference model over @clocks@ clocks of random loads, ramp settings and
+resets with no failure, and the reset test found no unknown output.
+
+12 What is not run
 ==================
 
 The following are not covered by a run:
@@ -674,4 +841,9 @@ The following are not covered by a run:
   Both stretch figures come from the model.
 - The model's temperature terms are VT and the PTAT currents only, so its
   drift is not a prediction of the transistors' (section 5).
-- The on-chip bandgap for VREF and a stepped gain code are later work.
+- The on-chip bandgap for VREF is later work, and the model does not know the
+  gain code yet.
+- The gain-code logic is simulated at RTL and placed and routed, but the
+  routed netlist is not simulated, and the logic's own power is not part of
+  the power row. The DAC, the shifter and the detector are schematics
+  without layout, and the code rows run no mismatch samples.

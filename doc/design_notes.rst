@@ -940,6 +940,28 @@ Fix
   Every vector that a later analysis uses is made before the first one,
   and the start-up ramps take the supply from a parameter.
 
+2.21 Drift bench lost a point at 92 C
+-------------------------------------
+
+Seen
+  In run ``ci-77f43b1`` the drift bench stopped at 92 C and VCTRL 1.2 V at
+  slow_hot and slow_cold ("Transient op failed", trouble with the PTAT
+  core's diode bank), so drift, slope_drift_low and slope_drift_high were
+  not measured. While the gain code was built, mismatch sample 7 at tt had
+  lost the same point (``sim drift tt``), and a first guess of the DVDD
+  detector's and the DSEL shifter's settled state (benches/parts/lines.sp)
+  had mended that sample but not the slow corners.
+Cause
+  The gmin continuation of the self-biased PTAT core, as in 2.10 and 2.16.
+  The new blocks changed the solver's path, and each first guess helped
+  one case and not another.
+Fix
+  The drift bench gives the PTAT core's diode bank a first guess of
+  0.63 V, its running value near 92 C. The decks of slow_hot, slow_cold,
+  fast_cold and tt sample 7 from that run then converged at every point,
+  and fast_cold's gains moved by under 2e-6 of themselves (ngspice on the
+  run's own decks, with the one line added).
+
 3 Bench run times
 =================
 

@@ -373,3 +373,86 @@ the README.
        bench's 22 points, and ``make law`` 325 s with three jobs (commit
        36578ba).
      - the README's commands
+
+6 Findings on the gain-code plan
+================================
+
+The plan of the stepped gain code was read against the netlists and the law
+bench's record at tt before the code was built. Each finding is listed in
+the following table with its fix and what covers it. The figures are those
+of run @run@ unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Equal steps of VCTRL follow the law's S-curve (2.7 dB from a
+       straight line over 45.4 dB), and a 6-bit table on an equal-dB DAC
+       puts pairs of codes on one level.
+     - serious
+     - Unequal units, one for each code step, sized for equal steps in dB
+       on the law at 27 C, codes 0 to 63 at 0.68 to 1.29 V of VCTRL. The
+       units are currents of IREF/160 into an output resistor at the
+       control pair's input, so VREF and RR cancel from the law and each
+       step turns one unit off (monotonic whatever the mismatch). The
+       review's resistor string and tap tree was built first and dropped
+       for its cost in every bench (design notes 1.19). The code rows
+       read: range @code_range@, smallest step @code_min@, largest
+       @code_max@, linearity @code_lin@, drift @code_drift@.
+     - code_range, code_monotonic, code_step, code_linearity, code_drift
+       at every corner; the planted missing unit (code_monotonic)
+   * - E2
+     - A logic supply of 1.32 V breaks the 1.3 V limit of sg13_lv devices,
+       and a supply tied to the process corner never meets a low DVDD
+       against a high VCC.
+     - serious
+     - DVDD is 1.2 V ±5% ({dvdd} 1.14 V at the slow corners, 1.26 V at the
+       fast ones). The only sg13_lv devices are the DSEL shifter's input
+       inverter on DVDD. The flow closes timing with the kit's 1.08 V and
+       1.32 V libraries. The shifter bench runs at both ends of DVDD at
+       every corner. lv_mos_max reads @lv_max@, shifter failures
+       @shifter@.
+     - lv_mos_max, shifters (at dvdd 1.14 and 1.26 V), flow_setup,
+       flow_hold
+   * - E3
+     - Without DVDD the shifters and the mode have no state, and the
+       amplifier could come up in code mode at any code.
+     - serious
+     - A detector in the VCC domain, biased from VCC alone, holds the DSEL
+       shifter low until DVDD is valid: its thresholds are 0.82 to 1.01 V
+       rising and 0.80 to 0.98 V falling over the five corners
+       (``scripts/spice_run.sh benches/blocks/dvdd_detect_tb.sp``). Without DVDD every
+       thermometer line is low, which is code 0, and the logic's reset
+       leaves code 0 and the VCTRL mode. With DVDD held at 0, ramped
+       50 us after VCC and ramped before VCC, the steering input kept its
+       VCTRL-mode value within @dvdd_error@.
+     - dvdd_absent at every corner, shifters
+   * - E4
+     - A change of mode bypasses the ramp (53 dB at once from VCTRL 2.2 V
+       to code 0), and binary lines can pass through a far code while the
+       shifters skew.
+     - serious
+     - DMODE goes through the logic and takes effect once the applied
+       code equals the target, and the datasheet gives the handoff at a
+       matched gain. The DAC takes one thermometer line a unit, straight
+       from flops, so each code step changes one line. The mode switch's
+       gates were slowed after a 1.35 dB glitch (design notes 1.22). The
+       largest step of the ramp bench over the step from 31 to 32 and both
+       changes of mode is @ramp_step@.
+     - ramp_step, ramp_settle, ramp_overshoot at every corner,
+       logic_failures (one line a clock, checked every clock)
+   * - E5
+     - CI time on two cores nears the 120-minute limit, and a DAC of
+       several hundred MOS in every chain deck slows every bench.
+     - serious
+     - An operating point and an ac point of the chain were timed with the
+       tap-tree DAC (12.4 s, against 4.3 s before) and with the
+       current-unit DAC (7.1 s), and the smaller was built (design notes
+       1.19). @ci_time@
+     - ``.ci/run`` timed on all cores and pinned to two

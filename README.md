@@ -8,7 +8,11 @@ differential stages set the gain from the control voltage VCTRL: a PTAT-squared
 control pair, driven from VCTRL against the reference VREF, steers each stage's
 tail current between a high-gain and a low-gain pair, so that the gain in dB
 follows VCTRL with a slope that does not drift with temperature. RANGE selects
-the wide span or a fine span of about a sixth of it.
+the wide span or a fine span of about a sixth of it. With DMODE high the gain
+follows a 6-bit code instead, in steps of about 0.76 dB: gain-code logic on
+a 1.2 V supply (DVDD) ramps the applied code one step every 2^RAMP clocks
+towards the code loaded on CODE, and a DAC of 63 current units, one per code
+step, moves the control pair's input.
 
 Every block is a schematic of transistors, and the three RF stages are also
 drawn with the kit's cells by KLayout scripts: the input stage, and the gain
@@ -23,22 +27,30 @@ too long to simulate on transistors in CI.
 
 ```
  VREF ──► ref_current ──IREF──┐
-                              ▼
- ptat_core ──IPSQ──────────► squarer ──ISQ──┐
-    │ │                                     ▼
-    │ │   VCTRL ─► ctrl_divider ─VDP,VDN─► ctrl_pair ─VSP,VSN─► span_select ◄─ RANGE
-    │ │                                                              │ VFP,VFN
-    │ └──IPST──────────────────────────────────────────────────► steering
-    │                                                                │ VBHI,VBLO
-    └──IPVB─► stage_bias ──VB──────────────┬──────────────┬──────────┤
-                                           ▼              ▼          ▼
- RFIP,RFIN ─────────────────────────► input_stage ─► gain_stage ─► gain_stage ─► RFOP,RFON
+             │ PG             ▼
+             │   ptat_core ──IPSQ──► squarer ──ISQ──┐
+             │      │ │                             ▼
+             │      │ │   VCTRL ─► ctrl_divider ─VDPA,VDNA─► mode_switch ─VDP,VDN─► ctrl_pair ─VSP,VSN─► span_select ◄─ RANGE
+             │      │ │                                        ▲  ▲ SEL                                      │ VFP,VFN
+             └──────┼─┼──────────────────────► code_dac ─VDPD,VDND  │                                        │
+                    │ │                          ▲ TH0..TH62        │                                        │
+ CLK,RSTN,CODE,     │ │       gain_code logic ───┘      DSEL ─► level_shifter ◄─ HOLD ◄─ dvdd_detect ◄─ DVDD │
+ LOAD,RAMP,DMODE ──►│ │       (rtl/gain_code.sv, DVDD) ──┘                                                   │
+                    │ └──IPST──────────────────────────────────────────────────────────────────────────► steering
+                    │                                                                                        │ VBHI,VBLO
+                    └──IPVB─► stage_bias ──VB──────────────┬──────────────┬──────────────────────────────────┤
+                                                           ▼              ▼                                  ▼
+ RFIP,RFIN ──────────────────────────────────────────► input_stage ─► gain_stage ─────────────────────► gain_stage ─► RFOP,RFON
 ```
 
 Each block is one hand-written ngspice subcircuit in `circuits/`, with the
-reason for each size beside the device; `circuits/humsteer.sp` is the top
-cell. Devices are sized from the kit sweeps in `char/` (gm/IC and fT of the
-npn13G2, gm/ID of the sg13 MOS). The benches are plain ngspice decks in
+reason for each size beside the device; `circuits/humsteer.sp` is the
+amplifier's top cell, whose ports take the logic's lines TH0 to TH62 and
+DSEL. The gain-code logic is synthesisable SystemVerilog in `rtl/`, with its
+self-checking testbench and reset test in `tb/` (Icarus), and `flow/run.sh`
+places and routes it with the kit's stock OpenROAD flow. Devices are sized
+from the kit sweeps in `char/` (gm/IC and fT of the npn13G2, gm/ID of the
+sg13 MOS). The benches are plain ngspice decks in
 `benches/`, with the balun, the mixer load and the control sources in
 `benches/parts/`. The figures that ngspice does not print itself come from the
 Python package `humsteer/` (tested in `tests/`).
@@ -124,7 +136,9 @@ is signed off; SIGNOFF OPEN means that rows or parts are still listed in
 
 ## Commands
 
-On a fresh machine with `signoff`, ngspice, KLayout, Python 3 and the kit:
+On a fresh machine with `signoff`, ngspice, KLayout, Python 3, Icarus
+Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the
+kit:
 
 ```
 make chain    # sets up the Python packages, draws both RF cells, runs the gain law at 27 C and the band gain at tt
@@ -137,13 +151,17 @@ the gain bench at tt, drawn together in `build/chain/gain_law.png`. `make
 law` runs the datasheet's law, in 0.05 V steps at -20, 27 and 120 C, in
 325 s with three jobs.
 
-`make bench BENCH=gain CORNER=slow_hot` runs one bench at one corner,
+`make logic` runs the gain-code testbench and reset test, `make flow` the
+stock OpenROAD flow on the logic (about a minute and a half), `make cosim`
+builds the logic for ngspice's d_cosim, which the ramp bench reads, and `make
+code` the code bench at -20, 27 and 120 C for the datasheet's gain against
+code. `make bench BENCH=gain CORNER=slow_hot` runs one bench at one corner,
 `make signoff` the chain's sign-off, and `.ci/run` the continuous integration
-(install, tables, tests, layout, sign-off of all three configurations, pending
-list). `make plots` draws the datasheet's curves from a sign-off run
-(`RUN`, by default `build/signoff/humsteer`), from `make law` (`LAW`, by
-default `build/law`) and from the drawn cells (`LAYOUT`, by default
-`build/layout`).
+(install, tables, tests, layout, the logic's cosim build, sign-off of all
+three configurations, pending list). `make plots` draws the datasheet's curves
+from a sign-off run (`RUN`, by default `build/signoff/humsteer`), from `make
+law` (`LAW`, by default `build/law`), from `make code` (`CODE`, by default
+`build/code`) and from the drawn cells (`LAYOUT`, by default `build/layout`).
 
 The checks outside CI have their own targets, and their results are in the
 design notes:
