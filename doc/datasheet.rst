@@ -184,8 +184,20 @@ the corners named and their range over those corners. Mismatch rows ran ten
 samples at tt, and stretch rows gate nothing. Both planted circuit faults
 were caught at every corner: RR drawn in rppd moved the steering drift to
 0.62 to 0.65 VT, and RE of the gain stage drawn at a quarter of its length
-moved the model's minimum gain to -8.07 to -7.61 dB. The figures are given
-in the following table.
+moved the model's minimum gain to -8.07 to -7.61 dB.
+
+Run ``ci-f5cd4ed`` (``.ci/run`` on a fresh clone of commit f5cd4ed) reran
+every row with the gain code in the chain, in the VCTRL mode, and met every
+row. Against the table below, the amplifier's nominal rows moved by at most
+0.02 dB (gain, noise figure and drift) and 0.006 dB of P1dB, the reference
+loop's margin fell by 1.2 deg to 68.3 deg at fast_hot, because the
+reference's pass-device gate now also drives the DAC's copies, and
+lv_mos_max reads 1.26 V from the DSEL shifter's input inverter. The mismatch
+samples drew other values with the new devices in the chain: drift_mismatch
+read 0.433 to 1.069 dB and fine_span_mismatch 20.20 to 23.50 dB. The README
+gives that run's every row, and section 11 its gain-code rows.
+
+The figures of run ``ci-4d1fdaf`` are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -749,7 +761,7 @@ To change from VCTRL to the code without a step of gain, load the code whose
 gain matches the present VCTRL (table below), wait for the ramp to arrive,
 then raise DMODE. To change back, set VCTRL to the value of the present code
 and then lower DMODE. A handoff at a matched gain moved the gain by at most
-@ramp_step@ dB in run @run@. The VCTRL value of each eighth code at tt is
+1.04 dB in run ``ci-f5cd4ed``. The VCTRL value of each eighth code at tt is
 given in the following table. It is the DAC's output referred through the
 control divider's 1/28, from the DAC block at tt and 27 C
 (``scripts/spice_run.sh benches/blocks/code_dac_tb.sp tt`` on the circuits
@@ -783,15 +795,48 @@ of commit 77f43b1).
 ----------------------
 
 The gain at 1550 MHz against code at -20, 27 and 120 C is plotted below,
-with the step between adjacent codes underneath (``make code`` on commit
-@code_commit@, corner tt).
+with the step between adjacent codes underneath (the code bench at tt at the
+three temperatures, as ``make code`` runs it, on the circuits of commit
+77f43b1).
 
 .. image:: code_law.png
 
-The code rows of run @run@ are given in the following table, worst over
-the five corners.
+The code rows of run ``ci-f5cd4ed`` are given in the following table, worst
+over the five corners.
 
-@code_rows@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Over the corners
+     - Limit
+   * - Range, code 63 over code 0
+     - 46.44 dB
+     - slow_cold
+     - 46.44 to 50.20 dB
+     - at least 45 dB
+   * - Smallest step
+     - 0.693 dB
+     - slow_hot
+     - 0.693 to 0.740 dB
+     - at least 0.2 dB
+   * - Largest step
+     - 0.864 dB
+     - fast_hot
+     - 0.810 to 0.864 dB
+     - at most 1.5 dB
+   * - Distance from the line through codes 0 and 63
+     - 1.215 dB
+     - fast_hot
+     - 0.340 to 1.215 dB
+     - at most 1.5 dB
+   * - Spread of codes 16, 32 and 48 over -20 to 120 C
+     - 0.313 dB
+     - fast_cold
+     - 0.141 to 0.313 dB
+     - at most 1 dB
 
 11.4 Ramp
 ---------
@@ -799,23 +844,24 @@ the five corners.
 The ramp bench runs the logic in ngspice through d_cosim (Icarus) with the
 chain, loads a code eight codes up with RAMP at 0, steps from 31 to 32, and
 changes the mode both ways with VCTRL at code 32's value. A steering voltage
-is turned into gain by the static law of the same corner. In run @run@ the
-steering voltage settled within 0.05 VT @ramp_settle@ after the load, the
-gain went @ramp_overshoot@ beyond its target, and no case stepped the gain by
-more than @ramp_step@ dB.
+is turned into gain by the static law of the same corner. In run
+``ci-f5cd4ed`` the steering voltage came within 0.05 VT of its final value
+0.27 to 0.35 us after the load (0.35 us at slow_hot), the gain went no more
+than 2e-7 dB beyond its target, and no case stepped the gain by more than
+1.04 dB (fast_cold).
 
 11.5 Logic
 ----------
 
-The logic is @cells@ standard cells of the kit (@flops@ flops) on a die of
-@die@, placed and routed by the kit's stock OpenROAD flow
-(``flow/run.sh``) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-libraries, which bound DVDD's range of 1.14 to 1.26 V, and a 5% derate. In
-run @run@ the setup slack at the slow library was @setup@ ns, the hold
-slack at the fast library @hold@ ns, and the final route had @violations@
-violations. The logic's testbench checked @checks@ outputs against a
-reference model over @clocks@ clocks of random loads, ramp settings and
-resets with no failure, and the reset test found no unknown output.
+The logic is 592 standard cells of the kit (82 flops, 8301 um2 of cells, 42%
+of its core) on a die of 178 by 178 um, placed and routed by the kit's stock
+OpenROAD flow (``flow/run.sh``) with the slow (1.08 V, 125 C) and fast (1.32
+V, -40 C) libraries, which bound DVDD's range of 1.14 to 1.26 V, and a 5%
+derate. In run ``ci-f5cd4ed`` the setup slack at the slow library was 8.87
+ns, the hold slack at the fast library 0.118 ns, and the final route had no
+violation. The logic's testbench checked 866962 outputs against a reference
+model over 216720 clocks of random loads, ramp settings and resets with no
+failure, and the reset test found no unknown output over 8018 samples.
 
 12 What is not run
 ==================

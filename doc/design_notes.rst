@@ -1049,6 +1049,20 @@ about 3 s a corner. On the quiet machine, with the Python packages
 installed, ``make chain`` took 83 s (the law bench at 27 C in 0.2 V steps
 65 s, the gain bench 8 s) and ``make law`` 325 s, on commit 36578ba.
 
+With the gain code in the chain, run ``ci-77f43b1`` (``.ci/run`` on a fresh
+clone of commit 77f43b1, empty HOME, all eight cores, while a second clone's
+``.ci/run`` pinned to cores 0 and 1 shared the machine) took 3080 s, against
+1192 s for commit 2ba86c8 on a quiet machine. The chain's configuration
+took 2037 s for its rows and 977 s for its four faults. Summed over the
+corners, the benches' runs took: fine 3591 s, compression 2524 s, drift
+2486 s, code 1793 s, model 1366 s, ramp 1303 s, startup 1168 s, loop 617 s,
+headroom 292 s, steer 136 s, flow 104 s, power 70 s, gain 68 s, shifter
+22 s, logic 18 s and noise 17 s. Every chain bench slowed, because the
+DAC, the mode switch, the shifter and the detector add 96 sg13 MOS to
+every deck and the chain's operating point takes more Newton iterations
+(1.19): one operating point and one ac point took 7.1 s against 4.3 s
+before. The new benches and the DAC's fault add about a third.
+
 4 Open
 ======
 
@@ -1074,6 +1088,25 @@ on the earlier circuit with 64 units a side, put most of the mismatch
 drift on the control pair's area ratio, whose offset grows with
 temperature. Twice the control-pair units would lower that part by a
 further square root of two; it was not tried.
+
+4.2 CI time
+-----------
+
+The design review of the gain-code plan set a budget of 90 minutes for
+``.ci/run`` on two cores and an aim of 30 minutes on eight. Run
+``ci-77f43b1`` took 3080 s (51 minutes) on eight cores while a pinned
+two-core run shared two of them, and used 247 minutes of CPU (``time`` of
+the run: user 246m49s), so two cores cannot finish it in under about two
+hours. Neither is held. The smallest DAC that was timed (1.19) still adds 96
+sg13 MOS to every chain deck, whose operating point already took about 1000
+Newton iterations of gmin stepping before the gain code (the steering and
+control nodes settle only below a gmin of 1e-7 S), and the code bench and
+its fault add 3600 s of CPU. No first guess or solver option that was tried
+shortened the operating point at every corner: nodesets of every node cut it
+to 13 iterations at the point they were taken and saved nothing elsewhere.
+The next step is to make the operating point of the chain's self-biased
+loops converge directly, or to let the code and drift benches start each
+point from the last.
 
 5 Checks outside CI
 ===================

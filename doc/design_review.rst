@@ -380,7 +380,7 @@ the README.
 The plan of the stepped gain code was read against the netlists and the law
 bench's record at tt before the code was built. Each finding is listed in
 the following table with its fix and what covers it. The figures are those
-of run @run@ unless a row names another.
+of run ``ci-f5cd4ed`` unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -403,8 +403,8 @@ of run @run@ unless a row names another.
        step turns one unit off (monotonic whatever the mismatch). The
        review's resistor string and tap tree was built first and dropped
        for its cost in every bench (design notes 1.19). The code rows
-       read: range @code_range@, smallest step @code_min@, largest
-       @code_max@, linearity @code_lin@, drift @code_drift@.
+       read: range 46.44 dB at worst (slow_cold), smallest step 0.693 dB (slow_hot), largest
+       0.864 dB (fast_hot), linearity 1.215 dB (fast_hot), drift 0.313 dB (fast_cold).
      - code_range, code_monotonic, code_step, code_linearity, code_drift
        at every corner; the planted missing unit (code_monotonic)
    * - E2
@@ -416,8 +416,8 @@ of run @run@ unless a row names another.
        fast ones). The only sg13_lv devices are the DSEL shifter's input
        inverter on DVDD. The flow closes timing with the kit's 1.08 V and
        1.32 V libraries. The shifter bench runs at both ends of DVDD at
-       every corner. lv_mos_max reads @lv_max@, shifter failures
-       @shifter@.
+       every corner. lv_mos_max reads 1.26 V at the fast corners, shifter failures
+       0 at every corner and both ends of DVDD.
      - lv_mos_max, shifters (at dvdd 1.14 and 1.26 V), flow_setup,
        flow_hold
    * - E3
@@ -431,7 +431,7 @@ of run @run@ unless a row names another.
        thermometer line is low, which is code 0, and the logic's reset
        leaves code 0 and the VCTRL mode. With DVDD held at 0, ramped
        50 us after VCC and ramped before VCC, the steering input kept its
-       VCTRL-mode value within @dvdd_error@.
+       VCTRL-mode value within 0.016 VT at worst (fast_cold).
      - dvdd_absent at every corner, shifters
    * - E4
      - A change of mode bypasses the ramp (53 dB at once from VCTRL 2.2 V
@@ -444,7 +444,7 @@ of run @run@ unless a row names another.
        from flops, so each code step changes one line. The mode switch's
        gates were slowed after a 1.35 dB glitch (design notes 1.22). The
        largest step of the ramp bench over the step from 31 to 32 and both
-       changes of mode is @ramp_step@.
+       changes of mode is 1.04.
      - ramp_step, ramp_settle, ramp_overshoot at every corner,
        logic_failures (one line a clock, checked every clock)
    * - E5
@@ -454,5 +454,7 @@ of run @run@ unless a row names another.
      - An operating point and an ac point of the chain were timed with the
        tap-tree DAC (12.4 s, against 4.3 s before) and with the
        current-unit DAC (7.1 s), and the smaller was built (design notes
-       1.19). @ci_time@
-     - ``.ci/run`` timed on all cores and pinned to two
+       1.19). The budget is not held: run ``ci-77f43b1`` took 51 minutes
+       on eight cores and 247 minutes of CPU, over two hours on two
+       (design notes 4.2).
+     - ``.ci/run`` timed on all cores and pinned to two (open)
