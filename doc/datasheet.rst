@@ -757,11 +757,13 @@ DSEL follows DMODE on the first edge after arrival.
 11.2 Handoff between the modes
 ------------------------------
 
-To change from VCTRL to the code without a step of gain, load the code whose
-gain matches the present VCTRL (table below), wait for the ramp to arrive,
-then raise DMODE. To change back, set VCTRL to the value of the present code
-and then lower DMODE. A handoff at a matched gain moved the gain by at most
-1.04 dB in run ``ci-f5cd4ed``. The VCTRL value of each eighth code at tt is
+To change from VCTRL to the code, load the code whose gain matches the
+present VCTRL (table below), wait for the ramp to arrive, then raise DMODE.
+To change back, set VCTRL to the value of the present code and then lower
+DMODE. The table holds at tt and 27 C, and the code and VCTRL laws part at
+the other corners: with VCTRL at the table's value for code 32, a change of
+mode moved the gain by at most 1.04 dB in run ``ci-f5cd4ed``, of which 0.95
+dB stayed, at fast_cold. The VCTRL value of each eighth code at tt is
 given in the following table. It is the DAC's output referred through the
 control divider's 1/28, from the DAC block at tt and 27 C
 (``scripts/spice_run.sh benches/blocks/code_dac_tb.sp tt`` on the circuits
@@ -893,3 +895,7 @@ The following are not covered by a run:
   routed netlist is not simulated, and the logic's own power is not part of
   the power row. The DAC, the shifter and the detector are schematics
   without layout, and the code rows run no mismatch samples.
+- The logic's DRC count runs the platform's deck with its density rules off,
+  because a block of 178 um cannot meet the die-wide densities, which the
+  chip's fill sets. Hold is read with the flow's one extraction at both
+  libraries.

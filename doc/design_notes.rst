@@ -1093,20 +1093,23 @@ further square root of two; it was not tried.
 -----------
 
 The design review of the gain-code plan set a budget of 90 minutes for
-``.ci/run`` on two cores and an aim of 30 minutes on eight. Run
-``ci-77f43b1`` took 3080 s (51 minutes) on eight cores while a pinned
-two-core run shared two of them, and used 247 minutes of CPU (``time`` of
-the run: user 246m49s), so two cores cannot finish it in under about two
-hours. Neither is held. The smallest DAC that was timed (1.19) still adds 96
-sg13 MOS to every chain deck, whose operating point already took about 1000
-Newton iterations of gmin stepping before the gain code (the steering and
-control nodes settle only below a gmin of 1e-7 S), and the code bench and
-its fault add 3600 s of CPU. No first guess or solver option that was tried
-shortened the operating point at every corner: nodesets of every node cut it
-to 13 iterations at the point they were taken and saved nothing elsewhere.
-The next step is to make the operating point of the chain's self-biased
-loops converge directly, or to let the code and drift benches start each
-point from the last.
+``.ci/run`` on two cores and an aim of 30 minutes on eight. Neither is held.
+Run ``ci-77f43b1`` took 3080 s (51 minutes) on all eight cores while a
+second clone's run pinned to cores 0 and 1 shared them, and that pinned run
+(``taskset -c 0,1 .ci/run`` on a fresh clone of commit 77f43b1, empty HOME)
+took 9503 s (158 minutes), with 276 minutes of CPU. Both ended in SIGNOFF
+FAIL only because the drift bench lost its point at 92 C (2.21), which cost
+them little time. Run ``ci-f5cd4ed`` on six cores took 4146 s. The smallest
+DAC that was timed (1.19) still adds 96 sg13 MOS to every chain deck, whose
+operating point already took about 1000 Newton iterations of gmin stepping
+before the gain code (the steering and control nodes settle only below a
+gmin of 1e-7 S in a trace with ngspice's ngdebug on the chain deck at tt),
+and the code bench and its fault add about 3600 s of CPU. No first guess or
+solver option that was tried shortened the operating point at every corner:
+nodesets of every node cut it to 13 iterations at the point where they were
+taken and saved nothing elsewhere. The next step is to make the operating
+point of the chain's self-biased loops converge directly, or to let the code
+and drift benches start each point from the last.
 
 5 Checks outside CI
 ===================

@@ -444,7 +444,8 @@ of run ``ci-f5cd4ed`` unless a row names another.
        from flops, so each code step changes one line. The mode switch's
        gates were slowed after a 1.35 dB glitch (design notes 1.22). The
        largest step of the ramp bench over the step from 31 to 32 and both
-       changes of mode is 1.04.
+       changes of mode is 1.04 dB, a change of mode at fast_cold with VCTRL
+       at the code's value at tt.
      - ramp_step, ramp_settle, ramp_overshoot at every corner,
        logic_failures (one line a clock, checked every clock)
    * - E5
@@ -455,6 +456,6 @@ of run ``ci-f5cd4ed`` unless a row names another.
        tap-tree DAC (12.4 s, against 4.3 s before) and with the
        current-unit DAC (7.1 s), and the smaller was built (design notes
        1.19). The budget is not held: run ``ci-77f43b1`` took 51 minutes
-       on eight cores and 247 minutes of CPU, over two hours on two
-       (design notes 4.2).
+       on eight cores, and the same commit pinned to two cores took 158
+       minutes (design notes 4.2).
      - ``.ci/run`` timed on all cores and pinned to two (open)
