@@ -53,9 +53,12 @@ flow:
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's cell library writes its preprocessed cells under a fixed name in
+# the temporary folder, so each checkout gives KLayout a folder of its own
+KLAYOUT := TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
+	mkdir -p build/tmp
 	$(KLAYOUT) -r layout/input_stage.py
 	$(KLAYOUT) -r layout/gain_stage.py
 
