@@ -962,6 +962,61 @@ Fix
   and fast_cold's gains moved by under 2e-6 of themselves (ngspice on the
   run's own decks, with the one line added).
 
+2.22 KLU solver lost operating points and noise analysis
+--------------------------------------------------------
+
+Seen
+  Run ``ci-77f43b1``, pinned to two cores, took 158 minutes (4.2). On the
+  chain deck at tt, direct Newton iteration failed at its first step (the
+  VBIC self-heating limiter received NaN, and the matrix was singular at
+  nodes of the gain stages and the steering), and the operating point
+  then took about 850 to 2300 Newton iterations of gmin stepping, at about
+  8 ms an iteration for 552 VBIC transistors, 184 sg13 MOS and 89 r3_cmc
+  resistors. Without self-heating the first step still failed, and
+  without the DAC the operating point still took 1186 iterations. Fewer
+  gmin steps, source stepping, optran, a shunt conductance on every node
+  and skipping the plain Newton try (noopiter) were each no faster. The
+  unit arrays cannot be merged into one device with a multiplier, because
+  the kit draws the HBT's mismatch per instance.
+
+  ngspice's KLU solver was then tried on every configuration (commit
+  eed103b). At tt it halved the gain deck's CPU (13.2 s and 1519
+  iterations against 26.5 s and 2330, gains equal to 1e-9 of themselves)
+  and cut the compression deck from 1010 s to 676 s with P1dB, the
+  small-signal gain and the peak VCE the same in every printed digit.
+  In run ``ci-ed545c8`` (``.ci/run`` on a fresh clone of commit eed103b
+  with the temporary folder of 2.23, empty HOME, six cores, 3055 s)
+  it lost operating points ("Transient op failed, timestep too small") in
+  the code bench at all five corners, in 10 of the drift bench's 15 runs,
+  8 of the fine bench's 15, 2 of the headroom bench's 5 and 1 of the
+  input stage's 3, and ngspice 45 stopped every noise analysis ("Noise
+  simulation is not (yet) supported with 'option KLU'"), which the noise
+  and model benches need. The humsteer and input_stage configurations
+  ended in SIGNOFF FAIL.
+Cause
+  The gmin continuation of the self-biased loops, as in 2.10 and 2.16,
+  takes a different path with KLU's pivoting and does not reach every
+  point; the noise analysis is not built for KLU.
+Fix
+  None yet: every configuration is back on the sparse solver (commit
+  6fa80d0), and the CI time stays open (4.2).
+
+2.23 Drawing failed while a second checkout drew its cells
+----------------------------------------------------------
+
+Seen
+  ``make layout`` stopped in a second clone's ``.ci/run`` while the first
+  clone's run drew its cells: KLayout found no file
+  ``bondpad_code_pre.py`` in the temporary folder, and the input stage's
+  script found no cell to place.
+Cause
+  The kit's cell library writes each preprocessed cell under a fixed name
+  in the temporary folder and removes it after loading, so two KLayout
+  runs on one machine remove each other's files.
+Fix
+  The Makefile gives KLayout a temporary folder under the checkout's own
+  build folder.
+
 3 Bench run times
 =================
 
