@@ -1166,6 +1166,20 @@ taken and saved nothing elsewhere. The next step is to make the operating
 point of the chain's self-biased loops converge directly, or to let the code
 and drift benches start each point from the last.
 
+ngspice's KLU solver was tried on every configuration and withdrawn (2.22).
+Run ``ci-f7af593`` (``.ci/run`` on a fresh clone of commit f7af593, empty
+HOME, back on the sparse solver) took 3749 s (62 minutes) on cores 2 to 7
+while a second clone's run pinned to cores 0 and 1 shared the machine, and
+that pinned run took 7263 s (121 minutes), with 232 minutes of CPU, and also
+ended in SIGNOFF PASS on every configuration. Summed over the corners, the
+chain's runs in the six-core run took: the DAC fault's code runs 2643 s,
+fine 2606 s, compression 2472 s, code 1776 s, drift 1444 s, startup 966 s,
+and every other bench and fault under 200 s, besides the loop, model and
+ramp commands, which keep no run folder of this kind. Both budgets stay
+missed, and the two-core run took a minute more than the 120 minutes that a
+landing run may not pass, so on a machine of two cores this commit would not
+land.
+
 5 Checks outside CI
 ===================
 
