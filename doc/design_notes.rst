@@ -1178,7 +1178,10 @@ and every other bench and fault under 200 s, besides the loop, model and
 ramp commands, which keep no run folder of this kind. Both budgets stay
 missed, and the two-core run took a minute more than the 120 minutes that a
 landing run may not pass, so on a machine of two cores this commit would not
-land.
+land. Run ``ci-974f2d8`` (``.ci/run`` on a fresh clone of commit 974f2d8,
+which changed only the records, empty HOME, all eight cores and nothing else
+running) took 2824 s (47 minutes) and ended in SIGNOFF PASS on every
+configuration.
 
 5 Checks outside CI
 ===================
