@@ -984,9 +984,9 @@ Seen
   iterations against 26.5 s and 2330, gains equal to 1e-9 of themselves)
   and cut the compression deck from 1010 s to 676 s with P1dB, the
   small-signal gain and the peak VCE the same in every printed digit.
-  In run ``ci-ed545c8`` (``.ci/run`` on a fresh clone of commit eed103b
-  with the temporary folder of 2.23, empty HOME, six cores, 3055 s)
-  it lost operating points ("Transient op failed, timestep too small") in
+  In run ``ci-ed545c8`` (``.ci/run`` on a fresh clone of the tree that
+  commit 86ede05 holds, KLU with the temporary folder of 2.23, empty HOME,
+  six cores, 3055 s) it lost operating points ("Transient op failed, timestep too small") in
   the code bench at all five corners, in 10 of the drift bench's 15 runs,
   8 of the fine bench's 15, 2 of the headroom bench's 5 and 1 of the
   input stage's 3, and ngspice 45 stopped every noise analysis ("Noise
@@ -1162,26 +1162,25 @@ gmin of 1e-7 S in a trace with ngspice's ngdebug on the chain deck at tt),
 and the code bench and its fault add about 3600 s of CPU. No first guess or
 solver option that was tried shortened the operating point at every corner:
 nodesets of every node cut it to 13 iterations at the point where they were
-taken and saved nothing elsewhere. The next step is to make the operating
-point of the chain's self-biased loops converge directly, or to let the code
-and drift benches start each point from the last.
+taken and saved nothing elsewhere.
 
 ngspice's KLU solver was tried on every configuration and withdrawn (2.22).
 Run ``ci-f7af593`` (``.ci/run`` on a fresh clone of commit f7af593, empty
 HOME, back on the sparse solver) took 3749 s (62 minutes) on cores 2 to 7
-while a second clone's run pinned to cores 0 and 1 shared the machine, and
-that pinned run took 7263 s (121 minutes), with 232 minutes of CPU, and also
-ended in SIGNOFF PASS on every configuration. Summed over the corners, the
-chain's runs in the six-core run took: the DAC fault's code runs 2643 s,
-fine 2606 s, compression 2472 s, code 1776 s, drift 1444 s, startup 966 s,
-and every other bench and fault under 200 s, besides the loop, model and
-ramp commands, which keep no run folder of this kind. Both budgets stay
-missed, and the two-core run took a minute more than the 120 minutes that a
-landing run may not pass, so on a machine of two cores this commit would not
-land. Run ``ci-974f2d8`` (``.ci/run`` on a fresh clone of commit 974f2d8,
-which changed only the records, empty HOME, all eight cores and nothing else
-running) took 2824 s (47 minutes) and ended in SIGNOFF PASS on every
-configuration.
+while a second clone's run pinned to cores 0 and 1 shared the machine. That
+pinned run took 7263 s (121 minutes), with 232 minutes of CPU, and also
+ended in SIGNOFF PASS on every configuration. Run ``ci-974f2d8`` (a fresh
+clone of commit 974f2d8, which changed only the records, on all eight cores
+with nothing else running) took 2824 s (47 minutes). Summed over the
+corners, the chain's runs in the six-core run took 2643 s for the DAC
+fault's code runs, 2606 s for fine, 2472 s for compression, 1776 s for
+code, 1444 s for drift and 966 s for startup, and under 200 s for every
+other bench and fault (the loop, model and ramp commands keep no run folder
+of this kind). Both budgets stay missed, and the two-core run took a minute
+more than the 120 minutes within which a landing run must pass. The next
+step is to make the operating point of the chain's self-biased loops
+converge directly, or to let the code and drift benches start each point
+from the last.
 
 5 Checks outside CI
 ===================

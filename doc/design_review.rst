@@ -457,10 +457,9 @@ of run ``ci-f5cd4ed`` unless a row names another.
        current-unit DAC (7.1 s), and the smaller was built (design notes
        1.19). The budget is not held: run ``ci-77f43b1`` took 51 minutes
        on eight cores, and the same commit pinned to two cores took 158
-       minutes. Run ``ci-f7af593`` took 62 minutes on six cores and
-       121 minutes pinned to two, and run ``ci-974f2d8`` 47 minutes on
-       eight. ngspice's KLU solver halved the
-       operating point's CPU at tt but lost operating points at other
-       corners and cannot run noise analysis, so it was withdrawn
-       (design notes 2.22 and 4.2).
+       minutes. Run ``ci-f7af593`` took 121 minutes pinned to two
+       cores, and run ``ci-974f2d8`` 47 minutes on eight. ngspice's KLU
+       solver halved the operating point's CPU at tt but lost operating
+       points at other corners and cannot run noise analysis, so it was
+       withdrawn (design notes 2.22 and 4.2).
      - ``.ci/run`` timed on all cores and pinned to two (open)

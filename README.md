@@ -59,7 +59,7 @@ Python package `humsteer/` (tested in `tests/`).
 
 Run `ci-f5cd4ed`: `.ci/run` on a fresh clone of commit f5cd4ed with an empty HOME, 2026-12-24, 4146 s (69 minutes) on cores 2 to 7 of the eight (`taskset -c 2-7`), while a clone's `.ci/run` pinned to cores 0 and 1 shared the machine. It drew the input stage and the gain stage, built the gain-code logic for d_cosim and ran `signoff run` on all three configurations, and all three ended in SIGNOFF PASS. All three RF stages are extracted: every chain bench simulated the input stage and both gain stages from their drawings (the run's cells.spice reads "input_stage, extracted by Magic" and "gain_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic".
 
-Run `ci-f7af593` (`.ci/run` on a fresh clone of commit f7af593 with an empty HOME, 2026-12-24, 3749 s on cores 2 to 7, while a clone's `.ci/run` pinned to cores 0 and 1 shared the machine; that pinned run took 7263 s and also passed) has the same circuits and benches, and so has run `ci-974f2d8` (a fresh clone of commit 974f2d8 on all eight cores, 2824 s, SIGNOFF PASS on all three configurations). All three configurations ended in SIGNOFF PASS with an empty pending list, the four faults were caught, and every row of the table below read the same worst figure at the same corner.
+Two later runs have the same circuits and benches, and every row of the table below read the same worst figure at the same corner in both. Run `ci-974f2d8` (a fresh clone of commit 974f2d8, empty HOME, all eight cores) took 2824 s, and run `ci-f7af593` (commit f7af593, pinned to cores 0 and 1 with `taskset -c 0,1`) took 7263 s. Both ended in SIGNOFF PASS on all three configurations with an empty pending list, and both caught the four faults.
 
 `signoff/input_stage.toml`: DRC, LVS and extraction of the drawn stage passed (17 devices, 9 ports, 291.9 fF of wiring), the planted layout fault was caught by LVS, and stage1_gain read 12.667 dB at slow_hot (12.667 to 13.616 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
