@@ -113,6 +113,29 @@ def multitone(times, frequencies_hz, amplitude_v, seed):
     return amplitude_v * numpy.cos(2 * math.pi * numpy.outer(times, frequencies) + phases).sum(axis=1)
 
 
+def modulated_components(centres_hz, amplitude_v, seed, width_hz=32e6, spacing_hz=2e6):
+    """Frequency, peak amplitude and phase of every bin of noise-like carriers.
+
+    Each carrier is a comb of equal bins on a spacing_hz grid within width_hz/2
+    of its centre, with seeded random phases, and holds the power of one
+    cosine of amplitude_v.
+    """
+    count = int(round(width_hz / spacing_hz)) + 1
+    offsets = (numpy.arange(count) - (count - 1) / 2) * spacing_hz
+    frequencies = (numpy.asarray(centres_hz, dtype=float)[:, None] + offsets[None, :]).ravel()
+    phases = numpy.random.default_rng(seed).uniform(0, 2 * math.pi, len(frequencies))
+    return frequencies, numpy.full(len(frequencies), amplitude_v / math.sqrt(count)), phases
+
+
+def modulated(times, centres_hz, amplitude_v, seed, width_hz=32e6, spacing_hz=2e6):
+    """Record of noise-like carriers, periodic in 1/spacing_hz."""
+    frequencies, amplitudes, phases = modulated_components(centres_hz, amplitude_v, seed, width_hz, spacing_hz)
+    record = numpy.zeros(len(times))
+    for frequency, amplitude, phase in zip(frequencies, amplitudes, phases):
+        record += amplitude * numpy.cos(2 * math.pi * frequency * numpy.asarray(times, dtype=float) + phase)
+    return record
+
+
 class Spectrum:
     """Bin-exact spectrum of a uniformly sampled record, with no window."""
 
@@ -183,18 +206,26 @@ def two_tone_iip3(times, values, first_hz, second_hz, input_dbm):
     return input_dbm + (tone_db - decibels(product ** 2)) / 2
 
 
-def empty_channel_ratio(times, output, carriers_hz, empty_hz, width_hz, stimulus):
-    """Mean carrier power over the total power within width_hz/2 of empty_hz, in dBc."""
+def empty_channel_ratio(times, output, carriers_hz, empty_hz, width_hz, stimulus, carrier_width_hz=0.0):
+    """Mean carrier power over the total power within width_hz/2 of empty_hz, in dBc.
+
+    With carrier_width_hz, each carrier's power is that of the bins within
+    width_hz/2 of its centre, for modulated carriers in equal bandwidth.
+    """
     carriers = list(carriers_hz)
     if not carriers:
         raise MeasureError("no carriers")
     nearest = min(abs(carrier - empty_hz) for carrier in carriers)
-    if nearest <= width_hz / 2:
+    if nearest <= (width_hz + carrier_width_hz) / 2:
         raise MeasureError(f"a carrier {nearest / 1e6:.6g} MHz from the empty channel lies inside it")
     found = {}
     for name, values in (("stimulus", stimulus), ("output", output)):
         spectrum = Spectrum(times, values)
-        powers = numpy.array([spectrum.power(spectrum.bin(carrier, "carrier")) for carrier in carriers])
+        if carrier_width_hz:
+            powers = numpy.array([sum(spectrum.power(index) for index in spectrum.channel(carrier, width_hz))
+                                  for carrier in carriers])
+        else:
+            powers = numpy.array([spectrum.power(spectrum.bin(carrier, "carrier")) for carrier in carriers])
         median = numpy.median(powers)
         if not median > 0 or numpy.min(powers) < median * 10 ** (-MISSING_DB / 10):
             weakest = carriers[int(numpy.argmin(powers))]

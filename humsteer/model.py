@@ -69,6 +69,12 @@ CARRIER_DBM = -20.0
 EMPTY = 1510e6
 CHANNEL_WIDTH = 36e6
 CARRIERS = [950e6 + 40e6 * k for k in range(31) if 950e6 + 40e6 * k != EMPTY]
+
+# Carriers are noise-like, as modulated satellite carriers are: random phases
+# on every 2 MHz bin within 16 MHz of each centre, periodic in 0.5 us.
+# Unmodulated carriers hid 11 dB of the empty channel at slow_cold.
+CARRIER_WIDTH = 32e6
+CARRIER_SPACING = 2e6
 DRIFT_CELSIUS = (-20.0, 8.0, 36.0, 64.0, 92.0, 120.0)
 
 # largest miss of a stage's fitted law on its own sweep, above which the sweep
@@ -446,10 +452,14 @@ def figures(amplifier, chain):
     tone_output = amplifier.output(two_tone, 0.2, "wide")
     found["iip3_dbm"] = measure.two_tone_iip3(times, tone_output, TONES[0], TONES[1], TONE_DBM)
 
-    stimulus = measure.multitone(times, CARRIERS, 2 * measure.available_amplitude(CARRIER_DBM), SEED)
+    carrier_amplitude = 2 * measure.available_amplitude(CARRIER_DBM)
+    stimulus = measure.modulated(times, CARRIERS, carrier_amplitude, SEED, CARRIER_WIDTH, CARRIER_SPACING)
     carrier_output = amplifier.output(stimulus, 0.2, "wide")
     found["ecr_dbc"] = measure.empty_channel_ratio(times, carrier_output, CARRIERS, EMPTY, CHANNEL_WIDTH,
-                                                         stimulus)
+                                                   stimulus, CARRIER_WIDTH)
+    unmodulated = measure.multitone(times, CARRIERS, carrier_amplitude, SEED)
+    found["ecr_unmodulated_dbc"] = measure.empty_channel_ratio(
+        times, amplifier.output(unmodulated, 0.2, "wide"), CARRIERS, EMPTY, CHANNEL_WIDTH, unmodulated)
 
     # spreads over temperature at the drift bench's controls and frequencies
     for vctrl, name in ((1.2, "drift_db"), (1.0, "spread_1v0_db"), (1.4, "spread_1v4_db")):
@@ -468,7 +478,9 @@ def figures(amplifier, chain):
         "compression": {"input_dbm": levels, "gain_db": compression(amplifier, levels)},
         "two_tone": {"tones_hz": list(TONES), "input_dbm": TONE_DBM, "iip3_dbm": found["iip3_dbm"]},
         "channels": {"carriers_hz": CARRIERS, "empty_hz": EMPTY, "width_hz": CHANNEL_WIDTH,
-                     "input_dbm": CARRIER_DBM, "ecr_dbc": found["ecr_dbc"]},
+                     "carrier_width_hz": CARRIER_WIDTH, "spacing_hz": CARRIER_SPACING, "seed": SEED,
+                     "input_dbm": CARRIER_DBM, "ecr_dbc": found["ecr_dbc"],
+                     "ecr_unmodulated_dbc": found["ecr_unmodulated_dbc"]},
         "law": {"temp_c": [-20.0, 27.0, 120.0], "vctrl_v": controls,
                 "wide_db": [[float(amplifier.gain_db(c, "wide", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)],
                 "fine_db": [[float(amplifier.gain_db(c, "fine", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)]},

@@ -1017,6 +1017,29 @@ def test_empty_channel_with_a_carrier_in_it_fails():
         with pytest.raises(measure.MeasureError, match="inside"):
             measure.empty_channel_ratio(GRID, output, CARRIERS, empty, width, stimulus)
 
+
+
+MODULATED_GRID = [k * 500e-9 / 8192 for k in range(8192)]     # 500 ns, 2 MHz bins, 16 GHz sampling
+
+
+def test_modulated_carriers_hold_the_power_of_a_cosine():
+    frequencies, amplitudes, phases = measure.modulated_components([1550e6], 0.1, seed=7)
+    assert len(frequencies) == 17 and frequencies[0] == 1534e6 and frequencies[-1] == 1566e6
+    assert sum(amplitudes ** 2) == pytest.approx(0.01)
+    record = measure.modulated(MODULATED_GRID, [1550e6], 0.1, seed=7)
+    assert sum(record ** 2) / len(record) == pytest.approx(0.005, rel=1e-6)
+
+
+def test_modulated_empty_channel_ratio_is_third_order():
+    stimulus = measure.modulated(MODULATED_GRID, CARRIERS, measure.available_amplitude(-20), seed=7)
+    ratios = [measure.empty_channel_ratio(MODULATED_GRID, cubic(stimulus, linear=1.0, third=third), CARRIERS,
+                                          EMPTY, 36e6, stimulus, carrier_width_hz=32e6) for third in (-0.005, -0.05)]
+    assert ratios[0] - ratios[1] == pytest.approx(20.0, abs=0.1)
+    with pytest.raises(measure.MeasureError, match="inside"):
+        measure.empty_channel_ratio(MODULATED_GRID, stimulus, CARRIERS, EMPTY, 52e6, stimulus,
+                                    carrier_width_hz=32e6)
+
+
 # Datasheet plots
 # ----------------------------------------------------------------------------
 def gain_run(run):
