@@ -21,11 +21,18 @@ shared loads, each pair with its own excess phase, and a feed-through,
     gh = 1 / (rh + 2 VT / (x IT)),   gl = 1 / (RE + 4 VT / ((1 - x) IT)).
 
 IT is PTAT and vs goes with T, so gh and gl hold with temperature at a fixed
-v/VT. The stage's third-order polynomial y = A (u + c2 u^2 + c3 u^3) is
-fitted to its DC transfer over the swing that the 30 carriers give it, at
-minimum, mid and maximum gain, and is taken between those along v/VT. c2 and
-c3 scale as 1/VT and 1/VT^2, because each pair's loop gain IT RE / VT holds
-with a PTAT IT.
+v/VT.
+
+Large signal. At minimum gain the starved high-gain pair's emitter node
+peak-detects at RF, so each stage's bias follows the envelope of its input.
+Each stage is a memoryless polynomial with an envelope term ahead of its
+linear gain A(v, f),
+
+    w = u + c2 u^2 + c3 u^3 + k e u,   e = h * u^2,   h(f) = 1 / (1 + j f / fe),
+
+where e is the input power seen through the envelope's single pole fe. The
+terms are fitted to an RF record of every stage in place in the chain at
+minimum gain and the corner temperature, and hold only there.
 
 Noise adds by the Friis formula, every stage's noise factor taken against the
 source resistance at the stage-1 input and every gain as a voltage gain.
@@ -84,9 +91,10 @@ FIT_LIMIT_DB = 1.0
 # design tail currents at 27 C, from the stages' tail resistors
 TAIL_CURRENT = {"stage1": 4.3e-3, "stage2": 3.25e-3, "stage3": 3.25e-3}
 
-# large-signal fit window of each stage, volts of differential input: about
-# 2.5 times the RMS of the 30 carriers at each stage's input at minimum gain
-FIT_WINDOW = {"stage1": 0.5, "stage2": 0.12, "stage3": 0.06}
+# RF record of the large-signal fit: the bins fitted, and the envelope time
+# constants tried
+FIT_BAND = (700e6, 2600e6)
+ENVELOPE_SECONDS = np.geomspace(0.1e-9, 30e-9, 25)
 
 
 class ModelError(ValueError):
@@ -168,7 +176,7 @@ class Stage:
         self.offset = offset            # vs
         self.frequency = frequency
         self.coefficients = coefficients  # H, L, F on the frequency grid, shape (3, n)
-        self.polynomial = None          # steering points, c2 and c3 at Tc
+        self.large = None               # steering, c2, c3, k and the envelope time constant
 
     def conductances(self, steering, celsius=None):
         celsius = self.celsius if celsius is None else celsius
@@ -185,16 +193,12 @@ class Stage:
                  for row in self.coefficients]
         return terms[0] * high + terms[1] * low + terms[2]
 
-    def cubic(self, steering, celsius=None):
-        """Normalised c2 and c3 of the stage at one steering voltage and temperature."""
-        if self.polynomial is None:
+    def distort(self, signal, rate):
+        """w = u + c2 u^2 + c3 u^3 + k e u of a periodic record at rate."""
+        if self.large is None:
             raise ModelError(f"{self.name} has no large-signal fit")
-        ratio = self.celsius_ratio(self.celsius if celsius is None else celsius)
-        points, c2, c3 = self.polynomial
-        normalised = np.clip(steering / ratio, points[0], points[-1])
-        shape2 = interpolate.PchipInterpolator(points, c2)
-        shape3 = interpolate.PchipInterpolator(points, c3)
-        return float(shape2(normalised)) / ratio, float(shape3(normalised)) / ratio ** 2
+        c2, c3, k, seconds = (self.large[name] for name in ("c2", "c3", "k", "tau_s"))
+        return signal + c2 * signal ** 2 + c3 * signal ** 3 + k * envelope(signal ** 2, rate, seconds) * signal
 
     def celsius_ratio(self, celsius):
         return (celsius + KELVIN) / (self.celsius + KELVIN)
@@ -248,29 +252,43 @@ def fit_stage(name, steering, frequency, gains, celsius, reference):
     return Stage(name, celsius, current, high_ohm, low_ohm, offset, frequency, coefficients)
 
 
-def fit_polynomial(stage, points):
-    """Normalised cubic of a stage from DC transfers at several steering voltages.
+def envelope(power, rate, seconds):
+    """A periodic record seen through a single pole of time constant seconds."""
+    frequency = np.fft.rfftfreq(len(power), 1 / rate)
+    return np.fft.irfft(np.fft.rfft(power) / (1 + 2j * np.pi * frequency * seconds), len(power))
 
-    points holds (steering, u, y) for each sweep. A cubic is fitted to y over
-    the stage's window of u, and its c2 = a2/a1 and c3 = a3/a1 are kept
-    against the steering voltage at the corner temperature.
+
+def fit_large_signal(stage, steering, rate, inputs, outputs, tones):
+    """c2, c3, k and the envelope time constant of a stage from its RF record.
+
+    inputs and outputs are the stage's input and output over one period of
+    the tones, in steady state. Its distortion, the output less the linear gain times the
+    input, is fitted on the bins of FIT_BAND that hold no tone, by linear
+    least squares at each envelope time constant, keeping the best.
     """
-    window = FIT_WINDOW[stage.name]
-    found = []
-    for steering, u, y in sorted(points, key=lambda point: point[0]):
-        inside = np.abs(u) <= window
-        if np.count_nonzero(inside) < 9 or np.min(u) > -window or np.max(u) < window:
-            raise ModelError(f"{stage.name} transfer does not span +-{window} V with 9 points at steering {steering:.4f} V")
-        a0, a1, a2, a3 = np.polynomial.polynomial.polyfit(u[inside], y[inside], 3)
-        if not abs(a1) > 0:
-            raise ModelError(f"{stage.name} transfer has no slope at steering {steering:.4f} V")
-        found.append((float(steering), float(a1), float(a2 / a1), float(a3 / a1)))
-    steering = [point[0] for point in found]
-    if len(steering) < 2 or min(np.diff(steering)) <= 0:
-        raise ModelError(f"{stage.name} large-signal sweeps need two steering voltages or more")
-    stage.polynomial = (np.array(steering), np.array([point[2] for point in found]),
-                        np.array([point[3] for point in found]))
-    return found
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    frequency = np.fft.rfftfreq(len(inputs), 1 / rate)
+    gain = stage.gain(steering, frequency)
+    distortion = np.fft.rfft(outputs) - gain * np.fft.rfft(inputs)
+    tone_bins = {int(round(tone / frequency[1])) for tone in tones}
+    bins = [k for k in range(len(frequency)) if FIT_BAND[0] <= frequency[k] <= FIT_BAND[1] and k not in tone_bins]
+    if len(bins) < 8:
+        raise ModelError(f"{stage.name} RF record has {len(bins)} bins to fit")
+
+    def solve(seconds):
+        power = inputs ** 2
+        columns = [power, power * inputs, envelope(power, rate, seconds) * inputs]
+        matrix = np.stack([(gain * np.fft.rfft(column))[bins] for column in columns], axis=1)
+        matrix = np.concatenate([matrix.real, matrix.imag])
+        target = np.concatenate([distortion[bins].real, distortion[bins].imag])
+        found, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        return found, float(np.linalg.norm(matrix @ found - target) / np.linalg.norm(target))
+
+    fits = [(solve(seconds), seconds) for seconds in ENVELOPE_SECONDS]
+    (found, residual), seconds = min(fits, key=lambda fit: fit[0][1])
+    stage.large = {"steering": float(steering), "c2": float(found[0]), "c3": float(found[1]),
+                   "k": float(found[2]), "tau_s": float(seconds), "residual": residual}
+    return stage.large
 
 
 # ----------------------------------------------------------------------------
@@ -336,14 +354,14 @@ class Amplifier:
         self.balun_z = balun(frequency)
 
     @classmethod
-    def fit(cls, law, steering, frequency, responses, noise, corners, transfers, celsius):
+    def fit(cls, law, steering, frequency, responses, noise, record, celsius):
         gains = {"stage1": np.array([r["o1"] / r["vin"] for r in responses]),
                  "stage2": np.array([r["o2"] / r["o1"] for r in responses]),
                  "stage3": np.array([r["mix"] / r["o2"] for r in responses])}
         stages = [fit_stage(name, steering, frequency, gains[name], celsius, 1550e6) for name in STAGES]
-        for stage, index in zip(stages, ("1", "2", "3")):
-            fit_polynomial(stage, [(corner, transfer[f"u{index}"], transfer[f"y{index}"])
-                                   for corner, transfer in zip(corners, transfers)])
+        minimum = float(law.steering(record["vctrl"], record["span"]))
+        for stage, (into, out) in zip(stages, (("vin", "o1"), ("o1", "o2"), ("o2", "mix"))):
+            fit_large_signal(stage, minimum, record["rate"], record[into], record[out], record["tones"])
         inputs = np.array([[r["vip"] / r["iip"], r["vin_n"] / r["iin_n"]] for r in responses])
         column = int(np.argmin(np.abs(frequency - 2150e6)))
         referred = []
@@ -401,14 +419,19 @@ class Amplifier:
 
     # large signal
     def output(self, source, vctrl, span, celsius=None):
-        """Voltage at the mixer bases for an open-circuit source record at RATE."""
+        """Voltage at the mixer bases for an open-circuit source record at RATE.
+
+        Only the steering voltage and temperature of the large-signal fit,
+        minimum gain at the corner temperature, are modelled.
+        """
         steering = float(self.law.steering(vctrl, span, celsius))
+        fitted = self.stages[0].large["steering"]
+        if abs(steering - fitted) > 1e-3 * thermal_voltage(self.celsius) or (celsius not in (None, self.celsius)):
+            raise ModelError(f"large-signal terms are fitted at steering {fitted:.4f} V and {self.celsius:g} C only")
         frequency = np.fft.rfftfreq(len(source), 1 / RATE)
         signal = np.fft.irfft(np.fft.rfft(source) * self.front(steering, frequency), len(source))
         for stage, gain in zip(self.stages, self.gains(steering, frequency, celsius)):
-            c2, c3 = stage.cubic(steering, celsius)
-            shaped = signal + c2 * signal ** 2 + c3 * signal ** 3
-            signal = np.fft.irfft(np.fft.rfft(shaped) * gain, len(source))
+            signal = np.fft.irfft(np.fft.rfft(stage.distort(signal, RATE)) * gain, len(source))
         return signal
 
 
@@ -487,7 +510,7 @@ def figures(amplifier, chain):
         "parameters": {"control": amplifier.law.spans,
                        "stages": {s.name: {"current_a": s.current, "high_ohm": s.high_ohm, "low_ohm": s.low_ohm,
                                            "offset_v": s.offset,
-                                           "cubic": [list(map(float, row)) for row in s.polynomial]}
+                                           "large_signal": s.large}
                                   for s in amplifier.stages}},
     }
     tone_bins, tone_dbc = spectrum_dbc(times, tone_output, TONES)

@@ -6,8 +6,8 @@
 Four decks run in $SIGNOFF_DIR, one after the other, on the netlist that
 signoff simulates: the control path's steering voltage against VCTRL, the
 stages' gain and noise in place in the chain against that steering voltage,
-the stages' large-signal transfer at DC, and the transistor chain's gain
-against VCTRL at 1550 MHz, which the model is compared with. The steering
+an RF record of every stage in place at minimum gain, and the transistor
+chain's gain against VCTRL at 1550 MHz, which the model is compared with. The steering
 voltage is always set through the real control path, because operating
 points with the steering pair driven from sources failed at fast_hot.
 """
@@ -41,104 +41,27 @@ NOISE_POINTS = (0, 5, 8, 11)
 VBN_27C_V = 0.707
 VBN_SLOPE_V_PER_K = -1.25e-3
 
-# control points of the large-signal sweeps: minimum, mid and maximum gain
-TRANSFER_VCTRL = [0.2, 1.2, 2.2]
+# RF record at minimum gain: 12 tones drawn from a 50 MHz grid across the
+# band, seeded, at -16 dBm each so that together they carry the power of the
+# 30 carriers at -20 dBm. The record is one 20 ns period after 8 ns, and the
+# tones are faded in over 2 ns, because a hard start rang the balun and moved
+# the DC blocks for longer than the record.
+RECORD_VCTRL = 0.2
+RECORD_TONES = 12
+RECORD_DBM = -16.0
+RECORD_SEED = 1550
+RECORD_GRID = [950e6 + 50e6 * k for k in range(25)]
+RECORD_STEP, RECORD_SETTLE, RECORD_PERIOD, RECORD_FADE = 10e-12, 8e-9, 20e-9, 2e-9
 
 # AC grid of the stage sweep: 60 MHz steps up to near the model's Nyquist
 # frequency, so that 950, 1550 and 2150 MHz fall on it
 AC_POINTS, AC_START, AC_STEP = 170, 50e6, 60e6
-
-# DC drive of the large-signal sweep, volts of stage input per volt of sweep
-DRIVE = {"stage1": 2.0, "stage2": 0.6, "stage3": 0.3}
-SWEEP_STEP = 0.04
 
 CHAIN_VCTRL = [round(0.2 + 0.2 * k, 2) for k in range(11)]
 
 
 class BenchError(RuntimeError):
     """A deck that failed, or output that can't be read."""
-
-
-# ----------------------------------------------------------------------------
-# Netlist variants
-# ----------------------------------------------------------------------------
-def subcircuit(text, cell):
-    """Cards of one subcircuit, from .subckt to .ends."""
-    body, inside = [], False
-    for card in spice.cards(text):
-        words = card.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt" and words[1].lower() == cell.lower():
-            inside = True
-        if inside:
-            body.append(card)
-            if keyword == ".ends":
-                return body
-    raise BenchError(f"no cell {cell} in the netlist")
-
-
-def rewired(cards, name, ports, changes):
-    """A renamed copy of a subcircuit with extra ports and some terminals moved.
-
-    changes maps an instance name to {terminal position: new net}.
-    """
-    result, done = [], set()
-    for card in cards:
-        words = card.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            nets = [word for word in words[2:] if "=" not in word]
-            card = " ".join([".subckt", name] + nets + ports)
-        elif keyword == ".ends":
-            card = f".ends {name}"
-        elif keyword in changes:
-            for position, net in changes[keyword].items():
-                words[position] = net
-            card = " ".join(words)
-            done.add(keyword)
-        result.append(card)
-    missing = set(changes) - done
-    if missing:
-        raise BenchError(f"no instance {', '.join(sorted(missing))} in {cards[0].split()[1]}")
-    return result
-
-
-def base_bias(cards):
-    """The base-bias resistors of a gain stage, found by their nets, each with
-    its VB terminal moved to the drive DP or DN.
-
-    An extracted stage names its devices afresh and may list a resistor's
-    terminals either way round, so neither name nor order is relied on.
-    """
-    changes = {}
-    for card in cards:
-        words = card.split()
-        if len(words) < 5 or words[4].lower() != "rppd":
-            continue
-        nets = [word.lower() for word in words[1:3]]
-        for base, drive in (("bp", "DP"), ("bn", "DN")):
-            if sorted(nets) == sorted([base, "vb"]):
-                changes[words[0].lower()] = {1 + nets.index("vb"): drive}
-    drives = sorted(drive for change in changes.values() for drive in change.values())
-    if drives != ["DN", "DP"]:
-        raise BenchError(f"gain_stage has not one rppd from VB to each of BP and BN: {sorted(changes)}")
-    return changes
-
-
-def variants(netlist, top):
-    """A copy of the top cell whose gain stages take a DC drive through their base bias."""
-    stage = subcircuit(netlist, "gain_stage")
-    driven_stage = rewired(stage, "gain_stage_driven", ["DP", "DN"], base_bias(stage))
-    driven = rewired(subcircuit(top, "humsteer"), "humsteer_driven", ["VB", "DP2", "DN2", "DP3", "DN3"], {})
-    for index, card in enumerate(driven):
-        words = card.split()
-        if words and words[0].lower() in ("xs2", "xs3"):
-            stage = words[0][-1]
-            words[-1] = f"DP{stage} DN{stage} gain_stage_driven"
-            driven[index] = " ".join(words)
-    if sum("gain_stage_driven" in card for card in driven) != 2:
-        raise BenchError("the top cell has no stages XS2 and XS3 to drive")
-    return "\n".join(driven_stage + [""] + driven) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -217,32 +140,41 @@ def stage_deck(header, netlist, controls):
     return "\n".join(lines) + "\n"
 
 
-def large_signal_deck(header, netlist, variant, controls):
-    parts = [variant, ROOT / "benches/parts/mixer.sp", ROOT / "benches/parts/controls.sp"]
-    lines = head("large-signal transfer", header, netlist, parts)
-    lines += ["VCC  vcc 0 {vdd}",
-              f"XDUT vcc 0 rfip rfin rfop rfon vctrl vref range {LINES} vb dp2 dn2 dp3 dn3 humsteer_driven",
-              "XMIX rfop rfon mixcc 0 mixb mixerload",
-              "VSWEEP sweep 0 dc 0",
-              f"EX1  dp1 dn1 sweep 0 {DRIVE['stage1']}",
-              "RX1P dp1 rfip 75",
-              "RX1N dn1 rfin 75",
-              f"EX2P dp2 vb sweep 0 {DRIVE['stage2'] / 2}",
-              f"EX2N dn2 vb sweep 0 {-DRIVE['stage2'] / 2}",
-              f"EX3P dp3 vb sweep 0 {DRIVE['stage3'] / 2}",
-              f"EX3N dn3 vb sweep 0 {-DRIVE['stage3'] / 2}",
-              *CONTROL]
-    for index, value in enumerate(controls):
-        lines += [f"alter VCTRLS dc = {value}",
-                  f"dc VSWEEP -1 1 {SWEEP_STEP}",
-                  "let u1 = v(rfip) - v(rfin)",
-                  "let y1 = v(xdut.o1p) - v(xdut.o1n)",
-                  "let u2 = v(xdut.xs2.bp) - v(xdut.xs2.bn)",
-                  "let y2 = v(xdut.o2p) - v(xdut.o2n)",
-                  "let u3 = v(xdut.xs3.bp) - v(xdut.xs3.bn)",
-                  "let y3 = v(rfop) - v(rfon)",
-                  f"write transfer{index}.raw u1 y1 u2 y2 u3 y3"]
-    lines += [".endc", ".end"]
+def record_tones():
+    """Frequencies and phases of the RF record's tones."""
+    draw = np.random.default_rng(RECORD_SEED)
+    frequencies = np.sort(draw.choice(RECORD_GRID, RECORD_TONES, replace=False))
+    return frequencies, draw.uniform(0, 2 * math.pi, RECORD_TONES)
+
+
+def record_deck(header, netlist, celsius):
+    lines = head("RF record", header, netlist, [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
+    lines += [f".nodeset v(xdut.xptat.vbn)={VBN_27C_V + VBN_SLOPE_V_PER_K * (celsius - 27):.3f}",
+              "VCC  vcc 0 {vdd}"]
+
+    # cosines as SIN sources in series, faded in
+    amplitude = 2 * measure.available_amplitude(RECORD_DBM)
+    frequencies, phases = record_tones()
+    nodes = ["tones"] + [f"tone{k}" for k in range(1, RECORD_TONES)] + ["0"]
+    for k, (frequency, phase) in enumerate(zip(frequencies, phases)):
+        lines.append(f"VT{k} {nodes[k]} {nodes[k + 1]} dc 0 "
+                     f"sin(0 {amplitude:.9g} {frequency:.9g} 0 0 {math.degrees(phase) + 90:.9g})")
+    lines += [f"BFADE sig 0 v = v(tones) * (time < {RECORD_FADE:g} ? "
+              f"0.5 - 0.5 * cos({math.pi:.12f} * time / {RECORD_FADE:g}) : 1)"]
+
+    stop = RECORD_SETTLE + RECORD_PERIOD
+    lines += [*CONTROL,
+              f"alter VCTRLS dc = {RECORD_VCTRL}",
+              "alter VRANGES dc = 0",
+              "save v(rfip) v(rfin) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xmix.bp) v(xmix.bn)",
+              f"tran {RECORD_STEP:g} {stop:g} {RECORD_SETTLE:g} {RECORD_STEP:g}",
+              "let vin = v(rfip) - v(rfin)",
+              "let o1 = v(xdut.o1p) - v(xdut.o1n)",
+              "let o2 = v(xdut.o2p) - v(xdut.o2n)",
+              "let mix = v(xmix.bp) - v(xmix.bn)",
+              "linearize vin o1 o2 mix",
+              "write record.raw vin o1 o2 mix",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -336,12 +268,18 @@ def read_stages(folder, steering):
     return frequency, responses, noise
 
 
-def read_transfers(folder, count):
-    transfers = []
-    for index in range(count):
-        plot = raw.only(folder / f"transfer{index}.raw")
-        transfers.append({name: np.real(vector(plot, name)) for name in ("u1", "y1", "u2", "y2", "u3", "y3")})
-    return transfers
+def read_record(folder):
+    """One period of the RF record, its last sample dropped, as the model fits it."""
+    plot = raw.only(folder / "record.raw")
+    times = np.real(vector(plot, "time"))
+    count = int(round(RECORD_PERIOD / RECORD_STEP))
+    if len(times) != count + 1 or not math.isclose(times[-1] - times[0], RECORD_PERIOD, rel_tol=1e-6):
+        raise BenchError(f"record.raw has {len(times)} points over {times[-1] - times[0]:.4g} s, "
+                         f"not {count + 1} over {RECORD_PERIOD:g} s")
+    record = {name: np.real(vector(plot, name))[:count] for name in ("vin", "o1", "o2", "mix")}
+    frequencies, _ = record_tones()
+    record.update(rate=1 / RECORD_STEP, tones=frequencies, vctrl=RECORD_VCTRL, span="wide")
+    return record
 
 
 def read_chain(folder):
@@ -366,10 +304,6 @@ def main():
         print(f"error: model bench needs {missing}", file=sys.stderr)
         return 1
     try:
-        netlist = netlist_path.read_text()
-        variant = folder / "variants.spice"
-        variant.write_text(variants(netlist, (ROOT / "circuits/humsteer.sp").read_text()))
-
         spice.run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
         control = read_control(folder)
         sweep, wide = control["wide"]
@@ -380,15 +314,13 @@ def main():
             [f"stage{k}.raw" for k in range(len(STAGE_VCTRL))] + [f"noise{k}.raw" for k in NOISE_POINTS])
         frequency, responses, noise = read_stages(folder, steering)
 
-        corners = np.interp(TRANSFER_VCTRL, sweep, wide)
-        spice.run(folder, "transfer", large_signal_deck(header, netlist_path, variant, TRANSFER_VCTRL),
-            [f"transfer{k}.raw" for k in range(len(corners))])
-        transfers = read_transfers(folder, len(corners))
+        spice.run(folder, "record", record_deck(header, netlist_path, celsius), ["record.raw"])
+        record = read_record(folder)
 
         spice.run(folder, "chain", chain_deck(header, netlist_path, celsius), ["chain.txt"])
         chain = read_chain(folder)
 
-        amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius)
+        amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, record, celsius)
         figures, record, spectra = model.figures(amplifier, chain)
     except (BenchError, spice.DeckError, model.ModelError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -80,27 +80,43 @@ def test_stage_gain_swings_from_low_pair_to_high_pair():
     assert high == pytest.approx(abs((78 + 9j) / (3 + 2 * thermal / current) + 0.06 + 0.15j), rel=0.01)
 
 
-def cubic_transfer(c2, c3, a1=0.5, span=0.6):
-    u = np.linspace(-span, span, 49)
-    return u, a1 * (u + c2 * u ** 2 + c3 * u ** 3)
+def stage_record(stage, steering, c2, c3, k, seconds, count=2000, rate=100e9):
+    frequencies, phases = modelbench.record_tones()
+    times = np.arange(count) / rate
+    inputs = 0.08 * sum(np.cos(2 * np.pi * f * times + p) for f, p in zip(frequencies, phases))
+    shaped = inputs + c2 * inputs ** 2 + c3 * inputs ** 3 + k * model.envelope(inputs ** 2, rate, seconds) * inputs
+    gain = stage.gain(steering, np.fft.rfftfreq(count, 1 / rate))
+    return rate, inputs, np.fft.irfft(np.fft.rfft(shaped) * gain, count), frequencies
 
 
-def test_polynomial_fit_recovers_known_cubic_and_scales_with_vt():
+def test_large_signal_fit_recovers_known_terms():
     stage = known_stage("stage1")
-    points = [(-0.2, *cubic_transfer(0.001, -0.04)), (0.0, *cubic_transfer(0.0, -2.2)),
-              (0.2, *cubic_transfer(-0.002, -2.9))]
-    model.fit_polynomial(stage, points)
-    assert stage.cubic(-0.2) == pytest.approx((0.001, -0.04), rel=1e-6)
-    assert stage.cubic(0.2) == pytest.approx((-0.002, -2.9), rel=1e-6)
-    ratio = (120.0 + 273.15) / (CELSIUS + 273.15)
-    c2, c3 = stage.cubic(0.2 * ratio, 120.0)
-    assert (c2, c3) == pytest.approx((-0.002 / ratio, -2.9 / ratio ** 2), rel=1e-6)
+    seconds = model.ENVELOPE_SECONDS[10]
+    rate, inputs, outputs, tones = stage_record(stage, 0.0, -0.01, 0.14, -0.23, seconds)
+    found = model.fit_large_signal(stage, 0.0, rate, inputs, outputs, tones)
+    assert (found["c2"], found["c3"], found["k"]) == pytest.approx((-0.01, 0.14, -0.23), rel=1e-6)
+    assert found["tau_s"] == seconds and found["residual"] < 1e-6
 
 
-def test_polynomial_fit_on_a_narrow_transfer_fails():
+def test_large_signal_terms_of_a_memoryless_stage_have_no_envelope():
     stage = known_stage("stage1")
+    rate, inputs, outputs, tones = stage_record(stage, 0.0, 0.0, -0.5, 0.0, 1e-9)
+    found = model.fit_large_signal(stage, 0.0, rate, inputs, outputs, tones)
+    assert found["c3"] == pytest.approx(-0.5, rel=1e-6) and abs(found["k"]) < 1e-6
+
+
+def test_large_signal_fit_on_a_short_record_fails():
+    stage = known_stage("stage1")
+    rate, inputs, outputs, tones = stage_record(stage, 0.0, 0.0, -0.5, 0.0, 1e-9, count=200, rate=100e9)
     with pytest.raises(model.ModelError):
-        model.fit_polynomial(stage, [(0.0, *cubic_transfer(0.0, -2.2, span=0.3)), (0.2, *cubic_transfer(0.0, -2.9))])
+        model.fit_large_signal(stage, 0.0, rate, inputs, outputs, tones)
+
+
+def test_record_tones_fall_on_the_record_grid():
+    frequencies, phases = modelbench.record_tones()
+    assert len(set(frequencies)) == modelbench.RECORD_TONES == len(phases)
+    steps = np.array(frequencies) * modelbench.RECORD_PERIOD
+    assert np.allclose(steps, np.round(steps)) and min(frequencies) >= 950e6 and max(frequencies) <= 2150e6
 
 
 # ----------------------------------------------------------------------------
@@ -152,50 +168,8 @@ def test_noise_run_without_total_fails():
 
 
 # ----------------------------------------------------------------------------
-# Netlist variants and runs
+# Runs
 # ----------------------------------------------------------------------------
-def project_netlist():
-    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("steering", "gain_stage"))
-
-
-def test_variants_drive_both_gain_stages_through_their_base_bias():
-    text = modelbench.variants(project_netlist(), (ROOT / "circuits/humsteer.sp").read_text())
-    cards = [card.split() for card in text.splitlines() if card.strip()]
-    assert [card for card in cards if card[0] == ".subckt" and card[1] == "humsteer_driven"][0][-5:] == \
-        ["VB", "DP2", "DN2", "DP3", "DN3"]
-    assert [card for card in cards if card[0] == "XRBP"][0][2] == "DP"
-    assert [card for card in cards if card[0] == "XS2"][0][-3:] == ["DP2", "DN2", "gain_stage_driven"]
-    assert [card for card in cards if card[0] == "XS3"][0][-3:] == ["DP3", "DN3", "gain_stage_driven"]
-
-
-EXTRACTED_STAGE = """.subckt gain_stage VCC GND INP INN VB VBHI VBLO OUTP OUTN
-X4 VB bn GND rppd l=19u w=1u b=0
-X5 VB bp GND rppd l=19u w=1u b=0
-X6 bp INP cap_cmim w=45u l=45u
-X7 OUTN bp ehi GND npn13g2 nx=8
-.ends gain_stage
-"""
-
-
-def test_variants_find_an_extracted_stage_bias_by_its_nets():
-    text = modelbench.variants(EXTRACTED_STAGE, (ROOT / "circuits/humsteer.sp").read_text())
-    cards = {card.split()[0]: card.split() for card in text.splitlines() if card.strip()}
-    assert cards["X4"][:3] == ["X4", "DN", "bn"]
-    assert cards["X5"][:3] == ["X5", "DP", "bp"]
-    assert cards["X6"][1:3] == ["bp", "INP"]
-
-
-def test_variants_of_a_stage_with_one_base_bias_fail():
-    stage = EXTRACTED_STAGE.replace("X4 VB bn", "X4 VBHI bn")
-    with pytest.raises(modelbench.BenchError):
-        modelbench.variants(stage, (ROOT / "circuits/humsteer.sp").read_text())
-
-
-def test_variants_of_a_netlist_without_gain_stage_fail():
-    with pytest.raises(modelbench.BenchError):
-        modelbench.variants((ROOT / "circuits/steering.sp").read_text(), (ROOT / "circuits/humsteer.sp").read_text())
-
-
 def test_short_chain_table_fails(tmp_path):
     (tmp_path / "chain.txt").write_text("chain\n0 0.2 0.03\n0 0.4 0.05\n")
     with pytest.raises(modelbench.BenchError):
