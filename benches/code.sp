@@ -53,7 +53,7 @@ while t < 3
     let code = probes[j]
     let k = 0
     while k < 63
-      let line = (k < code)*dvddc
+      let line = (k lt code)*dvddc
       alter VTH$&k dc = $&line
       let k = k + 1
     end
