@@ -30,6 +30,16 @@ with a PTAT IT.
 Noise adds by the Friis formula, every stage's noise factor taken against the
 source resistance at the stage-1 input and every gain as a voltage gain.
 The balun and match are scikit-rf networks.
+
+Gain code. Code c turns the DAC's units 0 to c-1 off, and each unit's current
+moves the control pair's input through the DAC's output resistors in
+proportion to its width. A code is taken to the VCTRL that gives the pair the
+same input,
+
+    VCTRL(c) = V0 + k (w0 + ... + w(c-1)),   widths in units of 1 um,
+
+and from there through the control law and the stage laws. V0 and k come from
+the steering voltage at codes 0 and 63 in the code mode.
 """
 
 import math
@@ -497,3 +507,91 @@ def figures(amplifier, chain):
     spectra = {"two_tone_hz": tone_bins[keep], "two_tone_dbc": tone_dbc[keep],
                "channels_hz": carrier_bins[band], "channels_dbc": carrier_dbc[band]}
     return found, record, spectra
+
+
+# ----------------------------------------------------------------------------
+# Gain code
+# ----------------------------------------------------------------------------
+CODES = 64
+CODE_SPAN = "wide"
+CODE_FREQUENCY = 1550e6
+CALIBRATION_CODES = (0, 63)
+
+# the DAC's unit device, w=1u l=8u, in which its widths are counted
+UNIT_WIDTH = 1e-6
+
+# the control deck's sweep, the only range over which the control law is fitted
+CONTROL_RANGE_V = (0.1, 2.3)
+
+
+def equivalent_control(law, steering, span=CODE_SPAN):
+    """VCTRL at which the control law gives a steering voltage."""
+    low, high = CONTROL_RANGE_V
+
+    def miss(vctrl):
+        return float(law.steering(vctrl, span)) - steering
+
+    if miss(low) * miss(high) > 0:
+        raise ModelError(f"steering voltage {steering * 1e3:.2f} mV is outside the {span} law "
+                         f"over VCTRL {low} to {high} V")
+    return optimize.brentq(miss, low, high, xtol=1e-9)
+
+
+class CodeLaw:
+    """Equivalent VCTRL of every code, from the widths of the DAC's units.
+
+    V0 (code 0) and k (VCTRL per unit) are found from the steering voltage at
+    the two calibration codes, taken back through the control law.
+    """
+
+    def __init__(self, widths, bottom, per_unit):
+        widths = np.asarray(widths, dtype=float)
+        if widths.shape != (CODES - 1,) or not np.all(widths > 0):
+            raise ModelError(f"the code DAC needs {CODES - 1} units of positive width, got {widths.size}")
+        self.widths = widths
+        self.bottom = bottom            # V0
+        self.per_unit = per_unit        # k
+        self.switched = np.concatenate([[0.0], np.cumsum(widths)]) / UNIT_WIDTH
+
+    @classmethod
+    def calibrate(cls, law, widths, steering):
+        """Law through the steering voltages read at CALIBRATION_CODES, given as {code: volts}."""
+        missing = [code for code in CALIBRATION_CODES if code not in steering]
+        if missing:
+            raise ModelError(f"no steering voltage at calibration code {', '.join(map(str, missing))}")
+        code_law = cls(widths, 0.0, 0.0)
+        low, high = CALIBRATION_CODES
+        controls = {code: equivalent_control(law, steering[code]) for code in CALIBRATION_CODES}
+        code_law.per_unit = (controls[high] - controls[low]) / (code_law.switched[high] - code_law.switched[low])
+        if not code_law.per_unit > 0:
+            raise ModelError(f"code {high} steers no higher than code {low} "
+                             f"({steering[high] * 1e3:.2f} against {steering[low] * 1e3:.2f} mV)")
+        code_law.bottom = controls[low] - code_law.per_unit * code_law.switched[low]
+        return code_law
+
+    def vctrl(self, code):
+        return self.bottom + self.per_unit * self.switched[code]
+
+
+def code_agreement(amplifier, code_law, steering, measured):
+    """Largest miss of the model's gain at the transistors' codes, and the record.
+
+    steering and measured map each code of the transistor chain in the code
+    mode to its steering voltage and its gain in dB.
+    """
+    if not measured:
+        raise ModelError("no transistor gain in the code mode to compare with")
+    controls = [float(code_law.vctrl(code)) for code in range(CODES)]
+    modelled = [float(amplifier.gain_db(vctrl, CODE_SPAN, CODE_FREQUENCY)[0]) for vctrl in controls]
+    error = max(abs(modelled[code] - gain) for code, gain in measured.items())
+    codes = sorted(measured)
+    record = {"temp_c": amplifier.celsius, "frequency_hz": CODE_FREQUENCY, "span": CODE_SPAN,
+              "code": list(range(CODES)), "vctrl_v": controls,
+              "steering_v": [float(amplifier.law.steering(vctrl, CODE_SPAN)) for vctrl in controls],
+              "model_db": modelled,
+              "chain_code": codes, "chain_steering_v": [steering[code] for code in codes],
+              "chain_db": [measured[code] for code in codes],
+              "calibration_code": list(CALIBRATION_CODES), "bottom_v": code_law.bottom,
+              "per_unit_v": code_law.per_unit,
+              "unit_width_um": [float(width / UNIT_WIDTH) for width in code_law.widths]}
+    return error, record

@@ -15,6 +15,7 @@ points with the steering pair driven from sources failed at fast_hot.
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -351,6 +352,53 @@ def read_chain(folder):
     if len(points) != 2 * len(CHAIN_VCTRL):
         raise BenchError(f"chain.txt has {len(points)} points, not {2 * len(CHAIN_VCTRL)}")
     return points
+
+
+# ----------------------------------------------------------------------------
+# Gain code
+# ----------------------------------------------------------------------------
+SCALE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                  "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
+
+
+def spice_value(text):
+    found = SPICE_NUMBER.fullmatch(text.strip())
+    if not found:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SCALE_SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+
+
+def unit_widths(netlist):
+    """Width of each current unit of the code DAC, in metres, from unit 0 to 62.
+
+    A unit is the hv NMOS on its own thermometer line. An extracted DAC names
+    its devices afresh and may list drain and source either way round, so
+    units are found by the line at either end, and fingers on one line add up.
+    """
+    cards = subcircuit(netlist, "code_dac")
+    ports = [word.lower() for word in cards[0].split()[2:] if "=" not in word]
+    lines = [f"th{k}" for k in range(model.CODES - 1)]
+    if not set(lines) <= set(ports):
+        raise BenchError("code_dac has not the ports TH0 to TH62")
+    widths = dict.fromkeys(lines, 0.0)
+    for card in cards[1:-1]:
+        words = re.split(r";|\s\$\s", card)[0].split()
+        if len(words) < 6 or words[0][0].lower() != "x":
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        if nets[-1] != "sg13_hv_nmos":
+            continue
+        values = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+        for line in {nets[0], nets[2]} & set(lines):
+            if "w" not in values:
+                raise BenchError(f"code_dac unit {words[0]} on {line.upper()} has no width")
+            widths[line] += spice_value(values["w"]) * spice_value(values.get("m", "1"))
+    missing = [line.upper() for line in lines if not widths[line] > 0]
+    if missing:
+        raise BenchError(f"code_dac has {len(lines) - len(missing)} of its {len(lines)} current units: "
+                         f"none on {', '.join(missing)}")
+    return [widths[line] for line in lines]
 
 
 # ----------------------------------------------------------------------------

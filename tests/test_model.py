@@ -212,3 +212,43 @@ def test_chain_deck_guesses_the_core_at_its_temperature():
                          if card.startswith(".nodeset")] for celsius in (-20.0, 27.0, 120.0)}
     assert guesses == {-20.0: [".nodeset v(xdut.xptat.vbn)=0.766"], 27.0: [".nodeset v(xdut.xptat.vbn)=0.707"],
                        120.0: [".nodeset v(xdut.xptat.vbn)=0.591"]}
+
+
+# ----------------------------------------------------------------------------
+# Gain code
+# ----------------------------------------------------------------------------
+def design_widths():
+    return modelbench.unit_widths((ROOT / "circuits/code_dac.sp").read_text())
+
+
+def test_code_law_meets_its_calibration_and_rises_at_every_code():
+    law = model.ControlLaw.fit({"wide": control_sweep()}, CELSIUS)
+    ends = {0: 0.676, 63: 1.288}
+    steering = {code: float(law.steering(vctrl, "wide")) for code, vctrl in ends.items()}
+    code_law = model.CodeLaw.calibrate(law, design_widths(), steering)
+    assert [code_law.vctrl(code) for code in ends] == pytest.approx(list(ends.values()), abs=1e-6)
+    controls = [code_law.vctrl(code) for code in range(model.CODES)]
+    assert min(np.diff(controls)) > 0
+    step = (1.288 - 0.676) / 110.5
+    assert controls[1] - controls[0] == pytest.approx(4.15 * step, rel=1e-6)
+
+
+def test_code_law_outside_the_control_law_fails():
+    law = model.ControlLaw.fit({"wide": control_sweep()}, CELSIUS)
+    with pytest.raises(model.ModelError):
+        model.CodeLaw.calibrate(law, design_widths(), {0: -0.6, 63: 0.1})
+
+
+def test_unit_widths_of_an_extracted_dac_add_fingers_on_either_terminal():
+    text = (ROOT / "circuits/code_dac.sp").read_text()
+    text = text.replace("XU62  VDPD VB   TH62  GND sg13_hv_nmos w=2.75u",
+                        "X7 TH62 VB VDPD GND sg13_hv_nmos w=1.5u m=1\nX8 VDPD VB TH62 GND sg13_hv_nmos w=0.00125m")
+    assert modelbench.unit_widths(text)[62] == pytest.approx(2.75e-6)
+
+
+def test_unit_widths_of_a_dac_with_a_unit_missing_fail():
+    text = "\n".join(line for line in (ROOT / "circuits/code_dac.sp").read_text().splitlines()
+                     if not line.startswith("XU31 "))
+    with pytest.raises(modelbench.BenchError, match="TH31"):
+        modelbench.unit_widths(text)
+
