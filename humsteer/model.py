@@ -446,8 +446,12 @@ def spectrum_dbc(times, output, frequencies):
     return bins, 10 * np.log10(np.maximum(spectrum.amplitudes ** 2 / reference, 1e-30))
 
 
-def figures(amplifier, chain):
-    """Figures of the model, the record for the datasheet and the spectra."""
+def figures(amplifier, chain, code):
+    """Figures of the model, the record for the datasheet and the spectra.
+
+    code holds the code law and the transistor chain's steering voltage and
+    gain at each of its codes in the code mode.
+    """
     found = {}
     temp = amplifier.celsius
     modelled = [float(amplifier.gain_db(vctrl, span, 1550e6)[0]) for span, vctrl, _ in chain]
@@ -500,6 +504,8 @@ def figures(amplifier, chain):
                                            "cubic": [list(map(float, row)) for row in s.polynomial]}
                                   for s in amplifier.stages}},
     }
+    found["code_error_db"], record["code"] = code_agreement(amplifier, *code)
+
     tone_bins, tone_dbc = spectrum_dbc(times, tone_output, TONES)
     carrier_bins, carrier_dbc = spectrum_dbc(times, carrier_output, CARRIERS)
     keep = (tone_bins >= 900e6) & (tone_bins <= 1020e6)

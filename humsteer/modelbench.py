@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------
 """Command bench for the model figures, run by signoff at each corner.
 
-Four decks run in $SIGNOFF_DIR, one after the other, on the netlist that
+Five decks run in $SIGNOFF_DIR, one after the other, on the netlist that
 signoff simulates: the control path's steering voltage against VCTRL, the
 stages' gain and noise in place in the chain against that steering voltage,
-the stages' large-signal transfer at DC, and the transistor chain's gain
-against VCTRL at 1550 MHz, which the model is compared with. The steering
-voltage is always set through the real control path, because operating
-points with the steering pair driven from sources failed at fast_hot.
+the stages' large-signal transfer at DC, the transistor chain's gain against
+VCTRL at 1550 MHz, and the chain's gain and steering voltage in the code mode
+at a few codes. The model is compared with both gains, and the steering
+voltage at codes 0 and 63 calibrates the code law. The steering voltage is
+always set through the real control path, because operating points with the
+steering pair driven from sources failed at fast_hot.
 """
 
 import json
@@ -357,6 +359,11 @@ def read_chain(folder):
 # ----------------------------------------------------------------------------
 # Gain code
 # ----------------------------------------------------------------------------
+# Transistor codes of the code mode. Every point costs a whole operating point
+# of the chain (6 to 8 s at tt), so every sixteenth code is taken, not every
+# eighth, to keep the deck within a minute.
+CHAIN_CODES = (0, 16, 32, 48, 63)
+
 SCALE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
                   "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
@@ -401,6 +408,69 @@ def unit_widths(netlist):
     return [widths[line] for line in lines]
 
 
+def code_deck(header, netlist, celsius):
+    lines = head("gain code", header, netlist,
+                 [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
+    lines += [f".nodeset v(xdut.xptat.vbn)={VBN_27C_V + VBN_SLOPE_V_PER_K * (celsius - 27):.3f}"]
+    lines += ["VCC  vcc 0 {vdd}",
+              "VSIG sig 0 dc 0 ac 1",
+              ".csparam dvddc={dvdd}",
+              *CONTROL,
+              # The ac analysis keeps its operating point as a plot of its
+              # own, so the steering voltage of each code is read there and
+              # costs no second operating point of the chain.
+              "option keepopinfo",
+              "save v(xdut.vfp) v(xdut.vfn) v(xmix.bp) v(xmix.bn)",
+              f"compose codes values {' '.join(f'({code})' for code in CHAIN_CODES)}",
+              "let j = 0",
+              "let code = 0",
+              "let k = 0",
+              "let line = 0",
+              "let vf = 0",
+              "let g0 = 0",
+              'echo "steering" > code_steering.txt',
+              'echo "chain" > code_chain.txt',
+              "",
+              "* code mode; code c has lines TH0 to TH(c-1) high",
+              "alter VDSEL dc = $&dvddc",
+              "while j < length(codes)",
+              "  let code = codes[j]",
+              "  let k = 0",
+              "  while k < 63",
+              # ngspice reads a < in let as a redirection from a file, which
+              # fails with no error and leaves every line where it was
+              "    let line = (k lt code)*dvddc",
+              "    alter VTH$&k dc = $&line",
+              "    let k = k + 1",
+              "  end",
+              "  ac lin 1 1550e6 1550e6",
+              "  let g0 = mag(v(xmix.bp) - v(xmix.bn))",
+              '  echo "$&code $&g0" >> code_chain.txt',
+              "  setplot previous",
+              "  let vf = v(xdut.vfp) - v(xdut.vfn)",
+              '  echo "$&code $&vf" >> code_steering.txt',
+              "  setplot next",
+              "  let j = j + 1",
+              "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_code(folder):
+    """Steering voltage and gain in dB of the chain at each of its codes, as {code: value}."""
+    found = []
+    for name in ("code_steering.txt", "code_chain.txt"):           # code value
+        rows = measure.table(folder / name, 2)
+        if [code for code, _ in rows] != list(CHAIN_CODES):
+            raise BenchError(f"{name} has codes {[code for code, _ in rows]}, not {list(CHAIN_CODES)}")
+        found.append({int(code): value for code, value in rows})
+    steering, magnitudes = found
+    if min(np.diff([steering[code] for code in CHAIN_CODES])) <= 0:
+        raise BenchError(f"code_steering.txt: the steering voltage does not rise with the code, so the lines "
+                         f"did not reach the DAC: {[round(steering[code], 6) for code in CHAIN_CODES]}")
+    return steering, {code: measure.gain_db(magnitude) for code, magnitude in magnitudes.items()}
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -415,6 +485,7 @@ def main():
         return 1
     try:
         netlist = netlist_path.read_text()
+        widths = unit_widths(netlist)
         variant = folder / "variants.spice"
         variant.write_text(variants(netlist, (ROOT / "circuits/humsteer.sp").read_text()))
 
@@ -436,8 +507,12 @@ def main():
         spice.run(folder, "chain", chain_deck(header, netlist_path, celsius), ["chain.txt"])
         chain = read_chain(folder)
 
+        spice.run(folder, "code", code_deck(header, netlist_path, celsius), ["code_steering.txt", "code_chain.txt"])
+        code_steering, code_gains = read_code(folder)
+
         amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius)
-        figures, record, spectra = model.figures(amplifier, chain)
+        code_law = model.CodeLaw.calibrate(law, widths, code_steering)
+        figures, record, spectra = model.figures(amplifier, chain, (code_law, code_steering, code_gains))
     except (BenchError, spice.DeckError, model.ModelError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

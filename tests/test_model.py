@@ -252,3 +252,15 @@ def test_unit_widths_of_a_dac_with_a_unit_missing_fail():
     with pytest.raises(modelbench.BenchError, match="TH31"):
         modelbench.unit_widths(text)
 
+
+def test_code_deck_compares_with_no_redirection_in_let():
+    deck = modelbench.code_deck("h.spice", "n.spice", 27.0)
+    assert [line for line in deck.splitlines() if line.strip().startswith("let") and ("<" in line or ">" in line)] == []
+
+
+def test_code_tables_with_a_flat_steering_voltage_fail(tmp_path):
+    codes = modelbench.CHAIN_CODES
+    (tmp_path / "code_steering.txt").write_text("steering\n" + "".join(f"{code} -0.120263\n" for code in codes))
+    (tmp_path / "code_chain.txt").write_text("chain\n" + "".join(f"{code} 0.047246\n" for code in codes))
+    with pytest.raises(modelbench.BenchError, match="does not rise"):
+        modelbench.read_code(tmp_path)
