@@ -7,7 +7,10 @@ import subprocess
 
 # A singular-matrix warning on the first Newton pass is recovered by gmin
 # stepping and is not a failure; an error, an abort or a missing file is.
-FAILED = re.compile(r"^error|fatal|timestep too small|aborted|could not be simulated|no convergence", re.I | re.M)
+# A < or > in a let is read as a redirection, which ngspice only reports as
+# a file it can't open.
+FAILED = re.compile(r"^error|fatal|timestep too small|aborted|could not be simulated|no convergence|"
+                    r"no such file or directory", re.I | re.M)
 
 
 class DeckError(RuntimeError):
