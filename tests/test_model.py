@@ -181,6 +181,13 @@ def test_failed_deck_raises(tmp_path):
         spice.run(tmp_path, "broken", "* broken deck\n.include no_such_file.sp\n.end\n", ["broken.raw"])
 
 
+def test_a_comparison_read_as_a_redirection_fails(tmp_path):
+    deck = ("* redirection\nV1 a 0 1\nR1 a 0 1k\n.control\nlet k = 1\nlet code = 2\n"
+            "let line = (k < code)*2\nop\nwrite broken.raw v(a)\n.endc\n.end\n")
+    with pytest.raises(spice.DeckError, match="No such file"):
+        spice.run(tmp_path, "broken", deck, ["broken.raw"])
+
+
 def test_chain_deck_guesses_the_core_at_its_temperature():
     guesses = {celsius: [card for card in modelbench.chain_deck("h.spice", "n.spice", celsius).splitlines()
                          if card.startswith(".nodeset")] for celsius in (-20.0, 27.0, 120.0)}
