@@ -28,11 +28,13 @@ peak-detects at RF, so each stage's bias follows the envelope of its input.
 Each stage is a memoryless polynomial with an envelope term ahead of its
 linear gain A(v, f),
 
-    w = u + c2 u^2 + c3 u^3 + k e u,   e = h * u^2,   h(f) = 1 / (1 + j f / fe),
+    w = u + c2 u^2 + c3 u^3 + k e u,   e = h * |u|,   h(f) = 1 / (1 + j f / fe),
 
-where e is the input power seen through the envelope's single pole fe. The
-terms are fitted to an RF record of every stage in place in the chain at
-minimum gain and the corner temperature, and hold only there.
+where e is the rectified input seen through the envelope's single pole fe,
+as a peak detector sees it. Its products grow as the square of the input
+and not as the cube, as the transistors' two-tone products do. The terms
+are fitted to an RF record of every stage in place in the chain at minimum
+gain and the corner temperature, and hold only there.
 
 Noise adds by the Friis formula, every stage's noise factor taken against the
 source resistance at the stage-1 input and every gain as a voltage gain.
@@ -204,11 +206,11 @@ class Stage:
         return terms[0] * high + terms[1] * low + terms[2]
 
     def distort(self, signal, rate):
-        """w = u + c2 u^2 + c3 u^3 + k e u of a periodic record at rate."""
+        """w = u + c2 u^2 + c3 u^3 + k e u of a periodic record at rate, e = h * |u|."""
         if self.large is None:
             raise ModelError(f"{self.name} has no large-signal fit")
         c2, c3, k, seconds = (self.large[name] for name in ("c2", "c3", "k", "tau_s"))
-        return signal + c2 * signal ** 2 + c3 * signal ** 3 + k * envelope(signal ** 2, rate, seconds) * signal
+        return signal + c2 * signal ** 2 + c3 * signal ** 3 + k * envelope(np.abs(signal), rate, seconds) * signal
 
     def celsius_ratio(self, celsius):
         return (celsius + KELVIN) / (self.celsius + KELVIN)
@@ -262,10 +264,10 @@ def fit_stage(name, steering, frequency, gains, celsius, reference):
     return Stage(name, celsius, current, high_ohm, low_ohm, offset, frequency, coefficients)
 
 
-def envelope(power, rate, seconds):
+def envelope(values, rate, seconds):
     """A periodic record seen through a single pole of time constant seconds."""
-    frequency = np.fft.rfftfreq(len(power), 1 / rate)
-    return np.fft.irfft(np.fft.rfft(power) / (1 + 2j * np.pi * frequency * seconds), len(power))
+    frequency = np.fft.rfftfreq(len(values), 1 / rate)
+    return np.fft.irfft(np.fft.rfft(values) / (1 + 2j * np.pi * frequency * seconds), len(values))
 
 
 def fit_large_signal(stage, steering, rate, inputs, outputs, tones):
@@ -287,7 +289,7 @@ def fit_large_signal(stage, steering, rate, inputs, outputs, tones):
 
     def solve(seconds):
         power = inputs ** 2
-        columns = [power, power * inputs, envelope(power, rate, seconds) * inputs]
+        columns = [power, power * inputs, envelope(np.abs(inputs), rate, seconds) * inputs]
         matrix = np.stack([(gain * np.fft.rfft(column))[bins] for column in columns], axis=1)
         matrix = np.concatenate([matrix.real, matrix.imag])
         target = np.concatenate([distortion[bins].real, distortion[bins].imag])

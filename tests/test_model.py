@@ -84,7 +84,7 @@ def stage_record(stage, steering, c2, c3, k, seconds, count=2000, rate=100e9):
     frequencies, phases = modelbench.record_tones()
     times = np.arange(count) / rate
     inputs = 0.08 * sum(np.cos(2 * np.pi * f * times + p) for f, p in zip(frequencies, phases))
-    shaped = inputs + c2 * inputs ** 2 + c3 * inputs ** 3 + k * model.envelope(inputs ** 2, rate, seconds) * inputs
+    shaped = inputs + c2 * inputs ** 2 + c3 * inputs ** 3 + k * model.envelope(np.abs(inputs), rate, seconds) * inputs
     gain = stage.gain(steering, np.fft.rfftfreq(count, 1 / rate))
     return rate, inputs, np.fft.irfft(np.fft.rfft(shaped) * gain, count), frequencies
 
