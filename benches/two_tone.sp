@@ -7,7 +7,8 @@
 VCC   vcc  0   {vdd}
 VSIG  sig  mid dc 0 sin(0 0.01 959e6)
 VSIG2 mid  0   dc 0 sin(0 0.01 961e6)
-.param tone_dbm = -10
+* each tone at the level of the model's two-tone record
+.param tone_dbm = -20
 .param settle_ns = 20
 .param step_ps = 10
 .csparam tone_dbm = {tone_dbm}
