@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv test char chain law plots bench corners crossings fine30 drift30 vce-samples vce-sweep \
         logic cosim flow code \
-        compression-long two-tone noise-budget signoff layout layout-png clean
+        compression-long two-tone channels noise-budget signoff layout layout-png clean
 
 all: test chain
 
@@ -145,6 +145,12 @@ noise-budget: venv layout
 # Two-tone IIP3 of the transistors at minimum gain, outside CI
 two-tone: venv
 	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/two_tone
+
+# Empty-channel ratio of the transistors at minimum gain under the model's
+# modulated and unmodulated carriers, outside CI
+channels: venv layout
+	signoff sim $(CONFIG) channels channels_unmodulated --corner tt,slow_cold --samples 0 -j 4 \
+		--out build/channels
 
 # ----------------------------------------------------------------------------
 # Datasheet curves
