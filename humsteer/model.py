@@ -6,9 +6,9 @@
 Control path. The divider gives vd = (VCTRL - V0) / N with N = 28, and the
 PTAT-squared control pair and the span selection give the steering voltage
 
-    v = A(T) tanh(vd / (2 n VT)) + voff,   A(T) = A (T/Tc)^2,
+    v = A tanh(vd / (2 n VT)) + voff,
 
-with A, V0, n and voff of each span fitted at the corner temperature Tc.
+with A, V0, n and voff of each span fitted at -20, 27 and 120 C.
 
 Stages. The tails split IT as the steering pair does,
 
@@ -20,12 +20,20 @@ shared loads, each pair with its own excess phase, and a feed-through,
     A(v, f) = H(f) gh + L(f) gl + F(f),
     gh = 1 / (rh + 2 VT / (x IT)),   gl = 1 / (RE + 4 VT / ((1 - x) IT)).
 
-IT is PTAT and vs goes with T, so gh and gl hold with temperature at a fixed
-v/VT. The stage's third-order polynomial y = A (u + c2 u^2 + c3 u^3) is
-fitted to its DC transfer over the swing that the 30 carriers give it, at
-minimum, mid and maximum gain, and is taken between those along v/VT. c2 and
-c3 scale as 1/VT and 1/VT^2, because each pair's loop gain IT RE / VT holds
-with a PTAT IT.
+IT is the design's tail current, made PTAT. rh and RE are fitted at the
+corner's temperature and held, and vs and the complex H, L and F at every
+frequency are fitted from sweeps at -20, 27 and 120 C, so that they carry
+what PTAT leaves out: the tails' rise over rsil and the interstage poles.
+Every parameter fitted at the three temperatures follows the quadratic
+through its fits,
+
+    p(T) = p0 + p1 t + p2 t^2,   t = (T - 300.15 K) / 100 K,
+
+which holds A's T^2 and voff's T exactly. The stage's third-order polynomial
+y = A (u + c2 u^2 + c3 u^3) is fitted to its DC transfer over the swing that
+the 30 carriers give it, at minimum, mid and maximum gain, and is taken
+between those along v/VT. c2 and c3 scale as 1/VT and 1/VT^2, because each
+pair's loop gain IT RE / VT holds with a PTAT IT.
 
 Noise adds by the Friis formula, every stage's noise factor taken against the
 source resistance at the stage-1 input and every gain as a voltage gain.
@@ -77,6 +85,13 @@ CARRIER_WIDTH = 32e6
 CARRIER_SPACING = 2e6
 DRIFT_CELSIUS = (-20.0, 8.0, 36.0, 64.0, 92.0, 120.0)
 
+# sweep temperatures of the temperature laws, and the drift points that the
+# model is held to against the transistor chain
+FIT_CELSIUS = (-20.0, 27.0, 120.0)
+LAW_SCALE_K = 100.0
+DRIFT_VCTRL = (1.0, 1.2, 1.4)
+DRIFT_HZ = (950e6, 1550e6, 2150e6)
+
 # largest miss of a stage's fitted law on its own sweep, above which the sweep
 # is taken as broken (an operating point that settled in another state)
 FIT_LIMIT_DB = 1.0
@@ -111,6 +126,33 @@ def noise_group(device):
 
 
 # ----------------------------------------------------------------------------
+# Temperature laws
+# ----------------------------------------------------------------------------
+def _law_variable(celsius):
+    return (np.asarray(celsius, dtype=float) - 27.0) / LAW_SCALE_K
+
+
+def quadratic(celsius, values):
+    """p0, p1 and p2 of the quadratic through values at three temperatures.
+
+    values holds one row (of any shape) for each temperature, and so does
+    the result, one row for each coefficient.
+    """
+    values = np.asarray(values)
+    if len(celsius) != 3 or len(set(celsius)) != 3 or values.shape[0] != 3:
+        raise ModelError(f"a temperature law needs fits at three temperatures, not {list(celsius)}")
+    matrix = np.vander(_law_variable(celsius), 3, increasing=True)
+    return np.linalg.solve(matrix, values.reshape(3, -1)).reshape(values.shape)
+
+
+def at_temperature(coefficients, celsius):
+    if not FIT_CELSIUS[0] - 1e-9 <= celsius <= FIT_CELSIUS[-1] + 1e-9:
+        raise ModelError(f"{celsius:g} C is outside the temperature laws' {FIT_CELSIUS[0]:g} to {FIT_CELSIUS[-1]:g} C")
+    t = _law_variable(celsius)
+    return coefficients[0] + coefficients[1] * t + coefficients[2] * t ** 2
+
+
+# ----------------------------------------------------------------------------
 # Control path
 # ----------------------------------------------------------------------------
 def _control_curve(vctrl, amplitude, centre, slope, offset, thermal):
@@ -118,9 +160,10 @@ def _control_curve(vctrl, amplitude, centre, slope, offset, thermal):
 
 
 class ControlLaw:
-    def __init__(self, spans, celsius):
-        self.spans = spans              # span: (amplitude, centre, slope, offset)
+    def __init__(self, spans, celsius, drift=None):
+        self.spans = spans              # span: (amplitude, centre, slope, offset) at Tc
         self.celsius = celsius
+        self.drift = drift              # span: quadratics of the four over temperature
 
     @classmethod
     def fit(cls, sweeps, celsius):
@@ -139,12 +182,27 @@ class ControlLaw:
             spans[span] = tuple(float(value) for value in found)
         return cls(spans, celsius)
 
-    def steering(self, vctrl, span, celsius=None):
-        celsius = self.celsius if celsius is None else celsius
+    @classmethod
+    def over_temperature(cls, laws, celsius):
+        """The law at Tc, its parameters following quadratics through laws fitted at three temperatures."""
+        if celsius not in laws:
+            raise ModelError(f"no control law fitted at the corner's {celsius:g} C")
+        temperatures = sorted(laws)
+        spans = laws[celsius].spans
+        drift = {span: quadratic(temperatures, [laws[t].spans[span] for t in temperatures]) for span in spans}
+        return cls(spans, celsius, drift)
+
+    def parameters(self, span, celsius):
+        if self.drift is not None:
+            return tuple(float(value) for value in at_temperature(self.drift[span], celsius))
         amplitude, centre, slope, offset = self.spans[span]
         ratio = (celsius + KELVIN) / (self.celsius + KELVIN)
-        return _control_curve(np.asarray(vctrl, dtype=float), amplitude * ratio ** 2, centre, slope,
-                              offset * ratio, thermal_voltage(celsius))
+        return amplitude * ratio ** 2, centre, slope, offset * ratio
+
+    def steering(self, vctrl, span, celsius=None):
+        celsius = self.celsius if celsius is None else celsius
+        return _control_curve(np.asarray(vctrl, dtype=float), *self.parameters(span, celsius),
+                              thermal_voltage(celsius))
 
     def residual(self, sweeps):
         return max(float(np.max(np.abs(self.steering(vctrl, span) - np.asarray(steering))))
@@ -169,20 +227,42 @@ class Stage:
         self.frequency = frequency
         self.coefficients = coefficients  # H, L, F on the frequency grid, shape (3, n)
         self.polynomial = None          # steering points, c2 and c3 at Tc
+        self.drift = None               # quadratics over temperature of (rh, RE, vs) and of H, L, F
+
+    def follow(self, stages):
+        """Take rh, RE, vs, H, L and F as quadratics through this stage fitted at three temperatures."""
+        if stages.get(self.celsius) is not self:
+            raise ModelError(f"{self.name} temperature fits do not include its own at {self.celsius:g} C")
+        temperatures = sorted(stages)
+        fits = [stages[t] for t in temperatures]
+        if any(not np.array_equal(fit.frequency, self.frequency) for fit in fits):
+            raise ModelError(f"{self.name} temperature fits are on different frequency grids")
+        self.drift = (quadratic(temperatures, [(fit.high_ohm, fit.low_ohm, fit.offset) for fit in fits]),
+                      quadratic(temperatures, [fit.coefficients for fit in fits]))
+
+    def law(self, celsius):
+        """rh, RE, vs and H, L, F at one temperature."""
+        if self.drift is None:
+            return self.high_ohm, self.low_ohm, self.offset * self.celsius_ratio(celsius), self.coefficients
+        resistances, coefficients = self.drift
+        high_ohm, low_ohm, offset = at_temperature(resistances, celsius)
+        return high_ohm, low_ohm, offset, at_temperature(coefficients, celsius)
 
     def conductances(self, steering, celsius=None):
         celsius = self.celsius if celsius is None else celsius
+        high_ohm, low_ohm, offset, _ = self.law(celsius)
         thermal = thermal_voltage(celsius)
-        current = self.current * (celsius + KELVIN) / (self.celsius + KELVIN)
-        x = share(steering, self.offset * self.celsius_ratio(celsius), thermal)
-        high = 1.0 / (self.high_ohm + 2 * thermal / (x * current))
-        low = 1.0 / (self.low_ohm + 4 * thermal / ((1 - x) * current))
+        current = self.current * self.celsius_ratio(celsius)
+        x = share(steering, offset, thermal)
+        high = 1.0 / (high_ohm + 2 * thermal / (x * current))
+        low = 1.0 / (low_ohm + 4 * thermal / ((1 - x) * current))
         return high, low
 
     def gain(self, steering, frequency, celsius=None):
+        celsius = self.celsius if celsius is None else celsius
         high, low = self.conductances(steering, celsius)
         terms = [np.interp(frequency, self.frequency, row.real) + 1j * np.interp(frequency, self.frequency, row.imag)
-                 for row in self.coefficients]
+                 for row in self.law(celsius)[3]]
         return terms[0] * high + terms[1] * low + terms[2]
 
     def cubic(self, steering, celsius=None):
@@ -200,7 +280,7 @@ class Stage:
         return (celsius + KELVIN) / (self.celsius + KELVIN)
 
 
-def fit_stage(name, steering, frequency, gains, celsius, reference):
+def fit_stage(name, steering, frequency, gains, celsius, reference, start=None):
     """Stage parameters from its gain at every steering point.
 
     gains has shape (steering points, frequencies). The tail current is the
@@ -208,6 +288,10 @@ def fit_stage(name, steering, frequency, gains, celsius, reference):
     transconductances and only the loop gains IT rh and IT RE shape the law.
     rh, RE and vs are fitted at the reference frequency, and at every
     frequency the complex H, L and F then follow by linear least squares.
+    Given start, a fit of the same stage at another temperature, rh and RE
+    are held at its values and vs alone is fitted, because rh, RE and vs
+    trade against H, L and F, and fits that wander along that trade at each
+    temperature give no law between them.
     """
     thermal = thermal_voltage(celsius)
     current = TAIL_CURRENT[name] * (celsius + KELVIN) / (27.0 + KELVIN)
@@ -225,16 +309,26 @@ def fit_stage(name, steering, frequency, gains, celsius, reference):
         found, *_ = np.linalg.lstsq(matrix * weight[:, None], values * weight, rcond=None)
         return found
 
+    def full(parameters):
+        """rh, RE and vs from the parameters that the fit moves."""
+        return tuple(parameters) if start is None else (start.high_ohm, start.low_ohm, parameters[0])
+
+    if start is None:
+        first, scale = (5.0, 250.0, 0.0), (5.0, 100.0, thermal)
+        bounds = ((0.0, 0.0, -5 * thermal), (200.0, 5e3, 5 * thermal))
+    else:
+        offset = start.offset * (celsius + KELVIN) / (start.celsius + KELVIN)
+        first, scale = (float(np.clip(offset, -4.9 * thermal, 4.9 * thermal)),), (thermal,)
+        bounds = ((-5 * thermal,), (5 * thermal,))
+
     def residual(parameters):
-        matrix = design(parameters)
+        matrix = design(full(parameters))
         found = solve(matrix, measured, weights[:, column])
         error = (matrix @ found - measured) * weights[:, column]
         return np.concatenate([error.real, error.imag])
 
-    start = (5.0, 250.0, 0.0)
     try:
-        result = optimize.least_squares(residual, start, x_scale=(5.0, 100.0, thermal), max_nfev=400,
-                                        bounds=((0.0, 0.0, -5 * thermal), (200.0, 5e3, 5 * thermal)))
+        result = optimize.least_squares(residual, first, x_scale=scale, max_nfev=400, bounds=bounds)
     except ValueError as error:
         raise ModelError(f"{name} gain fit failed: {error}") from None
     if not result.success:
@@ -242,9 +336,9 @@ def fit_stage(name, steering, frequency, gains, celsius, reference):
     worst = 20 * math.log10(1 + float(np.max(np.abs(result.fun))))
     if worst > FIT_LIMIT_DB:
         raise ModelError(f"{name} gain law misses its own sweep by {worst:.2f} dB at {reference / 1e6:.0f} MHz")
-    matrix = design(result.x)
+    matrix = design(full(result.x))
     coefficients = np.stack([solve(matrix, gains[:, k], weights[:, k]) for k in range(len(frequency))], axis=1)
-    high_ohm, low_ohm, offset = (float(value) for value in result.x)
+    high_ohm, low_ohm, offset = (float(value) for value in full(result.x))
     return Stage(name, celsius, current, high_ohm, low_ohm, offset, frequency, coefficients)
 
 
@@ -324,6 +418,12 @@ def balun_gain(impedance, positive, negative):
 # ----------------------------------------------------------------------------
 # Chain
 # ----------------------------------------------------------------------------
+def stage_gains(responses):
+    return {"stage1": np.array([r["o1"] / r["vin"] for r in responses]),
+            "stage2": np.array([r["o2"] / r["o1"] for r in responses]),
+            "stage3": np.array([r["mix"] / r["o2"] for r in responses])}
+
+
 class Amplifier:
     def __init__(self, law, stages, steering, frequency, inputs, noise, celsius):
         self.law = law
@@ -336,11 +436,17 @@ class Amplifier:
         self.balun_z = balun(frequency)
 
     @classmethod
-    def fit(cls, law, steering, frequency, responses, noise, corners, transfers, celsius):
-        gains = {"stage1": np.array([r["o1"] / r["vin"] for r in responses]),
-                 "stage2": np.array([r["o2"] / r["o1"] for r in responses]),
-                 "stage3": np.array([r["mix"] / r["o2"] for r in responses])}
+    def fit(cls, law, steering, frequency, responses, noise, corners, transfers, celsius, others=None):
+        """others maps each other temperature of the laws to its stage sweep (steering, responses)."""
+        gains = stage_gains(responses)
         stages = [fit_stage(name, steering, frequency, gains[name], celsius, 1550e6) for name in STAGES]
+        if others:
+            for stage in stages:
+                fits = {celsius: stage}
+                for other, (points, found) in others.items():
+                    fits[other] = fit_stage(stage.name, points, frequency, stage_gains(found)[stage.name], other,
+                                            1550e6, stage)
+                stage.follow(fits)
         for stage, index in zip(stages, ("1", "2", "3")):
             fit_polynomial(stage, [(corner, transfer[f"u{index}"], transfer[f"y{index}"])
                                    for corner, transfer in zip(corners, transfers)])

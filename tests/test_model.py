@@ -44,6 +44,30 @@ def test_control_law_with_a_short_sweep_fails():
 
 
 # ----------------------------------------------------------------------------
+# Temperature laws
+# ----------------------------------------------------------------------------
+def test_temperature_law_passes_its_fits_and_holds_a_square_law():
+    kelvin = lambda celsius: celsius + 273.15
+    coefficients = model.quadratic(model.FIT_CELSIUS, [0.5 * (kelvin(t) / 300.15) ** 2 for t in model.FIT_CELSIUS])
+    for celsius in (-20.0, 27.0, 64.0, 120.0):
+        assert model.at_temperature(coefficients, celsius) == pytest.approx(0.5 * (kelvin(celsius) / 300.15) ** 2)
+    with pytest.raises(model.ModelError):
+        model.at_temperature(coefficients, 125.0)
+
+
+def test_control_law_over_temperature_follows_its_three_fits():
+    known = {t: (0.52 * (1 + 0.4 * (t - 27) / 100) ** 2, 1.21 + 0.01 * (t - 27) / 100, 1.07, 2.6e-3 * (t + 273.15) / 300.15)
+             for t in (-20.0, 27.0, 64.0, 120.0)}
+    sweep = lambda t: (np.linspace(0.1, 2.3, 111), known[t][0] * np.tanh((np.linspace(0.1, 2.3, 111) - known[t][1])
+                       / (2 * known[t][2] * model.DIVIDER_UNITS * model.thermal_voltage(t))) + known[t][3])
+    laws = {t: model.ControlLaw.fit({"wide": sweep(t)}, t) for t in model.FIT_CELSIUS}
+    law = model.ControlLaw.over_temperature(laws, CELSIUS)
+    assert law.parameters("wide", 64.0) == pytest.approx(known[64.0], rel=1e-6)
+    vctrl, steering = sweep(64.0)
+    assert law.steering(vctrl, "wide", 64.0) == pytest.approx(steering, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
 # Stages
 # ----------------------------------------------------------------------------
 def known_stage(name="stage2"):
@@ -68,6 +92,25 @@ def test_stage_fit_reproduces_known_stage_between_its_points():
         found = np.array([fitted.gain(v, np.array([frequency]))[0] for v in between])
         assert np.max(np.abs(20 * np.log10(np.abs(found / expected)))) < 0.01
         assert np.max(np.abs(np.angle(found / expected))) < 1e-3
+
+
+def test_stage_follows_its_fits_over_temperature():
+    fits = {}
+    for celsius in model.FIT_CELSIUS:
+        stage = known_stage()
+        stage.celsius = celsius
+        stage.current *= (celsius + 273.15) / (CELSIUS + 273.15)
+        stage.offset = -4e-3 + 2e-5 * (celsius - 27)
+        stage.coefficients = stage.coefficients * (1 - 1e-3 * (celsius - 27))
+        fits[celsius] = stage
+    stage = fits[CELSIUS]
+    stage.follow(fits)
+    thermal = model.thermal_voltage(120.0)
+    hot = fits[120.0]
+    hot.drift = None
+    for steering in np.linspace(-6, 6, 5) * thermal:
+        assert stage.gain(steering, stage.frequency, 120.0) == pytest.approx(hot.gain(steering, hot.frequency, 120.0))
+    assert stage.law(64.0)[2] == pytest.approx(-4e-3 + 2e-5 * 37)
 
 
 def test_stage_gain_swings_from_low_pair_to_high_pair():
