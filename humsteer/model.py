@@ -542,7 +542,42 @@ def spectrum_dbc(times, output, frequencies):
     return bins, 10 * np.log10(np.maximum(spectrum.amplitudes ** 2 / reference, 1e-30))
 
 
-def figures(amplifier, chain):
+def drift_record(amplifier, drift):
+    """Gains and spreads over FIT_CELSIUS at the drift points, transistors' and model's.
+
+    drift maps (celsius, vctrl, frequency) to the transistor chain's gain in dB.
+    """
+    try:
+        chain = np.array([[[drift[(celsius, vctrl, frequency)] for celsius in FIT_CELSIUS] for frequency in DRIFT_HZ]
+                          for vctrl in DRIFT_VCTRL])
+    except KeyError as missing:
+        raise ModelError(f"no transistor gain at drift point {missing}") from None
+    modelled = np.array([[[float(amplifier.gain_db(vctrl, "wide", frequency, celsius)[0]) for celsius in FIT_CELSIUS]
+                          for frequency in DRIFT_HZ] for vctrl in DRIFT_VCTRL])
+    curve = [float(celsius) for celsius in np.arange(FIT_CELSIUS[0], FIT_CELSIUS[-1] + 1, 10.0)]
+    return {"temp_c": list(FIT_CELSIUS), "vctrl_v": list(DRIFT_VCTRL), "frequency_hz": list(DRIFT_HZ),
+            "chain_db": chain.tolist(), "model_db": modelled.tolist(),
+            "chain_spread_db": np.ptp(chain, axis=2).tolist(), "model_spread_db": np.ptp(modelled, axis=2).tolist(),
+            "curve_temp_c": curve,
+            "curve_db": [[[float(amplifier.gain_db(vctrl, "wide", frequency, celsius)[0]) for celsius in curve]
+                          for frequency in DRIFT_HZ] for vctrl in DRIFT_VCTRL]}
+
+
+def temperature_laws(amplifier):
+    """p0, p1 and p2 of every scalar parameter's quadratic over temperature."""
+    if amplifier.law.drift is None or any(stage.drift is None for stage in amplifier.stages):
+        raise ModelError("the model has no temperature laws")
+    def rows(names, coefficients):
+        return {name: [float(value) for value in coefficients[:, k]] for k, name in enumerate(names)}
+
+    return {"variable": "(T - 300.15 K) / 100 K",
+            "control": {span: rows(("amplitude_v", "centre_v", "slope", "offset_v"), coefficients)
+                        for span, coefficients in amplifier.law.drift.items()},
+            "stages": {stage.name: rows(("high_ohm", "low_ohm", "offset_v"), stage.drift[0])
+                       for stage in amplifier.stages}}
+
+
+def figures(amplifier, chain, drift):
     """Figures of the model, the record for the datasheet and the spectra."""
     found = {}
     temp = amplifier.celsius
@@ -570,7 +605,12 @@ def figures(amplifier, chain):
     # spreads over temperature at the drift bench's controls and frequencies
     for vctrl, name in ((1.2, "drift_db"), (1.0, "spread_1v0_db"), (1.4, "spread_1v4_db")):
         found[name] = max(float(np.ptp([amplifier.gain_db(vctrl, "wide", f, celsius)[0] for celsius in DRIFT_CELSIUS]))
-                          for f in (950e6, 1550e6, 2150e6))
+                          for f in DRIFT_HZ)
+
+    # against the transistor chain's spreads
+    spreads = drift_record(amplifier, drift)
+    found["drift_error_db"] = float(np.max(np.abs(np.array(spreads["model_spread_db"])
+                                                  - np.array(spreads["chain_spread_db"]))))
 
     controls = [round(0.2 + 0.1 * k, 2) for k in range(21)]
     levels = [-20.0, -12.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0]
@@ -587,14 +627,16 @@ def figures(amplifier, chain):
                      "carrier_width_hz": CARRIER_WIDTH, "spacing_hz": CARRIER_SPACING, "seed": SEED,
                      "input_dbm": CARRIER_DBM, "ecr_dbc": found["ecr_dbc"],
                      "ecr_unmodulated_dbc": found["ecr_unmodulated_dbc"]},
-        "law": {"temp_c": [-20.0, 27.0, 120.0], "vctrl_v": controls,
-                "wide_db": [[float(amplifier.gain_db(c, "wide", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)],
-                "fine_db": [[float(amplifier.gain_db(c, "fine", 1550e6, t)[0]) for c in controls] for t in (-20.0, 27.0, 120.0)]},
+        "law": {"temp_c": list(FIT_CELSIUS), "vctrl_v": controls,
+                "wide_db": [[float(amplifier.gain_db(c, "wide", 1550e6, t)[0]) for c in controls] for t in FIT_CELSIUS],
+                "fine_db": [[float(amplifier.gain_db(c, "fine", 1550e6, t)[0]) for c in controls] for t in FIT_CELSIUS]},
+        "drift": spreads,
         "parameters": {"control": amplifier.law.spans,
                        "stages": {s.name: {"current_a": s.current, "high_ohm": s.high_ohm, "low_ohm": s.low_ohm,
                                            "offset_v": s.offset,
                                            "cubic": [list(map(float, row)) for row in s.polynomial]}
                                   for s in amplifier.stages}},
+        "temperature_laws": temperature_laws(amplifier),
     }
     tone_bins, tone_dbc = spectrum_dbc(times, tone_output, TONES)
     carrier_bins, carrier_dbc = spectrum_dbc(times, carrier_output, CARRIERS)

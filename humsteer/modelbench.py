@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------
 """Command bench for the model figures, run by signoff at each corner.
 
-Four decks run in $SIGNOFF_DIR, one after the other, on the netlist that
-signoff simulates: the control path's steering voltage against VCTRL, the
-stages' gain and noise in place in the chain against that steering voltage,
-the stages' large-signal transfer at DC, and the transistor chain's gain
-against VCTRL at 1550 MHz, which the model is compared with. The steering
-voltage is always set through the real control path, because operating
-points with the steering pair driven from sources failed at fast_hot.
+The decks run in $SIGNOFF_DIR, one after the other, on the netlist that
+signoff simulates: the control path's steering voltage against VCTRL at -20,
+27 and 120 C, the stages' gain in place in the chain against that steering
+voltage at the same three temperatures (with noise at the corner's own), the
+stages' large-signal transfer at DC, and the transistor chain's gain against
+VCTRL at 1550 MHz and over temperature, which the model is compared with.
+The steering voltage is always set through the real control path, because
+operating points with the steering pair driven from sources failed at
+fast_hot.
 """
 
 import json
@@ -27,17 +29,37 @@ ROOT = Path(__file__).resolve().parent.parent
 # the logic supply and gain-code lines of the top cell, as lines.sp names them
 LINES = "dvdd dsel " + " ".join(f"th{k}" for k in range(63))
 
+# temperatures of the control and stage sweeps and of the drift points
+FIT_CELSIUS = model.FIT_CELSIUS
+SPANS = ("wide", "fine")
+
+# Control sweep at every temperature. Its 0.1 V grid holds every point of
+# the stage and chain decks below, which start from its operating points.
+CONTROL_START, CONTROL_STOP, CONTROL_STEP = 0.1, 2.3, 0.1
+
 # Control points of the stage sweep, wide span. They fall between the chain's
 # own points, so that the comparison is made where the stage laws were not
 # swept, and they run past both ends of the control range.
 STAGE_VCTRL = [round(0.1 + 0.2 * k, 2) for k in range(12)]
+
+# the stage sweep at the two other temperatures, ends and steep middle
+OTHER_VCTRL = [0.1, 0.9, 1.1, 1.3, 1.5, 2.3]
+
+# Points up to this temperature start from nodesets of the control sweep at
+# the same control, one point a deck. From scratch the chain's operating
+# point takes 850 to 2300 Newton iterations of gmin stepping, and from these
+# nodesets about 13, with the same gains to six digits. Above it the Newton
+# iteration from the nodesets ran to NaN at every node (it converged at 60 C,
+# not at 90 or 120 C) and fell back to gmin stepping at twice the cost, so
+# hotter points solve from scratch, all in one deck.
+SEEDED_MAX_C = 60.0
 
 # the noise runs take the longest, so only four points have one
 NOISE_POINTS = (0, 5, 8, 11)
 
 # The PTAT core's VBN in its running state, from the headroom bench's
 # operating points (0.707 V at 27 C, 0.59 V at 120 C, 0.77 V at -20 C), as a
-# first guess for the chain deck
+# first guess for the point decks that solve from scratch
 VBN_27C_V = 0.707
 VBN_SLOPE_V_PER_K = -1.25e-3
 
@@ -159,26 +181,70 @@ def head(title, header, netlist, extra=()):
 CONTROL = [".control", "set num_threads=1", "set filetype=ascii"]
 
 
-def control_deck(header, netlist):
-    lines = head("control path", header, netlist,
+def tag(celsius):
+    return f"{celsius:.0f}c".replace("-", "m")
+
+
+def point(kind, celsius, vctrl, span="wide"):
+    """Name of one point's output, and of its deck where it has one: kind, temperature, span and VCTRL."""
+    return f"{kind}_{tag(celsius)}_{span}_{vctrl:.1f}".replace(".", "v")
+
+
+def control_deck(header, netlist, celsius, whole):
+    """Both spans' sweeps at one temperature. The spans in whole are written
+    with every node, for the nodesets of the points that start from them."""
+    lines = head(f"control path at {celsius:g} C", header, netlist,
                  [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
     lines += ["VCC  vcc 0 {vdd}",
               "VSIG sig 0 dc 0 ac 0",
               ".csparam vddc={vdd}",
-              *CONTROL]
-    for span, level in (("wide", "0"), ("fine", "$&vddc")):
+              *CONTROL,
+              f"option temp = {celsius:g}"]
+    for span, level in zip(SPANS, ("0", "$&vddc")):
         lines += [f"alter VRANGES dc = {level}",
-                  "dc VCTRLS 0.1 2.3 0.04",
+                  f"dc VCTRLS {CONTROL_START} {CONTROL_STOP} {CONTROL_STEP}",
                   "let vf = v(xdut.vfp) - v(xdut.vfn)",
-                  f"write control_{span}.raw vf"]
+                  f"write control_{span}_{tag(celsius)}.raw" + ("" if span in whole else " vf")]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def stage_deck(header, netlist, controls):
+def seeds(plot, vctrl):
+    """Voltages of the nets of the top cell and of its blocks at one point of a control sweep."""
+    sweep = np.real(np.asarray(plot.vectors[plot.names[0].lower()]))
+    index = np.flatnonzero(np.abs(sweep - vctrl) < 1e-6)
+    if len(index) != 1:
+        raise BenchError(f"control sweep {plot.name!r} has no single point at VCTRL {vctrl:g} V")
+    found = {name: float(np.real(values[index[0]])) for name, values in plot.vectors.items()
+             if name.startswith("v(xdut.") and "#" not in name and name.count(".") <= 2}
+    if not found:
+        raise BenchError(f"control sweep {plot.name!r} holds no nets of the top cell")
+    return found
+
+
+def decks(points, celsius, plots):
+    """Each deck's (span, vctrl) points and nodesets, from the sweep of each span in plots."""
+    if celsius <= SEEDED_MAX_C:
+        return [([(span, vctrl)], seeds(plots[span], vctrl)) for span, vctrl in points]
+    return [(list(points), None)]
+
+
+def first_guess(celsius, seed=None):
+    if seed is not None:
+        return [f".nodeset {name}={value:.10g}" for name, value in sorted(seed.items())]
+    # A point from scratch solves its operating point with gmin stepping, and
+    # with the input stage scaled for noise the PTAT core lost its running
+    # state at single points at fast_hot, with or without the short RE
+    # (design notes 2.16).
+    return [f".nodeset v(xdut.xptat.vbn)={VBN_27C_V + VBN_SLOPE_V_PER_K * (celsius - 27):.3f}"]
+
+
+def stage_deck(header, netlist, celsius, points, noisy=(), seed=None):
+    """Stage sweep at each (span, vctrl) of the wide span, with a noise run at the controls in noisy."""
     parts = [ROOT / "circuits/humsteer.sp", ROOT / "benches/parts/source.sp", ROOT / "benches/parts/mixer.sp",
              ROOT / "benches/parts/controls.sp"]
-    lines = head("stage sweep", header, netlist, parts)
+    lines = head(f"stage sweep at {celsius:g} C", header, netlist, parts)
+    lines += first_guess(celsius, seed)
     lines += ["VCC  vcc 0 {vdd}",
               "VSIG sig 0 dc 0 ac 1",
               "RSRC sig src 75 noisy=0",
@@ -188,32 +254,24 @@ def stage_deck(header, netlist, controls):
               f"XDUT vcc 0 rfip rfin rfop rfon vctrl vref range {LINES} humsteer",
               "XMIX rfop rfon mixcc 0 mixb mixerload",
               *CONTROL,
-              f"compose controls values {' '.join(f'({value})' for value in controls)}",
-              f"compose noisy values {' '.join('(1)' if k in NOISE_POINTS else '(0)' for k in range(len(controls)))}",
-              "let k = 0",
-              "let vc = 0",
-              "while k < length(controls)",
-              "  let vc = controls[k]",
-              "  alter VCTRLS dc = $&vc",
-              f"  ac lin {AC_POINTS} {AC_START:g} {AC_START + (AC_POINTS - 1) * AC_STEP:g}",
-              "  let vin = v(rfip) - v(rfin)",
-              "  let vip = v(rfip)",
-              "  let vin_n = v(rfin)",
-              "  let iip = i(vprp)",
-              "  let iin_n = i(vprn)",
-              "  let o1 = v(xdut.o1p) - v(xdut.o1n)",
-              "  let o2 = v(xdut.o2p) - v(xdut.o2n)",
-              "  let mix = v(xmix.bp) - v(xmix.bn)",
-              '  set index = "$&k"',
-              "  write stage{$index}.raw vin vip vin_n iip iin_n o1 o2 mix",
-              "  if noisy[k] > 0",
-              "    noise v(xmix.bp, xmix.bn) VSIG lin 1 2150e6 2150e6 1",
-              "    write noise{$index}.raw",
-              "    destroy",
-              "  end",
-              "  let k = k + 1",
-              "end",
-              ".endc", ".end"]
+              f"option temp = {celsius:g}"]
+    for span, vctrl in points:
+        lines += [f"alter VCTRLS dc = {vctrl}",
+                  f"ac lin {AC_POINTS} {AC_START:g} {AC_START + (AC_POINTS - 1) * AC_STEP:g}",
+                  "let vin = v(rfip) - v(rfin)",
+                  "let vip = v(rfip)",
+                  "let vin_n = v(rfin)",
+                  "let iip = i(vprp)",
+                  "let iin_n = i(vprn)",
+                  "let o1 = v(xdut.o1p) - v(xdut.o1n)",
+                  "let o2 = v(xdut.o2p) - v(xdut.o2n)",
+                  "let mix = v(xmix.bp) - v(xmix.bn)",
+                  f"write {point('stage', celsius, vctrl)}.raw vin vip vin_n iip iin_n o1 o2 mix"]
+        if vctrl in noisy:
+            lines += ["noise v(xmix.bp, xmix.bn) VSIG lin 1 2150e6 2150e6 1",
+                      f"write {point('noise', celsius, vctrl)}.raw",
+                      "destroy"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -246,39 +304,32 @@ def large_signal_deck(header, netlist, variant, controls):
     return "\n".join(lines) + "\n"
 
 
-def chain_deck(header, netlist, celsius):
-    lines = head("transistor chain", header, netlist,
+def chain_deck(header, netlist, celsius, points, agreement, seed=None):
+    """The transistor chain at 950, 1550 and 2150 MHz at each (span, vctrl).
+
+    Its gain at 1550 MHz goes to chain.txt where agreement is set, and on the
+    wide span at the drift controls all three go to drift.txt.
+    """
+    lines = head(f"transistor chain at {celsius:g} C", header, netlist,
                  [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
-    # Each point solves its operating point from scratch, and with the input
-    # stage scaled for noise the PTAT core lost its running state at single
-    # points at fast_hot, with or without the short RE (design notes 2.16).
-    lines += [f".nodeset v(xdut.xptat.vbn)={VBN_27C_V + VBN_SLOPE_V_PER_K * (celsius - 27):.3f}"]
+    lines += first_guess(celsius, seed)
     lines += ["VCC  vcc 0 {vdd}",
               "VSIG sig 0 dc 0 ac 1",
               ".csparam vddc={vdd}",
               *CONTROL,
-              f"compose controls values {' '.join(f'({value})' for value in CHAIN_VCTRL)}",
-              "let r = 0",
-              "let k = 0",
-              "let level = 0",
-              "let vc = 0",
-              "let g0 = 0",
-              'echo "chain" > chain.txt',
-              "while r < 2",
-              "  let level = vddc*r",
-              "  alter VRANGES dc = $&level",
-              "  let k = 0",
-              "  while k < length(controls)",
-              "    let vc = controls[k]",
-              "    alter VCTRLS dc = $&vc",
-              "    ac lin 1 1550e6 1550e6",
-              "    let g0 = mag(v(xmix.bp) - v(xmix.bn))",
-              '    echo "$&r $&vc $&g0" >> chain.txt',
-              "    let k = k + 1",
-              "  end",
-              "  let r = r + 1",
-              "end",
-              ".endc", ".end"]
+              f"option temp = {celsius:g}"]
+    for span, vctrl in points:
+        lines += [f"alter VRANGES dc = {'$&vddc' if span == 'fine' else '0'}",
+                  f"alter VCTRLS dc = {vctrl}",
+                  f"ac lin {len(model.DRIFT_HZ)} {model.DRIFT_HZ[0]:g} {model.DRIFT_HZ[-1]:g}"]
+        for index, frequency in enumerate(model.DRIFT_HZ):
+            lines += [f"let f0 = real(frequency[{index}])",
+                      f"let g0 = mag(v(xmix.bp)[{index}] - v(xmix.bn)[{index}])"]
+            if agreement and frequency == 1550e6:
+                lines += [f'echo "{SPANS.index(span)} {vctrl:g} $&g0" >> chain.txt']
+            if span == "wide" and vctrl in model.DRIFT_VCTRL:
+                lines += [f'echo "{celsius:g} {vctrl:g} $&f0 $&g0" >> drift.txt']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -290,12 +341,15 @@ def vector(plot, name):
 
 
 def read_control(folder):
-    sweeps = {}
-    for span in ("wide", "fine"):
-        plot = raw.only(folder / f"control_{span}.raw")
-        sweep = np.real(np.asarray(plot.vectors[plot.names[0].lower()]))
-        sweeps[span] = (sweep, np.real(vector(plot, "vf")))
-    return sweeps
+    """Each temperature's sweeps {span: (vctrl, steering)}, and each sweep's plot."""
+    sweeps, plots = {}, {}
+    for celsius in FIT_CELSIUS:
+        for span in SPANS:
+            plot = raw.only(folder / f"control_{span}_{tag(celsius)}.raw")
+            sweep = np.real(np.asarray(plot.vectors[plot.names[0].lower()]))
+            sweeps.setdefault(celsius, {})[span] = (sweep, np.real(vector(plot, "vf")))
+            plots[celsius, span] = plot
+    return sweeps, plots
 
 
 def noise_groups(plot):
@@ -318,21 +372,22 @@ def noise_groups(plot):
     return groups, abs(plot.vectors["onoise_spectrum"][0]) ** 2
 
 
-def read_stages(folder, steering):
+def read_stages(folder, celsius, controls, noise_points=()):
     frequency, responses, noise = None, [], []
-    for index in range(len(steering)):
-        plot = raw.only(folder / f"stage{index}.raw")
+    for index, vctrl in enumerate(controls):
+        plot = raw.only(folder / f"{point('stage', celsius, vctrl)}.raw")
         frequency = np.real(vector(plot, "frequency"))
+        if len(frequency) != AC_POINTS:
+            raise BenchError(f"stage sweep at {celsius:g} C has {len(frequency)} frequencies, not {AC_POINTS}")
         responses.append({name: vector(plot, name) for name in ("vin", "vip", "vin_n", "iip", "iin_n", "o1", "o2", "mix")})
-        if index not in NOISE_POINTS:
+        if index not in noise_points:
             continue
-        groups, total = noise_groups(raw.only(folder / f"noise{index}.raw"))
+        path = folder / f"{point('noise', celsius, vctrl)}.raw"
+        groups, total = noise_groups(raw.only(path))
         if not math.isclose(sum(groups.values()), total, rel_tol=1e-3):
-            raise BenchError(f"noise{index}.raw: device contributions add to {sum(groups.values()):.4g}, "
+            raise BenchError(f"{path.name}: device contributions add to {sum(groups.values()):.4g}, "
                              f"not the total {total:.4g}")
         noise.append((index, groups))
-    if len(frequency) != AC_POINTS:
-        raise BenchError(f"stage sweep has {len(frequency)} frequencies, not {AC_POINTS}")
     return frequency, responses, noise
 
 
@@ -353,6 +408,22 @@ def read_chain(folder):
     return points
 
 
+def read_drift(folder):
+    """The chain's gain in dB at every (temperature, VCTRL, frequency) of the drift points."""
+    found = {}
+    for celsius, vctrl, frequency, magnitude in measure.table(folder / "drift.txt", 4):
+        key = (celsius, round(vctrl, 2), round(frequency / 1e6) * 1e6)
+        if key in found:
+            raise BenchError(f"drift.txt has the point {key} twice")
+        found[key] = measure.gain_db(magnitude)
+    expected = {(celsius, vctrl, frequency) for celsius in FIT_CELSIUS for vctrl in model.DRIFT_VCTRL
+                for frequency in model.DRIFT_HZ}
+    if set(found) != expected:
+        raise BenchError(f"drift.txt misses {len(expected - set(found))} points and has "
+                         f"{len(set(found) - expected)} others")
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -370,26 +441,57 @@ def main():
         variant = folder / "variants.spice"
         variant.write_text(variants(netlist, (ROOT / "circuits/humsteer.sp").read_text()))
 
-        spice.run(folder, "control", control_deck(header, netlist_path), ["control_wide.raw", "control_fine.raw"])
-        control = read_control(folder)
-        sweep, wide = control["wide"]
-        law = model.ControlLaw.fit(control, celsius)
+        if celsius not in FIT_CELSIUS:
+            raise BenchError(f"the corner's {celsius:g} C is not one of the sweep temperatures {FIT_CELSIUS}")
+        others = [other for other in FIT_CELSIUS if other != celsius]
 
+        for other in FIT_CELSIUS:
+            if other > SEEDED_MAX_C:
+                whole = ()
+            else:
+                whole = SPANS if other == celsius else ("wide",)
+            spice.run(folder, f"control_{tag(other)}", control_deck(header, netlist_path, other, whole),
+                      [f"control_{span}_{tag(other)}.raw" for span in SPANS])
+        sweeps, plots = read_control(folder)
+        law = model.ControlLaw.over_temperature({other: model.ControlLaw.fit(sweeps[other], other)
+                                                 for other in FIT_CELSIUS}, celsius)
+        sweep, wide = sweeps[celsius]["wide"]
+
+        for other in FIT_CELSIUS:
+            controls = STAGE_VCTRL if other == celsius else OTHER_VCTRL
+            noisy = [STAGE_VCTRL[k] for k in NOISE_POINTS] if other == celsius else []
+            for points, seed in decks([("wide", vctrl) for vctrl in controls], other, {"wide": plots[other, "wide"]}):
+                name = f"stage_{tag(other)}" if seed is None else point("stage", other, points[0][1])
+                outputs = [f"{point(kind, other, vctrl)}.raw" for _, vctrl in points
+                           for kind in ("stage", "noise") if kind == "stage" or vctrl in noisy]
+                spice.run(folder, name, stage_deck(header, netlist_path, other, points, noisy, seed), outputs)
         steering = np.interp(STAGE_VCTRL, sweep, wide)
-        spice.run(folder, "stages", stage_deck(header, netlist_path, STAGE_VCTRL),
-            [f"stage{k}.raw" for k in range(len(STAGE_VCTRL))] + [f"noise{k}.raw" for k in NOISE_POINTS])
-        frequency, responses, noise = read_stages(folder, steering)
+        frequency, responses, noise = read_stages(folder, celsius, STAGE_VCTRL, NOISE_POINTS)
+        temperatures = {other: (np.interp(OTHER_VCTRL, *sweeps[other]["wide"]), read_stages(folder, other, OTHER_VCTRL)[1])
+                        for other in others}
 
         corners = np.interp(TRANSFER_VCTRL, sweep, wide)
         spice.run(folder, "transfer", large_signal_deck(header, netlist_path, variant, TRANSFER_VCTRL),
             [f"transfer{k}.raw" for k in range(len(corners))])
         transfers = read_transfers(folder, len(corners))
 
-        spice.run(folder, "chain", chain_deck(header, netlist_path, celsius), ["chain.txt"])
+        (folder / "chain.txt").write_text("chain\n")
+        (folder / "drift.txt").write_text("drift\n")
+        for other in FIT_CELSIUS:
+            if other == celsius:
+                points = [(span, vctrl) for span in SPANS for vctrl in CHAIN_VCTRL]
+            else:
+                points = [("wide", vctrl) for vctrl in model.DRIFT_VCTRL]
+            for group, seed in decks(points, other, {span: plots[other, span] for span in SPANS}):
+                name = f"chain_{tag(other)}" if seed is None else point("chain", other, group[0][1], group[0][0])
+                spice.run(folder, name, chain_deck(header, netlist_path, other, group, other == celsius, seed),
+                          ["chain.txt", "drift.txt"])
         chain = read_chain(folder)
+        drift = read_drift(folder)
 
-        amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius)
-        figures, record, spectra = model.figures(amplifier, chain)
+        amplifier = model.Amplifier.fit(law, steering, frequency, responses, noise, corners, transfers, celsius,
+                                        temperatures)
+        figures, record, spectra = model.figures(amplifier, chain, drift)
     except (BenchError, spice.DeckError, model.ModelError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

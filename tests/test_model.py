@@ -251,7 +251,19 @@ def test_failed_deck_raises(tmp_path):
 
 
 def test_chain_deck_guesses_the_core_at_its_temperature():
-    guesses = {celsius: [card for card in modelbench.chain_deck("h.spice", "n.spice", celsius).splitlines()
+    guesses = {celsius: [card for card in modelbench.chain_deck("h.spice", "n.spice", celsius, [("wide", 1.2)],
+                                                                True).splitlines()
                          if card.startswith(".nodeset")] for celsius in (-20.0, 27.0, 120.0)}
     assert guesses == {-20.0: [".nodeset v(xdut.xptat.vbn)=0.766"], 27.0: [".nodeset v(xdut.xptat.vbn)=0.707"],
                        120.0: [".nodeset v(xdut.xptat.vbn)=0.591"]}
+
+
+def test_seeded_deck_starts_from_the_sweep_and_not_the_guess():
+    plot = raw.Plot("dc", ["v-sweep", "v(xdut.xptat.vbn)", "v(xdut.xs1.vtop)", "v(xdut.xs1.x0.nr1)",
+                           "v(n.xdut.xs1.x0.nr1#i1)", "v(vcc)"],
+                    [[1.1, 1.2, 1.3], [0.70, 0.71, 0.72], [2.0, 2.1, 2.2], [1.0] * 3, [1.0] * 3, [2.5] * 3])
+    deck = modelbench.chain_deck("h.spice", "n.spice", 27.0, [("wide", 1.2)], True, modelbench.seeds(plot, 1.2))
+    assert [card for card in deck.splitlines() if card.startswith(".nodeset")] == \
+        [".nodeset v(xdut.xptat.vbn)=0.71", ".nodeset v(xdut.xs1.vtop)=2.1"]
+    with pytest.raises(modelbench.BenchError):
+        modelbench.seeds(plot, 1.25)
