@@ -49,9 +49,9 @@ OTHER_VCTRL = [0.1, 0.9, 1.1, 1.3, 1.5, 2.3]
 # the same control, one point a deck. From scratch the chain's operating
 # point takes 850 to 2300 Newton iterations of gmin stepping, and from these
 # nodesets about 13, with the same gains to six digits. Above it the Newton
-# iteration from the nodesets ran to NaN at every node (it converged at 60 C,
-# not at 90 or 120 C) and fell back to gmin stepping at twice the cost, so
-# hotter points solve from scratch, all in one deck.
+# iteration from the nodesets did not converge (it did at 60 C, not at 90 or
+# 120 C, where it ran to NaN at every node) and fell back to gmin stepping
+# at twice the cost, so hotter points solve from scratch, all in one deck.
 SEEDED_MAX_C = 60.0
 
 # the noise runs take the longest, so only four points have one
