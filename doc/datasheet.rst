@@ -58,18 +58,21 @@ extracted layouts, and every other block from its schematic.
 
 A behavioural model of the chain (``humsteer/model.py``) is fitted at every
 corner by the command bench ``model`` from block sweeps on the same netlist.
-The control path is swept in DC against VCTRL in both spans, and its steering
-voltage follows v = A tanh((VCTRL - V0) / (2 n N VT)) + voff with N = 28 and
-A growing as T squared with the control pair's PTAT-squared current. The
-stages are swept in place in the chain at twelve VCTRL points of the wide span
-(AC from 50 MHz to 10.19 GHz, and noise at 2150 MHz at four of them), and
-each stage's DC transfer is taken at minimum, mid and maximum gain. The tails
-split as 1 / (1 + exp(-v / VT)), each stage's gain is the sum of its two
-pairs' transconductances into the shared loads, noise adds by the Friis
-formula, and each stage's cubic is fitted over the swing that the 30 carriers
-give it. The balun and match are scikit-rf networks with inductors of Q 10.
-The two-tone and carrier records are 1 us long at 20.48 GS/s, and the
-carriers' phases come from a generator seeded with 1510.
+The control path is swept in DC against VCTRL in both spans at -20, 27 and 120
+C, and its steering voltage follows v = A tanh((VCTRL - V0) / (2 n N VT)) +
+voff with N = 28. The stages are swept in place in the chain at twelve VCTRL
+points of the wide span at the corner's own temperature (AC from 50 MHz to
+10.19 GHz, and noise at 2150 MHz at four of them) and at six at each other
+temperature, and each stage's DC transfer is taken at minimum, mid and maximum
+gain. The tails split as 1 / (1 + exp(-v / VT)), each stage's gain is the sum
+of its two pairs' transconductances into the shared loads, noise adds by the
+Friis formula, and each stage's cubic is fitted over the swing that the 30
+carriers give it. Every parameter of the control and stage laws follows the
+quadratic in absolute temperature through its fits at the three temperatures,
+except the stages' series resistances rh and RE, which are fitted at the
+corner's own temperature and held. The balun and match are scikit-rf networks
+with inductors of Q 10. The two-tone and carrier records are 1 us long at
+20.48 GS/s, and the carriers' phases come from a generator seeded with 1510.
 
 2 Ports
 =======
@@ -497,12 +500,14 @@ useful range.
 
 The model's law is drawn over the transistors' below at tt, with the
 difference in the lower panel (run ``ci-4d1fdaf``). Over the five corners it
-stays within 0.325 dB of the transistors. The model's temperature terms
-are VT and the PTAT tail currents, which cancel at mid control, so its drift
-at VCTRL 1.2 V is under 0.001 dB against the transistors' 0.24 to 0.42 dB.
-The transistors' drift comes from what the model leaves out, mainly the
-tails' rise above PTAT over rsil and the interstage poles, which fall as
-the rsil loads grow with temperature (Humsteer design notes, sections 1.14
+stays within 0.325 dB of the transistors. The transistors' drift comes
+mainly from the tails' rise above PTAT over rsil and the interstage poles,
+which fall as the rsil loads grow with temperature, and the model takes both
+from its sweeps at three temperatures. Its gain spread over -20, 27 and 120
+C meets the transistor chain's within 0.056 dB at tt and 0.137 dB at
+slow_cold, at VCTRL 1.0, 1.2 and 1.4 V and 950, 1550 and 2150 MHz, where the
+project row model_drift_error allows 0.3 dB (``sim model tt`` and ``sim
+model slow_cold`` on commit bc81a8b, Humsteer design notes, sections 1.14
 and 5.8).
 
 .. image:: model_agreement.png
@@ -887,8 +892,9 @@ The following are not covered by a run:
 - The transistors' two-tone IIP3 was run once at tt, outside CI, on an
   earlier input stage, and no empty-channel record was run on transistors.
   Both stretch figures come from the model.
-- The model's temperature terms are VT and the PTAT currents only, so its
-  drift is not a prediction of the transistors' (section 5).
+- The model's temperature laws are quadratics through three temperatures,
+  and they are held to the transistors' drift only on the wide span at
+  VCTRL 1.0, 1.2 and 1.4 V (section 5).
 - The on-chip bandgap for VREF is later work, and the model does not know the
   gain code yet.
 - The gain-code logic is simulated at RTL and placed and routed, but the

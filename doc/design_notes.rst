@@ -1017,6 +1017,63 @@ Fix
   The Makefile gives KLayout a temporary folder under the checkout's own
   build folder.
 
+2.24 Model bench at 460 s a corner
+----------------------------------
+
+Seen
+  ``sim model tt`` on commit fba7686 took 464 s while other runs shared the
+  machine: control deck 24 s, stage deck 145 s, transfer deck 59 s and
+  chain deck 229 s. Every operating point of the whole chain took 850 to
+  2300 Newton iterations of gmin stepping (843 and 5.6 s at VCTRL 1.2 V),
+  and an AC run of 170 points took 0.4 s on top, so the decks' time was
+  their count of operating points. The model's sweeps at two more
+  temperatures would have added about 20 of them.
+Cause
+  The gmin continuation of the self-biased loops, as in 2.22. A DC sweep
+  continues from point to point at about 0.2 s a point, but every AC and
+  noise analysis solves its operating point from scratch.
+Fix
+  The control path is swept at -20, 27 and 120 C on a 0.1 V grid that holds
+  every stage and chain point, and each point at or below 60 C runs in a
+  deck of its own whose nodesets are the voltages of the top cell's and its
+  blocks' nets at the same control in that sweep. Its operating point then
+  takes about 13 iterations, the whole deck about 2 s, and the 22 chain
+  gains of the run above came out equal in all six printed digits. At 90
+  and 120 C the Newton iteration from the same nodesets did not converge
+  (at 120 C it ran to NaN at every node) and fell back to gmin stepping, at
+  twice the cost of a deck without them, so hot points still solve from
+  scratch, several to a deck. The
+  control sweep at -20 C falls back to gmin stepping at three or four
+  points, where the continuation fails. ``sim model tt`` on commit bc81a8b
+  took 327 s with the sweeps at three temperatures: control decks 106 s
+  (61 s of them at -20 C), stage points 111 s (65 s of them the six at
+  120 C), transfer deck 34 s and chain points 70 s (27 s of them the three
+  at 120 C). ``sim model slow_cold`` took 330 s, 248 s of them in these
+  decks and 77 s in the transfer deck. At the hot corners every point of
+  the corner's own temperature solves from scratch, as before.
+
+2.25 Stage laws over temperature without a law between the fits
+----------------------------------------------------------------
+
+Seen
+  With rh, RE and vs fitted freely at -20 and 120 C from six stage points
+  each, the model met the transistors' gain spread over the three
+  temperatures within 0.06 dB, but its spread over the drift bench's six
+  temperatures read 12.3 dB at VCTRL 1.2 V, against 0.32 dB with twelve
+  points (the stage sweeps of a trial ``sim model tt`` with twelve points
+  at every temperature, refitted with fewer).
+Cause
+  rh, RE and vs trade against H, L and F (2.13), so each temperature's fit
+  settled at another place along that trade, and the quadratics through
+  them passed through no real stage between the fits.
+Fix
+  rh and RE are fitted at the corner's own temperature and held at the
+  other two, where vs, H, L and F alone are fitted. On the same sweeps,
+  four to twelve points at -20 and 120 C then met the transistors' spread
+  within 0.053 to 0.14 dB and gave 0.29 to 0.36 dB of spread over six
+  temperatures. The bench takes six (0.1, 0.9, 1.1, 1.3, 1.5 and 2.3 V),
+  which met it within 0.056 dB.
+
 3 Bench run times
 =================
 
@@ -1615,12 +1672,33 @@ each stage's cubic is fitted over the carriers' window (0.5 V at the stage-1 inp
 compression range. The model is used for the two-tone and carrier records
 and not for P1dB, which is read from the transistors.
 
-The model's temperature terms are VT and the PTAT tail current. At mid
-control they cancel, so the model's drift at VCTRL 1.2 V is under 0.001 dB,
-against 0.360 dB from the drift bench at tt (run ``ci-4d1fdaf``). The transistors' drift comes
-from what those terms leave out: the tail current's rise above PTAT over
-rsil, and the interstage poles, which fall as the rsil loads grow with
-temperature (1.14).
+Up to commit fba7686 the model's temperature terms were VT and the PTAT
+tail current, which cancel at mid control, so its drift at VCTRL 1.2 V read
+under 0.001 dB against 0.360 dB from the drift bench at tt (run
+``ci-4d1fdaf``). The transistors' drift comes from what those terms leave
+out: the tail current's rise above PTAT over rsil, and the interstage poles,
+which fall as the rsil loads grow with temperature (1.14). The model now
+takes its control and stage laws from sweeps at -20, 27 and 120 C (2.24 and
+2.25), and the project row model_drift_error holds its gain spread over
+those temperatures to the transistor chain's within 0.3 dB at VCTRL 1.0,
+1.2 and 1.4 V and 950, 1550 and 2150 MHz. The following table gives the
+figures of ``sim model tt`` and ``sim model slow_cold`` on commit bc81a8b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+   * - drift_error_db
+     - 0.056 dB
+     - 0.137 dB
+   * - Model's drift_db, six temperatures
+     - 0.326 dB
+     - 0.435 dB
+   * - Chain's spread at VCTRL 1.2 V, three temperatures
+     - 0.338 dB
+     - 0.405 dB
 
 5.9 One-sigma moves on the temperature law
 ------------------------------------------
