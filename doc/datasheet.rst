@@ -63,16 +63,26 @@ C, and its steering voltage follows v = A tanh((VCTRL - V0) / (2 n N VT)) +
 voff with N = 28. The stages are swept in place in the chain at twelve VCTRL
 points of the wide span at the corner's own temperature (AC from 50 MHz to
 10.19 GHz, and noise at 2150 MHz at four of them) and at six at each other
-temperature, and each stage's DC transfer is taken at minimum, mid and maximum
-gain. The tails split as 1 / (1 + exp(-v / VT)), each stage's gain is the sum
-of its two pairs' transconductances into the shared loads, noise adds by the
-Friis formula, and each stage's cubic is fitted over the swing that the 30
-carriers give it. Every parameter of the control and stage laws follows the
-quadratic in absolute temperature through its fits at the three temperatures,
-except the stages' series resistances rh and RE, which are fitted at the
-corner's own temperature and held. The balun and match are scikit-rf networks
-with inductors of Q 10. The two-tone and carrier records are 1 us long at
-20.48 GS/s, and the carriers' phases come from a generator seeded with 1510.
+temperature. The tails split as 1 / (1 + exp(-v / VT)), each stage's gain is
+the sum of its two pairs' transconductances into the shared loads, and noise
+adds by the Friis formula. Every parameter of the control and stage laws
+follows the quadratic in absolute temperature through its fits at the three
+temperatures, except the stages' series resistances rh and RE, which are
+fitted at the corner's own temperature and held. The balun and match are
+scikit-rf networks with inductors of Q 10.
+
+At minimum gain each stage is a cubic with an envelope term,
+w = u + c2 u^2 + c3 u^3 + k (h * |u|) u, where h is a single pole, ahead of
+its linear gain. The terms are fitted to an RF record of every stage in
+place in the chain: 12 tones from a 50 MHz grid at -16 dBm each, seeded with
+1550, faded in over 2 ns, with one 20 ns period recorded after 8 ns. They
+hold at minimum gain and the corner's temperature only, where the linearity
+rows are read. In the digital mode the model maps each code to an
+equivalent VCTRL through the code DAC's unit widths, calibrated by the
+steering voltage at codes 0 and 63, and compares its gain with the
+transistors' at every sixteenth code and code 63. The two-tone and carrier
+records are 1 us long at 20.48 GS/s, and the carriers' phases come from a
+generator seeded with 1510.
 
 2 Ports
 =======
@@ -584,17 +594,59 @@ design notes, section 5.3). No row covers inputs above -2 dBm.
      - +11.21 dBm
      - 1.872 V
 
-At minimum gain the model's IIP3 reads +18.1 to +23.8 dBm over the corners
-and its empty-channel ratio 40.8 to 51.8 dBc, both lowest at slow_cold (run
-``ci-4d1fdaf``, tones and carriers at -20 dBm each). The transistors' own
-two-tone IIP3 at tt, run before the input stage was scaled, read +16.6,
-+19.3 and +20.7 dBm at -15, -10 and -5 dBm a tone, against +20.2 dBm from
-the model of that circuit at every level. Part of the transistors'
-third-order product grows slower than the cube of the input, which a cubic
-can't follow, so the model reads high at low levels (Humsteer
-design notes, section 5.7). The two-tone and 30-carrier output spectra of
-the model at tt are shown below, with the IIP3 and the empty-channel ratio in
-the panel titles.
+The empty-channel ratio and the IIP3 at minimum gain are given in the
+following table for the transistors and the model side by side, with 30
+carriers at -20 dBm each and tones at 959 and 961 MHz at -20 dBm each.
+Modulated carriers are noise-like, with random phases on every 2 MHz bin
+within 16 MHz of each centre, and their ratio is taken in equal bandwidth
+(36 MHz). The transistor figures come from ``make channels`` on commit
+c3807cd and ``make two-tone`` on commits e549162 (tt) and 036748a
+(slow_cold), whose circuits are the design's. The model's come from the
+model bench (``sim model`` on commits 036748a at tt and cd595bb at
+slow_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Transistors
+     - Model
+   * - Empty-channel ratio, modulated
+     - tt
+     - 44.75 dBc
+     - 41.85 dBc
+   * - Empty-channel ratio, unmodulated
+     - tt
+     - 42.59 dBc
+     - 42.26 dBc
+   * - Empty-channel ratio, modulated
+     - slow_cold
+     - 42.52 dBc
+     - 38.85 dBc
+   * - Empty-channel ratio, unmodulated
+     - slow_cold
+     - 38.87 dBc
+     - 39.37 dBc
+   * - IIP3
+     - tt
+     - +11.49 dBm
+     - +9.53 dBm
+   * - IIP3
+     - slow_cold
+     - +8.03 dBm
+     - +7.70 dBm
+
+The model's modulated ratio and its IIP3 are lower bounds on the
+transistors' at both corners run, by up to 3.7 dB. Its unmodulated ratio
+agrees within 0.5 dB and is not a bound. At minimum gain the starved
+high-gain pair of each stage peak-detects its input, so the transistors'
+products grow slower than the cube of the input and the IIP3 depends on
+the level it is read at. The model's large-signal terms are fitted at
+minimum gain only, from an RF record of every stage in place (Humsteer
+design notes, sections 2.28 and 5.11). The two-tone and 30-carrier output
+spectra of the model at tt are shown below, with the IIP3 and the
+empty-channel ratio in the panel titles.
 
 .. image:: spectra.png
 
@@ -889,14 +941,16 @@ The following are not covered by a run:
   about 2 K or less in the bias cells.
 - Inputs above -2 dBm are outside every row. The largest safe input at
   each corner is given in section 7 from one run outside CI.
-- The transistors' two-tone IIP3 was run once at tt, outside CI, on an
-  earlier input stage, and no empty-channel record was run on transistors.
-  Both stretch figures come from the model.
+- The transistors' two-tone IIP3 and empty-channel ratio were run once at
+  tt and slow_cold, outside CI (section 7), and not at the other corners.
+  Both stretch rows read the model, which is a lower bound at the corners
+  run. Its large-signal terms hold at minimum gain only.
 - The model's temperature laws are quadratics through three temperatures,
   and they are held to the transistors' drift only on the wide span at
   VCTRL 1.0, 1.2 and 1.4 V (section 5).
-- The on-chip bandgap for VREF is later work, and the model does not know the
-  gain code yet.
+- The on-chip bandgap for VREF is later work. The model is compared with
+  the transistors in the digital mode at every sixteenth code and code 63
+  only, at the corner's own temperature.
 - The gain-code logic is simulated at RTL and placed and routed, but the
   routed netlist is not simulated, and the logic's own power is not part of
   the power row. The DAC, the shifter and the detector are schematics

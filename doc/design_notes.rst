@@ -1073,6 +1073,62 @@ Fix
   within 0.053 to 0.14 dB and gave 0.29 to 0.36 dB of spread over six
   temperatures. The bench takes six (0.1, 0.9, 1.1, 1.3, 1.5 and 2.3 V),
   which met it within 0.056 dB.
+2.26 RF record leaked its start into every bin
+----------------------------------------------
+
+Seen
+  The model's first RF record of the chain at minimum gain (12 tones at
+  -16 dBm, 10 ns of settling, a 20 ns record at 10 ps) held as much power
+  between the tones at the stage-1 input as the stages' own distortion
+  (-48.7 dB against the tones), and the same record at 40 dB less drive
+  held the same floor. Stages 2 and 3 fitted no better than noise.
+Cause
+  The SIN sources started at full amplitude. The step rang the balun and
+  moved the DC blocks, whose settling outlasted the record, so the record
+  was not periodic and the jump between its ends leaked into every bin.
+Fix
+  The record deck fades the tones in over 2 ns. At 20 dB less drive the
+  floor then read -70.3 dB at the stage-1 input and -66.9 dB at the
+  stage-1 output, 20 dB under the stage's distortion at the record's own
+  drive (hand runs of the record deck at tt on commit e712eb4).
+
+2.27 Codes over temperature all ran at code 0
+---------------------------------------------
+
+Seen
+  The code bench's three codes over temperature gave the same gain at
+  each temperature, and its log held 567 lines ``code)*dvddc: No such
+  file or directory``. code.drift_db was the spread of code 0, not of codes
+  16, 32 and 48, in every run since the bench was written (0.297 dB at tt
+  in 1.21 and 0.141 to 0.313 dB in run ``ci-f5cd4ed``).
+Cause
+  In ``let line = (k < code)*dvddc`` ngspice read ``<`` as a redirection
+  from a file and set no line. Neither the bench's own checks nor
+  signoff's log scan treat that message as an error.
+Fix
+  The bench compares with ``lt``. The model bench's decks fail on any
+  file that ngspice can't open, and a unit test plants a comparison in a
+  ``let``. The corrected bench reads code.drift_db 0.403 dB at tt (``sim
+  code tt`` on commit 7203ad6) and 0.129 to 0.456 dB at the other four
+  corners, largest at fast_cold (``sim code`` on the same commit).
+
+2.28 Model's two-tone products grew as the cube
+-----------------------------------------------
+
+Seen
+  With its envelope term driven by the input's power, the model read an
+  IIP3 of +19.9 dBm at -20 dBm a tone at tt at every level, where the
+  transistors read +11.49 dBm (5.11). Its empty-channel ratio agreed
+  within 0.7 dB.
+Cause
+  The starved pair's emitter node follows the peaks of its input, so its
+  bias moves with the input's amplitude. Its products grow as the square
+  of the input and not as the cube, so a term fitted at the carriers'
+  total power reads too few products at the lower power of two tones.
+Fix
+  The envelope term follows the rectified input. Fitted to the same
+  record, the model reads +9.53 dBm at -20 dBm a tone, 2 dB under the
+  transistors, and the empty-channel ratio moves by 2.2 dB (5.11).
 
 3 Bench run times
 =================
@@ -2043,3 +2099,92 @@ tt rose from 30.24 to 33.20 mW (same runs). The figures at every corner and
 crossing are in the README's results table and in 5.1. The widened tail
 row needed new taps (1.17), and the chain deck a first guess at each
 temperature (2.16).
+
+5.11 Model against the transistors' carriers and tones
+------------------------------------------------------
+
+The transistor chain was run with exactly the model's carriers and phases
+at minimum gain (``make channels`` on commit c3807cd, whose circuits are the
+design's: a 0.5 us periodic record after 0.1 us of settling, 10 ps steps,
+1756 to 1802 s a run with four runs side by side). The modulated carriers
+put random phases on every 2 MHz bin within 16 MHz of each centre, and the
+ratio is taken in equal bandwidth (36 MHz). The unmodulated carriers are
+the same centres with the seeded phases of one bin each. The model's
+figures come from the model bench (``sim model`` on commit cd595bb at
+slow_cold, and on commit 036748a at tt). The following table sets them side
+by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Transistors
+     - Model
+     - Model less transistors
+   * - Empty-channel ratio, modulated
+     - tt
+     - 44.75 dBc
+     - 41.85 dBc
+     - -2.90 dB
+   * - Empty-channel ratio, unmodulated
+     - tt
+     - 42.59 dBc
+     - 42.26 dBc
+     - -0.33 dB
+   * - Empty-channel ratio, modulated
+     - slow_cold
+     - 42.52 dBc
+     - 38.85 dBc
+     - -3.67 dB
+   * - Empty-channel ratio, unmodulated
+     - slow_cold
+     - 38.87 dBc
+     - 39.37 dBc
+     - +0.50 dB
+   * - Two-tone IIP3, -20 dBm a tone
+     - tt
+     - +11.49 dBm
+     - +9.53 dBm
+     - -1.96 dB
+   * - Two-tone IIP3, -20 dBm a tone
+     - slow_cold
+     - +8.03 dBm
+     - +7.70 dBm
+     - -0.33 dB
+
+The transistors' two-tone figures are from ``make two-tone`` on commit
+e549162 at tt (a 1 us record after 20 ns, tones at 959 and 961 MHz,
+products at -63.0 dBc and symmetric over a floor near -115 dBc, 2484 s on
+a loaded machine) and from ``sim two_tone slow_cold`` on commit 036748a
+(1854 s).
+
+The model meets the aim of 3 dB in five of the six figures and reads
+3.67 dB low in the modulated ratio at slow_cold. Where it is apart it reads
+low, so the model's modulated ratio and IIP3 are lower bounds on the
+transistors' at these corners, and the unmodulated ratio agrees within
+0.5 dB. The model's terms come from one RF record at the carriers' total
+power (2.26, 2.28). The transistors' products grow faster than the square
+and slower than the cube of the input, and the rectified envelope fitted
+at the carriers' power overstates the products at the two tones' lower
+power. At tt the stage-1 fit misses its record's distortion by 45% in
+amplitude, and the stage-2 and stage-3 fits theirs by 64% and 90%.
+
+The review of the signed-off chain had read 54.8 dB (modulated) at tt and
+40.6 dB at slow_cold on the chain of that time, before stage 1 was scaled
+by 5/4 (5.10). On the present chain modulated carriers read 2.2 dB above
+unmodulated ones at tt and 3.7 dB above at slow_cold, and the model gives
+the same order at tt.
+
+Three models were tried, each on its own record of the transistors:
+
+1. Each stage's cubic fitted to its DC transfer (the model before this
+   work): 47.09 dBc modulated and 45.66 dBc unmodulated at tt (``sim
+   model`` on commit fba7686), and an IIP3 of +20.6 dBm, 9.1 dB above the
+   transistors.
+2. A cubic with an envelope term on the input's power, fitted to the RF
+   record: 44.01 and 44.03 dBc at tt, within 0.7 and 1.4 dB of the
+   transistors, and an IIP3 of +19.9 dBm (``sim model`` on commit
+   e712eb4), 8.4 dB high (2.28).
+3. The envelope term on the rectified input, the present model, in the
+   table above.

@@ -342,6 +342,39 @@ def model_agreement(run, target):
     return save(figure, target)
 
 
+def drift_law(run, target):
+    """Gain against temperature near mid control: the model's curves over the drift bench's points."""
+    record, where = model_record(run, "drift")
+    controls = series(record, "vctrl_v", where)
+    frequencies = series(record, "frequency_hz", where)
+    temps = series(record, "curve_temp_c", where)
+    curves = np.asarray(record.get("curve_db"), dtype=float)
+    if curves.shape != (controls.size, frequencies.size, temps.size):
+        raise PlotError(f"{where}: 'curve_db' is not one curve for each control and frequency")
+    column = int(np.argmin(np.abs(frequencies - TONE_HZ)))
+    if abs(frequencies[column] - TONE_HZ) > 1:
+        raise PlotError(f"{where}: no curve at {TONE_HZ / 1e6:.0f} MHz")
+    rows = table(bench_folder(run, "drift") / "drift.txt", 4)      # temp vctrl frequency magnitude
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for index, (vctrl, colour) in enumerate(zip(controls, ("b", "k", "r"))):
+        # each against its own gain at 27 C, so that the drift shows apart from the gain's offset
+        reference = float(np.interp(27.0, temps, curves[index, column]))
+        axis.plot(temps, curves[index, column] - reference, colour + "-", label=f"model, VCTRL {vctrl:.1f} V")
+        points = sorted((row[0], gain_db(row[3])) for row in rows
+                        if abs(row[1] - vctrl) < 1e-6 and abs(row[2] - TONE_HZ) < 1)
+        if len(points) < 2:
+            raise PlotError(f"{run}: the drift bench has under two points at VCTRL {vctrl:.1f} V and 1550 MHz")
+        own = float(np.interp(27.0, [p[0] for p in points], [p[1] for p in points]))
+        points = [(temp, gain - own) for temp, gain in points]
+        axis.plot([p[0] for p in points], [p[1] for p in points], colour + "o", markersize=4,
+                  label=f"transistors, VCTRL {vctrl:.1f} V")
+    axis.set_xlabel("Temperature (C)")
+    axis.set_ylabel("Gain at 1550 MHz from its own at 27 C (dB)")
+    return finish(figure, axis, "Wide-span gain against temperature near mid control",
+                  f"{run}, benches drift and model, corner {CORNER}", target)
+
+
 def spectra(run, target):
     tones, where = model_record(run, "two_tone")
     channels, channel_where = model_record(run, "channels")
@@ -414,7 +447,7 @@ def drawing(gds, target):
 # Command line
 # ----------------------------------------------------------------------------
 RUN_PLOTS = {"gain_frequency": gain_frequency, "compression": compression, "noise_gain": noise_gain,
-             "model_agreement": model_agreement, "spectra": spectra}
+             "model_agreement": model_agreement, "drift_law": drift_law, "spectra": spectra}
 DRAWN = ["input_stage", "gain_stage"]
 PLOTS = ["gain_law", "code_law", *RUN_PLOTS, *DRAWN]
 
