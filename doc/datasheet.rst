@@ -522,6 +522,14 @@ and 5.8).
 
 .. image:: model_agreement.png
 
+The gain near mid control against temperature is drawn below at tt, the
+model's curve every 10 C beside the drift bench's six temperatures, each
+taken from its own gain at 27 C so that the drift shows apart from the
+model's offset (run ``ci-be1d9a5``, benches model and drift). Between its fits at
+-20, 27 and 120 C the model follows the transistors within about 0.1 dB.
+
+.. image:: drift_law.png
+
 6 Noise
 =======
 
@@ -551,11 +559,11 @@ input levels from -20 to +12 dBm of 5.2 ns each. At fast_cold and slow_hot,
 60 ns a level moved P1dB by under 0.03 dB and the peak VCE by under 1 mV
 (``make compression-long`` on an earlier stage_bias, Humsteer design notes,
 section 5.4). The gain against input level is shown below at tt with the
-model's curve (run ``ci-4d1fdaf``). The model follows the transistors
-within 0.07 dB up to +7 dBm and compresses too little above (by 2.7 dB at
-+12 dBm), because each stage's cubic is fitted
-over the swing of the 30 carriers and not over the compression range, so
-P1dB is read from the transistors only.
+model's curve (run ``ci-be1d9a5``). The model's large-signal terms are
+fitted at the 30 carriers' total power (-5.2 dBm), and its gain stays
+within 0.12 dB of its small-signal value up to +2 dBm but rises above
++4 dBm, by 1.6 dB at +12 dBm, where the transistors compress. P1dB is read
+from the transistors only.
 
 .. image:: compression.png
 
@@ -892,10 +900,22 @@ over the five corners.
      - 0.340 to 1.215 dB
      - at most 1.5 dB
    * - Spread of codes 16, 32 and 48 over -20 to 120 C
-     - 0.313 dB
+     - 0.456 dB
      - fast_cold
-     - 0.141 to 0.313 dB
+     - 0.129 to 0.456 dB
      - at most 1 dB
+
+The last row comes from the corrected code bench (``sim code`` at each
+corner on commit 7203ad6), because every earlier run set its codes over
+temperature to code 0 (Humsteer design notes, section 2.27).
+
+The model gives the gain at every code from the DAC's unit widths and meets
+the transistors' gain at every sixteenth code and code 63 within 0.534 dB at
+tt and 0.606 dB at slow_cold (``sim model`` on commit cec218b), where the
+project row model_code_error allows 1 dB. The largest error at tt is at
+code 16, where the transistors' steering voltage sits 1.3 mV above the
+width law (about 0.33 dB of gain), so the units' currents are not exactly
+in proportion to their widths.
 
 11.4 Ramp
 ---------

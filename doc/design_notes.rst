@@ -1295,6 +1295,20 @@ step is to make the operating point of the chain's self-biased loops
 converge directly, or to let the code and drift benches start each point
 from the last.
 
+The model bench of this version adds sweeps at two more temperatures, an RF
+record and a code deck. Points at or below 60 C now start from nodesets
+taken from the control sweep (2.24), but hot points still solve from
+scratch. ``sim model`` took 347 s at tt on commit 036748a and 419 s for tt
+and slow_cold side by side on commit cec218b, against the 4 minutes a
+corner that the model bench aims at. Run ``ci-be1d9a5`` (a fresh clone of
+commit be1d9a5, empty HOME, cores 2 to 7) and a clone of commit 036748a
+pinned to cores 0 and 1 were started side by side. Run ``ci-be1d9a5``
+passed the gain stage's configuration and all 41 row checks of the chain's
+(5366 s of the spec check) and was running the planted faults 94 minutes
+after its start. The pinned run was still in the chain's benches after 116
+minutes. Neither had ended when these records were written, so this
+version has no CI time.
+
 5 Checks outside CI
 ===================
 
@@ -1719,13 +1733,14 @@ within 1 dB from -10 dBm up and reads high at lower levels, by 3.7 dB at
 5.8 Model against the transistors' compression and drift
 --------------------------------------------------------
 
-The model's gain under a single tone at 1550 MHz follows the compression
-bench within 0.07 dB up to +7 dBm at tt. Above that it compresses too
-little, and at +12 dBm it reads -25.6 dB against -28.3 dB (run
-``ci-4d1fdaf``, drawn in the datasheet's compression plot; on the earlier
-input stage of run ``ci-3f965e8`` it read -25.9 against -29.7 dB), because
-each stage's cubic is fitted over the carriers' window (0.5 V at the stage-1 input) rather than over the
-compression range. The model is used for the two-tone and carrier records
+With each stage's cubic fitted to its DC transfer, the model's gain under a
+single tone at 1550 MHz followed the compression bench within 0.07 dB up to
++7 dBm at tt and compressed too little above, reading -25.6 dB against
+-28.3 dB at +12 dBm (run ``ci-4d1fdaf``). The large-signal terms now come
+from the RF record at the carriers' total power (2.26, 5.11), and the
+model's gain stays within 0.12 dB of its small-signal value up to +2 dBm
+and rises above +4 dBm, to -22.75 dB at +12 dBm (``sim model tt`` on commit
+cec218b), because terms fitted at one power do not hold far above it. The model is used for the two-tone and carrier records
 and not for P1dB, which is read from the transistors.
 
 Up to commit fba7686 the model's temperature terms were VT and the PTAT

@@ -299,11 +299,20 @@ the README.
        comes from its DC transfer, and unmodulated carriers hid 11 dB of
        empty-channel ratio at slow_cold that modulated ones cost.
      - serious
-     - Open. The model's large-signal terms are to be fitted from RF
-       records of each stage with modulated carriers, once the gain code
-       exists. Until then the datasheet gives the model's IIP3 and
-       empty-channel ratio as the model's and not the transistors'.
-     - nothing yet; later work
+     - The model's carriers are noise-like, with seeded random phases on
+       every 2 MHz bin within 16 MHz of each centre. Each stage's
+       large-signal terms, a cubic and an envelope term on the rectified
+       input with a single pole, are fitted to an RF record of every stage
+       in place at minimum gain. The transistor chain was run with the
+       model's own carriers and phases at tt and slow_cold, and its
+       two-tone IIP3 at -20 dBm a tone at both (design notes 5.11). The
+       model reads 0.3 to 3.7 dB under the transistors in the modulated
+       ratio and the IIP3, so it is a lower bound there, and within 0.5 dB
+       in the unmodulated ratio. Its IIP3 at slow_cold, +7.70 dBm, misses
+       the stretch limit where the transistors read +8.03 dBm, and stays
+       in the pending list.
+     - empty_channel and iip3 in CI, ``make channels`` and ``make
+       two-tone`` (design notes 5.11)
    * - D2
      - The noise figure had 0.41 dB of margin at slow_hot and 0.11 dB at a
        crossing, and drawing stages 2 and 3 would load the interstage
@@ -339,11 +348,15 @@ the README.
      - The model predicts no drift, since its temperature terms are VT and
        the PTAT currents.
      - serious
-     - Open. The stage laws are to be fitted from sweeps at -20, 27 and
-       120 C with a project row on the model's drift error, once the gain
-       code exists. The datasheet says that the model's drift is no
-       prediction.
-     - nothing yet; later work
+     - The control and stage laws are fitted from sweeps at -20, 27 and
+       120 C at every corner and follow quadratics in temperature through
+       the three fits, with rh and RE held from the corner's own fit
+       (design notes 2.25). The model bench runs the transistor chain at
+       VCTRL 1.0, 1.2 and 1.4 V at the same temperatures, and
+       model.drift_error_db reads 0.056 dB at tt and 0.137 dB at slow_cold
+       (``sim model`` on commit cec218b).
+     - model_drift_error at every CI corner, and the datasheet's gain
+       against temperature
    * - D5
      - The peak VCE passes 1.5 V above the rated -2 dBm, which a tuner
        meets while its AGC acquires.

@@ -19,9 +19,11 @@ drawn with the kit's cells by KLayout scripts: the input stage, and the gain
 stage, one cell placed twice as stages 2 and 3. The chain simulates all
 three from their extraction. A behavioural model of the chain in Python
 (`humsteer/model.py`, on numpy, scipy and scikit-rf) is fitted at every
-corner from block sweeps, held against the transistors on gain against
-VCTRL, and gives the two-tone IIP3 and the empty-channel ratio, which are
-too long to simulate on transistors in CI.
+corner from block sweeps at -20, 27 and 120 C and from an RF record of
+every stage in place. It is held against the transistors on gain against
+VCTRL, on gain spread over temperature and on gain against code, and gives
+the two-tone IIP3 and the empty-channel ratio, which are too long to
+simulate on transistors in CI.
 
 ## Block diagram
 
@@ -66,6 +68,15 @@ Two later runs have the same circuits and benches, and every row of the table be
 `signoff/gain_stage.toml`: DRC, LVS and extraction of the drawn stage passed (19 devices, 9 ports, 348.1 fF of wiring), the planted layout fault (crossed bases of the second quad row) was caught by LVS, and stage2_gain read 8.514 dB at slow_hot (8.514 to 9.887 dB over tt, slow_hot and fast_cold; at least 8 dB).
 
 `signoff/humsteer.toml`: all 42 rows were met (three of them stretch rows), and the four planted faults were caught: RR drawn in rppd by steer_drift at every corner, RE of the gain stage drawn at a quarter of its length by model_gain_min at every corner, one current unit of the code DAC left out by code_monotonic at every corner (its smallest step read 0 dB), and the ramp stopping one code short by logic_failures. The pending list is empty. The rows model_agreement, iip3, empty_channel and model_gain_min are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist; logic_failures, logic_unknown and the flow rows come from the logic's RTL benches and the OpenROAD flow, run once; every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot), shifters at both ends of DVDD at each, and mismatch rows ran ten samples at tt.
+
+The model's rows of this version come from the model bench of run `ci-be1d9a5` (`.ci/run` on a fresh clone of commit be1d9a5, empty HOME, cores 2 to 7), whose chain configuration passed all 41 row checks (the stretch row iip3 printed as missed, which gates nothing) before its planted faults and the input stage's configuration ran. Those had not ended when this was written. The carriers are now noise-like and the large-signal terms come from RF records, so iip3 and empty_channel read lower than in the table below: iip3 7.698 to 11.53 dBm (worst at slow_cold, under its stretch limit of 8 dBm, where the transistors read +8.03 dBm, so it stands in the pending list), empty_channel 38.849 to 45.827 dBc (worst at slow_cold). The new rows read as follows.
+
+| Row | About | Limit | Worst | Where | Over the corners | Verdict |
+|---|---|---|---|---|---|---|
+| model_drift_error | Model against transistors, gain spread over -20 to 120 C at VCTRL 1.0, 1.2 and 1.4 V | at most 0.3 dB | 0.13743 dB | slow_cold | 0.056431 to 0.13743 | met |
+| model_code_error | Model against transistors, gain at every sixteenth code and code 63, 1550 MHz | at most 1 dB | 0.71432 dB | fast_cold | 0.41308 to 0.71432 | met |
+
+The code bench's code_drift row read code 0's spread in every run before commit 7203ad6 (`doc/design_notes.rst`, section 2.27). The corrected bench reads 0.129 to 0.456 dB (worst at fast_cold, `sim code` at each corner on commit 7203ad6). The table below is still that of run `ci-f5cd4ed`.
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
@@ -197,7 +208,8 @@ design notes:
 | `make vce-samples` | the peak VCE under drive with ten mismatch samples at fast_cold |
 | `make vce-sweep` | the peak VCE up to each corner's own 1 dB point |
 | `make compression-long` | the compression bench with 60 ns a level at fast_cold and slow_hot |
-| `make two-tone` | the transistors' own two-tone IIP3 at minimum gain at tt |
+| `make two-tone` | the transistors' own two-tone IIP3 at minimum gain at tt, tones at -20 dBm |
+| `make channels` | the transistor chain under the model's own carriers and phases, modulated and unmodulated, at tt and slow_cold |
 | `make noise-budget` | the output noise at maximum gain by device group, at slow_hot (`BUDGET_CORNERS`) |
 | `make law` | the gain law in both spans at -20, 27 and 120 C, with its useful range and fold |
 | `make layout-png` | the drawings of both drawn cells as PNG in `doc/` |
