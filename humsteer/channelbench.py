@@ -8,8 +8,6 @@ figure stands beside model.ecr_dbc at the same corner.
 """
 
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -64,14 +62,7 @@ def stimulus(times, unmodulated=False):
 
 def source_cards(frequencies, amplitudes, phases):
     """SIN sources in series from node sig to ground, one for each cosine."""
-    nodes = ["sig"] + [f"sig{index}" for index in range(1, len(frequencies))] + ["0"]
-    cards = []
-    for index, (frequency, amplitude, phase) in enumerate(zip(frequencies, amplitudes, phases)):
-        # ngspice's SIN is a sine with its phase in degrees
-        degrees = (math.degrees(phase) + 90.0) % 360.0
-        cards.append(f"VSIG{index} {nodes[index]} {nodes[index + 1]} dc 0 "
-                     f"sin(0 {amplitude:.15g} {frequency:.15g} 0 0 {degrees:.15g})")
-    return cards
+    return spice.cosine_sources("sig", frequencies, amplitudes, phases)
 
 
 # ----------------------------------------------------------------------------
@@ -86,8 +77,7 @@ def deck(header, netlist, celsius, sources, title, settle=SETTLE_S, record=RECOR
              ".option gmin=1e-11"]
 
     # operating point as in the model bench's chain deck
-    vbn = modelbench.VBN_27C_V + modelbench.VBN_SLOPE_V_PER_K * (celsius - 27)
-    lines += [f".nodeset v(xdut.xptat.vbn)={vbn:.3f}",
+    lines += [*modelbench.first_guess(celsius),
               "VCC  vcc 0 {vdd}",
               *sources]
 
@@ -141,14 +131,7 @@ def main(argv=None):
     parser.add_argument("--unmodulated", action="store_true", help="one cosine a carrier, as multitone makes")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as missing:
-        print(f"error: channel bench needs {missing}", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, celsius = spice.environment("channel")
         sources = source_cards(*components(args.unmodulated))
         title = "unmodulated carriers" if args.unmodulated else "modulated carriers"
         spice.run(folder, "channels", deck(header, netlist, celsius, sources, title), ["channels.raw"])

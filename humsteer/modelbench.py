@@ -19,7 +19,6 @@ fast_hot.
 
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -229,16 +228,12 @@ def record_tones():
 
 def record_deck(header, netlist, celsius):
     lines = head("RF record", header, netlist, [ROOT / "benches/parts/fixture.sp", ROOT / "benches/parts/controls.sp"])
-    lines += [f".nodeset v(xdut.xptat.vbn)={VBN_27C_V + VBN_SLOPE_V_PER_K * (celsius - 27):.3f}",
-              "VCC  vcc 0 {vdd}"]
+    lines += [*first_guess(celsius), "VCC  vcc 0 {vdd}"]
 
     # cosines as SIN sources in series, faded in
-    amplitude = 2 * measure.available_amplitude(RECORD_DBM)
     frequencies, phases = record_tones()
-    nodes = ["tones"] + [f"tone{k}" for k in range(1, RECORD_TONES)] + ["0"]
-    for k, (frequency, phase) in enumerate(zip(frequencies, phases)):
-        lines.append(f"VT{k} {nodes[k]} {nodes[k + 1]} dc 0 "
-                     f"sin(0 {amplitude:.9g} {frequency:.9g} 0 0 {math.degrees(phase) + 90:.9g})")
+    amplitudes = [2 * measure.available_amplitude(RECORD_DBM)] * RECORD_TONES
+    lines += spice.cosine_sources("tones", frequencies, amplitudes, phases, prefix="VT")
     lines += [f"BFADE sig 0 v = v(tones) * (time < {RECORD_FADE:g} ? "
               f"0.5 - 0.5 * cos({math.pi:.12f} * time / {RECORD_FADE:g}) : 1)"]
 
@@ -504,14 +499,7 @@ def read_code(folder):
 # ----------------------------------------------------------------------------
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as missing:
-        print(f"error: model bench needs {missing}", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist_path, celsius = spice.environment("model")
         widths = unit_widths(netlist_path.read_text())
 
         if celsius not in FIT_CELSIUS:

@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # spice.py  Netlist cards and ngspice runs of the command benches
 # ----------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
+from pathlib import Path
 
 # A singular-matrix warning on the first Newton pass is recovered by gmin
 # stepping and is not a failure; an error, an abort or a missing file is.
@@ -17,6 +19,15 @@ class DeckError(RuntimeError):
     """A deck that ngspice did not run through."""
 
 
+def environment(bench):
+    """Run folder, header, netlist and temperature that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as missing:
+        raise DeckError(f"{bench} bench needs {missing}") from None
+
+
 def cards(text):
     """Logical lines of netlist text, continuation lines joined."""
     found = []
@@ -26,6 +37,18 @@ def cards(text):
         else:
             found.append(line)
     return found
+
+
+def cosine_sources(top, frequencies, amplitudes, phases, prefix="VSIG"):
+    """SIN sources in series from node top to ground, one for each cosine."""
+    nodes = [top] + [f"{top}{index}" for index in range(1, len(frequencies))] + ["0"]
+    cards = []
+    for index, (frequency, amplitude, phase) in enumerate(zip(frequencies, amplitudes, phases)):
+        # ngspice's SIN is a sine with its phase in degrees
+        degrees = (math.degrees(phase) + 90.0) % 360.0
+        cards.append(f"{prefix}{index} {nodes[index]} {nodes[index + 1]} dc 0 "
+                     f"sin(0 {amplitude:.15g} {frequency:.15g} 0 0 {degrees:.15g})")
+    return cards
 
 
 def run(folder, name, text, outputs):

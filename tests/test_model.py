@@ -300,3 +300,9 @@ def test_seeded_deck_starts_from_the_sweep_and_not_the_guess():
         [".nodeset v(xdut.xptat.vbn)=0.71", ".nodeset v(xdut.xs1.vtop)=2.1"]
     with pytest.raises(modelbench.BenchError):
         modelbench.seeds(plot, 1.25)
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(spice.DeckError, match="SIGNOFF_TEMP"):
+        spice.environment("model")
