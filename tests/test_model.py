@@ -302,7 +302,9 @@ def test_seeded_deck_starts_from_the_sweep_and_not_the_guess():
         modelbench.seeds(plot, 1.25)
 
 
-def test_bench_without_signoff_environment_fails(monkeypatch):
+def test_bench_without_signoff_environment_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(spice.DeckError, match="SIGNOFF_TEMP"):
         spice.environment("model")
