@@ -41,22 +41,21 @@ def carrier_amplitude():
     return 2 * measure.available_amplitude(model.CARRIER_DBM)
 
 
+def carrier_width(unmodulated):
+    # A comb of zero width is one bin per carrier, drawn from the seed exactly
+    # as multitone draws its phases.
+    return 0.0 if unmodulated else model.CARRIER_WIDTH
+
+
 def components(unmodulated=False):
     """Frequency, peak amplitude and phase of every cosine of the model's carrier record."""
-    if unmodulated:
-        # A comb of zero width is one bin per carrier, drawn from the seed
-        # exactly as multitone draws its phases.
-        return measure.modulated_components(model.CARRIERS, carrier_amplitude(), model.SEED, 0.0,
-                                            model.CARRIER_SPACING)
-    return measure.modulated_components(model.CARRIERS, carrier_amplitude(), model.SEED, model.CARRIER_WIDTH,
-                                        model.CARRIER_SPACING)
+    return measure.modulated_components(model.CARRIERS, carrier_amplitude(), model.SEED,
+                                        carrier_width(unmodulated), model.CARRIER_SPACING)
 
 
 def stimulus(times, unmodulated=False):
     """The model's own record of the open-circuit source voltage."""
-    if unmodulated:
-        return measure.multitone(times, model.CARRIERS, carrier_amplitude(), model.SEED)
-    return measure.modulated(times, model.CARRIERS, carrier_amplitude(), model.SEED, model.CARRIER_WIDTH,
+    return measure.modulated(times, model.CARRIERS, carrier_amplitude(), model.SEED, carrier_width(unmodulated),
                              model.CARRIER_SPACING)
 
 
@@ -115,9 +114,8 @@ def read_record(folder, settle=SETTLE_S, record=RECORD_S):
 
 def figures(times, output, unmodulated=False):
     source = stimulus(times, unmodulated)
-    width = 0.0 if unmodulated else model.CARRIER_WIDTH
     ratio = measure.empty_channel_ratio(times, output, model.CARRIERS, model.EMPTY, model.CHANNEL_WIDTH, source,
-                                        width)
+                                        carrier_width(unmodulated))
     bins, dbc = model.spectrum_dbc(times, output, model.CARRIERS)
     band = (bins >= BAND_HZ[0]) & (bins <= BAND_HZ[1])
     return {"ecr_dbc": ratio}, {"channels_hz": bins[band], "channels_dbc": dbc[band]}

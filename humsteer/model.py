@@ -180,15 +180,16 @@ def _control_curve(vctrl, amplitude, centre, slope, offset, thermal):
 
 
 class ControlLaw:
-    def __init__(self, spans, celsius, drift=None):
+    def __init__(self, spans, celsius, drift=None, swept=None):
         self.spans = spans              # span: (amplitude, centre, slope, offset) at Tc
         self.celsius = celsius
         self.drift = drift              # span: quadratics of the four over temperature
+        self.swept = swept              # VCTRL range of the sweeps that the law is fitted to
 
     @classmethod
     def fit(cls, sweeps, celsius):
         thermal = thermal_voltage(celsius)
-        spans = {}
+        spans, ends = {}, []
         for span, (vctrl, steering) in sweeps.items():
             vctrl, steering = np.asarray(vctrl), np.asarray(steering)
             if len(vctrl) < 20:
@@ -200,7 +201,8 @@ class ControlLaw:
             except (RuntimeError, ValueError) as error:
                 raise ModelError(f"{span} control law did not fit: {error}") from None
             spans[span] = tuple(float(value) for value in found)
-        return cls(spans, celsius)
+            ends.append((float(np.min(vctrl)), float(np.max(vctrl))))
+        return cls(spans, celsius, swept=(max(low for low, _ in ends), min(high for _, high in ends)))
 
     @classmethod
     def over_temperature(cls, laws, celsius):
@@ -210,7 +212,7 @@ class ControlLaw:
         temperatures = sorted(laws)
         spans = laws[celsius].spans
         drift = {span: quadratic(temperatures, [laws[t].spans[span] for t in temperatures]) for span in spans}
-        return cls(spans, celsius, drift)
+        return cls(spans, celsius, drift, laws[celsius].swept)
 
     def parameters(self, span, celsius):
         if self.drift is not None:
@@ -700,13 +702,11 @@ CALIBRATION_CODES = (0, 63)
 # the DAC's unit device, w=1u l=8u, in which its widths are counted
 UNIT_WIDTH = 1e-6
 
-# the control deck's sweep, the only range over which the control law is fitted
-CONTROL_RANGE_V = (0.1, 2.3)
-
-
 def equivalent_control(law, steering, span=CODE_SPAN):
     """VCTRL at which the control law gives a steering voltage."""
-    low, high = CONTROL_RANGE_V
+    if law.swept is None:
+        raise ModelError("the control law holds no range of VCTRL that it was fitted over")
+    low, high = law.swept
 
     def miss(vctrl):
         return float(law.steering(vctrl, span)) - steering
