@@ -12,6 +12,21 @@ VSIG sig 0 dc 0
 .control
 set filetype=ascii
 
+* Only the nets that the figures read are kept: the probes, and the
+* collector and emitter nets of every npn13G2 of the chain (vcenets), which
+* the ramps' collector-emitter scan reads. The post-processor fails when an
+* npn13G2 of the netlist has a collector or emitter net that is not written.
+set vcenets = ( rfon rfop vcc xdut.ipsq xdut.isq xdut.o1n xdut.o1p xdut.o2n xdut.o2p xdut.vbhi xdut.vblo xdut.vsn xdut.vsp
++ xdut.xptat.c8 xdut.xptat.e8 xdut.xptat.vbn xdut.xptat.vs xdut.xptat.vstk
++ xdut.xsq.va xdut.xsq.vd xdut.xsq.vf xdut.xsq.vg xdut.xsq.vr
++ xdut.xcp.cb xdut.xcp.cbd xdut.xcp.cn xdut.xcp.cp xdut.xcp.fb xdut.xcp.gm
++ xdut.xsteer.cfh xdut.xsteer.cfl xdut.xsteer.ch xdut.xsteer.cl xdut.xsteer.er xdut.xsteer.es xdut.xsteer.vch xdut.xsteer.vcl
++ xdut.xvb.ed xdut.xvb.x
++ xdut.xs1.ehi xdut.xs1.elon xdut.xs1.elop xdut.xs1.etail
++ xdut.xs2.ehi xdut.xs2.elon xdut.xs2.elop xdut.xs2.etail
++ xdut.xs3.ehi xdut.xs3.elon xdut.xs3.elop xdut.xs3.etail )
+save vcc#branch dvdd xdut.xref.rs xdut.xcp.dp xdut.xcp.dn xdut.vfp xdut.vfn $vcenets
+
 * VT is made before the first analysis, so that it lives in the constant
 * plot and stays visible from every analysis plot.
 let vt = boltz*($temp + 273.15)/echarge
@@ -51,6 +66,7 @@ let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
 let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
 write start0.raw v(vcc) supply ptat reference control
+write vce0.raw $vcenets
 
 * 50 us ramp
 let high = v(vcc)[length(v(vcc)) - 1]
@@ -67,6 +83,7 @@ let ptat = v(xdut.xptat.e8)
 let reference = v(xdut.xref.rs)
 let control = 2*v(vcc) - v(xdut.xcp.dp) - v(xdut.xcp.dn)
 write start1.raw v(vcc) supply ptat reference control
+write vce1.raw $vcenets
 
 * DVDD held at 0 for 50 us after a 1 us ramp of VCC, then ramped over 1 us
 alter @VCC[pwl] = [ 0 0 1u $&vddc ]

@@ -37,6 +37,8 @@ DRIFT_CODES = (16, 32, 48)    # codes whose gain is read over temperature
 DRIFT_TEMPS = (-20, 27, 120)  # C
 RAMP_TOLERANCE_VT = 0.05      # settled steering voltage
 BIAS_SETTLED_S = 10e-6        # the start-up limit, after VCC crosses 90%
+SUPPLY_MIN_V = 2.25           # the specification's supply range starts here
+SUPPLY_READ_V = 1e-3          # so that a corner at 2.25 V is read from the end of its ramp
 
 
 class MeasureError(ValueError):
@@ -831,7 +833,47 @@ def bench_startup(folder, args):
             if found > settle:
                 settle, slowest = found, f"{probe} after ramp {index}"
     print(f"note: slowest to settle is {slowest}")
-    return {"settle_us": settle * 1e6, "dvdd_error_vt": dvdd_error(folder)}
+    vce, where = startup_vce(folder, args.top)
+    print(f"note: largest VCE with VCC in its range is in {where}")
+    return {"settle_us": settle * 1e6, "dvdd_error_vt": dvdd_error(folder), "vce_max_v": vce}
+
+
+def startup_vce(folder, top, runs=("vce0.raw", "vce1.raw")):
+    """Largest npn13G2 collector-emitter voltage over the ramps once VCC is in its range.
+
+    Every npn13G2 below top in the deck that signoff ran is read, and each of
+    its collector and emitter nets must be in every record.
+    """
+    devices = [device for device in netlist.devices(folder / "run.sp", [Path.cwd()])
+               if device.model == "npn13g2" and device.name.startswith(top)]
+    if not devices:
+        raise MeasureError(f"no npn13G2 below {top} in the deck")
+    worst, where = -math.inf, ""
+    for index, name in enumerate(runs):
+        plot = raw.only(folder / name)
+        supply = numpy.array([value.real for value in plot["vcc"]])
+        window = supply >= SUPPLY_MIN_V - SUPPLY_READ_V
+        if not window.any():
+            raise MeasureError(f"{name}: VCC never reaches {SUPPLY_MIN_V} V")
+        times = numpy.array([value.real for value in plot["time"]])[window]
+        traces = {}
+
+        def trace(net):
+            if net in netlist.GLOBAL_NETS:
+                return numpy.zeros(len(times))
+            if net not in traces:
+                if net not in plot:
+                    raise MeasureError(f"{name} lacks net {net}, a collector or emitter of an npn13G2")
+                traces[net] = numpy.array([value.real for value in plot[net]])[window]
+            return traces[net]
+
+        for device in devices:
+            vce = trace(device.nets["c"]) - trace(device.nets["e"])
+            peak = int(numpy.argmax(vce))
+            if vce[peak] > worst:
+                worst = float(vce[peak])
+                where = f"{device.name} at {times[peak] * 1e6:.3f} us of ramp {index}"
+    return worst, where
 
 
 def dvdd_error(folder, runs=("start2.raw", "start3.raw")):

@@ -300,9 +300,10 @@ def test_dead_start_fails():
         measure.settle_time(times, [0.2e-3] * 200, 10e-3, 0.0)
 
 
-def startup_run(folder, control_final=0.4, working_control=0.4):
+def startup_run(folder, control_final=0.4, working_control=0.4, vdd=2.5):
     """Working point and both supply ramps, every probe settling from 1 us with a 1 us time constant."""
     (folder / "working.txt").write_text(f"working\n0.0115 0.0558 1.2 {working_control}\n")
+    vce_runs(folder, vdd)
     times = [k * 0.1e-6 for k in range(300)]
     for index in range(2):
         rows = []
@@ -314,7 +315,32 @@ def startup_run(folder, control_final=0.4, working_control=0.4):
         write_raw(folder / f"start{index}.raw", "Transient Analysis",
                   ["time", "v(vcc)", "i(supply)", "v(ptat)", "v(reference)", "v(control)"], rows)
     dvdd_runs(folder)
-    return argparse.Namespace(probes=["ptat:0.02", "reference:0.6", "control:0.1"])
+    return argparse.Namespace(probes=["ptat:0.02", "reference:0.6", "control:0.1"], top="xdut.")
+
+
+def vce_runs(folder, vdd=2.5, missing=None):
+    """Collector and emitter records of the headroom test deck over both ramps.
+
+    VCC ramps to vdd in 1 us. xdut.x2.xq2 reads vdd - 1 V throughout, except
+    for two bumps: one over 0.84 to 0.86 us of ramp 0, while VCC is still
+    under 2.25 V at every vdd tested, and one of 0.05 V at 2 us of ramp 1.
+    """
+    (folder / "run.sp").write_text(DECK)
+    times = [k * 0.01e-6 for k in range(400)]
+    names = ["time", "v(vcc)", "v(xdut.mid)", "v(out)", "v(xdut.x1.tail)", "v(xdut.x2.tail)"]
+    for index in range(2):
+        rows = []
+        for t in times:
+            vcc = vdd * min(t / 1e-6, 1.0)
+            tail = 1.0
+            if index == 0 and 0.84e-6 <= t <= 0.86e-6:
+                tail = 0.1
+            if index == 1 and abs(t - 2e-6) < 1e-9:
+                tail = 0.95
+            rows.append([t, vcc, 2.0, 2.0, 1.0, tail])
+        kept = [k for k, name in enumerate(names) if name != missing]
+        write_raw(folder / f"vce{index}.raw", "Transient Analysis", [names[k] for k in kept],
+                  [[row[k] for k in kept] for row in rows])
 
 
 def dvdd_runs(folder, late=0.03, early=0.02, reference=-1.5):
@@ -335,6 +361,30 @@ def test_startup_settles_known_time(tmp_path):
     figures = measure.bench_startup(tmp_path, startup_run(tmp_path))
     # from the 90% point of the ramp, 0.1 us before the probes start: 0.1 us + tau ln 50
     assert figures["settle_us"] == pytest.approx(0.1 + math.log(50), abs=0.11)
+
+
+def test_startup_vce_reads_the_ramps_with_vcc_in_its_range(tmp_path, capsys):
+    figures = measure.bench_startup(tmp_path, startup_run(tmp_path))
+    # 2.5 - 0.95 at 2 us of ramp 1; the 2 V of ramp 0 comes with VCC near 2.1 V
+    assert figures["vce_max_v"] == pytest.approx(1.55)
+    assert "xdut.x2.xq2 at 2.000 us of ramp 1" in capsys.readouterr().out
+    # a corner at 2.25 V is read from the end of its ramp
+    figures = measure.bench_startup(tmp_path, startup_run(tmp_path, vdd=2.25))
+    assert figures["vce_max_v"] == pytest.approx(1.30)
+
+
+def test_startup_vce_without_a_collector_net_fails(tmp_path):
+    args = startup_run(tmp_path)
+    vce_runs(tmp_path, missing="v(out)")
+    with pytest.raises(measure.MeasureError, match="lacks net out"):
+        measure.bench_startup(tmp_path, args)
+
+
+def test_startup_vce_with_vcc_short_of_its_range_fails(tmp_path):
+    args = startup_run(tmp_path)
+    vce_runs(tmp_path, vdd=2.2)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.bench_startup(tmp_path, args)
 
 
 def test_startup_with_dead_control_path_fails(tmp_path):
@@ -375,7 +425,23 @@ def test_startup_deck_writes_every_probe_of_the_post_line():
     assert len(writes) == 2 and all(written == ["v(vcc)", "supply", *probes] for written in writes)
     for name in ("start2", "start3"):
         assert f"write {name}.raw v(vcc) v(dvdd) steering" in deck
+    for name in ("vce0", "vce1"):
+        assert f"write {name}.raw $vcenets" in deck
     assert f'echo "$&supply {" ".join(f"$&{name}" for name in probes)}" >> working.txt' in deck
+
+
+def test_startup_deck_saves_every_npn13g2_net_of_the_chain(tmp_path):
+    """The deck's vcenets hold each collector and emitter net of the schematic chain."""
+    root = Path(__file__).resolve().parent.parent
+    deck = tmp_path / "chain.sp"
+    deck.write_text("* chain\n" + "".join(f".include {path}\n" for path in sorted(CIRCUITS.glob("*.sp")))
+                    + f".include {root / 'benches' / 'parts' / 'fixture.sp'}\n.end\n")
+    nets = {device.nets[key] for device in netlist.devices(deck, [root])
+            if device.model == "npn13g2" and device.name.startswith("xdut.") for key in "ce"}
+    cards = netlist._cards(root / "benches" / "startup.sp", [root], set())
+    listed = next(card for card in cards if card.startswith("set vcenets"))
+    saved = set(listed.split("(", 1)[1].rsplit(")", 1)[0].split())
+    assert nets - netlist.GLOBAL_NETS == saved
 
 
 def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):
