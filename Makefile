@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt
 BENCH   ?= gain
 CORNERS := tt slow_hot fast_cold slow_cold fast_hot
-CROSSINGS := fast_hot_low slowdev_fastpas_cold_low slowdev_fastpas_cold_high \
+CROSSINGS := fast_hot_low slow_cold_high slowdev_fastpas_cold_low slowdev_fastpas_cold_high \
              slowdev_fastpas_hot_low slowdev_fastpas_hot_high fastdev_slowpas_cold_low \
              fastdev_slowpas_cold_high fastdev_slowpas_hot_low fastdev_slowpas_hot_high
 CROSSING_BENCHES := gain noise compression drift fine power headroom startup loop steer
