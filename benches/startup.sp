@@ -18,7 +18,7 @@ set filetype=ascii
 * npn13G2 of the netlist has a collector or emitter net that is not written.
 set vcenets = ( rfon rfop vcc xdut.ipsq xdut.isq xdut.o1n xdut.o1p xdut.o2n xdut.o2p xdut.vbhi xdut.vblo xdut.vsn xdut.vsp
 + xdut.xptat.c8 xdut.xptat.e8 xdut.xptat.vbn xdut.xptat.vs xdut.xptat.vstk
-+ xdut.xsq.lc xdut.xsq.lg xdut.xsq.va xdut.xsq.vd xdut.xsq.vf xdut.xsq.vg xdut.xsq.vr
++ xdut.xsq.va xdut.xsq.vd xdut.xsq.vf xdut.xsq.vg xdut.xsq.vr
 + xdut.xcp.cb xdut.xcp.cbd xdut.xcp.cn xdut.xcp.cp xdut.xcp.fb xdut.xcp.gm
 + xdut.xsteer.cfh xdut.xsteer.cfl xdut.xsteer.ch xdut.xsteer.cl xdut.xsteer.er xdut.xsteer.es xdut.xsteer.vch xdut.xsteer.vcl
 + xdut.xvb.ed xdut.xvb.x

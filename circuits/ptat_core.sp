@@ -144,7 +144,7 @@ XMVB5 IPVB VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24
 XMPSU VSU  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; one unit, outruns XMNW near half of IP
 XMNW  VSU  VCC  GND  GND  sg13_hv_nmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; weak pull-down, 1.3 to 2.9 uA
 XMS1  VBN  VSU  VCC  VCC  sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 10 uA at VCC 1.3 V and 48 uA at 2 V, off at VSG near 40 mV
-XMS2  VCAS VSU  VCC  VCC  sg13_hv_pmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; lifts the cascode gate as fast as XMS1 feeds VBN
+XMS2  VCAS VSU  VCC  VCC  sg13_hv_pmos w=0.7u l=1u ad=0.21p as=0.21p pd=2u ps=2u ; lifts the cascode gate with XMS1's kick
 
 * ----------------------------------------------------------------------------
 * wire estimates

@@ -153,7 +153,7 @@ XMNC  IREF IPSQ VG   GND  sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u 
 * ----------------------------------------------------------------------------
 * IREF rises when Q3 takes less than IR. XMPF then starves the follower's sink,
 * which lifts VD until Q3 carries IR again.
-XMPF  VH   IREF VL   VCC  sg13_hv_pmos w=24u l=2u ad=7.2p as=7.2p pd=48.6u ps=48.6u ; about 1 V gate drive at 25 uA
+XMPF  VH   IREF VCC  VCC  sg13_hv_pmos w=24u l=2u ad=7.2p as=7.2p pd=48.6u ps=48.6u ; about 1 V gate drive at 25 uA
 XCC   IREF VCC  cap_cmim w=36u l=36u                                              ; 2 pF, dominant pole of the IR loop
 XMND1 VH   VH   GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u    ; mirror diode, 0.2 V overdrive at 25 uA
 XMND2 VH   VH   GND  GND  sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u    ; mirror diode
@@ -161,24 +161,6 @@ XMNO1 VD   VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u 
 XMNO2 VD   VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; follower sink
 XMNS1 ISQ  VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; ISQ output, same units as the sink
 XMNS2 ISQ  VH   GND  GND  sg13_hv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u    ; ISQ output
-
-* ----------------------------------------------------------------------------
-* ISQ limit
-* ----------------------------------------------------------------------------
-* While VCC is still low, IR is short of its value (the reference's pass
-* device lacks headroom) and IREF has wound up at VCC. When IP arrives, Q3
-* takes far more than IR, IREF falls to near ground and ISQ overshoots
-* several times, which pulls the control pair's loads and the level-shift
-* followers' emitters down. XMPL caps the current of XMPF, so of ISQ, at 24
-* times a copy of IP/8: 59 uA at 27 C and 78 uA at 120 C, 2.4 and 1.8 times
-* ISQ. At the operating point XMPL is in triode with 65 to 122 mV across it.
-XMPL  VL   LG   VCC  VCC  sg13_hv_pmos w=48u l=2u ad=14.4p as=14.4p pd=96.6u ps=96.6u ; 24 units of XMLD, the cap on XMPF
-XMLD  LG   LG   VCC  VCC  sg13_hv_pmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u        ; diode at IP/8
-XQLD  LG   LG   LC   GND  npn13G2 selft=0 Nx=1  ; one VBE, keeps XQLM1-4 under 1.5 V at 2.75 V
-XQLM1 LC   VA   GND  GND  npn13G2 selft=0 Nx=1  ; 4 units on the IP diode, IP/8 = 2.5 uA
-XQLM2 LC   VA   GND  GND  npn13G2 selft=0 Nx=1
-XQLM3 LC   VA   GND  GND  npn13G2 selft=0 Nx=1
-XQLM4 LC   VA   GND  GND  npn13G2 selft=0 Nx=1
 
 * ----------------------------------------------------------------------------
 * wire estimates
@@ -189,7 +171,5 @@ Cw_vd   VD   GND 10f
 Cw_vr   VR   GND 5f
 Cw_vh   VH   GND 10f
 Cw_isq  ISQ  GND 20f
-Cw_vl   VL   GND 5f
-Cw_lg   LG   GND 5f
 
 .ends squarer
