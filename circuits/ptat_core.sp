@@ -139,12 +139,12 @@ XMVB5 IPVB VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24
 * its source on VPG) lost operating points at 120 C.
 * The kick must slew the mirror gate VPG, which carries 28 unit gates, well
 * within a 1 us supply ramp: the core then runs from VCC near 1.3 V, and the
-* loops after it have settled before VCC enters its range at 2.25 V, where
+* loops after it have started before VCC enters its range at 2.25 V, so that
 * the collector drops that hold each VCE under 1.5 V carry their current.
 XMPSU VSU  VPG  VCC  VCC  sg13_hv_pmos w=12u l=3u ad=3.6p as=3.6p pd=24.6u ps=24.6u ; one unit, outruns XMNW near half of IP
 XMNW  VSU  VCC  GND  GND  sg13_hv_nmos w=0.3u l=30u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; weak pull-down, 1.3 to 2.9 uA
 XMS1  VBN  VSU  VCC  VCC  sg13_hv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 10 uA at VCC 1.3 V and 48 uA at 2 V, off at VSG near 40 mV
-XMS2  VCAS VSU  VCC  VCC  sg13_hv_pmos w=0.7u l=1u ad=0.21p as=0.21p pd=2u ps=2u ; lifts the cascode gate with XMS1's kick
+XMS2  VCAS VSU  VCC  VCC  sg13_hv_pmos w=0.7u l=1u ad=0.21p as=0.21p pd=2u ps=2u ; lifts the cascode gate with XMS1's kick; of the widths tried, the fewest operating-point iterations
 
 * ----------------------------------------------------------------------------
 * wire estimates

@@ -210,7 +210,10 @@ samples drew other values with the new devices in the chain: drift_mismatch
 read 0.433 to 1.069 dB and fine_span_mismatch 20.20 to 23.50 dB. The README
 gives that run's every row, and section 11 its gain-code rows.
 
-The figures of run ``ci-4d1fdaf`` are given in the following table.
+The figures of run ``ci-4d1fdaf`` are given in the following table, except
+the two start-up rows, which are from the start-up bench of run
+``ci-448e648`` (``.ci/run`` on a fresh clone of commit 448e648, empty HOME,
+eight cores), after the bias core's start-up was strengthened.
 
 .. list-table::
    :header-rows: 1
@@ -349,12 +352,19 @@ The figures of run ``ci-4d1fdaf`` are given in the following table.
      - 0 V
      -
      - at most 1.3 V
+   * - Largest VCE on supply ramps
+     - 1 us and 50 us supply ramps from zero, from VCC = 2.25 V, five corners
+     - transistors, RF stages extracted
+     - ci-448e648
+     - 1.379 V (fast_cold)
+     - 1.190 to 1.379 V
+     - at most 1.5 V
    * - Bias settling
      - 1 us and 50 us supply ramps from zero, to 2% of the working point
      - transistors, RF stages extracted
-     - ci-4d1fdaf
+     - ci-448e648
      - 2.52 us (slow_cold)
-     - 1.10 to 2.52 us
+     - 1.12 to 2.52 us
      - at most 10 us
    * - Reference-loop phase margin
      - with its real load, five corners
@@ -701,8 +711,27 @@ the drift is tabulated in the design notes, section 5.9.
 Start-up is read from supply ramps of 1 us and 50 us from zero, with every
 control and the mixer's supply rising with VCC. The supply current and three
 probes (PTAT core, reference current and the control pair's load drop) must
-each reach a least working value and settle within 2% of the working point.
-At the nine crossing corners settling took 1.06 to 2.53 us (``make
+each reach a least working value and settle within 2% of the working point,
+and from the moment VCC reaches 2.25 V no npn13G2 of the chain may see more
+than 1.5 V collector-emitter. The bias core's start-up device runs the core
+from VCC near 1.3 V, so that the loops after it have started, and the
+collector drops that hold each VCE under 1.5 V carry their current, before
+VCC enters its range. VCC may rise from zero in 1 us or longer: the bench
+holds both limits on its 1 us and 50 us ramps at every corner, and a copy
+of its deck held the rating on a 3 us ramp at the five corners and both
+crossings below. A faster ramp fails the rating: a 0.5 us ramp took
+npn13G2 to 1.59 to 2.24 V with VCC in its range, at six of those seven
+cases (Humsteer design notes, section
+1.23). On the 1 us ramp the margin is thin: at ss, 2.75 V and -20 C the
+squarer's start-up overshoot ends 21 ns before VCC reaches 2.25 V (Humsteer
+design notes, section 4.3).
+
+In the start-up bench of run ``ci-448e648`` settling took 1.12 to 2.52 us, and
+the largest collector-emitter voltage over the ramps was 1.190 to 1.379 V
+over the five corners. At ss with wcs,
+2.75 V and -20 C it was 1.375 V, and at ff with bcs, 2.25 V and 120 C
+1.137 V (``signoff sim sweeps/crossings.toml startup`` on commit 448e648).
+At the nine other crossing corners settling took 1.06 to 2.53 us (``make
 crossings`` on commit 36578ba).
 
 Each loop is opened at one terminal inside its own cell and read by voltage

@@ -599,6 +599,77 @@ Fix
   A 200 kohm rhigh in each gate line stretches the edges to about 15 ns.
   The same bench then read 0.759 dB, the step from code 31 to 32.
 
+1.23 npn13G2 above 1.5 V on a 1 us supply ramp
+----------------------------------------------
+
+Seen
+  Once the start-up bench read every npn13G2 over its ramps (2.29), it
+  gave startup.vce_max_v 2.052 V at tt, in ``xdut.xcp.xqfp1`` at 1.000 us
+  of the 1 us ramp (``sim startup tt`` on commit fc13da7). A copy of that
+  ramp's deck that wrote every node, on the same circuits, found 42
+  devices over 1.5 V at tt for about 100 ns: the control pair's
+  level-shift followers (2.05 V at 1.00 us), the tail base-drive followers
+  XQFH and XQFL (2.01 V at 0.91 us) and the steering pair (1.93 V at
+  1.01 us). It read 2.09 V at fast_cold. On the 50 us ramp the largest was
+  1.131 V, at the operating point.
+Cause
+  The bias core started only as the ramp ended. Its start-up device XMS1
+  (w 0.3 um, l 5 um) gave 0.3 uA at VCC 1.3 V, and the 28 unit gates on
+  the mirror gate VPG slewed on the few uA that this set up in the core,
+  so the PTAT drop reached 68% of its value at 0.9 us, as VCC reached
+  2.25 V. On the 50 us ramp the core ran from VCC near 1.0 V. The loops
+  after the core then started with VCC in its range, before the collector
+  drops that hold each VCE under 1.5 V at the operating point carried
+  current: XQFH and XQFL saw VCC less VBHI, which sat at 0.38 V. When IP
+  arrived, the squarer's IR loop, wound up with IREF at VCC while Q3 took
+  less than IR, let IREF fall to near ground, and ISQ rose to about nine
+  times its value (107 uA a side of the control pair against 12 uA). DP
+  and DN fell to 1.1 V, the followers' emitters to 0.45 V, and the
+  steering pair's bases with them, so that its tail node ES fell to 0 V.
+Fix
+  Three recorded attempts, each read on the 1 us ramp at the five corners
+  and at two crossings (ss with wcs at 2.75 V and -20 C, ff with bcs at
+  2.25 V and 120 C), in the copy that writes every node. Their cost in
+  simulation was read as the Newton iterations of one operating point of
+  the headroom deck from scratch, summed over the five corners: 6302 for
+  the circuits of commit fc13da7.
+
+  1. XMS1 w 2 um, l 1 um (10 uA at VCC 1.3 V, 48 uA at 2 V) and XMS2
+     w 1 um, l 1 um. The core runs from VCC near 1.3 V, and the seven cases
+     read 1.19 to 1.38 V with VCC in range. The squarer's overshoot
+     stayed, earlier in the ramp: at ss, 2.75 V and -20 C it came with VCC
+     at 2.11 V, 50 ns before VCC entered its range, and put 1.79 V on the
+     level-shift followers. 7106 iterations.
+  2. The same, with a cap on ISQ: a PMOS in series with XMPF, biased from
+     a copy of IP/8, limited ISQ to 59 uA at 27 C and 78 uA at 120 C, 2.4
+     and 1.8 times its value, in triode with 65 to 122 mV across it at the
+     operating point. The overshoot was gone, and no npn13G2 passed 1.5 V
+     once VCC was above 1.94 V in the seven cases; a 0.5 us ramp still
+     read 1.55 to 1.96 V in range. But the operating points took 7898
+     iterations, the headroom bench took 138 s at tt against 105 s (``sim
+     headroom tt`` on commits c2b6356 and fc13da7, side by side), and
+     ``.ci/run`` on a fresh clone of commit c2b6356 (run ``ci-c2b6356``,
+     empty HOME, eight cores) passed every configuration in 8956 s, over
+     the 120 minutes within which a landing run must pass. The cap was
+     withdrawn.
+  3. XMS1 w 2 um, l 1 um and XMS2 w 0.7 um, l 1 um, no cap, the design.
+     Of the seventeen pairs of sizes tried without the cap, this one took
+     the fewest iterations, 5818; the next, with XMS2 at its old size
+     (6281), put 1.63 V on the followers at ss, 2.75 V and -20 C. The
+     headroom bench takes 87 s at tt (``sim headroom tt`` on commit
+     448e648). The seven cases read 1.14 to
+     1.38 V with VCC in range, and the start-up bench reads the five
+     corners in the README and 1.137 V at fast_hot_low and 1.375 V at
+     slow_cold_high (``signoff sim sweeps/crossings.toml startup`` on
+     commit 448e648). The margin is thin: the squarer's overshoot still
+     comes during the ramp, and at ss, 2.75 V and -20 C npn13G2 stay under
+     1.5 V only from VCC 2.19 V, 21 ns before VCC enters its range (4.3).
+
+  A 0.5 us ramp takes npn13G2 over 1.5 V with VCC in its range: 1.59 to
+  2.24 V at six of the seven cases, on the control pair's level-shift
+  followers and the RF stages' pairs (the same copy, attempt 3), and a 3 us ramp holds at all seven cases
+  (1.12 to 1.38 V, the largest at the operating point).
+
 2 Bench and measurement failures
 ================================
 
@@ -1130,6 +1201,26 @@ Fix
   record, the model reads +9.53 dBm at -20 dBm a tone, 2 dB under the
   transistors, and the empty-channel ratio moves by 2.2 dB (5.11).
 
+2.29 Start-up bench blind to collector-emitter voltage
+----------------------------------------------------
+
+Seen
+  The start-up bench ran the 1 us ramp on which 42 npn13G2 passed 1.5 V
+  (1.23) and passed it. It saved the supply current and three probes and
+  judged settling alone. VCE was read at operating points (headroom) and
+  under RF drive (compression), never while the bias starts.
+Fix
+  The bench keeps the collector and emitter nets of every npn13G2 of the
+  chain over the 1 us and 50 us ramps, and prints startup.vce_max_v, the
+  largest of their voltages from the moment VCC reaches 2.25 V, which the
+  row vce_startup reads. The post-processor takes the devices from the
+  netlist that signoff ran, the drawn stages' extraction included, and
+  fails when a device's net is missing from a record or VCC never enters
+  its range. A unit test holds the deck's net list to the schematic chain.
+  The deck keeps only the nets that its figures read, so the two records
+  are 3.4 and 9.5 MB at tt, and the bench still takes about 6.5 minutes
+  a corner.
+
 3 Bench run times
 =================
 
@@ -1309,6 +1400,26 @@ after its start. The pinned run was still in the chain's benches after 116
 minutes. Neither had ended when these records were written, so this
 version has no CI time.
 
+The landing run of commit f91371d took 6622 s on eight cores. Run
+``ci-c2b6356`` took 8956 s on eight cores with the cap on ISQ of 1.23,
+attempt 2, while short exploration runs shared the machine for part of
+it; its chain configuration spent 6493 s on its rows. The cap was
+withdrawn for that reason. Run ``ci-448e648``, of the design, is given in
+the README.
+
+4.3 Start-up margin of the collector-emitter rating
+---------------------------------------------------
+
+On the 1 us ramp the squarer's IR loop still winds up while the reference
+current lacks headroom, and ISQ overshoots several times before VCC enters
+its range. At ss, 2.75 V and -20 C no npn13G2 passes 1.5 V only from VCC
+2.19 V, 21 ns before VCC reaches 2.25 V (1.23, attempt 3), so a slower
+start of the reference loop would bring the overshoot into the range. A
+cap on ISQ removed the overshoot but raised the chain's operating-point
+work by a quarter and took CI over its limit (1.23, attempt 2). The row
+vce_startup has no mismatch samples. What would hold both is an operating
+point that converges directly (4.2), after which the cap could return.
+
 5 Checks outside CI
 ===================
 
@@ -1454,6 +1565,14 @@ nearest its window at fastdev_slowpas_hot_high, 25.39 dB against at most
 2 dB, startup 2.53 us, base_drive_loops 87.7 deg, bias_loop 96.3 deg and
 steer_drift 0.073 VT, all met. No project row holds the crossings, because
 they are not corners of the CI configuration.
+
+``slow_cold_high``, ss with wcs at -20 C and 2.75 V, was added for the
+start-up bench's collector-emitter scan, and every crossing now carries
+DVDD (1.14 V with the low supply, 1.26 V with the high). ``signoff sim
+sweeps/crossings.toml startup`` at slow_cold_high and fast_hot_low on
+commit 448e648 read vce_startup 1.375 V and 1.137 V, startup 2.20 and
+1.62 us, and dvdd_absent 0.012 and 0.010 VT (1.23). The other benches have
+not been run at slow_cold_high.
 
 5.2 Fine span with thirty samples
 ---------------------------------

@@ -386,6 +386,12 @@ the README.
        bench's 22 points, and ``make law`` 325 s with three jobs (commit
        36578ba).
      - the README's commands
+   * - D8
+     - A 1 us supply ramp put up to 2.05 V on npn13G2.
+     - serious
+     - Stronger core start-up kick (design notes 1.23); 21 ns of margin
+       remain (4.3).
+     - vce_startup, crossings outside CI
 
 6 Findings on the gain-code plan
 ================================

@@ -76,6 +76,16 @@ The model's rows of this version come from the model bench of run `ci-be1d9a5` (
 | model_drift_error | Model against transistors, gain spread over -20 to 120 C at VCTRL 1.0, 1.2 and 1.4 V | at most 0.3 dB | 0.13743 dB | slow_cold | 0.056431 to 0.13743 | met |
 | model_code_error | Model against transistors, gain at every sixteenth code and code 63, 1550 MHz | at most 1 dB | 0.71432 dB | fast_cold | 0.41308 to 0.71432 | met |
 
+The start-up rows of this version come from the start-up bench of run `ci-448e648` (`.ci/run` on a fresh clone of commit 448e648, empty HOME, all eight cores), after the bias core's start-up device was strengthened (`doc/design_notes.rst`, section 1.23). The run had passed the gain stage's configuration and was in the chain's benches when this was written.
+
+| Row | About | Limit | Worst | Where | Over the corners | Verdict |
+|---|---|---|---|---|---|---|
+| startup | Bias settling after the supply ramp | at most 10 us | 2.515 us | slow_cold | 1.115 to 2.515 | met |
+| vce_startup | Largest npn13G2 collector-emitter voltage over the 1 us and 50 us supply ramps, with VCC at 2.25 V or more | at most 1.5 V | 1.3786 V | fast_cold | 1.1899 to 1.3786 | met |
+| dvdd_absent | Steering input away from its VCTRL-mode value while DVDD is absent or the logic is in reset | at most 0.1 VT | 0.015838 VT | fast_cold | 0.0074681 to 0.015838 | met |
+
+VCC may rise from zero in 1 us or longer. A 0.5 us ramp takes npn13G2 over 1.5 V, and on the 1 us ramp the margin at ss, 2.75 V and -20 C is 21 ns (`doc/design_notes.rst`, sections 1.23 and 4.3).
+
 The code bench's code_drift row read code 0's spread in every run before commit 7203ad6 (`doc/design_notes.rst`, section 2.27). The corrected bench reads 0.129 to 0.456 dB (worst at fast_cold, `sim code` at each corner on commit 7203ad6). The table below is still that of run `ci-f5cd4ed`.
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
