@@ -653,7 +653,7 @@ Fix
      the 120 minutes within which a landing run must pass. The cap was
      withdrawn.
   3. XMS1 w 2 um, l 1 um and XMS2 w 0.7 um, l 1 um, no cap, the design.
-     Of the seventeen pairs of sizes tried without the cap, this one took
+     Of the eighteen pairs of sizes tried without the cap, this one took
      the fewest iterations, 5818; the next, with XMS2 at its old size
      (6281), put 1.63 V on the followers at ss, 2.75 V and -20 C. The
      headroom bench takes 87 s at tt (``sim headroom tt`` on commit
