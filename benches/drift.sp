@@ -7,12 +7,14 @@
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 
-* A first guess for the PTAT core's diode bank, at its running value near
-* 92 C. With the gain code in the chain, the operating point at 92 C and
-* VCTRL 1.2 V failed at slow_hot and slow_cold without it; with it every
-* point converged at slow_hot, slow_cold, fast_cold and sample 7 at tt, and
-* fast_cold's gains moved by under 2e-6 of themselves.
-.nodeset v(xdut.xptat.vbn)=0.63
+* A first guess for the PTAT core's diode bank, its running value near 27 C,
+* as in the code, law and ramp decks. It only steers the gmin stepping, which
+* solves each point from scratch: 0.63 V (VBN at 92 C) lost the point at
+* 92 C and VCTRL 1.4 V at slow_hot and slow_cold once the core's start-up
+* kick was widened. 0.66, 0.68 and 0.70 V each solved all 18 points on the
+* ss, tt and ff headers, and 0.70 V the mid-control points of ten tt
+* samples (design notes).
+.nodeset v(xdut.xptat.vbn)=0.7
 
 .control
 * Control vectors are made before the first analysis, so that they live in

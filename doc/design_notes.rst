@@ -1221,6 +1221,33 @@ Fix
   are 3.4 and 9.5 MB at tt, and the bench still takes about 6.5 minutes
   a corner.
 
+2.30 Drift bench lost 92 C and VCTRL 1.4 V after the start-up kick
+-----------------------------------------------------------------
+
+Seen
+  The landing run of commit 2a2d01b and run ``ci-448e648`` (``.ci/run`` on
+  a fresh clone of commit 448e648, which holds the same circuits) lost the
+  drift bench's operating point at 92 C and VCTRL 1.4 V at slow_hot and
+  slow_cold ("Transient op failed, timestep too small"), so drift,
+  slope_drift_low and slope_drift_high gave no value there and the chain's
+  configuration ended in error. A copy of the run's deck with that point
+  alone failed the same way. At 92 C both corners run the same circuit.
+Cause
+  The gmin continuation of the self-biased loops, as in 2.21. The first
+  guess of 0.63 V had been chosen on the circuits before the core's
+  start-up kick was widened (1.23), and the kick changed the solver's path.
+  That guess was VBN's own value at 92 C (0.629 V), so a guess near the
+  answer does not decide whether a point converges.
+Fix
+  A first guess of 0.70 V, VBN near 27 C, which the code, law and ramp
+  decks already give. In copies of the run's decks (ngspice, the circuits
+  of commit 448e648), 0.66, 0.68 and 0.70 V each solved all 18 points at
+  the ss (2.25 V), tt and ff (2.75 V) headers, 0.70 V with the fewest
+  Newton iterations (22567 to 23303 a deck against 22838 to 24255), and
+  0.70 V solved the six mid-control points of each of the run's ten tt
+  samples. A first guess stays a matter of trial until the chain's
+  operating point converges directly (4.2).
+
 3 Bench run times
 =================
 
