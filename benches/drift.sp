@@ -6,6 +6,10 @@
 .include benches/parts/controls.sp
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
+* VCTRL 1.0, 1.2 and 1.4 V at a corner. The drift bench command sets 1.2 V
+* alone at a mismatch sample, where the only row read is the mid-control spread.
+.param drift_controls = 3
+.csparam ncontrols = {drift_controls}
 
 * A first guess for the PTAT core's diode bank, its running value near 27 C,
 * as in the code, law and ramp decks. It only steers the gmin stepping, which
@@ -31,8 +35,8 @@ echo "drift" > drift.txt
 while t < 6
   let celsius = -20 + 28*t
   option temp = $&celsius
-  let j = 0
-  while j < 3
+  let j = (3 - ncontrols)/2
+  while j < (3 + ncontrols)/2
     let vc = 1.0 + 0.2*j
     alter VCTRLS dc = $&vc
     ac lin 3 950e6 2150e6

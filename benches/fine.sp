@@ -7,6 +7,10 @@
 VCC  vcc 0 {vdd}
 VSIG sig 0 dc 0 ac 1
 .csparam vddc={vdd}
+* 40 equal control steps at a corner. The fine bench command sets 1 step at a
+* mismatch sample, where the only row read is the span between the two ends.
+.param fine_steps = 40
+.csparam steps = {fine_steps}
 
 .control
 * Control vectors are made before the first analysis, so that they live in
@@ -17,8 +21,8 @@ let g0 = 0
 alter VRANGES dc = $&vddc
 echo "fine" > fine.txt
 
-while k <= 40
-  let vc = 0.2 + k*0.05
+while k <= steps
+  let vc = 0.2 + k*(2.0/steps)
   alter VCTRLS dc = $&vc
   ac lin 1 1550e6 1550e6
   let g0 = mag(v(xmix.bp) - v(xmix.bn))

@@ -1248,6 +1248,27 @@ Fix
   samples. A first guess stays a matter of trial until the chain's
   operating point converges directly (4.2).
 
+2.31 Mismatch samples ran every point of the fine and drift sweeps
+------------------------------------------------------------------
+
+Seen
+  The fine and drift benches ran in full at each of their ten mismatch
+  samples: 41 and 18 operating points of the whole chain, each found from
+  scratch. In run ``ci-448e648`` their twenty sample runs took about
+  8260 s of the about 38000 s that all the chain's bench runs took, while the
+  rows with samples, fine_span_mismatch and drift_mismatch, read only the
+  span between the two ends of the control range and the spread at
+  VCTRL 1.2 V.
+Fix
+  Both benches are commands (humsteer/sweepbench.py) that run their plain
+  decks with the run's header and netlist. At a corner the decks run in
+  full, with the same points as before. At a mismatch sample, told by a
+  kit mismatch section in the run's header, the fine deck runs VCTRL 0.2
+  and 2.2 V alone and the drift deck VCTRL 1.2 V alone, and the figures
+  printed are the span and the mid-control spread. Sample 1 at tt read a
+  span of 22.0504 dB both ways (run ``ci-448e648`` and ``signoff sim
+  signoff/humsteer.toml fine --corner tt --samples 2`` on the new bench).
+
 3 Bench run times
 =================
 

@@ -629,7 +629,12 @@ def bench_compression(folder, args):
 def bench_drift(folder, args):
     rows = table(folder / "drift.txt", 4)       # temp vctrl frequency magnitude
     figures = {}
-    for vctrl, name in ((1.2, "drift_db"), (1.0, "spread_1v0_db"), (1.4, "spread_1v4_db")):
+    controls = ((1.2, "drift_db"), (1.0, "spread_1v0_db"), (1.4, "spread_1v4_db"))
+    if args is not None and args.mid_only:
+        if any(abs(row[1] - 1.2) >= 1e-6 for row in rows):
+            raise MeasureError("a mid-control drift table holds a control other than 1.2 V")
+        controls = controls[:1]
+    for vctrl, name in controls:
         worst = None
         for frequency in sorted({row[2] for row in rows}):
             gains = [gain_db(row[3]) for row in rows if abs(row[1] - vctrl) < 1e-6 and row[2] == frequency]
@@ -662,6 +667,10 @@ def span_and_step(gains):
 
 def bench_fine(folder, args):
     rows = sorted(table(folder / "fine.txt", 2))   # vctrl magnitude
+    if args is not None and args.span_only:
+        if len(rows) != 2 or abs(rows[0][0] - 0.2) > 1e-9 or abs(rows[1][0] - 2.2) > 1e-9:
+            raise MeasureError(f"a span-only fine table is VCTRL 0.2 and 2.2 V, not {[row[0] for row in rows]}")
+        return {"span_db": gain_db(rows[1][1]) - gain_db(rows[0][1])}
     if len(rows) < 41:
         raise MeasureError(f"fine sweep has {len(rows)} points, fewer than 41")
     return span_and_step([gain_db(row[1]) for row in rows])
@@ -1003,6 +1012,8 @@ def main(argv=None):
     parser.add_argument("--top", default="xdut.", help="instance path of the top cell in the bench")
     parser.add_argument("--probes", nargs="*", default=[])
     parser.add_argument("--loops", nargs="*", default=[], help="FAMILY:COUNT, the runs expected of each loop")
+    parser.add_argument("--span-only", action="store_true", help="fine: the span from the two ends alone (a mismatch sample)")
+    parser.add_argument("--mid-only", action="store_true", help="drift: the spread at VCTRL 1.2 V alone (a mismatch sample)")
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](Path(args.dir), args)

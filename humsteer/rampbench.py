@@ -10,37 +10,15 @@ with the run's header and netlist in place of signoff's own supply.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 from . import measure, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 LOGIC = ROOT / "build" / "cosim" / "gain_code_cosim.vvp"
 DECKS = (("ramp_law", ["ramp_steer.txt", "ramp_law.txt"]),
          ("ramp", ["ramp_events.txt", "ramp.raw"]))
-
-
-def placed(text, header, netlist):
-    """A bench deck with the run's header and netlist, its own paths made absolute."""
-    lines = text.splitlines()
-    body = []
-    for line in lines[1:]:
-        found = re.match(r"\.include\s+(\S+)", line, re.I)
-        if found and not Path(found.group(1)).is_absolute():
-            line = f".include {ROOT / found.group(1)}"
-        body.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
-
-
-def expanded(text):
-    """Deck text with every .include of a project part read in, so that $ROOT is replaced in it too."""
-    out = []
-    for line in text.splitlines():
-        found = re.match(r"\.include\s+(benches/parts/\S+)", line, re.I)
-        out.extend(expanded((ROOT / found.group(1)).read_text()).splitlines() if found else [line])
-    return "\n".join(out)
 
 
 def main():
@@ -55,9 +33,9 @@ def main():
         print(f"error: ramp bench needs {LOGIC.relative_to(ROOT)}; run make cosim", file=sys.stderr)
         return 1
     for name, outputs in DECKS:
-        text = expanded((ROOT / "benches" / f"{name}.sp").read_text())
+        text = spice.expanded((ROOT / "benches" / f"{name}.sp").read_text())
         try:
-            spice.run(folder, name, placed(text, header, netlist), outputs)
+            spice.run(folder, name, spice.placed(text, header, netlist), outputs)
         except spice.DeckError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

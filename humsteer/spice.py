@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # A singular-matrix warning on the first Newton pass is recovered by gmin
 # stepping and is not a failure; an error, an abort or a missing file is.
 # A < or > in a let is read as a redirection, which ngspice only reports as
@@ -67,3 +69,24 @@ def run(folder, name, text, outputs):
         raise DeckError(f"{name} wrote no {', '.join(missing)}, see {log}")
     if status:
         raise DeckError(f"{name} ended with exit status {status}, see {log}")
+
+
+def placed(text, header, netlist):
+    """A bench deck with the run's header and netlist, its own paths made absolute."""
+    lines = text.splitlines()
+    body = []
+    for line in lines[1:]:
+        found = re.match(r"\.include\s+(\S+)", line, re.I)
+        if found and not Path(found.group(1)).is_absolute():
+            line = f".include {ROOT / found.group(1)}"
+        body.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def expanded(text):
+    """Deck text with every .include of a project part read in, so that $ROOT is replaced in it too."""
+    out = []
+    for line in text.splitlines():
+        found = re.match(r"\.include\s+(benches/parts/\S+)", line, re.I)
+        out.extend(expanded((ROOT / found.group(1)).read_text()).splitlines() if found else [line])
+    return "\n".join(out)
