@@ -211,9 +211,10 @@ read 0.433 to 1.069 dB and fine_span_mismatch 20.20 to 23.50 dB. The README
 gives that run's every row, and section 11 its gain-code rows.
 
 The figures of run ``ci-4d1fdaf`` are given in the following table, except
-the two start-up rows, which are from the start-up bench of run
-``ci-448e648`` (``.ci/run`` on a fresh clone of commit 448e648, empty HOME,
-eight cores), after the bias core's start-up was strengthened.
+the two start-up rows, which are from run ``ci-33cc922`` (``.ci/run`` on a
+fresh clone of commit 33cc922, empty HOME, eight cores, SIGNOFF PASS on all
+three configurations), after the bias core's start-up was strengthened. The
+README gives that run's every row.
 
 .. list-table::
    :header-rows: 1
@@ -355,14 +356,14 @@ eight cores), after the bias core's start-up was strengthened.
    * - Largest VCE on supply ramps
      - 1 us and 50 us supply ramps from zero, from VCC = 2.25 V, five corners
      - transistors, RF stages extracted
-     - ci-448e648
+     - ci-33cc922
      - 1.379 V (fast_cold)
      - 1.190 to 1.379 V
      - at most 1.5 V
    * - Bias settling
      - 1 us and 50 us supply ramps from zero, to 2% of the working point
      - transistors, RF stages extracted
-     - ci-448e648
+     - ci-33cc922
      - 2.52 us (slow_cold)
      - 1.12 to 2.52 us
      - at most 10 us
@@ -726,7 +727,7 @@ cases (Humsteer design notes, section
 squarer's start-up overshoot ends 21 ns before VCC reaches 2.25 V (Humsteer
 design notes, section 4.3).
 
-In the start-up bench of run ``ci-448e648`` settling took 1.12 to 2.52 us, and
+In the start-up bench of run ``ci-33cc922`` settling took 1.12 to 2.52 us, and
 the largest collector-emitter voltage over the ramps was 1.190 to 1.379 V
 over the five corners. At ss with wcs,
 2.75 V and -20 C it was 1.375 V, and at ff with bcs, 2.25 V and 120 C

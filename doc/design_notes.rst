@@ -670,6 +670,14 @@ Fix
   followers and the RF stages' pairs (the same copy, attempt 3), and a 3 us ramp holds at all seven cases
   (1.12 to 1.38 V, the largest at the operating point).
 
+  The same copy, with the design's cells, also ran VCC falling from its
+  value to 0 V or to 1 V in 0.2 us at 6 us and coming back in 1 us at
+  10 us, and DVDD arriving 10 us late: after the return the largest VCE
+  with VCC in range was 1.191 V (dip to 0 V) and 1.151 V (dip to 1 V) at
+  tt, and 1.349 V for both dips at ss, 2.75 V and -20 C. With DVDD 10 us
+  late the largest at tt was 1.190 V on the first ramp, as with DVDD on
+  time.
+
 2 Bench and measurement failures
 ================================
 
@@ -1268,6 +1276,9 @@ Fix
   printed are the span and the mid-control spread. Sample 1 at tt read a
   span of 22.0504 dB both ways (run ``ci-448e648`` and ``signoff sim
   signoff/humsteer.toml fine --corner tt --samples 2`` on the new bench).
+  In run ``ci-33cc922`` a fine sample took 19 to 38 s and a drift sample 87
+  to 111 s, against 516 to 699 s and 186 to 306 s in run ``ci-448e648``,
+  and both rows read the same worst figures as in run ``ci-f5cd4ed``.
 
 3 Bench run times
 =================
@@ -1452,8 +1463,35 @@ The landing run of commit f91371d took 6622 s on eight cores. Run
 ``ci-c2b6356`` took 8956 s on eight cores with the cap on ISQ of 1.23,
 attempt 2, while short exploration runs shared the machine for part of
 it; its chain configuration spent 6493 s on its rows. The cap was
-withdrawn for that reason. Run ``ci-448e648``, of the design, is given in
-the README.
+withdrawn for that reason. Run ``ci-448e648`` (a fresh clone of commit
+448e648, the design's circuits) never ended: its log stops in the chain's
+configuration, when the session that started it ended, and its drift bench
+had lost the point of 2.30. The landing run of commit 2a2d01b, on the same
+circuits and benches, spent 5098 s on the chain's rows, lost that point too,
+and did not end within the 7200 s in which a landing run must pass.
+
+With the drift bench's point mended (2.30) and the mismatch samples of the
+fine and drift benches cut to the points that their rows read (2.31), run
+``ci-33cc922`` (a fresh clone of commit 33cc922, empty HOME, all eight
+cores, while three single-thread exploration runs at low priority shared
+the machine for its first 25 minutes) took 5560 s and ended in SIGNOFF PASS
+on every configuration. The chain's configuration spent 3938 s on its rows
+and 1476 s on its four faults. Summed over their runs, compression took
+6283 s, code 5132 s, model 4049 s, startup 2993 s, fine 2458 s at the
+corners and 282 s over its ten samples (19 to 38 s each), and drift 1340 s
+at the corners and 966 s over its samples (87 to 111 s each). The aims stay
+missed: 93 minutes against 30 on eight cores, and two cores were not timed.
+
+A trial on a copy of run ``ci-448e648``'s slow_hot drift deck bounds the next
+step. With nodesets of all 1462 nets from the converged point at 92 C and
+VCTRL 1.2 V, the AC point converged in 17 Newton iterations at 64 C and 15 at
+80 C, but at 92 C itself and at 120 C the direct Newton iteration failed,
+also with 400 iterations in place of 100, and gmin stepping took 1407
+iterations at 92 C, as from scratch (1386). From scratch at that point a
+shunt conductance of 1e-12 S on every node took the same 1386 iterations, a
+gmin factor of 3 took 1443, 500 direct iterations 1786, and source stepping
+alone failed. Whatever fails near 90 C fails from the answer itself, so a
+first guess cannot mend it; that is the next thing to find.
 
 4.3 Start-up margin of the collector-emitter rating
 ---------------------------------------------------

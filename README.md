@@ -59,34 +59,13 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-f5cd4ed`: `.ci/run` on a fresh clone of commit f5cd4ed with an empty HOME, 2026-12-24, 4146 s (69 minutes) on cores 2 to 7 of the eight (`taskset -c 2-7`), while a clone's `.ci/run` pinned to cores 0 and 1 shared the machine. It drew the input stage and the gain stage, built the gain-code logic for d_cosim and ran `signoff run` on all three configurations, and all three ended in SIGNOFF PASS. All three RF stages are extracted: every chain bench simulated the input stage and both gain stages from their drawings (the run's cells.spice reads "input_stage, extracted by Magic" and "gain_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic".
-
-Two later runs have the same circuits and benches, and every row of the table below read the same worst figure at the same corner in both. Run `ci-974f2d8` (a fresh clone of commit 974f2d8, empty HOME, all eight cores) took 2824 s, and run `ci-f7af593` (commit f7af593, pinned to cores 0 and 1 with `taskset -c 0,1`) took 7263 s. Both ended in SIGNOFF PASS on all three configurations with an empty pending list, and both caught the four faults.
+Run `ci-33cc922`: `.ci/run` on a fresh clone of commit 33cc922 with an empty HOME, 2026-12-25, 5560 s (93 minutes) on all eight cores, while three single-thread exploration runs, at low priority, shared the machine for its first 25 minutes. It drew the input stage and the gain stage, built the gain-code logic for d_cosim and ran `signoff run` on all three configurations, and all three ended in SIGNOFF PASS. The chain's configuration spent 3938 s on its rows and 1476 s on its four faults. All three RF stages are extracted: every chain bench simulated the input stage and both gain stages from their drawings (the run's cells.spice reads "input_stage, extracted by Magic" and "gain_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic".
 
 `signoff/input_stage.toml`: DRC, LVS and extraction of the drawn stage passed (17 devices, 9 ports, 291.9 fF of wiring), the planted layout fault was caught by LVS, and stage1_gain read 12.667 dB at slow_hot (12.667 to 13.616 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
 `signoff/gain_stage.toml`: DRC, LVS and extraction of the drawn stage passed (19 devices, 9 ports, 348.1 fF of wiring), the planted layout fault (crossed bases of the second quad row) was caught by LVS, and stage2_gain read 8.514 dB at slow_hot (8.514 to 9.887 dB over tt, slow_hot and fast_cold; at least 8 dB).
 
-`signoff/humsteer.toml`: all 42 rows were met (three of them stretch rows), and the four planted faults were caught: RR drawn in rppd by steer_drift at every corner, RE of the gain stage drawn at a quarter of its length by model_gain_min at every corner, one current unit of the code DAC left out by code_monotonic at every corner (its smallest step read 0 dB), and the ramp stopping one code short by logic_failures. The pending list is empty. The rows model_agreement, iip3, empty_channel and model_gain_min are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist; logic_failures, logic_unknown and the flow rows come from the logic's RTL benches and the OpenROAD flow, run once; every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot), shifters at both ends of DVDD at each, and mismatch rows ran ten samples at tt.
-
-The model's rows of this version come from the model bench of run `ci-be1d9a5` (`.ci/run` on a fresh clone of commit be1d9a5, empty HOME, cores 2 to 7), whose chain configuration passed all 41 row checks (the stretch row iip3 printed as missed, which gates nothing) before its planted faults and the input stage's configuration ran. Those had not ended when this was written. The carriers are now noise-like and the large-signal terms come from RF records, so iip3 and empty_channel read lower than in the table below: iip3 7.698 to 11.53 dBm (worst at slow_cold, under its stretch limit of 8 dBm, where the transistors read +8.03 dBm, so it stands in the pending list), empty_channel 38.849 to 45.827 dBc (worst at slow_cold). The new rows read as follows.
-
-| Row | About | Limit | Worst | Where | Over the corners | Verdict |
-|---|---|---|---|---|---|---|
-| model_drift_error | Model against transistors, gain spread over -20 to 120 C at VCTRL 1.0, 1.2 and 1.4 V | at most 0.3 dB | 0.13743 dB | slow_cold | 0.056431 to 0.13743 | met |
-| model_code_error | Model against transistors, gain at every sixteenth code and code 63, 1550 MHz | at most 1 dB | 0.71432 dB | fast_cold | 0.41308 to 0.71432 | met |
-
-The start-up rows of this version come from the start-up bench of run `ci-448e648` (`.ci/run` on a fresh clone of commit 448e648, empty HOME, all eight cores), after the bias core's start-up device was strengthened (`doc/design_notes.rst`, section 1.23). The run had passed the gain stage's configuration and was in the chain's benches when this was written.
-
-| Row | About | Limit | Worst | Where | Over the corners | Verdict |
-|---|---|---|---|---|---|---|
-| startup | Bias settling after the supply ramp | at most 10 us | 2.515 us | slow_cold | 1.115 to 2.515 | met |
-| vce_startup | Largest npn13G2 collector-emitter voltage over the 1 us and 50 us supply ramps, with VCC at 2.25 V or more | at most 1.5 V | 1.3786 V | fast_cold | 1.1899 to 1.3786 | met |
-| dvdd_absent | Steering input away from its VCTRL-mode value while DVDD is absent or the logic is in reset | at most 0.1 VT | 0.015838 VT | fast_cold | 0.0074681 to 0.015838 | met |
-
-VCC may rise from zero in 1 us or longer. A 0.5 us ramp takes npn13G2 over 1.5 V, and on the 1 us ramp the margin at ss, 2.75 V and -20 C is 21 ns (`doc/design_notes.rst`, sections 1.23 and 4.3).
-
-The code bench's code_drift row read code 0's spread in every run before commit 7203ad6 (`doc/design_notes.rst`, section 2.27). The corrected bench reads 0.129 to 0.456 dB (worst at fast_cold, `sim code` at each corner on commit 7203ad6). The table below is still that of run `ci-f5cd4ed`.
+`signoff/humsteer.toml`: all 42 rows were checked and every gating row was met. Of the three stretch rows, which gate nothing, drift_mismatch and empty_channel were met and iip3 was missed: the model reads +7.698 dBm at slow_cold against at least +8 dBm, where the transistors read +8.03 dBm (`sim two_tone slow_cold` on commit 036748a), so it stands in the pending list. The four planted faults were caught: RR drawn in rppd by steer_drift at every corner (0.628 to 0.655 VT), RE of the gain stage drawn at a quarter of its length by model_gain_min at every corner (-8.07 to -7.61 dB), one current unit of the code DAC left out by code_monotonic at every corner (its smallest step read 0 dB), and the ramp stopping one code short by logic_failures. CI printed three pending rows: bandgap, ci_time and iip3_model. The rows model_agreement, iip3, empty_channel, model_gain_min and the other model rows are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist; logic_failures, logic_unknown and the flow rows come from the logic's RTL benches and the OpenROAD flow, run once; every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot), shifters at both ends of DVDD at each, and mismatch rows ran ten samples at tt. At a mismatch sample the fine and drift benches run only the points that their sampled rows read (`doc/design_notes.rst`, section 2.31).
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
@@ -96,8 +75,8 @@ The code bench's code_drift row read code 0's spread in every run before commit 
 | gain_min | Minimum gain, 950 to 2150 MHz | at most -14 dB | -24.186 dB | slow_cold | -24.426 to -24.186 | met |
 | noise_figure | Noise figure at maximum gain, 2150 MHz, hot | at most 8 dB | 7.0328 dB | slow_hot | 6.8511 to 7.0328 | met |
 | p1db | Input 1 dB compression at minimum gain, 1550 MHz | at least -2 dBm | 6.3092 dBm | slow_cold | 6.3092 to 11.212 | met |
-| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.42347 dB | slow_hot | 0.22762 to 0.42347 | met |
-| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.0687 dB | tt sample 10 | 0.43303 to 1.0687 | met (stretch) |
+| drift | Wide-range gain at mid control, spread over -20 to 120 C | at most 2 dB | 0.42347 dB | slow_hot | 0.22761 to 0.42347 | met |
+| drift_mismatch (stretch) | Wide-range gain at mid control over -20 to 120 C, every device mismatched | at most 2 dB | 1.0687 dB | tt sample 10 | 0.43304 to 1.0687 | met (stretch) |
 | fine_span | Fine-range gain span over the control range | at least 18, at most 26 dB | 24.709 dB | fast_hot | 20.75 to 24.709 | met |
 | fine_span_mismatch | Fine-range gain span, with mismatch | at least 18, at most 26 dB | 20.203 dB | tt sample 5 | 20.203 to 23.496 | met |
 | fine_monotonic | Smallest fine-range gain rise over 40 equal control steps | at least 0.01 dB | 0.16784 dB | slow_cold | 0.16784 to 0.21952 | met |
@@ -106,32 +85,37 @@ The code bench's code_drift row read code 0's spread in every run before commit 
 | vce_peak | Largest npn13G2 collector-emitter voltage in the three stages, minimum gain, inputs up to -2 dBm | at most 1.5 V | 1.39 V | fast_cold | 1.0833 to 1.39 | met |
 | lv_mos_max | Largest voltage across any sg13_lv MOS | at most 1.3 V | 1.26 V | fast_cold | 1.14 to 1.26 | met |
 | startup | Bias settling after the supply ramp | at most 10 us | 2.515 us | slow_cold | 1.115 to 2.515 | met |
+| vce_startup | Largest npn13G2 collector-emitter voltage over the 1 us and 50 us supply ramps, with VCC at 2.25 V or more | at most 1.5 V | 1.3786 V | fast_cold | 1.1899 to 1.3786 | met |
 | reference_loop | Phase margin of the reference-current loop | at least 60 deg | 68.344 deg | fast_hot | 68.344 to 92.712 | met |
 | base_drive_loops | Lowest phase margin of the two tail base-drive loops at VCTRL 0.2, 1.2 and 2.2 V | at least 60 deg | 87.757 deg | fast_cold | 87.757 to 88.75 | met |
 | squarer_loop | Phase margin of the squarer's current loop | at least 60 deg | 66.405 deg | fast_cold | 66.405 to 82.678 | met |
 | bias_loop | Phase margin of the stage-bias shunt regulator | at least 60 deg | 97.915 deg | fast_cold | 97.915 to 114.5 | met |
-| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | 0.32577 dB | fast_hot | 0.23972 to 0.32577 | met |
-| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | 18.098 dBm | slow_cold | 18.098 to 23.767 | met (stretch) |
-| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | 40.731 dBc | slow_cold | 40.731 to 51.8 | met (stretch) |
+| model_agreement | Model against transistors, gain against control at 1550 MHz | at most 1 dB | 0.32532 dB | fast_hot | 0.23847 to 0.32532 | met |
+| iip3 (stretch) | IIP3 at minimum gain, tones at 959 and 961 MHz (model) | at least 8 dBm | 7.6979 dBm | slow_cold | 7.6979 to 11.53 | missed (stretch) |
+| empty_channel (stretch) | Empty-channel ratio at minimum gain, 30 carriers at -20 dBm (model) | at least 20 dBc | 38.849 dBc | slow_cold | 38.849 to 45.827 | met (stretch) |
 | slope_drift_low | Wide-range gain at VCTRL 1.0 V, spread over -20 to 120 C | at most 2 dB | 1.0635 dB | fast_cold | 0.70269 to 1.0635 | met |
-| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 0.80911 dB | tt | 0.6769 to 0.80911 | met |
+| slope_drift_high | Wide-range gain at VCTRL 1.4 V, spread over -20 to 120 C | at most 2 dB | 0.80911 dB | tt | 0.67693 to 0.80911 | met |
 | steer_drift | Steering input in units of VT at VCTRL 1.0 and 1.4 V, spread between -20 and 120 C | at most 0.15 VT | 0.07139 VT | fast_cold | 0.01001 to 0.07139 | met |
 | model_gain_min | Minimum gain from the model, 950 to 2150 MHz | at most -14 dB | -24.193 dB | slow_cold | -24.41 to -24.193 | met |
+| model_code_error | Model against transistors, gain at every sixteenth code and code 63, 1550 MHz | at most 1 dB | 0.71432 dB | fast_cold | 0.41325 to 0.71432 | met |
+| model_drift_error | Model against transistors, gain spread over -20 to 120 C at VCTRL 1.0, 1.2 and 1.4 V | at most 0.3 dB | 0.13743 dB | slow_cold | 0.056432 to 0.13743 | met |
 | code_range | Gain at code 63 over code 0, 1550 MHz | at least 45 dB | 46.44 dB | slow_cold | 46.44 to 50.199 | met |
 | code_monotonic | Smallest gain step between adjacent codes | at least 0.2 dB | 0.69303 dB | slow_hot | 0.69303 to 0.74029 | met |
 | code_step | Largest gain step between adjacent codes | at most 1.5 dB | 0.86425 dB | fast_hot | 0.81014 to 0.86425 | met |
 | code_linearity | Largest distance of a code's gain from the line through codes 0 and 63 | at most 1.5 dB | 1.215 dB | fast_hot | 0.34038 to 1.215 | met |
-| code_drift | Gain at codes 16, 32 and 48, spread over -20 to 120 C | at most 1 dB | 0.31252 dB | fast_cold | 0.14071 to 0.31252 | met |
+| code_drift | Gain at codes 16, 32 and 48, spread over -20 to 120 C | at most 1 dB | 0.45648 dB | fast_cold | 0.12943 to 0.45648 | met |
 | ramp_settle | Steering voltage within 0.05 VT of its final value after a load eight codes away, RAMP at 0 | at most 2 us | 0.35211 us | slow_hot | 0.27111 to 0.35211 | met |
-| ramp_overshoot | Gain beyond the target during that ramp, from the static law | at most 0.5 dB | 1.4859e-07 dB | fast_cold | 4.0273e-08 to 1.4859e-07 | met |
+| ramp_overshoot | Gain beyond the target during that ramp, from the static law | at most 0.5 dB | 9.192e-08 dB | slow_cold | 0 to 9.192e-08 | met |
 | ramp_step | Largest gain step, from the static law, on the step from 31 to 32 and on either change of mode | at most 1.5 dB | 1.0429 dB | fast_cold | 0.69613 to 1.0429 | met |
 | shifters | Shifter edges that miss 10% of their rail 20 ns after the input crossing, at both ends of DVDD | at most 0 | 0 | tt dvdd=1.14 | 0 to 0 | met |
-| dvdd_absent | Steering input away from its VCTRL-mode value while DVDD is absent or the logic is in reset | at most 0.1 VT | 0.015842 VT | fast_cold | 0.0074677 to 0.015842 | met |
+| dvdd_absent | Steering input away from its VCTRL-mode value while DVDD is absent or the logic is in reset | at most 0.1 VT | 0.015838 VT | fast_cold | 0.0074681 to 0.015838 | met |
 | logic_failures | Gain-code outputs that differ from the reference model, or a step of more than one line | at most 0 | 0 | tt | 0 to 0 | met |
 | logic_unknown | Gain-code output bits unknown or floating after reset, over every sample | at most 0 | 0 | tt | 0 to 0 | met |
 | flow_setup | Worst setup slack of the routed gain-code logic, slow library, 5% derate | at least 0 ns | 8.8707 ns | tt | 8.8707 to 8.8707 | met |
 | flow_hold | Worst hold slack of the routed gain-code logic, fast library, 5% derate | at least 0 ns | 0.1175 ns | tt | 0.1175 to 0.1175 | met |
 | flow_violations | Routing, antenna and DRC violations of the routed gain-code logic | at most 0 | 0 | tt | 0 to 0 | met |
+
+VCC may rise from zero in 1 us or longer. A 0.5 us ramp takes npn13G2 over 1.5 V, and on the 1 us ramp the margin at ss, 2.75 V and -20 C is 21 ns (`doc/design_notes.rst`, sections 1.23 and 4.3).
 
 The design also aims at margins that no row holds: a noise figure of at most 7.5 dB at every corner (met, 7.033 dB at slow_hot) and 7.7 dB at every crossing (met, 7.336 dB, `make crossings`), and a nominal drift of at most 0.4 dB at every corner, which the slow corners miss at 0.423 dB after three recorded attempts (`doc/design_notes.rst`, sections 1.14 and 4.1).
 
