@@ -17,7 +17,7 @@ VSIG sig 0 dc 0 ac 1
 * 92 C and VCTRL 1.4 V at slow_hot and slow_cold once the core's start-up
 * kick was widened. 0.66, 0.68 and 0.70 V each solved all 18 points on the
 * ss, tt and ff headers, and 0.70 V the mid-control points of ten tt
-* samples (design notes).
+* samples (Humsteer design notes, section 2.30).
 .nodeset v(xdut.xptat.vbn)=0.7
 
 .control
