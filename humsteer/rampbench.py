@@ -9,9 +9,7 @@ voltage into gain is another. Both are plain decks in benches/, read here
 with the run's header and netlist in place of signoff's own supply.
 """
 
-import os
 import sys
-from pathlib import Path
 
 from . import measure, spice
 
@@ -23,11 +21,9 @@ DECKS = (("ramp_law", ["ramp_steer.txt", "ramp_law.txt"]),
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"error: ramp bench needs {missing}", file=sys.stderr)
+        folder, header, netlist, _ = spice.environment("ramp")
+    except spice.DeckError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     if not LOGIC.is_file():
         print(f"error: ramp bench needs {LOGIC.relative_to(ROOT)}; run make cosim", file=sys.stderr)
