@@ -1479,8 +1479,12 @@ on every configuration. The chain's configuration spent 3938 s on its rows
 and 1476 s on its four faults. Summed over their runs, compression took
 6283 s, code 5132 s, model 4049 s, startup 2993 s, fine 2458 s at the
 corners and 282 s over its ten samples (19 to 38 s each), and drift 1340 s
-at the corners and 966 s over its samples (87 to 111 s each). The aims stay
-missed: 93 minutes against 30 on eight cores, and two cores were not timed.
+at the corners and 966 s over its samples (87 to 111 s each). Run
+``ci-f84cfa0`` (a fresh clone of commit f84cfa0, whose circuits and decks are
+those of 33cc922, empty HOME, all eight cores, nothing else running) took
+5734 s: 3692 s on the chain's rows and 1950 s on its faults, with the same
+table of rows. The aims stay missed: 93 to 96 minutes against 30 on eight
+cores, and two cores were not timed.
 
 A trial on a copy of run ``ci-448e648``'s slow_hot drift deck bounds the next
 step. With nodesets of all 1462 nets from the converged point at 92 C and
