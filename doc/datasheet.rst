@@ -135,8 +135,10 @@ The supply is 2.5 V ±10% and the junction temperature runs from -20 to
 120 C. The testbenches feed the input from a 75 ohm source through a lumped
 balun and match whose 12 nH inductors hold a Q between 9.45 and 10.27 over
 the band, and load the output with a mixer pair of npn13G2 with its own MIM
-coupling and rppd bias at 1.3 V. Sign-off runs at the five corners in the
-following table.
+coupling and rppd bias at 1.3 V. Gain is the differential voltage at the
+mixer pair's bases over the available voltage of the 75 ohm source, half its
+open-circuit voltage. Sign-off runs at the five corners in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -204,16 +206,24 @@ every row with the gain code in the chain, in the VCTRL mode, and met every
 row. Against the table below, the amplifier's nominal rows moved by at most
 0.02 dB (gain, noise figure and drift) and 0.006 dB of P1dB, the reference
 loop's margin fell by 1.2 deg to 68.3 deg at fast_hot, because the
-reference's pass-device gate now also drives the DAC's copies, and
-lv_mos_max reads 1.26 V from the DSEL shifter's input inverter. The mismatch
+reference's pass-device gate now also drives the DAC's copies, and the
+DSEL shifter's input inverter gave the chain its first sg13_lv MOS, whose
+largest voltage the table gives. The mismatch
 samples drew other values with the new devices in the chain: drift_mismatch
 read 0.433 to 1.069 dB and fine_span_mismatch 20.20 to 23.50 dB. The README
 gives that run's every row, and section 11 its gain-code rows.
 
-The figures of run ``ci-4d1fdaf`` are given in the following table, except
-the two start-up rows, which are from run ``ci-33cc922`` (``.ci/run`` on a
-fresh clone of commit 33cc922, empty HOME, eight cores, SIGNOFF PASS on all
-three configurations), after the bias core's start-up was strengthened. The
+The figures of run ``ci-4d1fdaf`` are given in the following table, with
+four exceptions. The largest sg13_lv MOS voltage is from run
+``ci-f5cd4ed``, the first with the gain code's level shifters in the chain.
+The model's IIP3 and empty-channel ratio are from run ``ci-be1d9a5``
+(``.ci/run`` on a fresh clone of commit be1d9a5, which checked every
+chain row but did not reach its end), with the model's present
+large-signal terms. The two start-up rows
+are from run ``ci-33cc922`` (``.ci/run`` on a fresh clone of commit
+33cc922, empty HOME, eight cores, SIGNOFF PASS on all three
+configurations), after the bias core's start-up was strengthened; that run
+read the same figures as the other two for the other three exceptions. The
 README gives that run's every row.
 
 .. list-table::
@@ -347,11 +357,12 @@ README gives that run's every row.
      - 1.084 to 1.390 V
      - at most 1.5 V
    * - Largest sg13_lv MOS voltage
-     - the chain holds no sg13_lv MOS
+     - DSEL level shifter's input inverter (XMIP, XMIN) on DVDD, five
+       corners, both ends of DVDD
      - transistors, RF stages extracted
-     - ci-4d1fdaf
-     - 0 V
-     -
+     - ci-f5cd4ed
+     - 1.26 V (fast_cold)
+     - 1.14 to 1.26 V
      - at most 1.3 V
    * - Largest VCE on supply ramps
      - 1 us and 50 us supply ramps from zero, from VCC = 2.25 V, five corners
@@ -461,16 +472,16 @@ README gives that run's every row.
    * - IIP3 (stretch)
      - VCTRL 0.2 V, tones at 959 and 961 MHz
      - model
-     - ci-4d1fdaf
-     - +18.1 dBm (slow_cold)
-     - +18.1 to +23.8 dBm
+     - ci-be1d9a5
+     - +7.70 dBm (slow_cold), missed (stretch)
+     - +7.70 to +11.53 dBm
      - at least +8 dBm
    * - Empty-channel ratio (stretch)
      - VCTRL 0.2 V, 30 carriers at -20 dBm on the 40 MHz grid, 1510 MHz empty
      - model
-     - ci-4d1fdaf
-     - 40.8 dBc (slow_cold)
-     - 40.8 to 51.8 dBc
+     - ci-be1d9a5
+     - 38.85 dBc (slow_cold)
+     - 38.85 to 45.83 dBc
      - at least 20 dBc
 
 The gain over the band at both ends of the control range is shown below at

@@ -65,7 +65,7 @@ Run `ci-33cc922`: `.ci/run` on a fresh clone of commit 33cc922 with an empty HOM
 
 `signoff/gain_stage.toml`: DRC, LVS and extraction of the drawn stage passed (19 devices, 9 ports, 348.1 fF of wiring), the planted layout fault (crossed bases of the second quad row) was caught by LVS, and stage2_gain read 8.514 dB at slow_hot (8.514 to 9.887 dB over tt, slow_hot and fast_cold; at least 8 dB).
 
-`signoff/humsteer.toml`: all 42 rows were checked and every gating row was met. Of the three stretch rows, which gate nothing, drift_mismatch and empty_channel were met and iip3 was missed: the model reads +7.698 dBm at slow_cold against at least +8 dBm, where the transistors read +8.03 dBm (`sim two_tone slow_cold` on commit 036748a), so it stands in the pending list. The four planted faults were caught: RR drawn in rppd by steer_drift at every corner (0.628 to 0.655 VT), RE of the gain stage drawn at a quarter of its length by model_gain_min at every corner (-8.07 to -7.61 dB), one current unit of the code DAC left out by code_monotonic at every corner (its smallest step read 0 dB), and the ramp stopping one code short by logic_failures. CI printed three pending rows: bandgap, ci_time and iip3_model. The rows model_agreement, iip3, empty_channel, model_gain_min and the other model rows are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist; logic_failures, logic_unknown and the flow rows come from the logic's RTL benches and the OpenROAD flow, run once; every other row is a transistor figure. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot), shifters at both ends of DVDD at each, and mismatch rows ran ten samples at tt. At a mismatch sample the fine and drift benches run only the points that their sampled rows read (Humsteer design notes, section 2.31).
+`signoff/humsteer.toml`: all 42 rows were checked and every gating row was met. Of the three stretch rows, which gate nothing, drift_mismatch and empty_channel were met and iip3 was missed: the model reads +7.698 dBm at slow_cold against at least +8 dBm, where the transistors read +8.03 dBm (`sim two_tone slow_cold` on commit 036748a), so it stands in the pending list. The four planted faults were caught: RR drawn in rppd by steer_drift at every corner (0.628 to 0.655 VT), RE of the gain stage drawn at a quarter of its length by model_gain_min at every corner (-8.07 to -7.61 dB), one current unit of the code DAC left out by code_monotonic at every corner (its smallest step read 0 dB), and the ramp stopping one code short by logic_failures. CI printed three pending rows: bandgap, ci_time and iip3_model. The rows model_agreement, iip3, empty_channel, model_gain_min and the other model rows are figures of the model, fitted at each corner by the model bench from block sweeps on that netlist; logic_failures, logic_unknown and the flow rows come from the logic's RTL benches and the OpenROAD flow, run once; every other row is a transistor figure. Gain is the differential voltage at the mixer pair's bases over the available voltage of the 75 ohm source, half its open-circuit voltage. Rows without a corner list ran at all five corners (tt, slow_hot, fast_cold, slow_cold, fast_hot), shifters at both ends of DVDD at each, and mismatch rows ran ten samples at tt. At a mismatch sample the fine and drift benches run only the points that their sampled rows read (Humsteer design notes, section 2.31).
 
 | Row | About | Limit | Worst | Where | Over the corners | Verdict |
 |---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Run `ci-33cc922`: `.ci/run` on a fresh clone of commit 33cc922 with an empty HOM
 
 VCC may rise from zero in 1 us or longer. A 0.5 us ramp takes npn13G2 over 1.5 V, and on the 1 us ramp the margin at ss, 2.75 V and -20 C is 21 ns (Humsteer design notes, sections 1.23 and 4.3).
 
-The design also aims at margins that no row holds: a noise figure of at most 7.5 dB at every corner (met, 7.033 dB at slow_hot) and 7.7 dB at every crossing (met, 7.336 dB, `make crossings`), and a nominal drift of at most 0.4 dB at every corner, which the slow corners miss at 0.423 dB after three recorded attempts (`doc/design_notes.rst`, sections 1.14 and 4.1).
+The design also aims at margins that no row holds: a noise figure of at most 7.5 dB at every corner (met, 7.033 dB at slow_hot) and 7.7 dB at every crossing (met, 7.336 dB, `make crossings`), and a nominal drift of at most 0.4 dB at every corner, which the slow corners miss at 0.423 dB after three recorded attempts (Humsteer design notes, sections 1.14 and 4.1).
 
 ![Gain against VCTRL at 1550 MHz](doc/gain_law.png)
 
