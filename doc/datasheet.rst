@@ -208,23 +208,20 @@ row. Against the table below, the amplifier's nominal rows moved by at most
 loop's margin fell by 1.2 deg to 68.3 deg at fast_hot, because the
 reference's pass-device gate now also drives the DAC's copies, and the
 DSEL shifter's input inverter gave the chain its first sg13_lv MOS, whose
-largest voltage the table gives. The mismatch
-samples drew other values with the new devices in the chain: drift_mismatch
-read 0.433 to 1.069 dB and fine_span_mismatch 20.20 to 23.50 dB. The README
-gives that run's every row, and section 11 its gain-code rows.
+largest voltage the table gives. The mismatch samples drew other values
+with the new devices in the chain: drift_mismatch read 0.433 to 1.069 dB
+and fine_span_mismatch 20.20 to 23.50 dB. Section 11 gives that run's
+gain-code rows.
 
-The figures of run ``ci-4d1fdaf`` are given in the following table, with
-four exceptions. The largest sg13_lv MOS voltage is from run
-``ci-f5cd4ed``, the first with the gain code's level shifters in the chain.
-The model's IIP3 and empty-channel ratio are from run ``ci-be1d9a5``
-(``.ci/run`` on a fresh clone of commit be1d9a5, which checked every
-chain row but did not reach its end), with the model's present
-large-signal terms. The two start-up rows
-are from run ``ci-33cc922`` (``.ci/run`` on a fresh clone of commit
-33cc922, empty HOME, eight cores, SIGNOFF PASS on all three
-configurations), after the bias core's start-up was strengthened; that run
-read the same figures as the other two for the other three exceptions. The
-README gives that run's every row.
+The following table names the run of each figure. Most are from run
+``ci-4d1fdaf``. The others are from later runs: ``ci-f5cd4ed`` (above),
+``ci-be1d9a5`` (a fresh clone of commit be1d9a5, which checked every chain
+row but did not reach its end, with the model's present large-signal
+terms) and ``ci-33cc922`` (a fresh clone
+of commit 33cc922, empty HOME, eight cores, SIGNOFF PASS on all three
+configurations, after the bias core's start-up was strengthened). Run
+``ci-33cc922`` read the same figures as ``ci-f5cd4ed`` and ``ci-be1d9a5``
+on their rows, and the README gives its every row.
 
 .. list-table::
    :header-rows: 1
