@@ -1483,8 +1483,15 @@ at the corners and 966 s over its samples (87 to 111 s each). Run
 ``ci-f84cfa0`` (a fresh clone of commit f84cfa0, whose circuits and decks are
 those of 33cc922, empty HOME, all eight cores, nothing else running) took
 5734 s: 3692 s on the chain's rows and 1950 s on its faults, with the same
-table of rows. The aims stay missed: 93 to 96 minutes against 30 on eight
-cores, and two cores were not timed.
+table of rows. Run ``ci-88875db`` (a fresh clone of commit 88875db, whose
+circuits and decks are again those of 33cc922, empty HOME, all eight cores,
+nothing else running) took 3975 s: 2581 s on the chain's rows and 1314 s on
+its faults, with the same table of rows, and 23638 s of user CPU time. The
+landing run of commit 1616cc8 took 5522 s. The same decks thus took 66 to
+96 minutes on eight cores; what moved them that far was not found. The aims
+stay missed: at least 66 minutes against 30 on eight cores. Two cores were
+not timed; if the CPU time of ``ci-88875db`` held, two cores would need
+about 197 minutes against the budget of 90, an estimate and not a run.
 
 A trial on a copy of run ``ci-448e648``'s slow_hot drift deck bounds the next
 step. With nodesets of all 1462 nets from the converged point at 92 C and

@@ -59,7 +59,7 @@ Python package `humsteer/` (tested in `tests/`).
 
 ## Results
 
-Run `ci-33cc922`: `.ci/run` on a fresh clone of commit 33cc922 with an empty HOME, 2026-12-25, 5560 s (93 minutes) on all eight cores, while three single-thread exploration runs, at low priority, shared the machine for its first 25 minutes. It drew the input stage and the gain stage, built the gain-code logic for d_cosim and ran `signoff run` on all three configurations, and all three ended in SIGNOFF PASS. The chain's configuration spent 3938 s on its rows and 1476 s on its four faults. Run `ci-f84cfa0` (a fresh clone of commit f84cfa0, whose circuits and decks are those of 33cc922, empty HOME, all eight cores, nothing else running) took 5734 s, ended in SIGNOFF PASS on all three configurations, and printed the same table of rows. All three RF stages are extracted: every chain bench simulated the input stage and both gain stages from their drawings (the run's cells.spice reads "input_stage, extracted by Magic" and "gain_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic".
+Run `ci-33cc922`: `.ci/run` on a fresh clone of commit 33cc922 with an empty HOME, 2026-12-25, 5560 s (93 minutes) on all eight cores, while three single-thread exploration runs, at low priority, shared the machine for its first 25 minutes. It drew the input stage and the gain stage, built the gain-code logic for d_cosim and ran `signoff run` on all three configurations, and all three ended in SIGNOFF PASS. The chain's configuration spent 3938 s on its rows and 1476 s on its four faults. Runs `ci-f84cfa0` and `ci-88875db` (fresh clones of commits f84cfa0 and 88875db, whose circuits and decks are those of 33cc922, empty HOME, all eight cores, nothing else running) took 5734 s and 3975 s, ended in SIGNOFF PASS on all three configurations, and printed the same table of rows. All three RF stages are extracted: every chain bench simulated the input stage and both gain stages from their drawings (the run's cells.spice reads "input_stage, extracted by Magic" and "gain_stage, extracted by Magic"), and every other block from its schematic, although signoff's table words every chain row "on the schematic".
 
 `signoff/input_stage.toml`: DRC, LVS and extraction of the drawn stage passed (17 devices, 9 ports, 291.9 fF of wiring), the planted layout fault was caught by LVS, and stage1_gain read 12.667 dB at slow_hot (12.667 to 13.616 dB over tt, slow_hot and fast_cold; at least 10 dB).
 
